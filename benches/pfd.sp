@@ -1,0 +1,73 @@
+pfd reset width and net up minus dn width against phase error
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 coil_q=11
+.temp 27
+.include ../build/netlists/pfd.spice
+
+* err_ps > 0 means ref leads div
+.param tref=6.4n edge=40p err_ps=0
+
+vdd vdd 0 {vdd}
+vref src_ref 0 pulse(0 {vdd} 1n {edge} {edge} {tref/2-edge} {tref})
+rref src_ref ref 50
+vdiv src_div 0 pulse(0 {vdd} {1n+err_ps*1p} {edge} {edge} {tref/2-edge} {tref})
+rdiv src_div div 50
+xpfd vdd 0 ref div up up_b dn dn_b pfd
+
+* both flip-flops start clear, away from the op point that has the reset loop at mid-rail
+.nodeset v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
+
+* pump switch gates
+cup up 0 10f
+cupb up_b 0 10f
+cdn dn 0 10f
+cdnb dn_b 0 10f
+
+.options method=trap
+.tran 1p 10.2n 0 2p
+
+.control
+set num_threads=1
+
+* measured on the second pair of edges, at 7.4 ns
+foreach e -500 -100 -20 0 20 100 500
+  alterparam err_ps = $e
+  reset
+  run
+  let vsup = mean(v(vdd))
+  let vh = 0.5 * vsup
+  meas tran q_up integ v(up) from=5.4n to=10.2n
+  meas tran q_dn integ v(dn) from=5.4n to=10.2n
+  let net = (q_up - q_dn) / vsup * 1e12
+  if $e < 0
+    let mag_e = abs($e)
+    set tag = m$&mag_e
+  else
+    set tag = p$e
+  end
+  echo "net_width_ps_$tag = $&net"
+  if $e = 0
+    meas tran t_up_rise when v(up)=vh rise=1 td=5.4n
+    meas tran t_up_fall when v(up)=vh fall=1 td=t_up_rise
+    meas tran t_dn_rise when v(dn)=vh rise=1 td=5.4n
+    meas tran t_dn_fall when v(dn)=vh fall=1 td=t_dn_rise
+    meas tran t_upb_fall when v(up_b)=vh fall=1 td=5.4n
+    meas tran t_dnb_fall when v(dn_b)=vh fall=1 td=5.4n
+    meas tran i_avg avg i(vdd) from=3.8n to=10.2n
+    let reset_up = (t_up_fall - t_up_rise) * 1e12
+    let reset_dn = (t_dn_fall - t_dn_rise) * 1e12
+    let skew_up = (t_upb_fall - t_up_rise) * 1e12
+    let skew_dn = (t_dnb_fall - t_dn_rise) * 1e12
+    let idd = -i_avg * 1e6
+    echo "reset_width_up_ps = $&reset_up"
+    echo "reset_width_dn_ps = $&reset_dn"
+    echo "skew_up_b_ps = $&skew_up"
+    echo "skew_dn_b_ps = $&skew_dn"
+    echo "idd_ua = $&idd"
+  end
+end
+.endc
+.end
