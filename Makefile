@@ -8,7 +8,7 @@ CELLS := qvco_core div2_cml div16_tspc refbuf pfd cp lpf bias vtcomp iqbuf
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(filter $(basename $(notdir $(wildcard xschem/*.sch))),$(CELLS)))
 VA_MODELS := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
 
-.PHONY: all netlists va test lock signoff clean run
+.PHONY: all setup netlists va test check lock clean run
 
 all: netlists va
 
@@ -27,8 +27,23 @@ build/va/%.osdi: va/%.va
 	@mkdir -p build/va
 	openvaf $< -o $@
 
-test: all
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
+
+# pytest, then every sign-off configuration; only SIGNOFF PASS on the last line is signed off
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# the whole loop on transistors at tt, with its plot
+lock: setup all
+	$(PYTHON) benches/lock.py --plot doc/plots/lock.png
 
 clean:
 	rm -rf build

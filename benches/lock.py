@@ -1,0 +1,10 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bohquadsampler.lockrun import main
+
+if __name__ == "__main__":
+    sys.exit(main())

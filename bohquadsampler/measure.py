@@ -1,0 +1,97 @@
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _window(t, v, start, stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1:
+        raise MeasureError(f"time and signal differ in shape ({t.shape} and {v.shape})")
+    keep = np.ones(t.shape, dtype=bool)
+    if start is not None:
+        keep &= t >= start
+    if stop is not None:
+        keep &= t <= stop
+    return t[keep], v[keep]
+
+
+def crossings(t, v, level, edge="rise", start=None, stop=None):
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    t, v = _window(t, v, start, stop)
+    above = v >= level
+    before, after = above[:-1], above[1:]
+    if edge == "rise":
+        index = np.flatnonzero(~before & after)
+    elif edge == "fall":
+        index = np.flatnonzero(before & ~after)
+    else:
+        index = np.flatnonzero(before != after)
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def _need(times, count, what):
+    if len(times) < count:
+        raise MeasureError(f"{what}: found {len(times)} edges, need at least {count}")
+
+
+def period(t, v, level, edge="rise", start=None, stop=None):
+    times = crossings(t, v, level, edge, start, stop)
+    _need(times, 2, "period")
+    return (times[-1] - times[0]) / (len(times) - 1)
+
+
+def frequency(t, v, level, edge="rise", start=None, stop=None):
+    return 1.0 / period(t, v, level, edge, start, stop)
+
+
+def differential(positive, negative):
+    return np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+
+
+def _wrap(delay, cycle):
+    return delay - cycle * np.round(delay / cycle)
+
+
+def iq_phase_deg(t, i, q, level=0.0, start=None, stop=None):
+    i_edges = crossings(t, i, level, "rise", start, stop)
+    q_edges = crossings(t, q, level, "rise", start, stop)
+    _need(i_edges, 3, "I/Q phase, I")
+    _need(q_edges, 3, "I/Q phase, Q")
+    cycle = (i_edges[-1] - i_edges[0]) / (len(i_edges) - 1)
+
+    # pair each inner I edge with the nearest Q edge, so no pair reaches past the window
+    inner = i_edges[1:-1]
+    nearest = q_edges[np.abs(q_edges[None, :] - inner[:, None]).argmin(axis=1)]
+    delays = _wrap(nearest - inner, cycle)
+    return float(np.mean(delays) / cycle * 360.0)
+
+
+def quadrature_error_deg(phase_deg):
+    return abs(abs(phase_deg) - 90.0)
+
+
+def pfd_errors(t, ref, div, level, start=None, stop=None):
+    ref_edges = crossings(t, ref, level, "rise", start, stop)
+    div_edges = crossings(t, div, level, "rise", start, stop)
+    _need(ref_edges, 1, "PFD error, ref_clk")
+    _need(div_edges, 1, "PFD error, div_clk")
+    nearest = div_edges[np.abs(div_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
+    return ref_edges, nearest - ref_edges
+
+
+def worst(values, key=abs, largest=True):
+    items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
+    if not items:
+        raise MeasureError("worst of nothing")
+    for where, value in items:
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"value at {where!r} is {value}")
+    pick = max if largest else min
+    where, value = pick(items, key=lambda item: key(item[1]))
+    return value, where
