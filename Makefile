@@ -43,7 +43,7 @@ check: test
 
 # the whole loop on transistors at tt, with its plot
 lock: setup all
-	$(PYTHON) benches/lock.py --plot doc/plots/lock.png
+	$(PYTHON) benches/lock.py @benches/lock_tt.args --plot doc/plots/lock.png
 
 clean:
 	rm -rf build

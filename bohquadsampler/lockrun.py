@@ -42,7 +42,7 @@ class Setting:
 
 
 def options(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop lock run in ngspice")
+    parser = argparse.ArgumentParser(description="closed-loop lock run in ngspice", fromfile_prefix_chars="@")
     parser.add_argument("--top", default="spice/pll_analog.spice")
     parser.add_argument("--code", type=int, default=8, help="bank code, 0 to 15")
     parser.add_argument("--trim", type=int, default=2, help="pump trim code, 0 to 3")

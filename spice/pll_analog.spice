@@ -52,6 +52,13 @@ xw_lpf vss vtune vmid wires_lpf
 xw_bias vss nbias_vco nbias_cml nbias_comp vvar wires_bias
 xw_comp vss comp_hi comp_lo wires_vtcomp
 xw_buf vss i_p i_n q_p q_n wires_iqbuf
+
+* start-up states for simulation
+* a perfectly balanced netlist rests at its symmetric operating point, so the tank, the divider latches and
+* the pfd's set nodes are started off it; a real circuit leaves it on its own offsets and noise
+.ic v(tank_ip)={vdd+0.05} v(tank_in)={vdd-0.05}
+.ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4} v(xdiv2_q.qm_p)={vdd} v(xdiv2_q.qm_n)={vdd-0.4}
+.ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
 .ends pll_analog
 
 * clock-input gates of the first divide-by-16 stage, so the q-side divider sees the i side's load

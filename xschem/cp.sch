@@ -150,9 +150,9 @@ T {up switch to the dummy node} 660 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M23 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l89 lab=vtune}
 C {lab_pin.sym} 1120 430 0 0 {name=l90 lab=dn_node}
-C {lab_pin.sym} 1080 400 0 0 {name=l91 lab=dn}
+C {lab_pin.sym} 1080 400 0 0 {name=l91 lab=dn_sharp}
 C {lab_pin.sym} 1120 400 0 0 {name=l92 lab=vss}
-T {dn switch to vtune} 1160 380 0 0 0.15 0.15 {}
+T {dn switch to vtune, gated from dn_b through M35/M36} 1160 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l93 lab=dummy}
 C {lab_pin.sym} 1620 430 0 0 {name=l94 lab=dn_node}
@@ -223,3 +223,15 @@ C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2
 C {lab_pin.sym} 100 1170 0 0 {name=l137 lab=dummy}
 C {lab_pin.sym} 100 1230 0 0 {name=l138 lab=vss}
 T {0.5 pF holds the dummy node through single-sided pulses} 160 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 970 0 0 {name=l139 lab=vdd}
+C {lab_pin.sym} 1120 1030 0 0 {name=l140 lab=dn_sharp}
+C {lab_pin.sym} 1080 1000 0 0 {name=l141 lab=dn_b}
+C {lab_pin.sym} 1120 1000 0 0 {name=l142 lab=vdd}
+T {local dn from dn_b. the pfd's dn rises in about 70 ps against 30 ps on dn_b, and the late turn-on of the dn switch left 5.6 fC of net up charge a cycle, so dn itself is left unloaded} 1160 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l143 lab=dn_sharp}
+C {lab_pin.sym} 1620 1030 0 0 {name=l144 lab=vss}
+C {lab_pin.sym} 1580 1000 0 0 {name=l145 lab=dn_b}
+C {lab_pin.sym} 1620 1000 0 0 {name=l146 lab=vss}
+T {local dn inverter, 2:1 for equal edges} 1660 980 0 0 0.15 0.15 {}

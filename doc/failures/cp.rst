@@ -20,3 +20,13 @@ Systematic UP excess and nominal current
 ----------------------------------------
 
 UP stayed 1.2% above DN at mid window because the copy cascode (M14) sees pbias at its drain while the diode cascode (M8) sees nbias. The copy device (M13) is drawn 0.9% narrower. The first mirror also gave 205 uA at code 2 because M2 sits at a higher drain voltage than the reference diode, so its fingers were narrowed from 0.8u to 0.78u.
+
+Net UP charge from the PFD's slow dn edge
+-----------------------------------------
+
+In the loop, the drawn pfd and cp delivered 5.6 fC of net UP charge a cycle with the two clocks aligned, so
+every loop with the transistor divide-by-16 settled near -30 ps of phase error instead of zero. The pump was
+balanced with symmetric gate edges (0.02 fC), but the pfd's up and dn rise in about 70 ps while up_b and dn_b
+switch in about 30 ps, and the DN switch, whose source rests at 0.41 V, turned on late on the slow dn edge.
+The DN switch to vtune (M23) is now driven from dn_b through a local inverter (M35, M36), so both switches to
+vtune move on fast edges and the net charge falls to 1.8 fC DN. The dn pin is left unloaded.
