@@ -156,3 +156,49 @@ the zero of the net pump charge. A variant with a pass gate against an inverter 
 put that zero near -36 ps in the same kind of run. The pump's net charge depends on the edge times and the
 timing of its four gate signals, so the kit stand-in does not show what the drawn pfd gives, and step 1 is
 not counted as locked.
+
+After the pump change
+---------------------
+
+The cp now drives its DN switch to vtune from dn_b through a local inverter (cp design failures). The
+settling top and the step 5 top were run again with it, and the oscillator was then swapped in, which
+gives the whole loop on transistors (``spice/pll_analog.spice``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 12 12 10 8 15
+
+   * - Run
+     - Top
+     - start_error_ps
+     - lock_error_ps
+     - Final Vtune (V)
+     - CPU s
+     - Run folder
+   * - step 3 again
+     - ``spice/pll_settle.spice``
+     - 150.00
+     - 8.40
+     - 0.5992
+     - 838
+     - ``build/runs/swap_3_fixed``
+   * - step 5 again
+     - scratch
+     - 149.98
+     - 4.52
+     - 0.5990
+     - 1367
+     - ``build/runs/swap_5_fixed``
+   * - whole loop, code 6, Vtune preset 0.574 V
+     - ``spice/pll_analog.spice``
+     - 149.97
+     - 8.67
+     - 0.5728
+     - 1865
+     - ``build/runs/lock_a``
+
+The first run of the whole loop, made before the pump change with Vtune preset at 0.553 V, settled to a
+static error near -20 ps that was still growing slowly, and read lock_error_ps 21.18 (2093 CPU s). That
+preset was taken from the oscillator's range testbench with estimated tank loads. With the real divider
+and buffer loads, code 6 runs at 5.011 GHz and code 7 at 4.983 GHz at 0.60 V, measured with the pump off
+in a scratch run of the whole top, and the settled Vtune of that first run (0.574 V) became the preset.

@@ -24,7 +24,46 @@ Output                         5.000 GHz, I and Q, CML
 Loop
 ----
 
-LOOP_TABLE
+============================================ ============== ===================================
+Figure                                       Value          Run
+============================================ ============== ===================================
+Reference, N, output                         156.25 MHz,    
+                                             32, 5.000 GHz
+Icp, R1, C1, C2                              200 uA,        ``benches/cp.sp``, ``benches/lpf.sp``
+                                             15.5 kohm,
+                                             12.8 pF,
+                                             0.80 pF
+Lock code and Vtune preset                   6, 0.574 V     ``benches/lock_tt.args``
+PFD error at the start                       149.97 ps      lock testbench, whole loop
+Largest PFD error, last ten reference cycles 8.67 ps        lock testbench, whole loop
+Settled PFD error (static phase offset)      +7.6 ps        lock testbench, whole loop, last cycle
+Peak undershoot after the 150 ps step        -63 ps         lock testbench, whole loop
+============================================ ============== ===================================
+
+The lock testbench is ``benches/lock.py @benches/lock_tt.args`` (``make lock``):
+the whole loop on transistors at tt, started from bank code 6 with Vtune
+preset at 0.574 V and a 150 ps phase error, for 62 reference cycles. The
+oscillator's varactors pull Vtune up by about 25 mV while the oscillation
+builds up before the first comparison, so the run starts with a small
+frequency error as well as the phase step. The transient is in
+``doc/plots/lock.png``.
+
+CPU time
+--------
+
+============================== ================== ===================================
+Testbench                      CPU seconds (tt)   Note
+============================== ================== ===================================
+lock (whole loop, 62 cycles)   1865               pre-run 86, main run 1779
+lock on the settling top       838                Verilog-A oscillator and divider
+lock on the behavioural top    555
+``benches/qvco.sp``            508                estimated tank loads
+``benches/div_toggle.sp``      233
+``benches/cp.sp``              109
+``benches/refbuf.sp``          42
+``benches/refbuf_quiet.sp``    31 to 43
+``benches/pfd.sp``             37
+============================== ================== ===================================
 
 Oscillator
 ----------

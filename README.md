@@ -28,7 +28,24 @@ Every figure below is from the schematic (no block is drawn yet) at the
 typical corner (tt, 1.2 V, 27 C), and names the run that made it. None is
 from extracted layout or from the phase-domain model, which is not built yet.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Phase error at the PFD when the loop starts | 149.97 ps | at least 100 ps | `make lock` (lock testbench, whole loop on transistors), schematic |
+| Largest PFD phase error, last ten reference cycles | 8.67 ps | at most 20 ps | same run, 62 reference cycles (0.41 us), 1865 CPU s |
+| Same, Verilog-A oscillator and divider, transistors elsewhere | 8.40 ps | at most 20 ps | lock testbench on `spice/pll_settle.spice`, schematic |
+| Same, behavioural loop | 4.55 ps | at most 20 ps | lock testbench on `spice/pll_behav.spice`, model |
+| Oscillator band, 16 codes, Vtune 0.30 to 0.70 VDD | 4.736 to 5.288 GHz | 4.90 and 5.10 GHz inside | `benches/qvco.sp`, schematic with estimated tank loads |
+| Largest bank step, least code overlap | 36.4 MHz, 60.1 % | 40 MHz, 25 % | `benches/qvco.sp`, schematic with estimated tank loads |
+| Kvco at 0.30, 0.50, 0.70 VDD | 109, 229, 133 MHz/V | | `benches/qvco_kvco.sp`, schematic |
+| I-to-Q phase at codes 0, 7, 15 | +90.37, +90.22, +90.02 deg | | `benches/qvco_quad.sp`, schematic, k = 0, no mismatch |
+| Divide-by-32 at 5.8 GHz and 5.0 GHz | 32, 32 | | `benches/div_toggle.sp`, schematic |
+| ref_clk edges in 10 us with the reference stopped | 0 | | `benches/refbuf_quiet.sp`, schematic |
+| Supply current, sum of the block testbenches | 20.6 mA (24.7 mW) | 35 mW | sum of the tt block testbenches in `doc/datasheet.rst`, schematic, not a loop run |
+
+The rows of the specification that are not met yet, with their reasons, are
+in `signoff/pending`. They include every corner other than tt, the I/Q phase
+error under mismatch, the reference spur, jitter, the phase-domain model and
+the control logic.
 
 The lock transient is in `doc/plots/lock.png` and the tuning curves in
 `doc/plots/tuning.png`. Block figures, the CPU time of each testbench and the
