@@ -3,7 +3,7 @@ divider chain toggle test, div2_cml into div16_tspc
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=1.2 coil_q=11
-.param fin=5.8e9 amp=0.4
+.param fin=5.9e9 amp=0.4
 .temp 27
 .include ../build/netlists/div2_cml.spice
 .include ../build/netlists/div16_tspc.spice
@@ -43,7 +43,7 @@ cpfd div_clk 0 20f
 
 .control
 set num_threads=1
-foreach freq 5.8e9 5.0e9
+foreach freq 5.9e9 5.0e9
   alterparam fin=$freq
   reset
   let tstep = 1/(100*$freq)
@@ -67,11 +67,11 @@ foreach freq 5.8e9 5.0e9
   let idiv2 = -1000*i2
   let idiv16 = -1000*i16
   let swing = (inmax - inmin)/2
-  if $freq = 5.8e9
-    echo "ratio_5p8 = $&ratio"
-    echo "idd_div2_ma_5p8 = $&idiv2"
-    echo "idd_div16_ma_5p8 = $&idiv16"
-    echo "in_peak_v_5p8 = $&swing"
+  if $freq = 5.9e9
+    echo "ratio_5p9 = $&ratio"
+    echo "idd_div2_ma_5p9 = $&idiv2"
+    echo "idd_div16_ma_5p9 = $&idiv16"
+    echo "in_peak_v_5p9 = $&swing"
   else
     echo "ratio_5p0 = $&ratio"
     echo "idd_div2_ma_5p0 = $&idiv2"

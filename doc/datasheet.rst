@@ -57,8 +57,8 @@ Testbench                      CPU seconds (tt)   Note
 lock (whole loop, 62 cycles)   1865               pre-run 86, main run 1779
 lock on the settling top       838                Verilog-A oscillator and divider
 lock on the behavioural top    555
-``benches/qvco.sp``            508                estimated tank loads
-``benches/div_toggle.sp``      233
+``benches/qvco.sp``            1231               real tank loads
+``benches/div_toggle.sp``      146
 ``benches/cp.sp``              109
 ``benches/refbuf.sp``          42
 ``benches/refbuf_quiet.sp``    31 to 43
@@ -71,9 +71,11 @@ Oscillator
 ========================================== ================= ============================
 Figure                                     Value             Testbench
 ========================================== ================= ============================
-Band over 16 codes, Vtune 0.30 to 0.70 VDD 4.736 to 5.288 GHz ``benches/qvco.sp``
-Least overlap of adjacent codes            60.1 %            ``benches/qvco.sp``
-Largest bank step at 0.50 VDD              36.4 MHz          ``benches/qvco.sp``
+Band over 16 codes, Vtune 0.30 to 0.70 VDD 4.714 to 5.259 GHz ``benches/qvco.sp``
+Code 0 at 0.80 VDD                         5.271 GHz         ``benches/qvco.sp``
+Least overlap of adjacent codes            60.4 %            ``benches/qvco.sp``
+Largest bank step at 0.50 VDD              35.9 MHz          ``benches/qvco.sp``
+Least single-ended tank amplitude          0.538 V pk        ``benches/qvco.sp``
 Kvco at 0.30, 0.50, 0.70 VDD (code 7)      109, 229, 133     ``benches/qvco_kvco.sp``
                                            MHz/V
 Codes 0, 7, 15 at 0.50 VDD                 5.236, 5.003,     ``benches/qvco_quad.sp``
@@ -88,13 +90,34 @@ Frequency at 50 and 200 steps a cycle      4.9642,           ``benches/qvco_step
 (code 8)                                   4.9666 GHz
 ========================================== ================= ============================
 
-The range, overlap and step figures of this table were taken with an
-estimate of the divider and buffer loads on each tank node (20 fF each), not
-with the cells themselves. In the assembled loop with the real loads, code 7
-runs at 4.983 GHz and code 6 at 5.011 GHz at Vtune = 0.60 V (a scratch run of
-the analog top with the pump off, not a testbench). I leads Q by 90 degrees:
-``i_p`` peaks a quarter period before ``q_p``. The tuning curves are in
-``doc/plots/tuning.png``.
+``benches/qvco.sp`` holds the core, the coils, both divide-by-2 cells (the I
+one clocking the divide-by-16), both I/Q buffers into their serializer loads
+and the estimated wire loads. The other oscillator testbenches load each tank
+node with an estimate of 20 fF for the divider and 20 fF for the buffer. I
+leads Q by 90 degrees: ``i_p`` peaks a quarter period before ``q_p``. The
+tuning curves are in ``doc/plots/tuning.png``.
+
+The same range deck was run by hand at the slow and fast corners (copies of
+the deck with the corner's models, supply, temperature and coil Q), which are
+not yet in the sign-off configuration:
+
+========================= ========== ========== ==========
+Figure                    tt         slow       fast
+========================= ========== ========== ==========
+fmin (GHz)                4.714      4.776      4.641
+fmax (GHz)                5.259      5.392      5.106
+Least overlap (%)         60.4       55.3       65.2
+Largest bank step (MHz)   35.9       41.8       29.6
+Least amplitude (V pk)    0.538      0.510      0.554
+CPU seconds               1231       1240       1197
+========================= ========== ========== ==========
+
+The band moves the opposite way to the plan: up at the slow corner and down
+at the fast one, because the fixed device capacitance of the tank moves with
+the corner. The bank step misses its 40 MHz limit at the slow corner. The
+fitted bit weights are 1 : 2.07 : 4.23 : 8.54 instead of binary, and shorter
+plates for bits 1 to 3 brought the slow step to 39.0 MHz in a scratch run,
+which is not yet in the cell.
 
 Dividers
 --------
@@ -102,9 +125,9 @@ Dividers
 ========================================== ============ =========================
 Figure                                     Value        Testbench
 ========================================== ============ =========================
-Ratio at 5.8 GHz and at 5.0 GHz, 0.4 V pk  32 and 32    ``benches/div_toggle.sp``
-Divide-by-2 supply current at 5.8 GHz      1.52 mA      ``benches/div_toggle.sp``
-Divide-by-16 supply current at 5.8 GHz     0.096 mA     ``benches/div_toggle.sp``
+Ratio at 5.9 GHz and at 5.0 GHz, 0.4 V pk  32 and 32    ``benches/div_toggle.sp``
+Divide-by-2 supply current at 5.9 GHz      1.52 mA      ``benches/div_toggle.sp``
+Divide-by-16 supply current at 5.9 GHz     0.097 mA     ``benches/div_toggle.sp``
 ========================================== ============ =========================
 
 The divide-by-2 needs at least about 0.4 V peak on each tank node. At 0.25 V

@@ -46,8 +46,10 @@ First review
      - high
      - A 64-cycle timeout on every count request. Both dividers toggle to the
        oscillator's highest frequency plus 10%.
-     - ``benches/div_toggle.sp`` divides by 32 at 5.8 GHz and at 5.0 GHz (tt,
-       schematic). The timeouts wait as ``pll_ctrl``.
+     - ``benches/div_toggle.sp`` divides by 32 at 5.9 GHz and at 5.0 GHz (tt,
+       schematic), above 1.1 times the 5.271 GHz of code 0 at 0.80 VDD. The
+       slow corner needs 6.0 GHz (code 0 at 5.406 GHz there), which a hand
+       run of the deck also divided. The timeouts wait as ``pll_ctrl``.
    * - R4
      - An NMOS varactor with its gate on the tank and its diffusions on Vtune
        sits in strong inversion over most of the window, so Kvco collapses at
@@ -72,7 +74,8 @@ First review
      - medium
      - Every MIM of the tank is in the bank, so the MIM corner moves the band
        by about 1%. LSB about 1.15% of the tank.
-     - ``benches/qvco.sp`` at tt. Waits as ``bohquadsampler:spec:range_low``,
+     - ``benches/qvco.sp`` at tt, and by hand at slow and fast, where the bank
+       step reads 41.8 MHz. Waits as ``bohquadsampler:spec:range_low``,
        ``range_high``, ``code_overlap`` and ``bank_step``.
    * - R7
      - With the reference stopped, the self-biased input inverter rests at its

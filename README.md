@@ -34,11 +34,11 @@ from extracted layout or from the phase-domain model, which is not built yet.
 | Largest PFD phase error, last ten reference cycles | 8.67 ps | at most 20 ps | same run, 62 reference cycles (0.41 us), 1865 CPU s |
 | Same, Verilog-A oscillator and divider, transistors elsewhere | 8.40 ps | at most 20 ps | lock testbench on `spice/pll_settle.spice`, schematic |
 | Same, behavioural loop | 4.55 ps | at most 20 ps | lock testbench on `spice/pll_behav.spice`, model |
-| Oscillator band, 16 codes, Vtune 0.30 to 0.70 VDD | 4.736 to 5.288 GHz | 4.90 and 5.10 GHz inside | `benches/qvco.sp`, schematic with estimated tank loads |
-| Largest bank step, least code overlap | 36.4 MHz, 60.1 % | 40 MHz, 25 % | `benches/qvco.sp`, schematic with estimated tank loads |
+| Oscillator band, 16 codes, Vtune 0.30 to 0.70 VDD | 4.714 to 5.259 GHz | 4.90 and 5.10 GHz inside | `benches/qvco.sp`, schematic |
+| Largest bank step, least code overlap | 35.9 MHz, 60.4 % | 40 MHz, 25 % | `benches/qvco.sp`, schematic |
 | Kvco at 0.30, 0.50, 0.70 VDD | 109, 229, 133 MHz/V | | `benches/qvco_kvco.sp`, schematic |
 | I-to-Q phase at codes 0, 7, 15 | +90.37, +90.22, +90.02 deg | | `benches/qvco_quad.sp`, schematic, k = 0, no mismatch |
-| Divide-by-32 at 5.8 GHz and 5.0 GHz | 32, 32 | | `benches/div_toggle.sp`, schematic |
+| Divide-by-32 at 5.9 GHz and 5.0 GHz | 32, 32 | | `benches/div_toggle.sp`, schematic |
 | ref_clk edges in 10 us with the reference stopped | 0 | | `benches/refbuf_quiet.sp`, schematic |
 | Supply current, sum of the block testbenches | 20.6 mA (24.7 mW) | 35 mW | sum of the tt block testbenches in `doc/datasheet.rst`, schematic, not a loop run |
 
