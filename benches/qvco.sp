@@ -13,14 +13,8 @@ qvco range: every bank code at vtune 0.30, 0.50 and 0.70 vdd, loaded by both div
 .include ../spice/coil_pair.spice
 .include ../spice/serin_load.spice
 .include ../spice/wires.spice
+.include ../spice/div16_input_load.spice
 
-* clock-input gates of the first divide-by-16 stage, as on the q divider in the loop
-.subckt div16_input_load vdd vss clk
-xm_latch vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm_precharge vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm_evaluate vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm_output vss clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-.ends div16_input_load
 
 * supplies and bias
 vdd vdd 0 {vdd}

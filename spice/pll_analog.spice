@@ -1,6 +1,8 @@
 * analog top of the pll: every leaf on transistors, joined with the coils and the estimated wire loads
 * the logic-level inputs stand for pll_ctrl's outputs and are driven through kit buffers
 
+.include div16_input_load.spice
+
 .subckt pll_analog vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi comp_lo
 + bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset
 
@@ -61,10 +63,3 @@ xw_buf vss i_p i_n q_p q_n wires_iqbuf
 .ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
 .ends pll_analog
 
-* clock-input gates of the first divide-by-16 stage, so the q-side divider sees the i side's load
-.subckt div16_input_load vdd vss clk
-xm_latch vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm_precharge vdd clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm_evaluate vss clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm_output vss clk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-.ends div16_input_load
