@@ -54,6 +54,10 @@ def differential(positive, negative):
     return np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
 
 
+def _nearest(edges, targets):
+    return edges[np.abs(edges[None, :] - targets[:, None]).argmin(axis=1)]
+
+
 def _wrap(delay, cycle):
     return delay - cycle * np.round(delay / cycle)
 
@@ -67,8 +71,7 @@ def iq_phase_deg(t, i, q, level=0.0, start=None, stop=None):
 
     # pair each inner I edge with the nearest Q edge, so no pair reaches past the window
     inner = i_edges[1:-1]
-    nearest = q_edges[np.abs(q_edges[None, :] - inner[:, None]).argmin(axis=1)]
-    delays = _wrap(nearest - inner, cycle)
+    delays = _wrap(_nearest(q_edges, inner) - inner, cycle)
     return float(np.mean(delays) / cycle * 360.0)
 
 
@@ -81,8 +84,7 @@ def pfd_errors(t, ref, div, level, start=None, stop=None):
     div_edges = crossings(t, div, level, "rise", start, stop)
     _need(ref_edges, 1, "PFD error, ref_clk")
     _need(div_edges, 1, "PFD error, div_clk")
-    nearest = div_edges[np.abs(div_edges[None, :] - ref_edges[:, None]).argmin(axis=1)]
-    return ref_edges, nearest - ref_edges
+    return ref_edges, _nearest(div_edges, ref_edges) - ref_edges
 
 
 def worst(values, key=abs, largest=True):
