@@ -29,6 +29,11 @@ vconv vconv 0 {vdd}
 iconv vconv nconv 50u
 xconv nconv nconv vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
+* the core's vlow ladder, three 200k segments from vvar to vss
+xladder1 vvar ladder1 vss rppd w=0.5e-6 l=387e-6 m=1 b=0
+xladder2 ladder1 ladder2 vss rppd w=0.5e-6 l=387e-6 m=1 b=0
+xladder3 ladder2 vss vss rppd w=0.5e-6 l=387e-6 m=1 b=0
+
 * estimated gate loads on the lines
 cvco nbias_vco 0 1p
 ccml nbias_cml 0 0.2p

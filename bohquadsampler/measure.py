@@ -10,6 +10,10 @@ def _window(t, v, start, stop):
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1:
         raise MeasureError(f"time and signal differ in shape ({t.shape} and {v.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("time or signal holds a value that is not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
     keep = np.ones(t.shape, dtype=bool)
     if start is not None:
         keep &= t >= start
@@ -76,15 +80,47 @@ def iq_phase_deg(t, i, q, level=0.0, start=None, stop=None):
 
 
 def quadrature_error_deg(phase_deg):
-    return abs(abs(phase_deg) - 90.0)
+    # signed against I leading Q, so the opposite order fails instead of reading as a small error
+    if not np.isfinite(phase_deg):
+        raise MeasureError(f"I/Q phase is {phase_deg}")
+    if not 0.0 < phase_deg < 180.0:
+        raise MeasureError(f"Q leads I (I-to-Q phase {phase_deg:+.2f} deg); I must lead Q")
+    return float(phase_deg - 90.0)
+
+
+def _reference_periods(edges):
+    # each reference edge owns the time from halfway after the previous edge to halfway before the next
+    middle = (edges[1:] + edges[:-1]) / 2
+    first = edges[0] - (edges[1] - edges[0]) / 2
+    last = edges[-1] + (edges[-1] - edges[-2]) / 2
+    return np.concatenate(([first], middle)), np.concatenate((middle, [last]))
 
 
 def pfd_errors(t, ref, div, level, start=None, stop=None):
     ref_edges = crossings(t, ref, level, "rise", start, stop)
     div_edges = crossings(t, div, level, "rise", start, stop)
-    _need(ref_edges, 1, "PFD error, ref_clk")
+    _need(ref_edges, 2, "PFD error, ref_clk")
     _need(div_edges, 1, "PFD error, div_clk")
-    return ref_edges, _nearest(div_edges, ref_edges) - ref_edges
+
+    # exactly one divider edge in each reference period
+    lower, upper = _reference_periods(ref_edges)
+    first = np.searchsorted(div_edges, lower, "left")
+    counts = np.searchsorted(div_edges, upper, "left") - first
+    wrong = np.flatnonzero(counts != 1)
+    if len(wrong):
+        index = wrong[0]
+        found = "no div_clk edge" if counts[index] == 0 else f"{counts[index]} div_clk edges"
+        raise MeasureError(f"PFD error: {found} in the reference period at {ref_edges[index]:.4e} s, "
+                           "expected exactly one (wrong divide ratio or a missing edge)")
+    return ref_edges, div_edges[first] - ref_edges
+
+
+def oscillator_cycles(t, tank, div, div_level, tank_level=0.0, start=None, stop=None):
+    div_edges = crossings(t, div, div_level, "rise", start, stop)
+    tank_edges = crossings(t, tank, tank_level, "rise", start, stop)
+    _need(div_edges, 2, "oscillator cycles, div_clk")
+    _need(tank_edges, 1, "oscillator cycles, tank")
+    return div_edges[:-1], np.diff(np.searchsorted(tank_edges, div_edges, "left"))
 
 
 def worst(values, key=abs, largest=True):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from bohquadsampler.measure import (
-    MeasureError, crossings, differential, frequency, iq_phase_deg, period, pfd_errors,
+    MeasureError, crossings, differential, frequency, iq_phase_deg, oscillator_cycles, period, pfd_errors,
     quadrature_error_deg, worst,
 )
 
@@ -49,6 +49,18 @@ def test_too_few_edges():
         crossings(t, v, 0.0, "up")
 
 
+def test_garbled_waveform():
+    t, v = wave(cycles=3)
+    broken = v.copy()
+    broken[40] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        crossings(t, broken, 0.0)
+    with pytest.raises(MeasureError, match="backwards"):
+        crossings(t[::-1], v, 0.0)
+    with pytest.raises(MeasureError, match="differ in shape"):
+        crossings(t, v[:-1], 0.0)
+
+
 def test_differential():
     np.testing.assert_allclose(differential([1.0, 0.5], [0.2, 0.5]), [0.8, 0.0])
 
@@ -59,8 +71,21 @@ def test_iq_phase(lag_deg):
     _, q = wave(shift_deg=-lag_deg)
     assert iq_phase_deg(t, i, q) == pytest.approx(lag_deg, abs=0.01)
     assert iq_phase_deg(t, q, i) == pytest.approx(-lag_deg, abs=0.01)
-    assert quadrature_error_deg(iq_phase_deg(t, i, q)) == pytest.approx(abs(lag_deg - 90.0), abs=0.01)
-    assert quadrature_error_deg(iq_phase_deg(t, q, i)) == pytest.approx(abs(lag_deg - 90.0), abs=0.01)
+    assert quadrature_error_deg(iq_phase_deg(t, i, q)) == pytest.approx(lag_deg - 90.0, abs=0.01)
+
+
+@pytest.mark.parametrize("lag_deg", [90.0, 89.8, 30.0])
+def test_q_leading_fails(lag_deg):
+    t, i = wave()
+    _, q = wave(shift_deg=-lag_deg)
+    with pytest.raises(MeasureError, match="Q leads I"):
+        quadrature_error_deg(iq_phase_deg(t, q, i))
+
+
+@pytest.mark.parametrize("phase_deg", [0.0, 180.0, -90.2, 270.0, float("nan")])
+def test_quadrature_error_refuses_other_orders(phase_deg):
+    with pytest.raises(MeasureError):
+        quadrature_error_deg(phase_deg)
 
 
 def test_iq_phase_differential():
@@ -93,9 +118,39 @@ def test_pfd_error_sign():
 
 
 def test_pfd_error_needs_edges():
-    t = np.arange(0, 10e-9, 1e-12)
+    t = np.arange(0, 15e-9, 1e-12)
     with pytest.raises(MeasureError, match="div_clk"):
         pfd_errors(t, square(t, 1e-9, 6.4e-9), np.zeros_like(t), 0.6)
+    with pytest.raises(MeasureError, match="ref_clk"):
+        pfd_errors(t, square(t, 1e-9, 6.4e-9), square(t, 1.1e-9, 6.4e-9), 0.6, stop=7e-9)
+
+
+def test_pfd_error_doubled_divider():
+    cycle = 6.4e-9
+    t = np.arange(0, 6 * cycle, 1e-12)
+    with pytest.raises(MeasureError, match="2 div_clk edges in the reference period"):
+        pfd_errors(t, square(t, 1e-9, cycle), square(t, 1.05e-9, cycle / 2), 0.6)
+
+
+def test_pfd_error_missing_edge():
+    cycle = 6.4e-9
+    t = np.arange(0, 6 * cycle, 1e-12)
+    div = square(t, 1.05e-9, cycle)
+    div[(t > 1e-9 + 2.5 * cycle) & (t < 1e-9 + 3.7 * cycle)] = 0.0
+    with pytest.raises(MeasureError, match="no div_clk edge in the reference period at 2.02"):
+        pfd_errors(t, square(t, 1e-9, cycle), div, 0.6)
+
+
+def test_oscillator_cycles():
+    cycle = 1 / F_TEST
+    t, tank = wave(cycles=32 * 4 + 10)
+    times, counts = oscillator_cycles(t, tank, square(t, 0.3 * cycle, 32 * cycle), 0.6)
+    assert counts.tolist() == [32, 32, 32, 32]
+    np.testing.assert_allclose(times, 0.3 * cycle + 10e-12 + np.arange(4) * 32 * cycle, atol=1e-15)
+    _, counts = oscillator_cycles(t, tank, square(t, 0.3 * cycle, 16 * cycle), 0.6)
+    assert set(counts.tolist()) == {16}
+    with pytest.raises(MeasureError, match="oscillator cycles, div_clk"):
+        oscillator_cycles(t, tank, square(t, 0.3 * cycle, 200 * cycle), 0.6)
 
 
 def test_worst_both_orders():

@@ -157,14 +157,14 @@ C {sg13g2_pr/rppd.sym} 1480 600 0 0 {name=RM2 w=0.5e-6 l=155e-6 model=rppd body=
 C {lab_pin.sym} 1480 570 0 0 {name=l93 lab=vmid}
 C {lab_pin.sym} 1480 630 0 0 {name=l94 lab=foot}
 T {80k, matches RM1} 1520 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RV1 w=0.5e-6 l=38.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RV1 w=0.5e-6 l=30.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 200 830 0 0 {name=l96 lab=vvar}
-T {vvar top, 38.9u of the 388.8u string, 0.90 vdd for the varactor} 240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RV2 w=0.5e-6 l=349.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vvar top, 30.5u of the 388.8u string, 0.90 vdd under the core's 600k ladder} 240 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RV2 w=0.5e-6 l=358.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l97 lab=vvar}
 C {lab_pin.sym} 520 830 0 0 {name=l98 lab=foot}
-T {vvar is about vdd x l(RV2)/388.8u. to change it, move length between RV1 and RV2 and keep the sum at 388.8u} 560 840 0 0 0.15 0.15 {}
+T {unloaded, vvar is vdd x l(RV2)/388.8u. to change it, move length between RV1 and RV2 and keep the sum at 388.8u} 560 840 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 800 0 0 {name=RR1 w=0.5e-6 l=291.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 770 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 840 830 0 0 {name=l100 lab=vref}

@@ -135,30 +135,30 @@ C {lab_pin.sym} 1620 230 0 0 {name=l78 lab=up_node}
 C {lab_pin.sym} 1580 200 0 0 {name=l79 lab=pcas}
 C {lab_pin.sym} 1620 200 0 0 {name=l80 lab=vdd}
 T {up cascode} 1660 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=M21 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=M21 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 0 {name=l81 lab=up_node}
 C {lab_pin.sym} 120 430 0 0 {name=l82 lab=vtune}
-C {lab_pin.sym} 80 400 0 0 {name=l83 lab=up_b}
+C {lab_pin.sym} 80 400 0 0 {name=l83 lab=up_sw}
 C {lab_pin.sym} 120 400 0 0 {name=l84 lab=vdd}
-T {up switch to vtune} 160 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M22 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up switch to vtune, 16u keeps the drop near 50 mV at 0.7 VDD at slow} 160 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=M22 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l85 lab=up_node}
 C {lab_pin.sym} 620 430 0 0 {name=l86 lab=dummy}
-C {lab_pin.sym} 580 400 0 0 {name=l87 lab=up}
+C {lab_pin.sym} 580 400 0 0 {name=l87 lab=up_dummy}
 C {lab_pin.sym} 620 400 0 0 {name=l88 lab=vdd}
-T {up switch to the dummy node} 660 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M23 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {up switch to the dummy node, as M21} 660 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 400 0 0 {name=M23 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 370 0 0 {name=l89 lab=vtune}
 C {lab_pin.sym} 1120 430 0 0 {name=l90 lab=dn_node}
-C {lab_pin.sym} 1080 400 0 0 {name=l91 lab=dn_sharp}
+C {lab_pin.sym} 1080 400 0 0 {name=l91 lab=dn_sw}
 C {lab_pin.sym} 1120 400 0 0 {name=l92 lab=vss}
-T {dn switch to vtune, gated from dn_b through M35/M36} 1160 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn switch to vtune, 16u like M21 so both drivers see one load} 1160 380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=M24 l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l93 lab=dummy}
 C {lab_pin.sym} 1620 430 0 0 {name=l94 lab=dn_node}
-C {lab_pin.sym} 1580 400 0 0 {name=l95 lab=dn_b}
+C {lab_pin.sym} 1580 400 0 0 {name=l95 lab=dn_dummy}
 C {lab_pin.sym} 1620 400 0 0 {name=l96 lab=vss}
-T {dn switch to the dummy node} 1660 380 0 0 0.15 0.15 {}
+T {dn switch to the dummy node, as M23} 1660 380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 600 0 0 {name=M25 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 570 0 0 {name=l97 lab=mirror}
 C {lab_pin.sym} 120 630 0 0 {name=l98 lab=tail}
@@ -223,15 +223,99 @@ C {sg13g2_pr/cap_cmim.sym} 100 1200 0 0 {name=C1 model=cap_cmim w=18.2e-6 l=18.2
 C {lab_pin.sym} 100 1170 0 0 {name=l137 lab=dummy}
 C {lab_pin.sym} 100 1230 0 0 {name=l138 lab=vss}
 T {0.5 pF holds the dummy node through single-sided pulses} 160 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1000 0 0 {name=M35 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 970 0 0 {name=l139 lab=vdd}
-C {lab_pin.sym} 1120 1030 0 0 {name=l140 lab=dn_sharp}
-C {lab_pin.sym} 1080 1000 0 0 {name=l141 lab=dn_b}
-C {lab_pin.sym} 1120 1000 0 0 {name=l142 lab=vdd}
-T {local dn from dn_b. the pfd's dn rises in about 70 ps against 30 ps on dn_b, and the late turn-on of the dn switch left 5.6 fC of net up charge a cycle, so dn itself is left unloaded} 1160 980 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 0 {name=l143 lab=dn_sharp}
-C {lab_pin.sym} 1620 1030 0 0 {name=l144 lab=vss}
-C {lab_pin.sym} 1580 1000 0 0 {name=l145 lab=dn_b}
-C {lab_pin.sym} 1620 1000 0 0 {name=l146 lab=vss}
-T {local dn inverter, 2:1 for equal edges} 1660 980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=M35 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1370 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 120 1430 0 0 {name=l202 lab=up_sw}
+C {lab_pin.sym} 80 1400 0 0 {name=l203 lab=up}
+C {lab_pin.sym} 120 1400 0 0 {name=l204 lab=vdd}
+T {up switch driver from up, one stage like every switch} 160 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 0 {name=l205 lab=up_sw}
+C {lab_pin.sym} 620 1430 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 580 1400 0 0 {name=l207 lab=up}
+C {lab_pin.sym} 620 1400 0 0 {name=l208 lab=vss}
+T {up switch driver} 660 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1400 0 0 {name=M37 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1370 0 0 {name=l209 lab=vdd}
+C {lab_pin.sym} 1120 1430 0 0 {name=l210 lab=up_dummy}
+C {lab_pin.sym} 1080 1400 0 0 {name=l211 lab=up_b}
+C {lab_pin.sym} 1120 1400 0 0 {name=l212 lab=vdd}
+T {dummy up driver, loads up_b as M35 loads up} 1160 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l213 lab=up_dummy}
+C {lab_pin.sym} 1620 1430 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1580 1400 0 0 {name=l215 lab=up_b}
+C {lab_pin.sym} 1620 1400 0 0 {name=l216 lab=vss}
+T {dummy up driver} 1660 1380 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1600 0 0 {name=M39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1570 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 120 1630 0 0 {name=l218 lab=dn_sw}
+C {lab_pin.sym} 80 1600 0 0 {name=l219 lab=dn_b}
+C {lab_pin.sym} 120 1600 0 0 {name=l220 lab=vdd}
+T {dn switch driver from dn_b, same size as M35} 160 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1600 0 0 {name=M40 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1570 0 0 {name=l221 lab=dn_sw}
+C {lab_pin.sym} 620 1630 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 580 1600 0 0 {name=l223 lab=dn_b}
+C {lab_pin.sym} 620 1600 0 0 {name=l224 lab=vss}
+T {dn switch driver} 660 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1600 0 0 {name=M41 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1570 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 1120 1630 0 0 {name=l226 lab=dn_dummy}
+C {lab_pin.sym} 1080 1600 0 0 {name=l227 lab=dn}
+C {lab_pin.sym} 1120 1600 0 0 {name=l228 lab=vdd}
+T {dummy dn driver, loads dn as M39 loads dn_b} 1160 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=M42 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l229 lab=dn_dummy}
+C {lab_pin.sym} 1620 1630 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 1580 1600 0 0 {name=l231 lab=dn}
+C {lab_pin.sym} 1620 1600 0 0 {name=l232 lab=vss}
+T {dummy dn driver} 1660 1580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1800 0 0 {name=M43 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1770 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 120 1830 0 0 {name=l234 lab=up_sw}
+C {lab_pin.sym} 80 1800 0 0 {name=l235 lab=up_dummy}
+C {lab_pin.sym} 120 1800 0 0 {name=l236 lab=vdd}
+T {cross-coupled with M45/M46, as strong as the driver so both gates cross together} 160 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1800 0 0 {name=M44 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l237 lab=up_sw}
+C {lab_pin.sym} 620 1830 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 580 1800 0 0 {name=l239 lab=up_dummy}
+C {lab_pin.sym} 620 1800 0 0 {name=l240 lab=vss}
+T {cross-coupled pair} 660 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1800 0 0 {name=M45 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1770 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1120 1830 0 0 {name=l242 lab=up_dummy}
+C {lab_pin.sym} 1080 1800 0 0 {name=l243 lab=up_sw}
+C {lab_pin.sym} 1120 1800 0 0 {name=l244 lab=vdd}
+T {cross-coupled pair} 1160 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M46 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1770 0 0 {name=l245 lab=up_dummy}
+C {lab_pin.sym} 1620 1830 0 0 {name=l246 lab=vss}
+C {lab_pin.sym} 1580 1800 0 0 {name=l247 lab=up_sw}
+C {lab_pin.sym} 1620 1800 0 0 {name=l248 lab=vss}
+T {cross-coupled pair} 1660 1780 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2000 0 0 {name=M47 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1970 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 120 2030 0 0 {name=l250 lab=dn_sw}
+C {lab_pin.sym} 80 2000 0 0 {name=l251 lab=dn_dummy}
+C {lab_pin.sym} 120 2000 0 0 {name=l252 lab=vdd}
+T {cross-coupled with M49/M50, same as the up pair} 160 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=M48 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 0 {name=l253 lab=dn_sw}
+C {lab_pin.sym} 620 2030 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 580 2000 0 0 {name=l255 lab=dn_dummy}
+C {lab_pin.sym} 620 2000 0 0 {name=l256 lab=vss}
+T {cross-coupled pair} 660 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2000 0 0 {name=M49 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1970 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} 1120 2030 0 0 {name=l258 lab=dn_dummy}
+C {lab_pin.sym} 1080 2000 0 0 {name=l259 lab=dn_sw}
+C {lab_pin.sym} 1120 2000 0 0 {name=l260 lab=vdd}
+T {cross-coupled pair} 1160 1980 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 0 {name=l261 lab=dn_dummy}
+C {lab_pin.sym} 1620 2030 0 0 {name=l262 lab=vss}
+C {lab_pin.sym} 1580 2000 0 0 {name=l263 lab=dn_sw}
+C {lab_pin.sym} 1620 2000 0 0 {name=l264 lab=vss}
+T {cross-coupled pair} 1660 1980 0 0 0.15 0.15 {}

@@ -209,18 +209,18 @@ C {lab_pin.sym} 920 690 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 920 660 0 0 {name=l128 lab=vss}
 T {drives a pump switch} 940 650 0 0 0.2 0.2 {}
 T {reset} 1300 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=MR1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -500 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -530 0 0 {name=l129 lab=vdd}
 C {lab_pin.sym} 1280 -500 0 0 {name=l130 lab=up_b}
 C {lab_pin.sym} 1320 -470 0 0 {name=l131 lab=rp}
 C {lab_pin.sym} 1320 -500 0 0 {name=l132 lab=vdd}
-T {and of the final outputs, so a lagging pulse is full before reset} 1340 -510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -380 0 0 {name=MR2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {and of the final outputs, so a lagging pulse is full before reset; 2u, half of the nor's pull-up} 1340 -510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -380 0 0 {name=MR2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -410 0 0 {name=l133 lab=rp}
 C {lab_pin.sym} 1280 -380 0 0 {name=l134 lab=dn_b}
 C {lab_pin.sym} 1320 -350 0 0 {name=l135 lab=rst}
 C {lab_pin.sym} 1320 -380 0 0 {name=l136 lab=vdd}
-T {series pull-up} 1340 -390 0 0 0.2 0.2 {}
+T {series pull-up, half of the nor's pull-up} 1340 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -260 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -290 0 0 {name=l137 lab=rst}
 C {lab_pin.sym} 1280 -260 0 0 {name=l138 lab=up_b}
@@ -233,3 +233,15 @@ C {lab_pin.sym} 1280 -140 0 0 {name=l142 lab=dn_b}
 C {lab_pin.sym} 1320 -110 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1320 -140 0 0 {name=l144 lab=vss}
 T {nor pull-down} 1340 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MR5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -530 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 1680 -500 0 0 {name=l146 lab=dn_b}
+C {lab_pin.sym} 1720 -470 0 0 {name=l147 lab=rq}
+C {lab_pin.sym} 1720 -500 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -380 0 0 {name=MR6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 -410 0 0 {name=l149 lab=rq}
+C {lab_pin.sym} 1680 -380 0 0 {name=l150 lab=up_b}
+C {lab_pin.sym} 1720 -350 0 0 {name=l151 lab=rst}
+C {lab_pin.sym} 1720 -380 0 0 {name=l152 lab=vdd}
+T {second pull-up stack in the opposite order, so up_b and dn_b each drive one top and one bottom gate} 1740 -510 0 0 0.2 0.2 {}
+T {series pull-up} 1740 -390 0 0 0.2 0.2 {}

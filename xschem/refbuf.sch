@@ -81,27 +81,27 @@ C {lab_pin.sym} 1020 -270 0 0 {name=l43 lab=sn}
 C {lab_pin.sym} 1020 -300 0 0 {name=l44 lab=vss}
 T {feedback, sets the rising threshold near 0.81 V} 1040 -310 0 0 0.2 0.2 {}
 T {output drivers} 1300 -640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -540 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -540 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -570 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1280 -540 0 0 {name=l46 lab=x2}
 C {lab_pin.sym} 1320 -510 0 0 {name=l47 lab=x3}
 C {lab_pin.sym} 1320 -540 0 0 {name=l48 lab=vdd}
-T {light load on the trigger} 1340 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -420 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u, sharp input edge for the last stage, still a light load on the trigger} 1340 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -420 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -450 0 0 {name=l49 lab=x3}
 C {lab_pin.sym} 1280 -420 0 0 {name=l50 lab=x2}
 C {lab_pin.sym} 1320 -390 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 1320 -420 0 0 {name=l52 lab=vss}
-T {light load on the trigger} 1340 -430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1u, as M11} 1340 -430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M13 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -330 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 1280 -300 0 0 {name=l54 lab=x3}
 C {lab_pin.sym} 1320 -270 0 0 {name=l55 lab=ref_clk}
 C {lab_pin.sym} 1320 -300 0 0 {name=l56 lab=vdd}
-T {drives 30 fF with wire} 1340 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u, drives 30 fF with wire and the pfd with an edge like the divider's, which sets the static phase offset} 1340 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -180 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -210 0 0 {name=l57 lab=ref_clk}
 C {lab_pin.sym} 1280 -180 0 0 {name=l58 lab=x3}
 C {lab_pin.sym} 1320 -150 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1320 -180 0 0 {name=l60 lab=vss}
-T {drives 30 fF with wire} 1340 -190 0 0 0.2 0.2 {}
+T {2u, as M13} 1340 -190 0 0 0.2 0.2 {}

@@ -30,3 +30,16 @@ balanced with symmetric gate edges (0.02 fC), but the pfd's up and dn rise in ab
 switch in about 30 ps, and the DN switch, whose source rests at 0.41 V, turned on late on the slow dn edge.
 The DN switch to vtune (M23) is now driven from dn_b through a local inverter (M35, M36), so both switches to
 vtune move on fast edges and the net charge falls to 1.8 fC DN. The dn pin is left unloaded.
+
+Unequal switch drive left a static phase offset
+-----------------------------------------------
+
+The local inverter on dn_b fixed the late DN edge but put one stage more in the DN path than in the UP path, and its 4 um NMOS switch against the 8 um PMOS on up_b gave unequal charge injection. The loop settled 7.6 ps off zero, and a hand run of the PFD driving this pump at 0.50 VDD (tt) left -2.0 fC a cycle with the two clocks aligned. One inverter on the rising output in place of the direct up_b drive still left -0.96 fC, because the PFD's up rises in about 70 ps while dn_b falls in about 35 ps, so the two inverters switched 14 ps apart.
+
+Every switch, main and dummy, is now driven by its own inverter (M35 to M42, all 4u/2u) from one PFD output, so each PFD output carries the same load and each switch is one stage from the PFD. The main and dummy drivers of each side are cross-coupled by an equal pair (M43 to M50), which makes the main and dummy gates cross together whatever the edge rate at their inputs. The gate skew between the UP and DN switches fell to within 2 ps at tt and slow, and the charge a cycle with aligned clocks to -0.19 fC at tt and -0.59 fC at slow (``benches/pfd.sp``). The remaining charge is injection at the switch nodes and the current mismatch during the reset overlap.
+
+Switch drop at slow
+-------------------
+
+At slow (ss, 1.14 V, 125 C) the 8 um PMOS and 4 um NMOS switches dropped about 0.1 V at the window edges, which left the cascodes with 90 mV and gave an UP/DN mismatch of +2.0% at 0.30 VDD and -1.7% at 0.70 VDD. All four switches are now 16 um, which halves the drop. The mismatch over 0.30 to 0.70 VDD at slow fell to +0.84% and -1.18% (DC sweep with the bias block's reference current).
+

@@ -20,3 +20,18 @@ Complement skew
 ---------------
 
 The up_b and dn_b path (two inverters) and the up and dn path (pass gate and one inverter) differed by 29 ps at first, and by -23 ps after the complement inverter was enlarged for the reset. The pass gate was resized to 0.8 um and 1.6 um, which gives a skew within 1 ps at tt.
+
+Slow rising edge on up and dn
+-----------------------------
+
+The true outputs rise in about 70 ps at tt and 97 ps at slow, against 36 ps and 51 ps on the falling up_b and dn_b. The pass gate hands on the flip-flop's own set edge, which follows the input clock, while the complement path regenerates it through two inverters. A wider pass gate and set stack (Mu5, Mu6 and Mu9, Mu10 doubled) only brought the rise to 61 ps and moved up 24 ps ahead of up_b, so the PFD keeps its sizes and the pump's cross-coupled drivers take up the difference in edge rate.
+
+Reset stack loaded up_b and dn_b unequally
+------------------------------------------
+
+In the reset NOR, up_b drove the top device of the series pull-up and dn_b the bottom one, so the two outputs saw different Miller loads. At slow the dn path switched 1.2 ps later than the up path and the pump's switches turned off 2.7 ps apart. The pull-up is now two 2 um stacks in opposite order (MR1, MR2 and MR5, MR6), and the two paths match within 0.1 ps at tt and slow.
+
+Offset from unequal input edges
+-------------------------------
+
+Each flip-flop switches later on a slower input edge, so the PFD turns a difference in edge rate between ref and div into phase offset. With ideal ramps of 110 ps on ref and 80 ps on div (0 to 100%, 50% points aligned, 0.43 VDD, tt), the charge a cycle into the pump moved from -0.20 fC to -2.23 fC, about 0.3 ps of offset for each picosecond of difference. Input inverters in the PFD did not help (-2.17 fC), because they have the same dependence. In the pump bench, ref_clk from the reference buffer rose in 93 ps (10 to 90%) against 81 ps on div_clk from a kit buffer like the divider's output stage. The reference buffer's last two stages were doubled in width (4u/2u and 2u/1u), which brings ref_clk to 73 ps, and the static phase offset at tt to -2.4 ps. The offset now depends on the divider's output edge staying within about 10 ps of ref_clk's.

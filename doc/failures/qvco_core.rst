@@ -54,3 +54,53 @@ with their neighbours, while the same point run alone did not. The deck now
 issues ``reset`` before each point and applies the bank and Vtune settings
 after it. Code 0 at 0.50 VDD then reads 5.233 GHz in a sequence, as it does
 alone.
+
+Kvco peaked at mid window
+-------------------------
+
+With one varactor section on each tank node, biased at 0.90 VDD, Kvco at code
+7 (tt) was 109, 229 and 133 MHz/V at 0.30, 0.50 and 0.70 VDD. The C-V step of
+a single section is about 0.4 VDD wide at the tank swing, so its peak fell in
+the middle of the window and the loop bandwidth followed it. Each varactor is
+now two sections. The upper one (56u/0.25u) has its gate fed from vdd and
+covers the top of the window, and the lower one (48u/0.25u) is fed from vlow,
+which a ladder of three equal rppd segments sets to 2/3 of vvar (0.60 VDD). A
+sweep of one section at gate taps from 0.60 to 1.00 VDD showed the peak moving
+from 0.25 to 0.63 VDD, and the two taps were chosen from it. The range deck
+reads a largest-over-smallest Kvco of 1.10 to 1.20 over the three corners.
+
+Bank bits not binary
+--------------------
+
+The bank's bit weights ran 1 : 2.07 : 4.23 : 8.54, so the step from code 7
+to 8 was 1.24 LSB and set the largest step (41.8 MHz at slow). The plates of
+bits 1 to 3 were shortened so that each bit is twice the one below in
+frequency, and all four plates were then lengthened by 2.5% together to widen
+the band (see below).
+
+Band too narrow for the corners
+-------------------------------
+
+After the varactor split and the 20 fF extraction allowance on each tank
+node, the range deck read 4.736 to 5.282 GHz at slow and 4.613 to 5.041 GHz
+at fast. The coil could centre that band for 1% of margin at both ends of
+every corner only inside a 0.25% window of inductance, and the deck reads
+about 0.1% low (see the range bench notes), which left almost nothing. The
+cause is the MIM corner, which moves the whole bank span by 10% in opposite
+directions at slow and fast. The LSB plate was lengthened by 2.5% with the
+others, and the varactor sections by 8%, which raised the ratio of fast fmax
+to slow fmin from 1.064 to 1.068 against the 1.062 that the margins need.
+The coil was then set to 1.216 nH, and to 1.214 nH after the bank bias
+change below.
+
+Bank switches over the gate rating
+----------------------------------
+
+The range deck prints the largest terminal voltages of the tank-connected
+devices. An off bank switch had its drain and source held at vdd through
+20 kohm while its gate sat at vss, so the tank swing coupled through the
+plate took the gate-drain voltage to 1.67 V at tt and 1.78 V at fast. The
+SG13G2 process specification (section 2.1, NMOS) states VGS of at most
+1.65 V for the thin-oxide devices. The bank inverters now take their supply
+from vbank, a 40k + 40k divider at 0.5 VDD, so an off node rests at 0.5 VDD
+and its gate-drain voltage stays under 1.40 V at every corner.
