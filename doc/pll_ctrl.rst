@@ -1,12 +1,28 @@
 Control logic (pll_ctrl)
 ========================
 
-pll_ctrl is the synthesisable SystemVerilog controller of the loop. It runs on
-the logic clock, which is ``ref_clk`` divided by two (78.125 MHz), and holds the
-start-up sequencer, the bank search, lock detection, drift tracking and the
-register block. It is not built yet. This page gives the behaviour that the RTL
-and its testbench must have, including the rules that came out of the reviews
-of the plan.
+pll_ctrl is the synthesisable SystemVerilog controller of the loop, in
+``rtl/``. It runs on the logic clock, ``ref_clk`` divided by two
+(78.125 MHz), which is brought out as ``logic_clk``. It holds the start-up
+sequencer, the bank search, lock detection, drift tracking and the register
+block. Frequency counting and the reference watchdog run on ``div_clk``,
+because the logic clock stops with the reference.
+
+================================ ==============================================
+File                             Contents
+================================ ==============================================
+``pll_ctrl.sv``                  clock divider, resets, sequencer, registers
+``pll_ctrl_counter.sv``          count window, ``div_clk`` counter, handshake
+``pll_ctrl_watchdog.sv``         reference watchdog on ``div_clk``
+``pll_ctrl_pulse_check.sv``      UP and DN pulse width check
+``pll_ctrl_delay.sv``            delay line of the pulse check
+``pll_ctrl_sync.sv``             two-flop synchroniser
+``pll_ctrl_reset_sync.sv``       reset synchroniser, asynchronous assertion
+================================ ==============================================
+
+A Yosys ``synth`` of the RTL (generic gates, not mapped to the kit) gives
+1050 cells, of which 177 are flip-flops and 4 are kit delay cells (logic
+bench, ``synth_cells``).
 
 Ports
 -----
@@ -14,88 +30,293 @@ Ports
 ============== ===== ===== ==========================================================
 Port           Dir   Width Meaning
 ============== ===== ===== ==========================================================
-ref_clk        in    1     reference from ``refbuf``, divided by two inside
+ref_clk        in    1     reference from ``refbuf``, 156.25 MHz
 div_clk        in    1     divided oscillator, asynchronous to the logic clock
-rst_n          in    1     asynchronous reset, synchronous release
+rst_n          in    1     asynchronous reset, low active
 comp_hi        in    1     Vtune above 0.70 VDD, asynchronous
 comp_lo        in    1     Vtune below 0.30 VDD, asynchronous
-up, dn         in    1     PFD outputs, for the phase check of the lock detector
+up, dn         in    1     PFD outputs, for the pulse width check
 reg_addr       in    4     register address
 reg_wdata      in    8     register write data
 reg_we         in    1     register write strobe
-reg_rdata      out   8     register read data
+reg_rdata      out   8     register read data, one logic clock after the address
 logic_clk      out   1     the logic clock, which times the register port
-bank           out   4     bank code
-cp_trim        out   2     pump current trim, from a register
-bias_en        out   1     start-up sequence
-vco_en         out   1     start-up sequence, releases the divide-by-16 reset
-cp_en          out   1     start-up sequence
-preset         out   1     start-up sequence, parks Vtune at vmid
-locked         out   1     status, also in a register
-search_fail    out   1     status, also in a register
-ref_lost       out   1     status, also in a register
+bank           out   4     bank code, 0 is the highest frequency
+cp_trim        out   2     pump current trim, from the TRIM register
+bias_en        out   1     bias enable
+vco_en         out   1     oscillator enable, releases the divide-by-16 reset
+cp_en          out   1     pump enable
+preset         out   1     parks Vtune at vmid
+locked         out   1     lock declared
+search_fail    out   1     search failed, or a fourth count timeout after loop closure
+ref_lost       out   1     no reference since reset, or the watchdog has fired
 ============== ===== ===== ==========================================================
 
-The reference buffer's enable is a chip pin (``ref_en`` on the analog top) and
-never an output of pll_ctrl. The logic clock comes from ``ref_clk``, so a
-reference buffer held off by the logic would stop the clock that must turn it
-on. The logic testbench gates ``ref_clk`` with that pin.
+Every output comes straight from a flip-flop. The reference buffer's enable
+is a chip pin (``ref_en`` on the analog top) and never an output of pll_ctrl,
+because a reference buffer held off by the logic would stop the clock that
+must turn it on.
 
-Sequence
---------
+Clocks and resets
+-----------------
 
-After reset the sequencer enables the bias, starts the oscillator, runs the
-bank search with the pump off and Vtune preset to vmid, closes the loop from
-the chosen code, and declares lock. Frequency counting and the reference
-watchdog run in the ``div_clk`` domain. Counts cross into the logic clock by a
-toggle handshake with two-flop synchronisers, and every request has a timeout
-of 64 logic cycles. A timeout during the search sets ``search_fail``. A timeout
-in lock drops lock, opens the loop and searches again, at most three times.
+Three clocks are used. ``ref_clk`` clocks only the divide-by-two flip-flop.
+``logic_clk`` clocks the sequencer and the registers. ``div_clk`` clocks the
+counter and the watchdog. Three resets are derived from ``rst_n`` and the
+watchdog, each asserted at once and released on the second edge of its own
+clock.
+
+============ ============ =================================== ==========================================
+Reset        Clock        Asserted by                         Clears
+============ ============ =================================== ==========================================
+register     logic_clk    ``rst_n``                           registers, bank, bias_en, vco_en,
+                                                              search_fail, retry count
+core         logic_clk    ``rst_n`` or the watchdog           sequencer, locked, cp_en, preset (to 1),
+                                                              lock windows, hold-off, count handshake
+div          div_clk      ``rst_n``                           counter and watchdog
+============ ============ =================================== ==========================================
+
+``ref_lost`` is the inverted core reset. It is therefore high from reset
+until the logic clock has run for two cycles, and ``ref_lost`` reads high
+while ``ref_en`` is low at start-up.
+
+Registers
+---------
+
+The port is synchronous to ``logic_clk``. A write takes effect on the edge
+at which ``reg_we`` is sampled high. Reads are registered, so ``reg_rdata``
+shows the addressed register one edge after ``reg_addr`` is presented.
+Writes to read-only addresses are ignored and unused addresses read 0.
+
+======= ========== ====== ================================================= =======
+Address Name       Access Bits                                              Reset
+======= ========== ====== ================================================= =======
+0x0     CONTROL    rw     [0] restart (write 1, reads 0), [1] track_en      0x02
+0x1     TRIM       rw     [1:0] cp_trim                                     0x02
+0x2     STATUS     ro     [0] locked, [1] search_fail, [2] ref_lost,        0x04
+                          [3] drift_limit, [5:4] retries, [6] comp_hi,
+                          [7] comp_lo (synchronised)
+0x3     BANK       ro     [3:0] bank, [7:4] sequencer state                 0x08
+0x4     COUNT_LOW  ro     last count [7:0]                                  0x00
+0x5     COUNT_HIGH ro     [3:0] last count [11:8]                           0x00
+0x6     STEPS      ro     drift steps since reset, wrapping                 0x00
+======= ========== ====== ================================================= =======
+
+``cp_trim`` is one calibration register for every bank code. Every locked
+code runs at 5.000 GHz with the same total tank capacitance, so the
+oscillator gain in lock does not change with the code, and a trim that
+followed the code would add an error. The nominal trim is 2 (200 uA). A
+restart drops lock, clears the retry count and ``search_fail``, and runs the
+bank search again. ``track_en`` low blocks drift steps. The STATUS register
+can only be read while the logic clock runs, so the ``ref_lost`` pin is the
+status during a loss of the reference.
+
+Start-up sequence
+-----------------
+
+======= ============ ============================================================
+State   Name         Action
+======= ============ ============================================================
+0       START        entered from the core reset, skips what is already enabled
+1       BIAS         ``bias_en`` high, 64 logic cycles
+2       OSC          ``vco_en`` high with ``preset`` high and the pump off,
+                     64 logic cycles
+3       TRIAL        applies a trial code, 16 logic cycles of settling
+4       MEASURE      one count window of 1024 reference cycles
+5       CLOSE        ``preset`` low, ``cp_en`` high
+6       ACQUIRE      lock windows until lock or eight windows
+7       LOCKED       lock windows and drift tracking
+8       FAIL         loop open, ``preset`` high, waits for a restart
+======= ============ ============================================================
+
+After a loss of the reference the core reset returns the sequencer to
+START, and with bias and oscillator still enabled it goes straight to the
+bank search.
+
+Bank search
+-----------
+
+The search holds Vtune at the preset level (``preset`` high, pump off) and
+counts ``div_clk`` for 1024 reference cycles for each trial code. The target
+is 1024 counts (5.000 GHz), and one count is 4.88 MHz at the output. A
+successive approximation over the four bits finds the highest code whose
+count is at least the target. The two codes that bracket the target (that
+code and the next, or codes 14 and 15) are then counted again, and the
+nearer one is chosen. The search succeeds when the nearer code lies within
+half of the measured step between the two. Otherwise ``search_fail`` is set,
+the bank stops at the nearer code and the sequencer waits in FAIL with the
+loop open. A search takes six windows, about 41 us.
+
+Codes whose preset frequencies differ by less than one count are equal to
+the search, so the chosen code can be the second nearest by up to 4.88 MHz.
 
 Lock detection
 --------------
 
-Lock is declared after four windows of 256 reference cycles in which the
-``div_clk`` and ``ref_clk`` counts differ by at most one, and while no UP or DN
-pulse longer than 1 ns is seen in those windows. Lock is dropped on a count
-difference of two or on any UP or DN pulse longer than 1 ns. The counts alone
-cannot see a loop whose pump has failed with the output within 20 MHz of the
-target (0.92 counts a window at 18 MHz), so the phase check is required, and the
-count remains the coarse frequency check.
+Lock windows are 256 reference cycles (128 logic cycles). A window is good
+when its ``div_clk`` count is 255 to 257 and no UP or DN pulse longer than
+the pulse check threshold was seen in it. Lock is declared after four good
+windows in a row, and dropped on any bad window, after which the sequencer
+acquires again with the loop closed. A bank search follows eight windows
+without lock.
 
-If lock is not declared within eight windows after the loop closes, the bank
-search runs again.
+The count alone cannot see a loop whose pump has failed with the output
+within 20 MHz of the target (0.92 counts a window at 18 MHz), so the pulse
+check is required and the count remains the coarse frequency check.
+
+Pulse width check
+~~~~~~~~~~~~~~~~~
+
+UP and DN each feed a delay line and a flip-flop that is clocked by the
+delayed pulse and samples the pulse itself. A pulse still high one delay
+after it rose is therefore longer than the delay, and the flip-flop sets and
+holds until the next window clears it asynchronously. The two flags reach
+the logic clock through two-flop synchronisers and are read at the end of
+each window. A pulse close to the threshold can leave the flip-flop
+metastable, and the synchronisers absorb it. The delay line is one
+``sg13g2_dlygate4sd3_1`` and one ``sg13g2_dlygate4sd1_1``. Its rising delay
+is 0.80 ns at the slow Liberty corner (1.08 V, 125 C), 0.52 ns at typical
+and 0.36 ns at fast (1.32 V, -40 C), interpolated from the kit's Liberty
+tables for a 70 ps input edge, the next pin and 2 fF of wire on each stage.
+These figures are not simulated. The threshold is therefore under 1 ns at
+every corner, and it stays above the PFD's reset pulse (168 ps at tt) with
+the lock error of a few picoseconds. RTL simulation models the line as a
+0.52 ns delay.
+
+A drift step changes the frequency by one bank step at once, and the phase
+error that follows widens the PFD pulses to 0.40 ns in the drift case,
+against 0.23 ns elsewhere in that case and 0.168 ns in steady lock (a hand
+run of the testbench with a pulse monitor). That is longer than the fast
+corner's threshold. Windows that overlap the 2.01 us hold-off after a
+drift step are therefore judged on the count alone, and the pulse check
+returns with the first window that starts after the hold-off.
+
+A pulse that starts before a window and stays high through it is not seen
+by the check, because its delayed edge came before the clear. Such a pulse
+means ``div_clk`` or the reference has stopped, which the count timeout and
+the watchdog catch.
+
+Counts and timeouts
+-------------------
+
+The sequencer opens a window by raising a gate for a fixed number of logic
+cycles. The gate reaches ``div_clk`` through a two-flop synchroniser, the
+counter counts ``div_clk`` edges while it is high, and on its fall the count
+is held and an answer bit toggles. The toggle returns through a two-flop
+synchroniser, and the held count is read once it has changed. Both gate
+edges pass the same synchroniser, so the count is exact to one.
+
+Every window has a timeout of 64 logic cycles from the gate's fall. A
+timeout during the search sets ``search_fail`` and stops. A timeout in
+ACQUIRE or LOCKED drops lock, opens the loop (``cp_en`` low, ``preset``
+high) and searches again, at most three times. A fourth timeout sets
+``search_fail`` and stops. The retry count is cleared only by reset and by a
+restart, so an intermittent ``div_clk`` cannot keep the loop searching.
 
 Reference loss
 --------------
 
-The watchdog's ``ref_lost`` acts asynchronously. It clears ``locked``, forces
-``cp_en`` low and ``preset`` high, so that Vtune is parked at vmid while the
-reference is away, and it is released synchronously once the logic clock runs
-again. A bank search always follows the return of the reference, because the
-die temperature may have moved the oscillator by more than the varactor can
-recover from the old code. Drift steps stay blocked until lock is declared
-anew.
+The watchdog counts ``div_clk`` cycles between edges of a reference tick
+(``ref_clk`` divided by four, through a synchroniser). After 32 cycles
+without an edge it sets ``ref_lost``, which asserts the core reset without a
+clock. ``locked`` and ``cp_en`` fall and ``preset`` rises at once, so Vtune is
+parked at vmid while the reference is away. When the reference returns the
+watchdog clears, and the core reset is released on the second logic clock
+edge after that. The sequencer then starts a new bank search, because the
+die temperature may have moved the oscillator further than the varactor can
+recover from the old code. Drift steps need lock, so none is taken until
+lock is declared anew. The bank code, the trim and the enables are kept
+through the loss.
+
+The watchdog needs ``div_clk``. If the oscillator stops together with the
+reference, the outputs hold their last state until either returns.
 
 Drift tracking
 --------------
 
-While locked, ``comp_hi`` steps the bank one code down and ``comp_lo`` one code
-up, and the loop settles again. A drift step waits 2 us before the next one,
-and stops at code 0 or 15 with a status bit.
+While locked, a synchronised ``comp_hi`` steps the bank one code down and
+``comp_lo`` one code up, and the loop settles again. A step starts a
+hold-off of 157 logic cycles (2.01 us) before the next one. A comparator
+that asks for a step at code 0 or 15 sets ``drift_limit`` and leaves the code
+alone. ``drift_limit`` clears at the next search.
 
-Pump trim
+Timing exceptions
+-----------------
+
+=============================== =================================================================
+Path                            Treatment
+=============================== =================================================================
+ref_clk to logic_clk            generated clock, divide by 2, at the ``ref_half`` flip-flop
+div_clk                         own clock (at most 169 MHz at code 0), asynchronous to logic_clk
+gate, answer, tick, comparators two-flop synchronisers, false paths into the first flip-flop
+held count into logic_clk       false path, stable for at least 128 logic cycles when read
+watchdog to the core reset      asynchronous assertion, false path; release timed as recovery
+delay line and pulse flags      clocks of their own; keep the delay cells, no resizing or buffering
+up and dn flags into logic_clk  two-flop synchronisers, false paths
+register port                   timed against logic_clk at the pins
+=============================== =================================================================
+
+Testbench
 ---------
 
-``cp_trim`` is a calibration register written once and held for every bank
-code. With N and the reference fixed, every locked code runs at 5.000 GHz with
-the same total tank capacitance, so the oscillator gain does not change with
-the code in lock, and a trim that followed the code would add an error. The
-nominal trim code is 2.
+The self-checking testbench (``tests/logic/``) runs in Icarus against a
+plant model. The plant turns the bank code and Vtune into a ``div_clk``
+frequency from a tuning table (three points a code at 0.30, 0.50 and
+0.70 VDD, quadratic inside and linear outside the window), shifted by an
+assumed -100 ppm/K about 27 C and by an offset that the cases set. It
+contains a tri-state PFD with a 168 ps reset delay, a pump with the measured
+trim currents into R1 = 15.5 kohm and 14.4 pF (C1, C2 and the vtune port),
+a preset to vmid with a time constant of 50 ns, and comparators with the
+measured trip points. The reference reaching pll_ctrl is gated by the
+``ref_en`` pin. The table is ``tests/cases/plant_tuning.mem``, generated by
+``tests/cases/plant_table.py`` and naming its source in its first lines.
 
-Register port
--------------
+The table is generated from the tuning table of the qvco bench at tt
+(``signoff sim signoff/bohquadsampler.toml qvco --corner tt``, schematic).
+Without one, the generator builds it from the datasheet figures at tt. The
+drift, dead-pump, cold-start and reference-loss cases are run again with the
+delay line at its fast and slow corner delays (0.36 and 0.80 ns).
 
-The register port is synchronous to the logic clock, which is brought out as
-``logic_clk``. A host samples and drives the port on that clock, and the flow
-times the port against it.
+The results below are from ``signoff sim signoff/bohquadsampler.toml logic``
+(RTL simulation against the plant, whose oscillator figures are from the
+schematic), 21 cases in 46.9 CPU seconds.
+
+==================== ============================================================ ========
+Case                 Result                                                       Checks
+==================== ============================================================ ========
+cold_m40             lock at 55.5 us, code 10                                     7 pass
+cold_27              lock at 57.2 us, code 8                                      7 pass
+cold_125             lock at 55.5 us, code 7                                      7 pass
+drift                from code 8 two quick steps down and two up, each pair 2.022 70 pass
+                     us apart, then one code at a time to 0 and on to 15,
+                     drift_limit at both ends, lock held throughout
+ref_lost             ref_lost 0.30 us after the reference stopped (comp_lo had    19 pass
+                     tripped), loop parked for 20 us, released 0.04 us after the
+                     return, new search and lock at code 6 after the plant moved
+                     two codes, no drift step before it
+hold_search          search_fail 6.83 us after div_clk stopped mid-window, loop   6 pass
+                     open
+hold_lock            lock dropped four times, three searches, then search_fail    20 pass
+no_solution          search_fail at code 15 with every code high, and at code 0   9 pass
+                     with every code low after a restart
+dead_pump            output 18.0 MHz off, 24 of 24 windows pass the count, lock   5 pass
+                     never declared, three searches in 150 us
+ref_en               nothing runs while ref_en is low, lock 57.1 us after it      6 pass
+                     rises
+registers            trim written and read back on logic_clk, held through a      19 pass
+                     search
+reset                no unknown output bit with every input unknown in reset, nor 3 pass
+                     through the start-up that follows
+\*_delay_0p36        cold_27, drift, ref_lost and dead_pump with the delay line   101 pass
+                     at 0.36 ns, same results
+\*_delay_0p80        the same four cases with the delay line at 0.80 ns, same     101 pass
+                     results
+reset_gates          the reset case on the synthesised netlist, 80 us from        2 pass
+                     release
+==================== ============================================================ ========
+
+The bench also runs ``verilator --lint-only -Wall`` (no message) and the
+Yosys synthesis above (no error, no problem found by ``check``). The
+reset_gates case simulates the Yosys netlist with the kit's models of the two
+delay cells. Those models carry no delay, so every PFD pulse reads as long
+there, and the case watches for unknown outputs without waiting for lock.

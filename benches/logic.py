@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Logic bench of pll_ctrl: Icarus cases against the plant, Verilator lint and a Yosys synthesis."""
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+BENCH = [ROOT / "tests/logic/plant.sv", ROOT / "tests/logic/tb_pll_ctrl.sv"]
+TABLE = ROOT / "tests/cases/plant_tuning.mem"
+TOP = "pll_ctrl"
+CASES = [
+    "cold_m40", "cold_27", "cold_125", "drift", "ref_lost", "hold_search",
+    "hold_lock", "no_solution", "dead_pump", "ref_en", "registers", "reset",
+]
+# the delay line's rising delay at the fast and slow Liberty corners, for the cases that the pulse check bears on
+LINE_CORNERS = {"0p36": "0.36ns", "0p80": "0.80ns"}
+LINE_CASES = ["cold_27", "drift", "ref_lost", "dead_pump"]
+CASE_LIMIT_S = 300
+DELAY_CELLS = ("sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd1_1")
+CASE_LINE = re.compile(r"^case (\S+): (pass|fail) \((\d+) checks, (\d+) failed, [\d.]+ us\)$")
+UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_case(text, name):
+    """Return (passed, checks, failed) from the one result line of a case."""
+    results = [m for m in map(CASE_LINE.match, text.splitlines()) if m]
+    if len(results) != 1:
+        raise BenchError(f"case {name}: {len(results)} result lines in its output")
+    found, verdict, checks, failed = results[0].groups()
+    if found != name:
+        raise BenchError(f"case {name}: the result line names {found}")
+    checks, failed = int(checks), int(failed)
+    if checks == 0 or failed > checks or (verdict == "pass") != (failed == 0):
+        raise BenchError(f"case {name}: inconsistent result line {results[0].group(0)!r}")
+    return verdict == "pass", checks, failed
+
+
+def parse_unknown(text):
+    values = [int(m.group(1)) for m in map(UNKNOWN_LINE.match, text.splitlines()) if m]
+    if len(values) != 1:
+        raise BenchError(f"reset case: {len(values)} unknown_outputs lines")
+    return values[0]
+
+
+def lint_messages(text, returncode):
+    """Verilator warnings and errors; an exit without any message is a crash."""
+    count = sum(1 for line in text.splitlines() if re.match(r"^%(Warning|Error)(-[A-Z0-9_]+)?:", line)
+                and not line.startswith("%Error: Exiting due to"))
+    if returncode != 0 and count == 0:
+        raise BenchError(f"verilator exited {returncode} with no message")
+    return count
+
+
+def synthesis_errors(text, returncode):
+    """Yosys errors and problems found by check; an exit without an error line is a crash."""
+    errors = sum(1 for line in text.splitlines() if line.startswith("ERROR:"))
+    if returncode != 0 and errors == 0:
+        raise BenchError(f"yosys exited {returncode} with no error line")
+    problems = [int(m.group(1)) for m in re.finditer(r"Found and reported (\d+) problems", text)]
+    if returncode == 0 and not problems:
+        raise BenchError("yosys log holds no check result")
+    return errors + sum(problems)
+
+
+def synthesis_cells(text):
+    counts = re.findall(r"^\s+(\d+) cells\s*$", text, re.M)
+    if not counts:
+        raise BenchError("yosys log holds no cell count")
+    return int(counts[-1])
+
+
+def run(command, log, cwd, limit=None):
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=limit)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{command[0]} ran past {limit} s") from error
+    Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode < 0:
+        raise BenchError(f"{command[0]} was killed by signal {-done.returncode}")
+    return done.returncode, done.stdout + done.stderr
+
+
+def kit_cells(workdir):
+    """Copy the kit's models of the delay cells that the netlist instantiates."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v"
+    try:
+        text = kit.read_text()
+    except OSError as error:
+        raise BenchError(f"no standard-cell models at {kit}") from error
+    models = []
+    for cell in DELAY_CELLS:
+        found = re.search(rf"^module {cell}\b.*?^endmodule", text, re.S | re.M)
+        if not found:
+            raise BenchError(f"{kit} has no model of {cell}")
+        models.append(found.group(0))
+    path = workdir / "kit_cells.v"
+    path.write_text("`timescale 1ns / 10ps\n" + "\n\n".join(models) + "\n")
+    return path
+
+
+def liberty():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+    path = kit / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    if not path.is_file():
+        raise BenchError(f"no standard-cell Liberty at {path}")
+    return path
+
+
+def main():
+    workdir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/runs/logic"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    for tool in ("iverilog", "vvp", "verilator", "yosys"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    if not TABLE.is_file():
+        raise BenchError(f"no plant table {TABLE}")
+
+    failures = 0
+
+    # lint
+    code, text = run(["verilator", "--lint-only", "-Wall", "--top-module", TOP, *map(str, RTL)],
+                     workdir / "lint.log", workdir)
+    messages = lint_messages(text, code)
+    print(f"lint: {messages} messages")
+    failures += messages
+
+    # synthesis, with the kit's cells read as black boxes for the delay line
+    script = (f"read_liberty -lib {liberty()}; read_slang -D SYNTHESIS --top {TOP} "
+              + " ".join(map(str, RTL)) + f"; synth -top {TOP}; check; stat; write_verilog -noattr gates.v")
+    code, text = run(["yosys", "-p", script], workdir / "synth.log", workdir)
+    errors = synthesis_errors(text, code)
+    print(f"synthesis: {errors} errors")
+    failures += errors
+    if errors == 0:
+        print(f"synth_cells = {synthesis_cells(text)}")
+
+    # simulation
+    images = {"": []}
+    images.update({f"_delay_{label}": [f"-DPULSE_DELAY={delay}"] for label, delay in LINE_CORNERS.items()})
+    for suffix, defines in images.items():
+        code, text = run(["iverilog", "-g2012", *defines, "-o", f"tb{suffix}.vvp", "-s", "tb_pll_ctrl",
+                          *map(str, BENCH), *map(str, RTL)], workdir / f"iverilog{suffix}.log", workdir)
+        if code != 0:
+            raise BenchError(f"iverilog exited {code}, see {workdir / f'iverilog{suffix}.log'}")
+    runs = [("", name) for name in CASES] + [(s, name) for s in images if s for name in LINE_CASES]
+    unknown = None
+    cases = 0
+    for suffix, name in runs:
+        label = name + suffix
+        code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={TABLE}"],
+                         workdir / f"case_{label}.log", workdir, CASE_LIMIT_S)
+        if code != 0:
+            raise BenchError(f"case {label}: vvp exited {code}")
+        passed, checks, failed = parse_case(text, name)
+        for line in text.splitlines():
+            if line.startswith(("check failed", "figure:")):
+                print(f"  {label}: {line}")
+        print(f"case {label}: {'pass' if passed else 'fail'} ({checks} checks, {failed} failed)")
+        failures += failed
+        cases += 1
+        if name == "reset":
+            unknown = parse_unknown(text)
+
+    # reset case again on the synthesised netlist, where unknowns can differ from the RTL
+    if errors == 0:
+        code, text = run(["iverilog", "-g2012", "-DGATE_LEVEL", "-o", "gates.vvp", "-s", "tb_pll_ctrl",
+                          *map(str, BENCH), "gates.v", str(kit_cells(workdir))],
+                         workdir / "iverilog_gates.log", workdir)
+        if code != 0:
+            raise BenchError(f"iverilog exited {code} on the netlist, see {workdir / 'iverilog_gates.log'}")
+        code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={TABLE}"],
+                         workdir / "case_reset_gates.log", workdir, CASE_LIMIT_S)
+        if code != 0:
+            raise BenchError(f"case reset on the netlist: vvp exited {code}")
+        passed, checks, failed = parse_case(text, "reset")
+        for line in text.splitlines():
+            if line.startswith("check failed"):
+                print(f"  reset_gates: {line}")
+        print(f"case reset_gates: {'pass' if passed else 'fail'} ({checks} checks, {failed} failed)")
+        failures += failed
+        cases += 1
+        unknown = max(unknown, parse_unknown(text))
+
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        sys.exit(1)

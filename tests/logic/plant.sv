@@ -1,0 +1,209 @@
+`timescale 1ns / 1fs
+
+module plant (
+    input  logic       ref_clk,
+    input  logic [3:0] bank,
+    input  logic [1:0] cp_trim,
+    input  logic       bias_en,
+    input  logic       vco_en,
+    input  logic       cp_en,
+    input  logic       preset,
+    output logic       div_clk,
+    output logic       up,
+    output logic       dn,
+    output logic       comp_hi,
+    output logic       comp_lo
+);
+
+    // loop figures of the datasheet at tt (schematic)
+    localparam real VDD        = 1.2;
+    localparam real VMID       = 0.6;
+    localparam real R1         = 15.5e3;
+    localparam real C_TOTAL    = 14.4e-12;
+    localparam real TAU_PRESET = 50e-9;
+    localparam real RESET_NS   = 0.168;
+    localparam real START_NS   = 100.0;
+
+    // comparator trip points from benches/vtcomp.sp
+    localparam real HI_RISE = 0.847;
+    localparam real HI_FALL = 0.832;
+    localparam real LO_FALL = 0.353;
+    localparam real LO_RISE = 0.367;
+
+    // bench controls, with an assumed temperature coefficient of -100 ppm/K
+    real    temp_c       = 27.0;
+    real    coefficient  = -100e-6;
+    real    offset_hz    = 0.0;
+    real    pump_gain    = 1.0;
+    real    leak_target  = 0.6;
+    real    tau_leak     = 1e-6;
+    bit     leaking      = 1'b0;
+    bit     div_hold     = 1'b0;
+
+    logic [23:0] table_khz [0:47];
+    string       table_path;
+
+    initial begin
+        if (!$value$plusargs("table=%s", table_path))
+            table_path = "tests/cases/plant_tuning.mem";
+        $readmemh(table_path, table_khz);
+        if (^table_khz[47] === 1'bx) begin
+            $display("plant: no tuning table in %s", table_path);
+            $fatal(1);
+        end
+    end
+
+    function automatic real table_f(input int code, input real vtune);
+        real u;
+        real f_low;
+        real f_mid;
+        real f_high;
+        real slope;
+        f_low  = table_khz[3 * code] * 1e3;
+        f_mid  = table_khz[3 * code + 1] * 1e3;
+        f_high = table_khz[3 * code + 2] * 1e3;
+        u = (vtune / VDD - 0.5) / 0.2;
+        if (u < -1.0) begin
+            slope = (f_high - f_low) / 2.0 - (f_high - 2.0 * f_mid + f_low);
+            return f_low + slope * (u + 1.0);
+        end else if (u > 1.0) begin
+            slope = (f_high - f_low) / 2.0 + (f_high - 2.0 * f_mid + f_low);
+            return f_high + slope * (u - 1.0);
+        end
+        return f_mid + u * (f_high - f_low) / 2.0 + u * u * (f_high - 2.0 * f_mid + f_low) / 2.0;
+    endfunction
+
+    function automatic real frequency(input int code, input real vtune);
+        return table_f(code, vtune) * (1.0 + coefficient * (temp_c - 27.0)) + offset_hz;
+    endfunction
+
+    function automatic real kvco(input int code, input real vtune);
+        return (frequency(code, vtune + 0.005) - frequency(code, vtune - 0.005)) / 0.01;
+    endfunction
+
+    function automatic real pump_current(input logic [1:0] trim);
+        case (trim)
+            2'd0:    return 168.5e-6;
+            2'd1:    return 184.5e-6;
+            2'd2:    return 200.6e-6;
+            default: return 216.8e-6;
+        endcase
+    endfunction
+
+    // filter state, integrated exactly between events
+    real     vtune = VMID;
+    real     shift_s = 0.0;
+    realtime marked = 0;
+    logic    up_held = 1'b0;
+    logic    dn_held = 1'b0;
+    logic    preset_held = 1'b1;
+    logic    cp_en_held = 1'b0;
+
+    task automatic advance;
+        real dt;
+        real charge;
+        dt = ($realtime - marked) * 1e-9;
+        marked = $realtime;
+        if (preset_held === 1'b1) begin
+            vtune = VMID + (vtune - VMID) * $exp(-dt / TAU_PRESET);
+        end else if (cp_en_held === 1'b1 && pump_gain > 0.0) begin
+            charge = pump_gain * pump_current(cp_trim) * ((up_held ? 1.0 : 0.0) - (dn_held ? 1.0 : 0.0)) * dt;
+            vtune = vtune + charge / C_TOTAL;
+            shift_s = shift_s + kvco(bank, vtune) * R1 * charge / frequency(bank, vtune);
+        end else if (leaking) begin
+            vtune = leak_target + (vtune - leak_target) * $exp(-dt / tau_leak);
+        end
+        if (vtune < 0.0)
+            vtune = 0.0;
+        if (vtune > VDD)
+            vtune = VDD;
+
+        // the proportional path saturates at the rails
+        if (shift_s > 1e-9)
+            shift_s = 1e-9;
+        if (shift_s < -1e-9)
+            shift_s = -1e-9;
+    endtask
+
+    always @(up or dn or preset or cp_en) begin
+        advance();
+        up_held = up;
+        dn_held = dn;
+        preset_held = preset;
+        cp_en_held = cp_en;
+    end
+
+    // comparators with the measured hysteresis
+    initial begin
+        comp_hi = 1'b0;
+        comp_lo = 1'b0;
+        forever begin
+            #5;
+            advance();
+            if (vtune > HI_RISE)
+                comp_hi = 1'b1;
+            else if (vtune < HI_FALL)
+                comp_hi = 1'b0;
+            if (vtune < LO_FALL)
+                comp_lo = 1'b1;
+            else if (vtune > LO_RISE)
+                comp_lo = 1'b0;
+        end
+    end
+
+    // oscillator and divide-by-32
+    bit running = 1'b0;
+
+    always @(posedge vco_en) begin
+        #(START_NS);
+        if (vco_en && bias_en)
+            running = 1'b1;
+    end
+
+    always @(negedge vco_en or negedge bias_en)
+        running = 1'b0;
+
+    real half_ns;
+
+    initial begin
+        div_clk = 1'b0;
+        forever begin
+            if (!running || div_hold) begin
+                div_clk = 1'b0;
+                @(running or div_hold);
+            end else begin
+                advance();
+                half_ns = 16.0e9 / frequency(bank, vtune) - shift_s * 1e9;
+                shift_s = 0.0;
+                if (half_ns < 0.5)
+                    half_ns = 0.5;
+                #(half_ns);
+                if (running && !div_hold)
+                    div_clk = ~div_clk;
+            end
+        end
+    end
+
+    // tri-state PFD with its reset delay
+    logic pfd_reset;
+
+    always @(posedge ref_clk or posedge pfd_reset)
+        if (pfd_reset)
+            up <= 1'b0;
+        else
+            up <= 1'b1;
+
+    always @(posedge div_clk or posedge pfd_reset)
+        if (pfd_reset)
+            dn <= 1'b0;
+        else
+            dn <= 1'b1;
+
+    initial begin
+        up = 1'b0;
+        dn = 1'b0;
+    end
+
+    assign #(RESET_NS) pfd_reset = up & dn;
+
+endmodule

@@ -1,0 +1,125 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parents[1] / "benches/logic.py")
+logic_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(logic_bench)
+BenchError = logic_bench.BenchError
+
+
+def test_case_line_counts():
+    text = "figure: lock at 57.20 us\ncase drift: fail (69 checks, 2 failed, 182.8 us)\n"
+    assert logic_bench.parse_case(text, "drift") == (False, 69, 2)
+    assert logic_bench.parse_case("case reset: pass (3 checks, 0 failed, 62.4 us)", "reset") == (True, 3, 0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "case drift: pass (69 checks, 0 failed",
+    "case drift: pass (69 checks, 2 failed, 1.0 us)",
+    "case drift: fail (69 checks, 0 failed, 1.0 us)",
+    "case drift: pass (0 checks, 0 failed, 1.0 us)",
+    "case drift: pass (3 checks, 0 failed, 1.0 us)\ncase drift: pass (3 checks, 0 failed, 1.0 us)",
+    "case reset: pass (3 checks, 0 failed, 1.0 us)",
+])
+def test_case_line_missing_or_garbled(text):
+    with pytest.raises(BenchError):
+        logic_bench.parse_case(text, "drift")
+
+
+def test_unknown_outputs():
+    assert logic_bench.parse_unknown("x\nunknown_outputs = 3\n") == 3
+    with pytest.raises(BenchError):
+        logic_bench.parse_unknown("unknown_outputs = \n")
+    with pytest.raises(BenchError):
+        logic_bench.parse_unknown("unknown_outputs = 0\nunknown_outputs = 2\n")
+
+
+def test_lint_counts_warnings_and_errors():
+    text = ("%Warning-UNUSEDSIGNAL: rtl/a.sv:3:5: Signal is not used: 'x'\n"
+            "%Error: rtl/a.sv:9:1: syntax error\n"
+            "%Error: Exiting due to 2 warning(s)\n")
+    assert logic_bench.lint_messages(text, 1) == 2
+    assert logic_bench.lint_messages("- V e r i l a t i o n   R e p o r t\n", 0) == 0
+    with pytest.raises(BenchError):
+        logic_bench.lint_messages("Segmentation fault\n", 139)
+
+
+def test_synthesis_errors_and_crash():
+    clean = "Found and reported 0 problems.\n      1064 cells\n"
+    assert logic_bench.synthesis_errors(clean, 0) == 0
+    assert logic_bench.synthesis_errors("Found and reported 2 problems.\n", 0) == 2
+    assert logic_bench.synthesis_errors("ERROR: Module `nokit_buf' not found\n", 1) == 1
+    with pytest.raises(BenchError):
+        logic_bench.synthesis_errors("terminate called\n", 134)
+    with pytest.raises(BenchError):
+        logic_bench.synthesis_errors("", 0)
+    assert logic_bench.synthesis_cells("   12 cells\n stat\n   1064 cells\n") == 1064
+
+
+table_spec = importlib.util.spec_from_file_location(
+    "plant_table", Path(__file__).resolve().parent / "cases/plant_table.py")
+plant_table = importlib.util.module_from_spec(table_spec)
+table_spec.loader.exec_module(plant_table)
+
+
+def write_tuning(path, rows):
+    lines = [" point bank_code vtune_frac f_ghz"]
+    lines += [f" {i:e} {code:e} {fraction:e} {f:e}" for i, (code, fraction, f) in enumerate(rows)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def tuning_rows():
+    return [(code, fraction, 5.2 - 0.03 * code + 0.2 * (fraction - 0.5))
+            for code in range(16) for fraction in (0.3, 0.5, 0.7)]
+
+
+def test_plant_table_words(tmp_path):
+    write_tuning(tmp_path / "tuning.txt", tuning_rows())
+    table = plant_table.read_tuning(tmp_path / "tuning.txt")
+    assert table[(0, 2)] == pytest.approx(5.24)
+    assert table[(15, 0)] == pytest.approx(4.71)
+    words = [w for w in plant_table.mem_text(table, "run").splitlines() if not w.startswith("//")]
+    assert len(words) == 48
+    assert int(words[2], 16) == 5240000
+    assert int(words[45], 16) == 4710000
+
+
+@pytest.mark.parametrize("change", ["missing", "fraction", "frequency", "columns"])
+def test_plant_table_garbled(tmp_path, change):
+    rows = tuning_rows()
+    path = tmp_path / "tuning.txt"
+    if change == "missing":
+        write_tuning(path, rows[:-1])
+    elif change == "fraction":
+        write_tuning(path, rows[:3] + [(3, 3.0, 3.0)] + rows[4:])
+    elif change == "frequency":
+        write_tuning(path, rows[:5] + [(1, 0.7, 0.0)] + rows[6:])
+    else:
+        write_tuning(path, rows)
+        path.write_text(path.read_text().replace(" 4.950000e+00", ""))
+    with pytest.raises(plant_table.TableError):
+        plant_table.read_tuning(path)
+
+
+def test_plant_table_no_file(tmp_path):
+    with pytest.raises(plant_table.TableError):
+        plant_table.read_tuning(tmp_path / "none.txt")
+
+
+def test_datasheet_table_holds_its_figures():
+    table = plant_table.datasheet_table()
+    assert table[(0, 1)] == pytest.approx(5.236, abs=1e-3)
+    assert table[(7, 1)] == pytest.approx(5.003, abs=1e-3)
+    assert table[(15, 1)] == pytest.approx(4.772, abs=1e-3)
+    assert all(table[(c, 0)] < table[(c, 1)] < table[(c, 2)] for c in range(16))
+    assert all(table[(c, 1)] > table[(c + 1, 1)] for c in range(15))
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None if tool == "yosys" else "/bin/true")
+    with pytest.raises(BenchError, match="yosys"):
+        logic_bench.main()
