@@ -47,19 +47,20 @@ converge, and hold reported that no code held 5.000 GHz although code 4 holds
 it near 0.6 V.
 
 hold now takes every slope from points far apart. Two codes at mid window give
-the bank step, from which the nearest code is interpolated. That code is run
-at 0.30, 0.50 and 0.70 VDD in one ngspice process with the lumped loads, and
-each of the two rises must exceed five times the reading's spread. Vtune is
-read from a quadratic through the three points, Vtune as a function of
-frequency. At most three runs with the real loads then correct for the offset
-of the lumped loads, each stepping by the slope of that curve. The first of
-them is placed where the lumped curve reads 2 MHz above the target, because
-the lumped loads read 1.3 MHz high at tt and 2.2 MHz high at fast, so one real
-run is usually enough. A result is
-returned only when a real-loads run lies within 2 MHz of the target inside the
-window. A code that cannot reach the target hands over to its neighbour, for
-at most three codes, and otherwise hold raises TankError with every attempt in
-its message.
+the bank step, from which the nearest code is interpolated. That code is run at
+0.30, 0.50 and 0.70 VDD in one ngspice process with the lumped loads, and each
+of the two rises must exceed five times the reading's spread. Vtune is read
+from a quadratic through the three points, Vtune as a function of frequency. At
+most three runs with the real loads then correct for the offset of the lumped
+loads, each stepping by the slope of that curve. The first of them is placed
+where the lumped curve reads 1 MHz above the target. Near the lock point the
+lumped loads read 0.1 MHz high at slow, 1.3 MHz at tt and 2.2 MHz at fast, so
+one real run is usually enough. A result is returned only when a real-loads run
+lies within 2 MHz of the target inside the window. A code that cannot reach the
+target hands over to its neighbour, for at most three codes, and otherwise hold
+raises TankError with every attempt in its message. Run by hand on the
+schematics with each corner's header, hold takes 106, 69 and 96 CPU seconds at
+tt, slow and fast, against 157, 153 and 199 for the former search.
 
 Two runs in one raw file of a mismatch sample
 ---------------------------------------------

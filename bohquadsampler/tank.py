@@ -1,0 +1,421 @@
+import itertools
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import measure, spice
+from .spice import SpiceError
+
+CODES = range(16)
+WINDOW_LOW = 0.30
+WINDOW_HIGH = 0.70
+F_HIGHEST = 5.5e9
+SETTLE_TIME = 7e-9
+WINDOW_TIME = 3e-9
+AMPLITUDE_GUESS = 0.55
+AMPLITUDE_LEAST = 0.1
+FIT_AMPLITUDES = (0.35, 0.55, 0.75)
+CAPACITANCE_TOLERANCE = 1e-15
+DRIFT_LIMIT = 4e-4
+PROBE_CODES = (4, 11)
+CODE_LIMIT = 3
+REFINE_RUNS = 3
+LUMPED_OFFSET = 1e6
+SPREAD_MARGIN = 5
+CURVE_REACH = 2e-3
+HOLD_TOLERANCE = 2e6
+KVCO_STEP = 0.01
+AC_FREQUENCY = 1e6
+NODES = ("i_p", "i_n", "q_p", "q_n")
+
+
+class TankError(SpiceError):
+    pass
+
+
+@dataclass
+class Point:
+    code: int
+    vtune: float
+    f_hz: float
+    amplitude_v: float
+    iq_deg: float
+
+
+def _bits(code):
+    if code not in CODES:
+        raise TankError(f"bank code {code} is not 0 to 15")
+    return [(code >> bit) & 1 for bit in range(4)]
+
+
+def _real_loads():
+    return [
+        "* dividers, the q side loaded as the i side",
+        "xdiv2_i vdd 0 i_p i_n d2_ip d2_in nbias_cml div2_cml",
+        "xdiv2_q vdd 0 q_p q_n d2_qp d2_qn nbias_cml div2_cml",
+        "xdiv16 vdd 0 d2_ip rst_b div_clk div16_tspc",
+        "xdiv16_load vdd 0 d2_qp div16_input_load",
+        "",
+        "* the divide-by-16 is held in reset through the operating point, which has no solution at fast otherwise",
+        "vrst rst_b 0 pwl(0 0 50p 0 100p {vdd})",
+        "",
+        "* buffers into the serializer inputs",
+        "xbuf_i vdd 0 i_p i_n out_ip out_in nbias_cml iqbuf",
+        "xbuf_q vdd 0 q_p q_n out_qp out_qn nbias_cml iqbuf",
+        "xserin_i vdd 0 out_ip out_in serin_load",
+        "xserin_q vdd 0 out_qp out_qn serin_load",
+        "",
+        "* wire loads",
+        "xw_div2 0 d2_ip d2_in d2_qp d2_qn wires_div2_cml",
+        "xw_div16 0 div_clk wires_div16_tspc",
+        "xw_buf 0 out_ip out_in out_qp out_qn wires_iqbuf",
+    ]
+
+
+def _lumped_loads():
+    return ["* input capacitance of the divider and buffer stages, averaged over the tank swing",
+            "c_load_ip i_p 0 {c_load_i}", "c_load_in i_n 0 {c_load_i}",
+            "c_load_qp q_p 0 {c_load_q}", "c_load_qn q_n 0 {c_load_q}"]
+
+
+def _bias():
+    return [
+        "* supply and bias; a diode stands for the pump's input on iref_cp",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias",
+        "xpump_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xw_bias 0 nbias_vco nbias_cml nbias_comp vvar wires_bias",
+    ]
+
+
+def _circuit(setting, k_iq, loads, vtune_source="vtune vtune 0 {vtune_v}"):
+    lines = [
+        *spice.includes(setting),
+        ".param bit0=0 bit1=0 bit2=0 bit3=0 vtune_v={0.5*vdd} c_load_i=0 c_load_q=0",
+        "",
+        *_bias(),
+        "",
+        "* controls",
+        vtune_source,
+        *(f"vb{bit} b{bit} 0 {{bit{bit}*vdd}}" for bit in range(4)),
+        "",
+        "* core and coils, center taps on vdd",
+        "xcore vdd 0 i_p i_n q_p q_n vdd vtune b0 b1 b2 b3 nbias_vco vvar qvco_core",
+        f"xcoils i_p i_n q_p q_n vdd coil_pair k_iq={k_iq:g}",
+        "xw_qvco 0 i_p i_n q_p q_n vtune wires_qvco_core",
+        "",
+    ]
+    if loads == "real":
+        return lines + _real_loads()
+    if loads == "lumped":
+        return lines + _lumped_loads()
+    raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+
+
+def _alter(code, vtune):
+    return [f"alterparam bit{bit} = {value}" for bit, value in enumerate(_bits(code))] + [
+        f"alterparam vtune_v = {vtune:.6g}"]
+
+
+def _check_vtune(setting, vtune):
+    if not 0.0 <= vtune <= setting.vdd:
+        raise TankError(f"Vtune {vtune:.4g} V is outside 0 to {setting.vdd:g} V")
+
+
+def _polynomial(coefficients, variable):
+    return " + ".join(f"({value:.8e})*{variable}^{power}" if power else f"({value:.8e})"
+                      for power, value in enumerate(reversed(coefficients)))
+
+
+def _tank_deck(setting, pairs, k_iq, loads, step, name, fit=None, amplitudes=None):
+    lines = [f"* tank points, {loads} loads, {setting.corner} at {setting.temp:g} C",
+             *_circuit(setting, k_iq, loads),
+             "",
+             "* the coil's DC current from this offset is close to its peak current at the settled amplitude",
+             f".ic v(i_p)={{vdd+{AMPLITUDE_GUESS}/coil_q}} v(i_n)={{vdd-{AMPLITUDE_GUESS}/coil_q}}"]
+    if loads == "real":
+        lines += ["* the divider latches start from an exact balance in simulation, so one side is nudged",
+                  ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
+                  ".ic v(xdiv2_q.qm_p)={vdd} v(xdiv2_q.qm_n)={vdd-0.4}"]
+    lines += [".options method=trap", "", ".control", "set num_threads=1", "set appendwrite"]
+    if fit is not None:
+        lines.append(f"let amplitude_next = {AMPLITUDE_GUESS}")
+
+    stop = SETTLE_TIME + WINDOW_TIME
+    saved = " ".join(f"v({node})" for node in NODES)
+    for index, (code, vtune) in enumerate(pairs):
+        lines += ["", f"* point {index}", *_alter(code, vtune)]
+
+        # the lumped loads follow the amplitude of the point before, or the one given
+        if fit is not None:
+            if amplitudes is not None and amplitudes[index] is not None:
+                lines.append(f"let amplitude_next = {amplitudes[index]:.6g}")
+            lines += [f"let c_i_now = {_polynomial(fit[0], 'amplitude_next')}",
+                      f"let c_q_now = {_polynomial(fit[1], 'amplitude_next')}",
+                      "alterparam c_load_i = $&c_i_now", "alterparam c_load_q = $&c_q_now"]
+        lines += ["reset", f"save {saved}", f"tran {step:.6e} {stop:.6e} {SETTLE_TIME:.6e} {step:.6e}",
+                  f"write {name}.raw {saved}"]
+        if fit is not None:
+            swing = " + ".join(f"vecmax(v({node})) - vecmin(v({node}))" for node in NODES)
+            lines += [f"let const.amplitude_next = ({swing}) / 8", "setplot const"]
+        lines.append("destroy all")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _measure_point(code, vtune, data, steps_per_cycle, step, where):
+    time = data["time"].real
+    wave = {node: _vector(data, node, where) for node in NODES}
+    i_diff = wave["i_p"] - wave["i_n"]
+    q_diff = wave["q_p"] - wave["q_n"]
+    start = SETTLE_TIME
+    if time[-1] < 0.999 * (SETTLE_TIME + WINDOW_TIME) or np.count_nonzero(time >= start) < 2:
+        raise TankError(f"{where}: code {code} at {vtune:.4f} V ends at {time[-1]:.4e} s, short of the window")
+
+    amplitude = float(np.mean([np.ptp(wave[node][time >= start]) / 2 for node in NODES]))
+    if amplitude < AMPLITUDE_LEAST:
+        raise TankError(f"{where}: code {code} at {vtune:.4f} V does not oscillate "
+                        f"(single-ended amplitude {amplitude * 1e3:.1f} mV)")
+    try:
+        edges = measure.crossings(time, i_diff, 0.0, "rise", start=start)
+        if len(edges) < 7:
+            raise TankError(f"{where}: code {code} at {vtune:.4f} V gave {len(edges)} cycles in the window")
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+
+        # the two halves of the window must agree, or the start-up has not settled
+        middle = len(edges) // 2
+        early = middle / (edges[middle] - edges[0])
+        late = (len(edges) - 1 - middle) / (edges[-1] - edges[middle])
+        if abs(late - early) > DRIFT_LIMIT * frequency:
+            raise TankError(f"{where}: code {code} at {vtune:.4f} V has not settled "
+                            f"({early / 1e9:.5f} then {late / 1e9:.5f} GHz)")
+        phase = measure.iq_phase_deg(time, i_diff, q_diff, start=edges[0], stop=edges[-1])
+    except measure.MeasureError as error:
+        raise TankError(f"{where}: code {code} at {vtune:.4f} V: {error}") from None
+
+    if 1.0 / (frequency * step) < steps_per_cycle:
+        raise TankError(f"{where}: {frequency / 1e9:.4f} GHz gives fewer than {steps_per_cycle} steps a cycle")
+    return Point(code, vtune, float(frequency), amplitude, phase)
+
+
+def _vector(data, node, where):
+    for key in (node, f"v({node})"):
+        if key in data:
+            return data[key].real
+    raise TankError(f"{where}: no vector {node}")
+
+
+def _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit=None, amplitudes=None):
+    step = 1.0 / (F_HIGHEST * steps_per_cycle)
+    (setting.workdir / f"{name}.raw").unlink(missing_ok=True)
+    deck = _tank_deck(setting, pairs, k_iq, loads, step, name, fit, amplitudes)
+    spice.run(setting, deck, name)
+    plots = spice.all_vectors(setting, name)
+    if len(plots) != len(pairs):
+        raise TankError(f"{name}.raw holds {len(plots)} runs, expected {len(pairs)}")
+    where = setting.workdir / f"{name}.raw"
+    return [_measure_point(code, vtune, data, steps_per_cycle, step, where)
+            for (code, vtune), data in zip(pairs, plots)]
+
+
+_fit_memo = {}
+_amplitude_memo = {}
+
+
+def _capacitance_fit(setting, name):
+    key = (setting.header.read_text(), setting.netlist, setting.netlist.stat().st_mtime_ns)
+    if key not in _fit_memo:
+        _fit_memo[key] = _measure_capacitance_fit(setting, name)
+    return _fit_memo[key]
+
+
+def _measure_capacitance_fit(setting, name):
+    # Gauss-Chebyshev nodes of the describing-function weight sin^2 over the swing, folded onto the two halves
+    # of each differential input, since the positive side at +x sees what the negative side sees at -x
+    angles = [math.pi / 6, math.pi / 3, math.pi / 2]
+    weights = np.array([0.5, 1.5, 1.0]) / 3.0
+    runs = [(amplitude, angle) for amplitude in FIT_AMPLITUDES for angle in angles]
+    lines = [f"* input capacitance of the tank loads, {setting.corner} at {setting.temp:g} C",
+             *spice.includes(setting), ".param offset=0", "", *_bias(), "",
+             "v_i_p i_p 0 dc {vdd+offset} ac 1", "v_i_n i_n 0 dc {vdd-offset} ac 1 180",
+             "v_q_p q_p 0 dc {vdd+offset} ac 1", "v_q_n q_n 0 dc {vdd-offset} ac 1 180", "",
+             *_real_loads(), "", ".control", "set num_threads=1"]
+    for index, (amplitude, angle) in enumerate(runs):
+        lines += [f"alterparam offset = {amplitude * math.cos(angle):.6g}", "reset", f"ac lin 1 {5e9:g} {5e9:g}"]
+        for node in NODES:
+            sign = "" if node.endswith("p") else "-"
+            lines.append(f"let c_{node} = {sign}imag(-i(v_{node})) / (2 * pi * frequency)")
+        lines += [f"echo capacitance_{index} = $&c_i_p $&c_i_n $&c_q_p $&c_q_n", "destroy all"]
+    lines += [".endc", ".end"]
+    spice.run(setting, "\n".join(lines) + "\n", name)
+
+    values = {}
+    for line in spice.log_text(setting, name).splitlines():
+        if line.startswith("capacitance_"):
+            label, _, numbers = line.partition("=")
+            values[int(label.split("_")[1])] = [float(word) for word in numbers.split()]
+    if sorted(values) != list(range(len(runs))) or any(len(row) != 4 for row in values.values()):
+        raise TankError(f"{name}.log lacks the load capacitance lines")
+    table = np.array([values[index] for index in range(len(runs))]).reshape(len(FIT_AMPLITUDES), len(angles), 4)
+    sides = np.stack([table[:, :, 0] + table[:, :, 1], table[:, :, 2] + table[:, :, 3]]) / 2
+    effective = sides @ weights
+    if not np.all((effective > 1e-15) & (effective < 1e-12)):
+        raise TankError(f"load capacitance {effective.ravel()} F is not plausible")
+    return tuple(np.polyfit(FIT_AMPLITUDES, side, len(FIT_AMPLITUDES) - 1) for side in effective)
+
+
+def load_capacitance(setting, amplitude, temp=None, name="tank_loads"):
+    setting = spice.at_temperature(setting, temp)
+    return tuple(float(np.polyval(side, amplitude)) for side in _capacitance_fit(setting, name))
+
+
+def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=100, name="tank_points"):
+    setting = spice.at_temperature(setting, temp)
+    pairs = [(int(code), float(vtune)) for code, vtune in pairs]
+    if not pairs:
+        raise TankError("no points to run")
+    for code, vtune in pairs:
+        _bits(code)
+        _check_vtune(setting, vtune)
+    if loads == "real":
+        return _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name)
+    if loads != "lumped":
+        raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+
+    # The loads' capacitance depends on the swing, so each point takes it at the amplitude of the point before,
+    # and a point whose own amplitude asks for another value is run again with it.
+    fit = _capacitance_fit(setting, f"{name}_loads")
+    key = (setting.header.read_text(), setting.netlist)
+    first = _amplitude_memo.get(key, AMPLITUDE_GUESS)
+    amplitudes = [first] + [None] * (len(pairs) - 1)
+    result = _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit, amplitudes)
+    _amplitude_memo[key] = result[-1].amplitude_v
+    used = [first] + [point.amplitude_v for point in result[:-1]]
+    again = [index for index, point in enumerate(result)
+             if max(abs(np.polyval(side, point.amplitude_v) - np.polyval(side, used[index])) for side in fit)
+             > CAPACITANCE_TOLERANCE]
+    if again:
+        rerun = _run_points(setting, [pairs[index] for index in again], k_iq, loads, steps_per_cycle,
+                            f"{name}_again", fit, [result[index].amplitude_v for index in again])
+        for index, point in zip(again, rerun):
+            result[index] = point
+    return result
+
+
+def _nearest_code(setting, f_target, run):
+    # two codes at mid window give the bank step, from which the code nearest the target is interpolated
+    middle = 0.5 * setting.vdd
+    first, second = PROBE_CODES
+    f_first, f_second = run([(first, middle), (second, middle)])
+    step = (f_first - f_second) / (second - first)
+    if step < SPREAD_MARGIN * DRIFT_LIMIT * f_target / (second - first):
+        raise TankError(f"frequency does not fall as the bank code rises ({f_first / 1e9:.4f} GHz at code {first}, "
+                        f"{f_second / 1e9:.4f} GHz at code {second}, {middle:.4f} V)")
+    code = round(first + (f_first - f_target) / step)
+    return min(max(code, CODES[0]), CODES[-1]), {first: f_first, second: f_second}
+
+
+def _tuning_curve(code, vtunes, frequencies, f_target):
+    # Vtune as a quadratic in frequency through the three points, which is single-valued once each step is
+    # seen to rise by well over the reading's spread
+    spread = DRIFT_LIMIT * f_target
+    for (v_low, f_low), (v_high, f_high) in zip(zip(vtunes, frequencies), zip(vtunes[1:], frequencies[1:])):
+        if f_high - f_low < SPREAD_MARGIN * spread:
+            raise TankError(f"code {code}: frequency goes from {f_low / 1e9:.4f} GHz at {v_low:.4f} V to "
+                            f"{f_high / 1e9:.4f} GHz at {v_high:.4f} V, a rise within {SPREAD_MARGIN:g} times "
+                            f"the reading's spread of {spread / 1e6:.1f} MHz")
+    scale = 1.0 / f_target
+    coefficients = np.polyfit(np.asarray(frequencies) * scale, vtunes, 2)
+    vtune = float(np.polyval(coefficients, 1.0))
+    volts_per_hz = float(np.polyval(np.polyder(coefficients), 1.0)) * scale
+    if volts_per_hz <= 0:
+        raise TankError(f"code {code}: the tuning curve through {', '.join(f'{v:.3f}' for v in vtunes)} V "
+                        f"falls at {f_target / 1e9:.4f} GHz")
+    return vtune, volts_per_hz
+
+
+def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold"):
+    setting = spice.at_temperature(setting, temp)
+    if loads not in ("real", "lumped"):
+        raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+    vdd = setting.vdd
+    vtunes = [WINDOW_LOW * vdd, 0.5 * vdd, WINDOW_HIGH * vdd]
+    low, high = vtunes[0], vtunes[-1]
+    runs = itertools.count()
+
+    def run(pairs, kind="lumped"):
+        return [point.f_hz for point in points(setting, pairs, loads=kind, name=f"{name}_{next(runs)}")]
+
+    code, at_middle = _nearest_code(setting, f_target, run)
+
+    # Each code's tuning curve comes from the lumped loads, and a fixed number of runs on the loads asked for
+    # then corrects for their offset. A code that cannot reach the target hands over to its neighbour.
+    tried = []
+    for _ in range(CODE_LIMIT):
+        pairs = [(code, vtune) for vtune in vtunes if not (vtune == vtunes[1] and code in at_middle)]
+        found = dict(zip((vtune for _, vtune in pairs), run(pairs)))
+        frequencies = [found[vtune] if vtune in found else at_middle[code] for vtune in vtunes]
+        vtune, volts_per_hz = _tuning_curve(code, vtunes, frequencies, f_target)
+
+        reach = CURVE_REACH * f_target
+        if f_target > frequencies[-1] + reach or f_target < frequencies[0] - reach:
+            tried.append(f"code {code}: {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz")
+            following = code - 1 if f_target > frequencies[-1] else code + 1
+        else:
+            # the lumped loads read 0.1 to 2.2 MHz high at the three corners, so the first real run is placed
+            # where the lumped curve reads 1 MHz above the target
+            if loads == "real":
+                vtune += LUMPED_OFFSET * volts_per_hz
+            vtune = min(max(vtune, low), high)
+            for _ in range(REFINE_RUNS):
+                error = run([(code, vtune)], loads)[0] - f_target
+                if abs(error) <= HOLD_TOLERANCE:
+                    return code, vtune
+                tried_vtune = vtune
+                vtune -= error * volts_per_hz
+                if not low <= vtune <= high:
+                    break
+            tried.append(f"code {code}: {tried_vtune:.4f} V, {error / 1e6:+.2f} MHz")
+            following = code - 1 if error < 0 else code + 1
+
+        if following not in CODES or any(entry.startswith(f"code {following}:") for entry in tried):
+            break
+        code = following
+    raise TankError(f"no bank code holds {f_target / 1e9:.4f} GHz inside {WINDOW_LOW:.2f} to "
+                    f"{WINDOW_HIGH:.2f} VDD ({'; '.join(tried)})")
+
+
+def kvco(setting, code, vtunes, temp=None, loads="lumped", name="tank_kvco"):
+    pairs = []
+    for vtune in vtunes:
+        pairs += [(code, vtune - KVCO_STEP), (code, vtune + KVCO_STEP)]
+    result = points(setting, pairs, temp=temp, loads=loads, name=name)
+    gains = [(upper.f_hz - lower.f_hz) / (2 * KVCO_STEP) for lower, upper in zip(result[::2], result[1::2])]
+    for vtune, gain in zip(vtunes, gains):
+        if gain <= 0:
+            raise TankError(f"code {code}: Kvco at {vtune:.4f} V is {gain / 1e6:.1f} MHz/V, not positive")
+    return gains
+
+
+def vtune_capacitance(setting, code, vtunes, temp=None, name="tank_cvtune"):
+    setting = spice.at_temperature(setting, temp)
+    for vtune in vtunes:
+        _check_vtune(setting, vtune)
+    capacitance = load_capacitance(setting, AMPLITUDE_GUESS, name=f"{name}_loads")
+    lines = [f"* capacitance at the vtune port, {setting.corner} at {setting.temp:g} C",
+             *_circuit(setting, 0.01, "lumped", "vtune vtune 0 dc {vtune_v} ac 1"),
+             ".control", "set num_threads=1",
+             f"alterparam c_load_i = {capacitance[0]:.6e}", f"alterparam c_load_q = {capacitance[1]:.6e}"]
+    for index, vtune in enumerate(vtunes):
+        lines += [*_alter(code, vtune), "reset", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+                  "let c_vtune = imag(-i(vtune)) / (2 * pi * frequency)",
+                  f"echo c_vtune_{index} = $&c_vtune", "destroy all"]
+    lines += [".endc", ".end"]
+    spice.run(setting, "\n".join(lines) + "\n", name)
+    values = spice.figures(spice.log_text(setting, name))
+    result = [spice.figure(values, f"c_vtune_{index}", f"{name}.log") for index in range(len(vtunes))]
+    for vtune, value in zip(vtunes, result):
+        if not 0 < value < 1e-10:
+            raise TankError(f"capacitance at vtune {vtune:.4f} V is {value:.4e} F")
+    return result

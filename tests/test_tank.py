@@ -1,0 +1,217 @@
+import math
+
+import numpy as np
+import pytest
+
+from bohquadsampler import spice, tank
+from bohquadsampler.tank import Point, TankError
+
+
+def tank_waves(frequency=5e9, amplitude=0.5, lag_deg=90.0, drift=0.0, step=1e-12):
+    time = np.arange(0, tank.SETTLE_TIME + tank.WINDOW_TIME, step)
+    phase = 2 * math.pi * frequency * (time + 0.5 * drift * time ** 2)
+    i = amplitude * np.sin(phase)
+    q = amplitude * np.sin(phase - math.radians(lag_deg))
+    return {"time": time, "v(i_p)": 1.2 + i, "v(i_n)": 1.2 - i, "v(q_p)": 1.2 + q, "v(q_n)": 1.2 - q}
+
+
+def read(data, steps=100):
+    return tank._measure_point(7, 0.6, data, steps, 1e-12, "test")
+
+
+def test_point_known_answer():
+    point = read(tank_waves(frequency=4.9e9, amplitude=0.45, lag_deg=91.0))
+    assert point.f_hz == pytest.approx(4.9e9, rel=1e-5)
+    assert point.amplitude_v == pytest.approx(0.45, rel=2e-3)
+    assert point.iq_deg == pytest.approx(91.0, abs=0.05)
+    assert (point.code, point.vtune) == (7, 0.6)
+
+
+def test_point_keeps_the_sign_of_the_order():
+    assert read(tank_waves(lag_deg=-89.0)).iq_deg == pytest.approx(-89.0, abs=0.05)
+
+
+def test_point_that_does_not_oscillate():
+    data = tank_waves(amplitude=0.02)
+    with pytest.raises(TankError, match="does not oscillate"):
+        read(data)
+
+
+def test_point_still_settling():
+    with pytest.raises(TankError, match="has not settled"):
+        read(tank_waves(drift=0.3e9))
+
+
+def test_point_needs_enough_steps():
+    with pytest.raises(TankError, match="fewer than 250 steps"):
+        read(tank_waves(), steps=250)
+
+
+def test_point_cut_short():
+    data = {name: values[:5000] for name, values in tank_waves().items()}
+    with pytest.raises(TankError, match="short of the window"):
+        read(data)
+
+
+def test_point_with_missing_node():
+    data = tank_waves()
+    del data["v(q_n)"]
+    with pytest.raises(TankError, match="no vector q_n"):
+        read(data)
+
+
+def test_bits():
+    assert tank._bits(11) == [1, 1, 0, 1]
+    with pytest.raises(TankError):
+        tank._bits(16)
+
+
+@pytest.fixture
+def setting(tmp_path, monkeypatch):
+    for key in list(spice.os.environ):
+        if key.startswith("SIGNOFF_"):
+            monkeypatch.delenv(key)
+    return spice.setting_from_environment("unused", workdir=tmp_path)
+
+
+def test_deck_holds_every_point(setting):
+    deck = tank._tank_deck(setting, [(3, 0.36), (12, 0.84)], 0.01, "real", 1.8e-12, "deck")
+    assert deck.count("\nreset\n") == 2 and deck.count("\ntran 1.800000e-12 ") == 2
+    assert "alterparam bit0 = 1\nalterparam bit1 = 1\nalterparam bit2 = 0\nalterparam bit3 = 0\n" in deck
+    assert "alterparam vtune_v = 0.84\n" in deck
+    assert "coil_pair k_iq=0.01" in deck and "xdiv16 " in deck and "serin_load" in deck
+    assert "set num_threads=1" in deck and ".options method=trap" in deck
+    fit = (np.array([1e-15, -2e-15, 5e-14]), np.array([0.0, 0.0, 6e-14]))
+    lumped = tank._tank_deck(setting, [(3, 0.36), (4, 0.6)], -0.01, "lumped", 1.8e-12, "deck", fit, [0.5, None])
+    assert "coil_pair k_iq=-0.01" in lumped and "div2_cml" not in lumped
+    assert lumped.count("let amplitude_next = 0.5\n") == 1 and lumped.count("alterparam c_load_q = $&c_q_now") == 2
+    assert "let c_i_now = (5.00000000e-14) + (-2.00000000e-15)*amplitude_next^1 + " in lumped
+    assert "let const.amplitude_next = (vecmax(v(i_p)) - vecmin(v(i_p)) + " in lumped
+
+
+def test_points_refuses_bad_input(setting):
+    with pytest.raises(TankError, match="outside"):
+        tank.points(setting, [(3, 1.5)])
+    with pytest.raises(TankError, match="not 0 to 15"):
+        tank.points(setting, [(-1, 0.6)])
+    with pytest.raises(TankError, match="loads must be"):
+        tank.points(setting, [(3, 0.6)], loads="ideal")
+    with pytest.raises(TankError, match="no points"):
+        tank.points(setting, [])
+
+
+def fake_band(calls, kvco=180e6, bend=0.0, offset=0.0):
+    # a bank of 30 MHz steps with code 0 highest, a varactor that bends by bend Hz/V^2, and lumped loads that
+    # read offset Hz above the real ones
+    def run(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=100, name=""):
+        calls.append((loads, list(pairs)))
+        shift = offset if loads == "lumped" else 0.0
+        return [Point(code, vtune, 5.21e9 - 30e6 * code + kvco * (vtune - 0.6) + bend * (vtune - 0.6) ** 2 + shift,
+                      0.5, 90.0) for code, vtune in pairs]
+    return run
+
+
+def test_hold_finds_code_and_vtune(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, bend=-150e6, offset=6.6e6))
+    code, vtune = tank.hold(setting, 5.0e9)
+    assert code == 7
+    assert 0.36 <= vtune <= 0.84
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+
+    # two lumped probes and one lumped curve, then the real runs
+    assert calls[0] == ("lumped", [(4, 0.6), (11, 0.6)])
+    assert calls[1] == ("lumped", [(7, 0.36), (7, 0.6), (7, 0.84)])
+    assert [loads for loads, _ in calls[2:]] == ["real", "real"]
+
+
+def test_hold_with_the_usual_lumped_offset_runs_once(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, bend=-150e6, offset=2.2e6))
+    code, vtune = tank.hold(setting, 5.0e9)
+    assert [loads for loads, _ in calls] == ["lumped", "lumped", "real"]
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+
+
+def test_hold_with_spread_in_the_readings(setting, monkeypatch):
+    # every reading off by 1.5 MHz with alternating sign, which turned the slope of a short secant step negative
+    band = fake_band([], bend=-150e6, offset=1.3e6)
+    readings = iter(range(100))
+
+    def jittery(setting, pairs, **options):
+        return [Point(point.code, point.vtune, point.f_hz + 1.5e6 * (-1) ** next(readings), 0.5, 90.0)
+                for point in band(setting, pairs, **options)]
+
+    monkeypatch.setattr(tank, "points", jittery)
+    code, vtune = tank.hold(setting, 5.0e9)
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=3.5e6)
+
+
+def test_hold_at_the_top_of_the_bank(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, offset=-3e6))
+    code, vtune = tank.hold(setting, 5.25e9)
+    assert code == 0
+    assert 5.21e9 + 180e6 * (vtune - 0.6) == pytest.approx(5.25e9, abs=2e6)
+
+
+def test_hold_lumped_uses_no_real_run(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, offset=6.6e6))
+    code, vtune = tank.hold(setting, 5.0e9, loads="lumped")
+    assert all(loads == "lumped" for loads, _ in calls)
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) + 6.6e6 == pytest.approx(5.0e9, abs=2e6)
+
+
+def test_hold_fails_outside_the_band(setting, monkeypatch):
+    monkeypatch.setattr(tank, "points", fake_band([]))
+    with pytest.raises(TankError, match="no bank code holds 5.4000 GHz"):
+        tank.hold(setting, 5.4e9)
+
+
+def test_hold_refuses_a_flat_curve(setting, monkeypatch):
+    # the rise over each fifth of VDD is 1.2 MHz, inside the reading's spread
+    monkeypatch.setattr(tank, "points", fake_band([], kvco=5e6))
+    with pytest.raises(TankError, match="within 5 times the reading's spread"):
+        tank.hold(setting, 5.0e9)
+
+
+def test_hold_moves_to_the_next_code(setting, monkeypatch):
+    # the real loads read 60 MHz below the lumped ones, out of reach of code 9 inside the window
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, offset=60e6))
+    code, vtune = tank.hold(setting, 5.0e9)
+    assert code == 8
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) == pytest.approx(5.0e9, abs=2e6)
+    assert calls[1] == ("lumped", [(9, 0.36), (9, 0.6), (9, 0.84)])
+    assert ("lumped", [(8, 0.36), (8, 0.6), (8, 0.84)]) in calls
+
+
+def test_hold_never_returns_a_guess(setting, monkeypatch):
+    monkeypatch.setattr(tank, "points", fake_band([], offset=200e6))
+    with pytest.raises(TankError, match=r"\(code 14: 0\.\d{4} V, -\d+\.\d\d MHz; code 13: .*; code 12: [^;]*\)$"):
+        tank.hold(setting, 5.0e9)
+
+
+def test_hold_refuses_a_bank_that_does_not_fall(setting, monkeypatch):
+    monkeypatch.setattr(tank, "points", lambda setting, pairs, **options: [
+        Point(code, vtune, 4.9e9 + 30e6 * code, 0.5, 90.0) for code, vtune in pairs])
+    with pytest.raises(TankError, match="does not fall as the bank code rises"):
+        tank.hold(setting, 5.0e9)
+
+
+def test_kvco_central_difference(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, kvco=150e6))
+    assert tank.kvco(setting, 4, [0.36, 0.6]) == pytest.approx([150e6, 150e6], rel=1e-9)
+    assert calls == [("lumped", [(4, 0.35), (4, 0.37), (4, 0.59), (4, 0.61)])]
+    monkeypatch.setattr(tank, "points", fake_band([], kvco=-150e6))
+    with pytest.raises(TankError, match="not positive"):
+        tank.kvco(setting, 4, [0.6])
+
+
+def test_one_lumped_point(setting):
+    point, = tank.points(setting, [(7, 0.6)], loads="lumped")
+    assert 4.5e9 < point.f_hz < 5.5e9
+    assert 0.2 < point.amplitude_v < 0.9
+    assert 80.0 < point.iq_deg < 100.0
