@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from bohquadsampler import measure, spice, tank
+from bohquadsampler.spice import SpiceError
+
+F_TARGET = 5.0e9
+K_IQ = 0.01
+STEPS_PER_CYCLE = 210
+STEPS_LEAST = 200
+RUN_STOP = 10e-9
+WINDOW = 4e-9
+ORDER_STOP = 8e-9
+ORDER_START = 0.7e-9
+KICK_AMPS = 0.125
+DIVIDE_RATIO = 32
+TOGGLE_MARGIN = 1.10
+TOP_FRACTION = 0.80
+SAVED = ("out_ip", "out_in", "out_qp", "out_qn", "i_p", "i_n", "q_p", "q_n")
+
+
+class IqBenchError(Exception):
+    pass
+
+
+def circuit(setting, code, vtune):
+    bits = " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4))
+    return [
+        f"iq phase at {setting.corner}, bank code {code}, vtune {vtune:.4f} V",
+        *spice.includes(setting),
+        f".param {bits} vtune_v={vtune:.6f} k_sign=1 kick=0",
+        ".options method=trap",
+        "",
+        "* supply and bias",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias",
+        "xpump_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "",
+        "* controls",
+        "vtune vtune 0 {vtune_v}",
+        *(f"vb{bit} b{bit} 0 {{bit{bit}*vdd}}" for bit in range(4)),
+        "vrst rst_src 0 pwl(0 0 50p 0 80p {vdd})",
+        "xrst rst_b rst_src vdd 0 sg13g2_buf_1",
+        "",
+        "* core and coils, center taps on vdd",
+        "xcore vdd 0 i_p i_n q_p q_n vdd vtune b0 b1 b2 b3 nbias_vco vvar qvco_core",
+        f"xcoils i_p i_n q_p q_n vdd coil_pair k_iq={{k_sign*{K_IQ}}}",
+        "",
+        "* dividers, the q side loaded as the i side",
+        "xdiv2_i vdd 0 i_p i_n d2_ip d2_in nbias_cml div2_cml",
+        "xdiv2_q vdd 0 q_p q_n d2_qp d2_qn nbias_cml div2_cml",
+        "xdiv16 vdd 0 d2_ip rst_b div_clk div16_tspc",
+        "xdiv16_load vdd 0 d2_qp div16_input_load",
+        "",
+        "* buffers into the serializer inputs",
+        "xbuf_i vdd 0 i_p i_n out_ip out_in nbias_cml iqbuf",
+        "xbuf_q vdd 0 q_p q_n out_qp out_qn nbias_cml iqbuf",
+        "xserin_i vdd 0 out_ip out_in serin_load",
+        "xserin_q vdd 0 out_qp out_qn serin_load",
+        "",
+        "* wire loads",
+        "xw_qvco 0 i_p i_n q_p q_n vtune wires_qvco_core",
+        "xw_div2 0 d2_ip d2_in d2_qp d2_qn wires_div2_cml",
+        "xw_div16 0 div_clk wires_div16_tspc",
+        "xw_buf 0 out_ip out_in out_qp out_qn wires_iqbuf",
+        "xw_bias 0 nbias_vco nbias_cml nbias_comp vvar wires_bias",
+        "",
+        "* start state",
+        "* the i coil starts near its settled peak current, and an 8 ps charge pulse starts the q tank",
+        "* a quarter cycle behind i (kick < 0) or ahead of it (kick > 0)",
+        ".ic v(i_p)={vdd+0.045} v(i_n)={vdd-0.045}",
+        "ikick q_p q_n pulse(0 {kick} 0 2p 2p 4p 1)",
+        ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
+        ".ic v(xdiv2_q.qm_p)={vdd} v(xdiv2_q.qm_n)={vdd-0.4}",
+    ]
+
+
+def control(runs, step):
+    lines = [".control", "set num_threads=1", f"save {' '.join(SAVED)}"]
+    for name, k_sign, kick, stop in runs:
+        lines += [
+            "",
+            f"* {name}",
+            f"alterparam k_sign={k_sign}",
+            f"alterparam kick={kick:g}",
+            "reset",
+            f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+            f"write {name}.raw {' '.join(f'v({node})' for node in SAVED)}",
+            "destroy all",
+        ]
+    return lines + [".endc", ".end"]
+
+
+def phase(setting, name, start, stop, where="buffer"):
+    data = spice.vectors(setting, name)
+    time = data["time"]
+    if where == "buffer":
+        i = measure.differential(data["v(out_ip)"], data["v(out_in)"])
+        q = measure.differential(data["v(out_qp)"], data["v(out_qn)"])
+    else:
+        i = measure.differential(data["v(i_p)"], data["v(i_n)"])
+        q = measure.differential(data["v(q_p)"], data["v(q_n)"])
+    return measure.iq_phase_deg(time, i, q, start=start, stop=stop)
+
+
+def frequency(setting, name, start, stop):
+    data = spice.vectors(setting, name)
+    tank_i = measure.differential(data["v(i_p)"], data["v(i_n)"])
+    return measure.frequency(data["time"], tank_i, 0.0, start=start, stop=stop)
+
+
+def divider_circuit(setting, f_in, amplitude, r_source):
+    return [
+        f"divider chain at {f_in / 1e9:.4f} GHz, {setting.corner}",
+        *spice.includes(setting),
+        ".options method=trap",
+        "",
+        "* supply and bias",
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vdd nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias",
+        "xpump_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
+        "xw_bias 0 nbias_vco nbias_cml nbias_comp vvar wires_bias",
+        "vrst rst_src 0 pwl(0 0 0.5n 0 0.53n {vdd})",
+        "xrst rst_b rst_src vdd 0 sg13g2_buf_1",
+        "",
+        "* tank stand-in, centred on vdd with the tank's own parallel resistance on each side",
+        f"vsp src_p 0 dc {{vdd}} sin({{vdd}} {amplitude:.4f} {f_in:.6e} 0 0 0)",
+        f"vsn src_n 0 dc {{vdd}} sin({{vdd}} {amplitude:.4f} {f_in:.6e} 0 0 180)",
+        f"rsp src_p in_p {r_source:.2f}",
+        f"rsn src_n in_n {r_source:.2f}",
+        "",
+        "* chain, with the buffer on the same tank nodes",
+        "xdiv2 vdd 0 in_p in_n d2_p d2_n nbias_cml div2_cml",
+        "xdiv16 vdd 0 d2_p rst_b div_clk div16_tspc",
+        "xbuf vdd 0 in_p in_n out_p out_n nbias_cml iqbuf",
+        "xserin vdd 0 out_p out_n serin_load",
+        "xw_div2 0 d2_p d2_n 0 0 wires_div2_cml",
+        "xw_div16 0 div_clk wires_div16_tspc",
+        "xw_buf 0 out_p out_n 0 0 wires_iqbuf",
+        "xw_qvco 0 in_p in_n 0 0 0 wires_qvco_core",
+        "",
+        ".ic v(xdiv2.qm_p)={vdd} v(xdiv2.qm_n)={vdd-0.4}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save div_clk d2_p d2_n in_p in_n",
+        f"tran {1 / (120 * f_in):.4e} {2e-9 + 3.5 * DIVIDE_RATIO / f_in:.4e} 0 {1 / (120 * f_in):.4e}",
+        "write divider.raw v(div_clk) v(d2_p) v(d2_n) v(in_p) v(in_n)",
+        ".endc",
+        ".end",
+    ]
+
+
+def coil_inductance():
+    found = re.search(r"^\.subckt\s+coil_pair\b.*\bl_diff=([\d.]+)n\b", (ROOT / "spice/coil_pair.spice").read_text(), re.M)
+    if not found:
+        raise IqBenchError("spice/coil_pair.spice gives no l_diff in nH on its .subckt line")
+    return float(found.group(1)) * 1e-9
+
+
+def divider(setting):
+    vdd = setting.vdd
+    top = tank.points(setting, [(0, TOP_FRACTION * vdd)], loads="real")[0]
+    f_in = TOGGLE_MARGIN * top.f_hz
+    r_source = setting.parameters["coil_q"] * 2 * math.pi * top.f_hz * coil_inductance() / 2
+    deck = "\n".join(divider_circuit(setting, f_in, top.amplitude_v, r_source)) + "\n"
+    spice.run(setting, deck, "divider")
+
+    data = spice.vectors(setting, "divider")
+    # the first divided edge after reset ends a short count, so the period is taken from the edges after it
+    edges = measure.crossings(data["time"], data["v(div_clk)"], vdd / 2, "rise", start=1e-9)
+    if len(edges) < 4:
+        raise IqBenchError(f"the chain gave {len(edges)} divided edges at {f_in / 1e9:.3f} GHz, need 4")
+    start = (edges[0] + edges[1]) / 2
+    ratio = measure.period(data["time"], data["v(div_clk)"], vdd / 2, start=start) * f_in
+    print(f"f_top_ghz = {top.f_hz / 1e9:.4f}")
+    print(f"tank_amplitude_v = {top.amplitude_v:.4f}")
+    print(f"toggle_ghz = {f_in / 1e9:.4f}")
+    print(f"divide_ratio = {ratio:.3f}")
+    if abs(ratio - DIVIDE_RATIO) > 0.05:
+        raise IqBenchError(f"the divider chain divides by {ratio:.2f}, not {DIVIDE_RATIO}, at {f_in / 1e9:.4f} GHz")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def quadrature(setting, args):
+    nominal = "_mismatch" not in setting.header.read_text()
+    if args.code is not None and args.vtune is not None:
+        code, vtune = args.code, args.vtune
+    else:
+        code, vtune = tank.hold(setting, F_TARGET, loads="lumped")
+
+    runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
+    if nominal:
+        runs += [("kzero", 0, -KICK_AMPS, RUN_STOP), ("order", 1, KICK_AMPS, ORDER_STOP)]
+    step = 1.0 / (STEPS_PER_CYCLE * F_TARGET)
+    deck = "\n".join(circuit(setting, code, vtune) + [""] + control(runs, step)) + "\n"
+    spice.run(setting, deck, "iq")
+
+    start, middle = RUN_STOP - WINDOW, RUN_STOP - WINDOW / 2
+    phases = {}
+    drift = 0.0
+    for name, *_ in runs:
+        if name == "order":
+            continue
+        phases[name] = phase(setting, name, start, RUN_STOP)
+        early, late = phase(setting, name, start, middle), phase(setting, name, middle, RUN_STOP)
+        drift = max(drift, abs(late - early))
+    errors = {name: measure.quadrature_error_deg(value) for name, value in phases.items()}
+    worst, _ = measure.worst({name: errors[name] for name in ("kpos", "kneg")})
+    worst = abs(worst)
+    f_hz = frequency(setting, "kpos", start, RUN_STOP)
+    if 1.0 / (f_hz * step) < STEPS_LEAST:
+        raise IqBenchError(f"{f_hz / 1e9:.4f} GHz gives fewer than {STEPS_LEAST} steps a cycle")
+
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"f_ghz = {f_hz / 1e9:.5f}")
+    print(f"phase_iq_kpos_deg = {phases['kpos']:.4f}")
+    print(f"phase_iq_kneg_deg = {phases['kneg']:.4f}")
+    print(f"phase_error_kpos_deg = {errors['kpos']:.4f}")
+    print(f"phase_error_kneg_deg = {errors['kneg']:.4f}")
+    print(f"phase_error_deg = {worst:.4f}")
+    print(f"phase_drift_deg = {drift:.4f}")
+    if nominal:
+        print(f"phase_error_k0_deg = {errors['kzero']:.4f}")
+        order_start = phase(setting, "order", 0.0, ORDER_START, where="tank")
+        order_return = phase(setting, "order", ORDER_STOP - WINDOW, ORDER_STOP)
+        if order_start >= 0:
+            raise IqBenchError(f"the opposite start left I ahead of Q ({order_start:+.1f} deg), so it tests nothing")
+        print(f"order_start_deg = {order_start:.4f}")
+        print(f"order_return_deg = {order_return:.4f}")
+        print(f"order_return_error_deg = {measure.quadrature_error_deg(order_return):.4f}")
+    return nominal
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="I/Q phase at the buffer outputs for both signs of coil coupling")
+    parser.add_argument("--corner", default="tt", help="corner by hand (signoff sets its own)")
+    parser.add_argument("--seed", type=int, help="mismatch seed by hand (signoff sets its own)")
+    parser.add_argument("--code", type=int, help="bank code, skipping the search")
+    parser.add_argument("--vtune", type=float, help="Vtune in volts, skipping the search")
+    parser.add_argument("--workdir", help="run folder by hand (default build/runs/iq)")
+    args = parser.parse_args(argv)
+
+    setting = spice.setting_from_environment("iq", args.corner, args.seed, args.workdir)
+    if quadrature(setting, args):
+        divider(setting)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SpiceError, measure.MeasureError, tank.TankError, IqBenchError) as error:
+        print(f"iq bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

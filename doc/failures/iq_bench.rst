@@ -1,0 +1,31 @@
+I/Q bench design failures
+=========================
+
+Opposite start that was not opposite
+------------------------------------
+
+The order test first reused the kick of the hand deck for the start order, a 25 mA pulse of 20 ps with 5 ps edges into the Q tank while the I coil starts from its DC current. The I tank reaches its first peak about a quarter cycle after release, so a kick spread over 30 ps put Q only 48 degrees ahead of I in the first cycle, and the return to I leading Q was not tested from a true quadrature start. The kick is now a 125 mA pulse of 4 ps with 2 ps edges, which leaves Q 77 degrees ahead in the first cycle at tt. The bench prints the phase over the first 0.7 ns as order_start_deg (-47 degrees at tt). The bench fails if the first cycles do not show Q ahead, because the test would then prove nothing.
+
+Short first count after reset
+-----------------------------
+
+A first divider run at slow (6.0 GHz, 0.45 V) read a ratio of 28.8 although every later divided period was exactly 32 input cycles. The divide-by-16 leaves reset part way into a count, so the first divided edge after reset closes a short period. The first edge now only starts the measurement, and the run is long enough for three more edges.
+
+Phase error under mismatch at tt
+--------------------------------
+
+The first mismatch run at tt (seeds 1 to 4) read phase errors of 1.62, 1.60, 2.73 and 1.93 degrees, so seed 3 missed the specification's 2 degrees. Without mismatch the same bench read 0.37 degrees (worse sign of k) and 0.03 degrees (k = 0). Later core netlists with the same switch and coupling pairs read 0.52 and 1.60 degrees at seeds 1 and 2 at tt, and 0.33 and 1.82 degrees at slow, which pass with little margin.
+
+The tank itself moves. At seed 3 the tank nodes read 91.65 degrees and the buffer outputs 92.09 degrees, so the buffers add about 0.4 degrees and the rest comes from the core. Scratch runs of seed 3 with the mismatch switched off (``mm_ok=0``) everywhere except one group gave the split below (code 9, Vtune 0.623 V, tank phase for k = +0.01 and -0.01).
+
+=====================================================  ===================
+Mismatch left on                                       Tank phase (deg)
+=====================================================  ===================
+qvco_core, every device                                91.70, 91.29
+qvco_core, switch and coupling pairs (XM1 to XM8)      91.67, 91.20
+the same pairs, with dl and dw mismatch set to zero    90.46, 90.05
+div2_cml only                                          90.19, 89.78
+iqbuf only                                             90.23, 89.82
+=====================================================  ===================
+
+The kit draws one gate length deviation (2 nm, one sigma) for each instance, whatever its width or finger count, so every 0.13 um switch and coupling device carries about 1.5 % of L mismatch as a whole. This is the largest term. A scratch copy of the core with each of XM1 to XM8 drawn as four repeated instances (and the buffer input pair as four) read 89.80 and 90.76 degrees at seed 3. The core is not changed here. The choices are a longer channel in the pairs or repeated instances, and the second only helps if the drawn fingers match independently, which the kit's model does not say.
