@@ -8,7 +8,7 @@ CELLS := qvco_core div2_cml div16_tspc refbuf pfd cp lpf bias vtcomp iqbuf
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(filter $(basename $(notdir $(wildcard xschem/*.sch))),$(CELLS)))
 VA_MODELS := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
 
-.PHONY: all setup netlists va test check lock clean run
+.PHONY: all setup netlists va test check lock clean run qvco bench
 
 all: netlists va
 
@@ -48,7 +48,17 @@ lock: setup all
 clean:
 	rm -rf build
 
-# one deck by hand at tt, in its own run folder: make run DECK=benches/qvco.sp
+# the range deck by hand at one corner, with the header that bohquadsampler.spice writes: make qvco CORNER=slow
+CORNER ?= tt
+qvco: setup all
+	$(PYTHON) -c "from bohquadsampler import spice; spice.setting_from_environment('qvco', corner='$(CORNER)')"
+	cd build/runs/qvco && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/qvco.sp header.spice 2>&1 | tee run.log
+
+# one bench of the configuration at one corner: make bench BENCH=model CORNER=slow
+bench: setup all
+	signoff sim signoff/bohquadsampler.toml $(BENCH) --corner $(CORNER) --samples 0 --out build/signoff-dev/$(BENCH)-$(CORNER)
+
+# one block deck by hand at tt, in its own run folder: make run DECK=benches/cp.sp
 run:
 	@mkdir -p build/runs/$(basename $(notdir $(DECK)))
 	@cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runs/$(basename $(notdir $(DECK)))/

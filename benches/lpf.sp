@@ -37,19 +37,19 @@ print leak_low_pa leak_high_pa
 ac dec 50 10k 1g
 let zmag = abs(v(vtune))
 let zph = 180/pi*cph(v(vtune))
-meas ac z_low find zmag at=0.8e6
+meas ac z_low find zmag at=0.5e6
 meas ac z_high find zmag at=12.8e6
-meas ac ph_low find zph at=0.8e6
+meas ac ph_low find zph at=0.5e6
 meas ac ph_high find zph at=12.8e6
 meas ac ph_max max zph from=100e3 to=100e6
 meas ac z_10k find zmag at=10e3
-let zlpf_0p8mhz_kohm = z_low/1e3
+let zlpf_0p5mhz_kohm = z_low/1e3
 let zlpf_12p8mhz_kohm = z_high/1e3
-let phase_0p8mhz_deg = ph_low
+let phase_0p5mhz_deg = ph_low
 let phase_12p8mhz_deg = ph_high
 let phase_peak_deg = ph_max
 let ctotal_pf = 1e12/(2*pi*10e3*z_10k)
-print zlpf_0p8mhz_kohm zlpf_12p8mhz_kohm phase_0p8mhz_deg phase_12p8mhz_deg phase_peak_deg ctotal_pf
+print zlpf_0p5mhz_kohm zlpf_12p8mhz_kohm phase_0p5mhz_deg phase_12p8mhz_deg phase_peak_deg ctotal_pf
 
 tran 1n 2u uic
 let err = abs(v(vtune)-v(vmid))
