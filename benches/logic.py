@@ -20,7 +20,6 @@ CASES = [
 # the delay line's rising delay at the fast and slow Liberty corners, for the cases that the pulse check bears on
 LINE_CORNERS = {"0p36": "0.36ns", "0p80": "0.80ns"}
 LINE_CASES = ["cold_27", "drift", "ref_lost", "dead_pump"]
-CASE_LIMIT_S = 300
 DELAY_CELLS = ("sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd1_1")
 CASE_LINE = re.compile(r"^case (\S+): (pass|fail) \((\d+) checks, (\d+) failed, [\d.]+ us\)$")
 UNKNOWN_LINE = re.compile(r"^unknown_outputs = (\d+)\s*$")
@@ -78,11 +77,8 @@ def synthesis_cells(text):
     return int(counts[-1])
 
 
-def run(command, log, cwd, limit=None):
-    try:
-        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=limit)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{command[0]} ran past {limit} s") from error
+def run(command, log, cwd):
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     Path(log).write_text(done.stdout + done.stderr)
     if done.returncode < 0:
         raise BenchError(f"{command[0]} was killed by signal {-done.returncode}")
@@ -157,7 +153,7 @@ def main():
     for suffix, name in runs:
         label = name + suffix
         code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={TABLE}"],
-                         workdir / f"case_{label}.log", workdir, CASE_LIMIT_S)
+                         workdir / f"case_{label}.log", workdir)
         if code != 0:
             raise BenchError(f"case {label}: vvp exited {code}")
         passed, checks, failed = parse_case(text, name)
@@ -178,7 +174,7 @@ def main():
         if code != 0:
             raise BenchError(f"iverilog exited {code} on the netlist, see {workdir / 'iverilog_gates.log'}")
         code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={TABLE}"],
-                         workdir / "case_reset_gates.log", workdir, CASE_LIMIT_S)
+                         workdir / "case_reset_gates.log", workdir)
         if code != 0:
             raise BenchError(f"case reset on the netlist: vvp exited {code}")
         passed, checks, failed = parse_case(text, "reset")

@@ -1,28 +1,23 @@
 import argparse
-import os
 import re
-import resource
-import shutil
-import subprocess
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import measure, spice
 from .rawfile import RawFileError, read, vector
+from .spice import SpiceError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = spice.ROOT
 REF_PERIOD = 6.4e-9
 REF_EDGE = 100e-12
-KIT = "ihp-sg13g2"
-OPTIONAL_INCLUDES = ["spice/coil_pair.spice", "spice/serin_load.spice", "spice/wires.spice"]
+RATIO = 32
+MIN_HOLD = 60e-9
 PORTS = ("vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi comp_lo "
          "bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset").split()
 VERILOG_A_MODELS = ("qvco_behav", "div_behav")
-LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-                        r"no such command|unable to open|could not find|unknown model|unknown subckt|"
-                        r"too (few|many) parameters for subcircuit|undefined parameter", re.I | re.M)
+FIT_STEP = 1e-12
 
 
 class LockBenchError(Exception):
@@ -30,152 +25,77 @@ class LockBenchError(Exception):
 
 
 @dataclass
-class Setting:
-    top: Path
-    workdir: Path
-    header: Path
-    netlist: Path
-    corner: str
-    vdd: float
-    kind: str
-    environment: dict
+class Result:
+    close: float
+    times: np.ndarray
+    errors: np.ndarray
+    vtune_close: float
+    vtune_final: float
+    power_mw: float
+    seconds: float
+    time: np.ndarray = field(repr=False)
+    waves: dict = field(repr=False)
+
+    @property
+    def start_error_ps(self):
+        return abs(self.errors[0]) * 1e12
+
+    @property
+    def lock_error_ps(self):
+        return float(np.max(np.abs(self.errors[-10:]))) * 1e12
 
 
-def options(argv=None):
-    parser = argparse.ArgumentParser(description="closed-loop lock run in ngspice", fromfile_prefix_chars="@")
+def parser(description="closed-loop run in ngspice from a settled oscillator"):
+    parser = argparse.ArgumentParser(description=description, fromfile_prefix_chars="@")
     parser.add_argument("--top", default="spice/pll_analog.spice")
-    parser.add_argument("--code", type=int, default=8, help="bank code, 0 to 15")
+    parser.add_argument("--code", type=int, help="bank code, 0 to 15 (default: the code that holds --f-target)")
+    parser.add_argument("--vtune", type=float, help="preset Vtune in volts (default: found with --code)")
     parser.add_argument("--trim", type=int, default=2, help="pump trim code, 0 to 3")
-    parser.add_argument("--vtune", type=float, help="preset Vtune in volts (default 0.5 VDD)")
+    parser.add_argument("--f-target", type=float, default=5e9)
     parser.add_argument("--ic", default="", help="more initial conditions, node=value,...")
     parser.add_argument("--error-ps", type=float, default=150.0)
     parser.add_argument("--cycles", type=int, default=62)
-    parser.add_argument("--tstep", type=float, default=2.5e-12)
-    parser.add_argument("--release", type=float, default=10e-9, help="time at which vco_en rises")
-    parser.add_argument("--workdir", help="run folder (default build/runs/lock, or $SIGNOFF_DIR)")
+    parser.add_argument("--tstep", type=float, default=2e-12)
+    parser.add_argument("--hold", type=float, default=62e-9,
+                        help="time from the oscillator's start to the divider's release, at least 60 ns")
+    parser.add_argument("--free-run", action="store_true",
+                        help="set the preset Vtune from a free-running run at the same step first")
+    parser.add_argument("--corner", default="tt", help="corner of a run by hand")
+    parser.add_argument("--workdir", help="run folder (default build/runs/loop/BENCH, or $SIGNOFF_DIR)")
     parser.add_argument("--plot", help="PNG of Vtune and the PFD error")
-    args = parser.parse_args(argv)
-    if not 0 <= args.code <= 15:
+    return parser
+
+
+def check(parser, args):
+    if args.code is not None and not 0 <= args.code <= 15:
         parser.error("--code must be 0 to 15")
+    if args.vtune is not None and args.code is None:
+        parser.error("--vtune needs --code")
     if not 0 <= args.trim <= 3:
         parser.error("--trim must be 0 to 3")
     if not 10 <= args.cycles <= 125:
         parser.error("--cycles must be 10 to 125")
     if args.error_ps <= 0 or args.error_ps >= 0.4 * REF_PERIOD * 1e12:
         parser.error("--error-ps must be positive and well inside a reference period")
+    if args.hold < MIN_HOLD:
+        parser.error("--hold must be at least 60 ns, so that the oscillator has settled")
+    if not 0 < args.tstep <= 20e-12:
+        parser.error("--tstep must be positive and at most 20 ps")
+    top = ROOT / args.top
+    if not top.is_file():
+        parser.error(f"--top {args.top} does not exist")
+    if args.tstep > 2e-12 and not re.search(r"\bqvco_behav\b", top.read_text()):
+        parser.error("--tstep above 2 ps leaves fewer than 100 steps in a cycle of the transistor oscillator")
     return args
 
 
-def _kit_spiceinit():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/ngspice/.spiceinit")
+def options(argv=None):
+    command = parser()
+    return check(command, command.parse_args(argv))
 
 
-def _models_dir():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.tech/ngspice/models")
-
-
-def _stdcells():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT, "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-
-
-def setting(args):
-    signoff = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR", "CORNER", "VDD")}
-    top = (ROOT / args.top).resolve()
-    if not top.is_file():
-        raise LockBenchError(f"top file {top} does not exist")
-    environment = dict(os.environ, PDK=KIT)
-
-    if any(signoff.values()):
-        missing = [name for name in ("HEADER", "NETLIST", "DIR") if not signoff[name]]
-        if missing:
-            raise LockBenchError(f"SIGNOFF_{', SIGNOFF_'.join(missing)} not set beside the other SIGNOFF_ variables")
-        header, netlist = Path(signoff["HEADER"]).resolve(), Path(signoff["NETLIST"]).resolve()
-        for path in (header, netlist):
-            if not path.is_file():
-                raise LockBenchError(f"{path} does not exist")
-        workdir = Path(args.workdir or signoff["DIR"]).resolve()
-        workdir.mkdir(parents=True, exist_ok=True)
-        # magic's ext2spice heads every extracted cell with this line
-        kind = "extracted" if "ngspice file created from" in netlist.read_text().lower() else "schematic"
-        return Setting(top, workdir, header, netlist, signoff["CORNER"] or "unnamed",
-                       float(signoff["VDD"] or 1.2), kind, environment)
-
-    workdir = Path(args.workdir or ROOT / "build/runs/lock").resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    models = _models_dir()
-    header = workdir / "header.spice"
-    header.write_text("\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_tt",
-        f".lib {models}/cornerRES.lib res_typ",
-        f".lib {models}/cornerCAP.lib cap_typ",
-        ".option seed=1",
-        ".temp 27",
-        ".param vdd=1.2 coil_q=11",
-    ]) + "\n")
-    cells = sorted((ROOT / "build/netlists").glob("*.spice"))
-    if not cells:
-        raise LockBenchError("build/netlists holds no netlist; run make netlists first")
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join(path.read_text() + "\n" for path in cells))
-    shutil.copy(_kit_spiceinit(), workdir / ".spiceinit")
-    return Setting(top, workdir, header, netlist, "tt", 1.2, "schematic", environment)
-
-
-def _loaded_elsewhere(setting, word):
-    texts = [setting.header.read_text()]
-    for folder in (setting.workdir, os.environ.get("SPICE_USERINIT_DIR")):
-        if folder and Path(folder, ".spiceinit").is_file():
-            texts.append(Path(folder, ".spiceinit").read_text())
-    return any(re.search(rf"^\s*(pre_)?osdi\b.*{word}", text, re.M | re.I) for text in texts)
-
-
-def _ngspice(setting, deck, name):
-    path = setting.workdir / f"{name}.sp"
-    path.write_text(deck)
-    log = setting.workdir / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.workdir, env=setting.environment,
-                              stdout=stream, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    found = LOG_ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise LockBenchError(f"ngspice run {name} failed ({reason}); see {log}")
-    return seconds
-
-
-def check_osdi(setting):
-    # Signoff's command benches load the kit's models through SPICE_USERINIT_DIR, which a .spiceinit in the
-    # run folder would override, so a probe decides whether one is needed.
-    if _loaded_elsewhere(setting, "psp103"):
-        return
-    probe = "\n".join([
-        "* probe for the kit's device models",
-        f".include {setting.header}",
-        "vd d 0 0.6",
-        "xm d d 0 0 sg13_lv_nmos w=1u l=0.13u",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "print v(d)",
-        ".endc",
-        ".end",
-    ]) + "\n"
-    try:
-        _ngspice(setting, probe, "probe")
-    except LockBenchError:
-        shutil.copy(_kit_spiceinit(), setting.workdir / ".spiceinit")
-        _ngspice(setting, probe, "probe")
-
-
-def _include_once(path, already):
-    text = already.lower()
-    if str(path).lower() in text or f"/{path.name.lower()}" in text:
-        return []
-    return [f".include {path}"]
+def parameter_text(parameters):
+    return " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
 
 
 def _initial_conditions(args, vtune):
@@ -195,150 +115,345 @@ def _initial_conditions(args, vtune):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in conditions.items())
 
 
-def deck(args, setting, ref_first, stop, name):
-    vdd = setting.vdd
-    vtune = args.vtune if args.vtune is not None else 0.5 * vdd
-    already = setting.header.read_text() + setting.netlist.read_text()
-    includes = [f".include {setting.header}", f".include {setting.netlist}"]
-    includes += _include_once(_stdcells(), already)
-    loads = []
-    if (ROOT / "spice/serin_load.spice").is_file():
-        loads += ["xload_i vdd vss i_p i_n serin_load", "xload_q vdd vss q_p q_n serin_load"]
-    else:
-        loads += ["* spice/serin_load.spice is not written yet, so each output pin carries 20 fF"]
-        loads += [f"c_{pin} {pin} vss 20f" for pin in ("i_p", "i_n", "q_p", "q_n")]
-    for relative in OPTIONAL_INCLUDES:
-        if (ROOT / relative).is_file():
-            includes += _include_once(ROOT / relative, already)
-    includes.append(f".include {setting.top}")
-
-    preload = []
-    top_text = setting.top.read_text()
-    for model in VERILOG_A_MODELS:
-        if re.search(rf"\b{model}\b", top_text) and not _loaded_elsewhere(setting, model):
-            osdi = ROOT / "build/va" / f"{model}.osdi"
-            if not osdi.is_file():
-                raise LockBenchError(f"{osdi} does not exist; run make va first")
-            preload.append(f"pre_osdi {osdi}")
-
-    levels = {f"bank{bit}": (args.code >> bit) & 1 for bit in range(4)}
+def deck(args, setting, plan, name, ref_first, stop):
+    top = plan["top"]
+    levels = {f"bank{bit}": (plan["code"] >> bit) & 1 for bit in range(4)}
     levels |= {f"trim{bit}": (args.trim >> bit) & 1 for bit in range(2)}
     levels |= {"bias_en": 1, "cp_en": 1, "preset": 0, "ref_en": 1}
+    instance = "xpll " + " ".join(PORTS) + " pll_analog"
+    if plan.get("parameters"):
+        instance += " " + parameter_text(plan["parameters"])
     delay = ref_first - REF_EDGE / 2
-    release = args.release
-    lines = [f"* lock bench {name}, {setting.top.name} at {setting.corner}", *includes, "",
-             "xpll " + " ".join(PORTS) + " pll_analog", "",
-             "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
-             f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-             f"{REF_PERIOD / 2 - REF_EDGE:.6e} {REF_PERIOD:.6e})",
+    high = REF_PERIOD / 2 - REF_EDGE
+    saves = ["v(ref_clk)", "v(div_clk)", "v(vtune)", "i(vsupply)", *plan.get("saves", [])]
+
+    lines = [f"* closed-loop run {name}, {top.name} at {setting.corner}", *spice.includes(setting, top), "",
+             instance, "",
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", "vload_supply vdd_load 0 {vdd}", "",
+             "* The reference rests at its mean level and falls to 0 V half a period before its first rising",
+             "* edge. The buffer's input capacitor then starts at its settled charge, where a start from 0 V",
+             "* would drift the buffer's delay by over 20 ps through the first 30 cycles.",
+             f"vref_mean ref_base 0 pwl(0 {{vdd/2}} {delay - REF_PERIOD / 2:.6e} {{vdd/2}} "
+             f"{delay - REF_PERIOD / 2 + REF_EDGE:.6e} 0)",
+             f"vref ref_source ref_base pulse(0 {{vdd}} {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.6e} "
+             f"{REF_PERIOD:.6e})",
              "rref ref_source ref_in 50",
              "cref ref_in vss 0.3p", ""]
     lines += [f"v{pin} {pin} 0 {{{level}*vdd}}" for pin, level in levels.items()]
-    lines += [f"vvco_en vco_en 0 pwl(0 0 {release:.6e} 0 {release + REF_EDGE:.6e} {{vdd}})", "", *loads, "",
-              _initial_conditions(args, vtune), ".options method=trap",
+
+    # The pump is enabled from the start, because its bias takes over 25 ns to settle after cp_en. It delivers
+    # no charge while the divider is held in reset and the reference rests, since the pfd is then idle.
+    lines += [f"vvco_en vco_en 0 pwl(0 0 {args.hold:.6e} 0 {args.hold + REF_EDGE:.6e} {{vdd}})", "",
+              "xload_i vdd_load vss i_p i_n serin_load", "xload_q vdd_load vss q_p q_n serin_load", "",
+              _initial_conditions(args, plan["vtune"]), ".options method=trap",
               f".tran {args.tstep:.4e} {stop:.6e} 0 {args.tstep:.4e}", "",
-              ".control", *preload, "set num_threads=1", "save v(ref_clk) v(div_clk) v(vtune)", "run",
-              f"write {name}.raw v(ref_clk) v(div_clk) v(vtune)", ".endc", ".end"]
+              ".control", *(f"pre_osdi {path}" for path in plan.get("osdi", [])),
+              "set num_threads=1", "save " + " ".join(saves), "run",
+              f"write {name}.raw " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def _load(setting, name, stop):
+def verilog_a(setting, top):
+    text = top.read_text()
+    paths = []
+    for model in VERILOG_A_MODELS:
+        if re.search(rf"\b{model}\b", text) and not spice._loaded_elsewhere(setting, model):
+            osdi = ROOT / "build/va" / f"{model}.osdi"
+            if not osdi.is_file():
+                raise LockBenchError(f"{osdi} does not exist; run make va first")
+            paths.append(osdi)
+    return paths
+
+
+def _load(setting, name, stop, extra=()):
     path = setting.workdir / f"{name}.raw"
     data = read(path)
     time = vector(data, "time", path).real
     if time[-1] < 0.999 * stop:
         raise LockBenchError(f"{path} ends at {time[-1]:.4e} s, before {stop:.4e} s")
-    return time, {node: vector(data, node, path).real for node in ("ref_clk", "div_clk", "vtune")}
+    waves = {node: vector(data, node, path).real for node in ("ref_clk", "div_clk", "vtune", *extra)}
+    waves["supply"] = vector(data, "i(vsupply)", path).real
+    return time, waves
 
 
-def prerun(args, setting):
-    # The reference waits a whole period after the release, so the divider's first edge and the buffer's delay
-    # are both read from one short run.
-    ref_first = args.release + REF_PERIOD
-    stop = ref_first + 2e-9
-    seconds = _ngspice(setting, deck(args, setting, ref_first, stop, "prerun"), "prerun")
-    time, waves = _load(setting, "prerun", stop)
+def ppm(frequency, f_target):
+    return (frequency / f_target - 1) * 1e6
+
+
+def oscillator_frequency(plan, time, waves, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if plan.get("theta_f0"):
+        # the Verilog-A oscillator's excess phase, f = f0 + (d theta/dt) / 2 pi
+        theta = waves["xpll.theta"]
+        excess = (np.interp(stop, time, theta) - np.interp(start, time, theta)) / (2 * np.pi * (stop - start))
+        return plan["theta_f0"] + excess
+    tank = waves["xpll.tank_ip"][keep] - waves["xpll.tank_in"][keep]
+    edges = measure.crossings(time[keep], tank, 0.0, "rise")
+    if len(edges) < 20:
+        raise LockBenchError(f"{len(edges)} tank cycles from {start:.3e} to {stop:.3e} s; the oscillator has not started")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def frequency_nodes(plan):
+    return ("xpll.theta",) if plan.get("theta_f0") else ("xpll.tank_ip", "xpll.tank_in")
+
+
+def prerun(args, setting, plan, name="prerun", timing=True):
+    # the reference starts after the first divider edge here, so the idle pfd leaves both runs alike until then
+    ref_first = args.hold + 1.2 * REF_PERIOD
+    stop = ref_first + 1.5e-9 if timing else args.hold
+    nodes = frequency_nodes(plan)
+    plan = dict(plan, saves=[f"v({node})" for node in nodes])
+    seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop), name)
+    time, waves = _load(setting, name, stop, nodes)
     level = setting.vdd / 2
-    div_edges = measure.crossings(time, waves["div_clk"], level, "rise", start=args.release)
-    ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise")
-    if len(div_edges) == 0 or div_edges[0] >= ref_first:
-        raise LockBenchError("div_clk gave no rising edge within a reference period of the release")
-    if len(ref_edges) == 0:
-        raise LockBenchError("ref_clk gave no rising edge in the pre-run")
-    early = measure.crossings(time, waves["div_clk"], level, "rise", stop=args.release)
+
+    frequency = oscillator_frequency(plan, time, waves, args.hold - 12e-9, args.hold)
+    vtune = float(np.interp(args.hold, time, waves["vtune"]))
+    if not timing:
+        return frequency, vtune, None, None, seconds
+    early = measure.crossings(time, waves["div_clk"], level, "rise", stop=args.hold)
     if len(early):
         raise LockBenchError(f"div_clk rose at {early[0]:.4e} s, before the release of reset")
-    return div_edges[0], ref_edges[0] - ref_first, seconds
+    div_edges = measure.crossings(time, waves["div_clk"], level, "rise", start=args.hold)
+    if len(div_edges) == 0 or div_edges[0] >= ref_first:
+        raise LockBenchError("div_clk gave no rising edge within 1.2 reference periods of the release")
+    ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise", start=args.hold)
+    if len(ref_edges) != 1:
+        raise LockBenchError(f"ref_clk rose {len(ref_edges)} times in the pre-run, expected once")
+    return frequency, vtune, div_edges[0], ref_edges[0] - ref_first, seconds
 
 
-def main_run(args, setting, first_div, ref_delay):
-    compare = first_div - args.error_ps * 1e-12
-    ref_first = compare - ref_delay
-    if ref_first - REF_EDGE / 2 <= 0:
-        raise LockBenchError("the first reference edge would fall before time zero")
-    stop = compare + (args.cycles + 0.25) * REF_PERIOD
-    seconds = _ngspice(setting, deck(args, setting, ref_first, stop, "lock"), "lock")
-    time, waves = _load(setting, "lock", stop)
+def comparisons(args, time, waves, level):
+    ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise")
+    if len(ref_edges) < args.cycles + 1:
+        raise LockBenchError(f"{len(ref_edges)} ref_clk edges in the run, need {args.cycles + 1}")
+    close = ref_edges[0] - REF_PERIOD / 2
+    early = measure.crossings(time, waves["div_clk"], level, "rise", stop=close)
+    if len(early):
+        raise LockBenchError(f"div_clk rose at {early[0]:.4e} s, before the first reference edge")
+    window = ref_edges[args.cycles] + REF_PERIOD / 2
+    times, errors = measure.pfd_errors(time, waves["ref_clk"], waves["div_clk"], level, start=close, stop=window)
+    if len(times) != args.cycles + 1:
+        raise LockBenchError(f"{len(times)} comparisons, expected {args.cycles + 1}")
+
+    # a placement that missed by far is a fault of the bench, not a figure of the loop
+    if abs(errors[0] * 1e12 - args.error_ps) > 0.3 * args.error_ps:
+        raise LockBenchError(f"first comparison {errors[0] * 1e12:.1f} ps, placed for {args.error_ps:.1f} ps")
+    return times, errors
+
+
+def correction_pct(errors, cycles):
+    # signed, so that a correction of the wrong sign reads negative
+    if len(errors) <= cycles or errors[0] == 0:
+        raise LockBenchError(f"{len(errors)} comparisons cannot show a correction over {cycles} cycles")
+    return float((errors[0] - errors[cycles]) / errors[0] * 100)
+
+
+def count_error(counts):
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise LockBenchError("no divider periods were counted")
+    return int(np.max(np.abs(counts - RATIO)))
+
+
+def closed_run(args, setting, plan, name, first_div, ref_delay, extra=()):
+    ref_first = first_div - args.error_ps * 1e-12 - ref_delay
+    stop = first_div + (args.cycles + 0.6) * REF_PERIOD
+    plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in extra)])
+    seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop), name)
+    time, waves = _load(setting, name, stop, extra)
     level = setting.vdd / 2
 
-    ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise")
-    div_edges = measure.crossings(time, waves["div_clk"], level, "rise", start=args.release)
-    if len(ref_edges) == 0 or len(div_edges) == 0:
-        raise LockBenchError("no edges on ref_clk or div_clk in the main run")
-    if div_edges[0] < ref_edges[0] - 0.5 * REF_PERIOD:
-        raise LockBenchError(f"div_clk rose at {div_edges[0]:.4e} s, with no reference edge to compare")
-    times, errors = measure.pfd_errors(time, waves["ref_clk"], waves["div_clk"], level, start=args.release)
-    if len(times) < args.cycles + 1:
-        raise LockBenchError(f"{len(times)} reference edges in the main run, expected {args.cycles + 1}")
-    return time, waves, times, errors, seconds
+    times, errors = comparisons(args, time, waves, level)
+    locked = (time >= times[0]) & (time <= times[-1])
+    span = time[locked][-1] - time[locked][0]
+    power = -np.trapezoid(waves["supply"][locked], time[locked]) / span * setting.vdd
+    # Vtune is read just ahead of the first pump pulse, which steps it by tens of mV
+    return Result(times[0], times, errors, float(np.interp(times[0] - 0.5e-9, time, waves["vtune"])),
+                  float(np.interp(times[-1], time, waves["vtune"])), power * 1e3, seconds, time, waves)
 
 
-def plot(path, setting, time, waves, times, errors):
+def plot(path, title, result, model=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=80)
-    step = max(1, len(time) // 4000)
-    upper.plot(time[::step] * 1e9, waves["vtune"][::step], lw=0.8)
+    time, waves = result.time, result.waves
+    keep = time >= result.close - 20e-9
+    step = max(1, int(np.count_nonzero(keep)) // 3000)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=72)
+    upper.plot(time[keep][::step] * 1e9, waves["vtune"][keep][::step], lw=0.8)
+    upper.axvline(result.close * 1e9, color="gray", lw=0.5, ls=":")
     upper.set_ylabel("Vtune (V)")
-    lower.plot(times * 1e9, errors * 1e12, "o-", ms=2.5, lw=0.8)
+    lower.plot(result.times * 1e9, result.errors * 1e12, "o-", ms=2.5, lw=0.8, label="ngspice")
+    if model is not None:
+        lower.plot(result.times[0] * 1e9 + model[0] * 1e9, model[1] * 1e12, lw=0.8, label="model")
+        lower.legend(fontsize=8)
     lower.axhline(0, color="gray", lw=0.5)
     lower.set_ylabel("PFD error (ps)")
     lower.set_xlabel("time (ns)")
-    behavioural = any(re.search(rf"\b{model}\b", setting.top.read_text()) for model in VERILOG_A_MODELS)
-    kind = f"Verilog-A oscillator and dividers, {setting.kind} elsewhere" if behavioural else setting.kind
-    figure.suptitle(f"{setting.top.name}, {setting.corner}, {kind}", fontsize=10)
+    figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
     plt.close(figure)
 
 
-def run(argv=None):
-    args = options(argv)
-    bench = setting(args)
-    check_osdi(bench)
-    first_div, ref_delay, pre_seconds = prerun(args, bench)
-    print(f"pre-run: first div_clk edge at {first_div * 1e9:.4f} ns, ref_in to ref_clk delay "
-          f"{ref_delay * 1e12:.1f} ps, {pre_seconds:.1f} CPU seconds")
-
-    time, waves, times, errors, seconds = main_run(args, bench, first_div, ref_delay)
-    tail = np.abs(errors[-10:]) * 1e12
-    lock_error, where = measure.worst(dict(zip((times[-10:] * 1e9).round(3), tail)))
-    print(f"main run: {len(times)} comparisons, last ten worst at {where} ns, final Vtune "
-          f"{waves['vtune'][-1]:.4f} V, {seconds:.1f} CPU seconds")
-    print(f"start_error_ps = {abs(errors[0]) * 1e12:.2f}")
-    print(f"lock_error_ps = {lock_error:.2f}")
-
-    if args.plot:
-        plot(ROOT / args.plot, bench, time, waves, times, errors)
-    return 0
+def hold_point(args, setting):
+    if args.code is not None and args.vtune is not None:
+        return args.code, args.vtune, "given"
+    from . import tank
+    if args.code is not None:
+        raise LockBenchError("--code without --vtune is not supported; give both or neither")
+    code, vtune = tank.hold(setting, f_target=args.f_target)
+    return int(code), float(vtune), "tank.hold"
 
 
-def main(argv=None):
+def settled_start(args, setting, plan, kvco=None):
+    # Trap integration reads the tank slow by a step-dependent amount, so a preset is corrected from a free run
+    # at the run's own step and not from a deck at another step.
+    seconds = 0.0
+    if args.free_run:
+        if kvco is None or kvco <= 0:
+            raise LockBenchError("a free run needs the oscillator gain at the preset")
+        frequency, vtune, _, _, seconds = prerun(args, setting, plan, "free", timing=False)
+        shifted = plan["vtune"] + (args.f_target - frequency) / kvco
+        print(f"free run: {frequency / 1e9:.6f} GHz with the preset at {plan['vtune']:.4f} V (Vtune {vtune:.4f} V "
+              f"at the release), preset moved to {shifted:.4f} V, {seconds:.1f} CPU seconds")
+        plan = dict(plan, vtune=shifted)
+    frequency, vtune, first_div, ref_delay, more = prerun(args, setting, plan)
+    print(f"pre-run: {frequency / 1e9:.6f} GHz and Vtune {vtune:.4f} V at the release, first div_clk edge at "
+          f"{first_div * 1e9:.4f} ns, ref_in to ref_clk delay {ref_delay * 1e12:.1f} ps, {more:.1f} CPU seconds")
+    return plan, frequency, first_div, ref_delay, seconds + more
+
+
+class NoAgreement(LockBenchError):
+    pass
+
+
+def agreement(setting, code, vtune, result):
+    from model import parameters, timedomain
+    from model.loop import LoopError
+    if not hasattr(parameters, "measure"):
+        raise LockBenchError("model.parameters has no measure(), so no agreement can be read")
+    loop = parameters.measure(setting, code, vtune)
+    step = float(result.errors[0])
+    model_times, model_errors = timedomain.phase_step(loop, step, len(result.errors))
     try:
-        return run(argv)
-    except (LockBenchError, RawFileError, measure.MeasureError) as error:
-        print(f"lock bench failed: {error}")
-        return 1
+        model_settling = timedomain.settling_time(model_times, model_errors, step)
+        run_settling = timedomain.settling_time(result.times - result.times[0], result.errors, step)
+    except LoopError as error:
+        raise NoAgreement(f"no settling time: {error}") from None
+    if run_settling <= 0:
+        raise NoAgreement("the run never left the settling band")
+    return loop, (model_times, model_errors), model_settling, run_settling, \
+        abs(model_settling - run_settling) / run_settling * 100
+
+
+def failed(error):
+    return isinstance(error, (LockBenchError, SpiceError, RawFileError, measure.MeasureError, ImportError,
+                              ValueError, OSError))
+
+
+@dataclass
+class OscillatorFit:
+    f_center: float
+    kvco: float
+    c_vtune: float
+    amplitude: float
+
+
+def oscillator_fit(setting, code, vtune, step=0.02):
+    from . import tank
+    points = tank.points(setting, [(code, vtune - step), (code, vtune), (code, vtune + step)])
+    f = np.array([point.f_hz for point in points])
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise LockBenchError(f"tank points at code {code} hold a frequency that is not positive: {f}")
+    kvco = (f[2] - f[0]) / (2 * step)
+    if kvco <= 0:
+        raise LockBenchError(f"frequency falls with Vtune at code {code} ({kvco / 1e6:.1f} MHz/V)")
+    c_vtune = float(np.atleast_1d(tank.vtune_capacitance(setting, code, [vtune]))[0])
+    # tank.points gives the swing of one node, the model takes the differential peak
+    return OscillatorFit(float(f[1]), float(kvco), c_vtune, 2 * float(points[1].amplitude_v))
+
+
+def divider_deck(args, setting, fit, name, stop):
+    vdd = setting.vdd
+    stages = [("v(i_p)", "v(i_n)"), ("v(d2_ip)",), *[(f"v(xdiv16.q{index})",) for index in range(1, 5)],
+              ("v(div_clk)",)]
+    saves = " ".join(node for stage in stages for node in stage)
+    lines = [f"* divider fit {name} at {setting.corner}", *spice.includes(setting), "",
+             "vsupply vdd 0 {vdd}", "vground vss 0 0", "",
+             "* tank from the oscillator model at the corner's frequency and swing, center tap on vdd",
+             "vfix fix 0 0",
+             "nqvco fix i_p i_n q_p q_n theta qvco_fit",
+             f".model qvco_fit qvco_behav f0={fit.f_center:.9g} kvco=0 v0=0 amplitude={fit.amplitude:.6g} "
+             f"vcm={vdd:.6g}", "",
+             "xbias vdd vss vdd nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias",
+             "xpump_diode iref_cp iref_cp vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1",
+             "xw_bias vss nbias_vco nbias_cml nbias_comp vvar wires_bias", "",
+             "* dividers with the loads of the analog top, the pfd's div input included",
+             "xdiv2_i vdd vss i_p i_n d2_ip d2_in nbias_cml div2_cml",
+             "xdiv16 vdd vss d2_ip rst_b div_clk div16_tspc",
+             "c_d2_ip d2_ip vss 5f", "c_d2_in d2_in vss 5f",
+             "xw_div16 vss div_clk wires_div16_tspc",
+             "xpfd vdd vss vss div_clk up up_b dn dn_b pfd",
+             "vrelease release 0 pwl(0 0 2n 0 2.1n {vdd})",
+             "xdrv_rst rst_b release vdd vss sg13g2_buf_1", "",
+             ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
+             ".options method=trap",
+             f".tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e}",
+             ".control"]
+    if not spice._loaded_elsewhere(setting, "qvco_behav"):
+        lines.append(f"pre_osdi {ROOT / 'build/va/qvco_behav.osdi'}")
+    lines += ["set num_threads=1", f"save {saves}", "run", f"write {name}.raw {saves}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", stages
+
+
+def _preceding(edges, targets, what):
+    index = np.searchsorted(edges, targets, "left") - 1
+    if np.any(index < 0):
+        raise LockBenchError(f"{what}: an output edge has no clock edge before it")
+    return targets - edges[index]
+
+
+def divider_fit(args, setting, fit, name="divider_fit"):
+    stop = 2e-9 + 4 * REF_PERIOD + 1e-9
+    text, stages = divider_deck(args, setting, fit, name, stop)
+    seconds = spice.run(setting, text, name)
+    path = setting.workdir / f"{name}.raw"
+    data = read(path)
+    time = vector(data, "time", path).real
+    half = setting.vdd / 2
+    start = 2e-9 + REF_PERIOD
+
+    # every stage delay is far below half its clock period, so it is read to the clock edge just before
+    tank = vector(data, "i_p", path).real - vector(data, "i_n", path).real
+    clock = measure.crossings(time, tank, 0.0, "both")
+    nodes = ["d2_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "div_clk"]
+    edges = ["rise", "rise", "rise", "rise", "fall", "rise"]
+    delay = 0.0
+    for node, edge in zip(nodes, edges):
+        wave = vector(data, node, path).real
+        out = measure.crossings(time, wave, half, edge, start=start)
+        if len(out) < 2:
+            raise LockBenchError(f"{node} gave {len(out)} {edge} edges after {start:.3e} s in the divider fit")
+        delay += float(np.mean(_preceding(clock, out, node)))
+        clock = measure.crossings(time, wave, half, "both")
+
+    wave = vector(data, "div_clk", path).real
+    low = measure.crossings(time, wave, 0.1 * setting.vdd, "rise", start=start)
+    high = measure.crossings(time, wave, 0.9 * setting.vdd, "rise", start=start)
+    count = min(len(low), len(high))
+    if count < 2:
+        raise LockBenchError("div_clk gave fewer than two whole rising edges in the divider fit")
+    edge_time = float(np.mean(high[:count] - low[:count]))
+    if edge_time <= 0:
+        raise LockBenchError(f"div_clk edge time {edge_time:.3e} s is not positive")
+    return delay, edge_time, seconds
+
+
+def sharpness(edge_time, f_center):
+    # 10 to 90% of 0.5 (1 + tanh(s sin x)) spans 2 atanh(0.8) / s in x, and x runs at 2 pi f / 32
+    return 2 * np.arctanh(0.8) * RATIO / (2 * np.pi * f_center * edge_time)

@@ -213,17 +213,21 @@ def _ngspice(setting, deck_text, name):
     path = setting.workdir / f"{name}.sp"
     path.write_text(deck_text)
     log = setting.workdir / f"{name}.log"
+    notes = setting.workdir / f"{name}.err"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
+
+    # ngspice's notes on stderr can land inside a printed line of stdout, so the two go to separate files
+    with open(log, "w") as stream, open(notes, "w") as errors:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.workdir, env=setting.environment,
-                              stdout=stream, stderr=subprocess.STDOUT)
+                              stdout=stream, stderr=errors)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    text = log.read_text(errors="replace")
-    found = LOG_ERRORS.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-        raise SpiceError(f"ngspice run {name} failed ({reason}); see {log}")
+    for text, where in ((log.read_text(errors="replace"), log), (notes.read_text(errors="replace"), notes)):
+        found = LOG_ERRORS.search(text)
+        if found:
+            raise SpiceError(f"ngspice run {name} failed ({found.group(0).strip()}); see {where}")
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice run {name} failed (exit code {done.returncode}); see {log} and {notes}")
     return seconds
 
 

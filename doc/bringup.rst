@@ -2,14 +2,17 @@ Loop bring-up
 =============
 
 The loop was first closed on the behavioural top (``spice/pll_behav.spice``), and each block was then
-replaced by its transistors, one step at a time, with a lock run at tt after every step. Each run is
-``benches/lock.py`` with its defaults (bank code 8, trim code 2, Vtune preset at 0.5 VDD, vco_en released
-at 10 ns, 62 reference cycles from a start error of 150 ps) in a run folder of its own. A step counts as
+replaced by its transistors, one step at a time, with a lock run at tt after every step. Each step was
+run with the lock testbench as it stood then (bank code 8, trim code 2, Vtune preset at 0.5 VDD, vco_en
+released at 10 ns, 62 reference cycles from a start error of 150 ps) in a run folder of its own. That
+testbench closed the loop 10 ns after the divider's release, before the oscillator had settled. The
+testbenches now start from a settled oscillator, as described under Settled start. A step counts as
 locked when lock_error_ps is below 20 ps.
 
 The tops of steps 1, 2, 4 and 5 were scratch edits of the behavioural top and are not kept. The top of
-step 3 is ``spice/pll_settle.spice``. Every top carries the kit buffers of ``spice/pll_analog.spice`` on the
-logic pins and the estimated loads of ``spice/wires.spice`` on each block that is transistors. The pfd
+step 3 is ``spice/pll_settle.spice``. The three tops share ``spice/pll_frame.spice``, which holds the kit
+buffers on the logic pins and the estimated loads of ``spice/wires.spice`` on the reference, pfd, filter
+and comparator nets. Each top adds the wire loads of its other blocks that are transistors. The pfd
 starts with both set nodes high and each div2_cml with its master latch unbalanced, as PFD design failures
 and div2_cml design failures describe.
 
@@ -202,3 +205,144 @@ static error near -20 ps that was still growing slowly, and read lock_error_ps 2
 preset was taken from the oscillator's range testbench with estimated tank loads. With the real divider
 and buffer loads, code 6 runs at 5.011 GHz and code 7 at 4.983 GHz at 0.60 V, measured with the pump off
 in a scratch run of the whole top, and the settled Vtune of that first run (0.574 V) became the preset.
+
+Settled start
+-------------
+
+The lock, settle and cycles testbenches share one start sequence in ``bohquadsampler/lockrun.py``. The
+oscillator starts at time zero from a small offset on the I tank, with Vtune and the filter's zero node
+preset. The divide-by-16 is held in reset and the reference source rests at VDD/2, so the pfd is idle and
+the pump delivers no charge, although cp_en is high. The reference falls to 0 V half a period before its
+first rising edge, which leaves the reference buffer's input capacitor with its settled charge. The pump is enabled from the start because its bias needs
+more than 25 ns to settle after cp_en rises (Settling testbench failures). The preset switch is not used
+to hold Vtune. It joins vtune to vmid, which is 0.5 VDD through about 40 kohm, and would pull Vtune away
+from the corner's preset with a time constant near 0.5 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - Event
+   * - 0
+     - bias, pump and oscillator on, divider in reset, reference at VDD/2
+   * - 50 to 62 ns
+     - oscillator frequency measured (tank zero crossings, or the Verilog-A model's phase)
+   * - 62 ns
+     - vco_en rises and the divider is released
+   * - first div_clk edge
+     - first comparison, with the reference edge placed ``--error-ps`` ahead of it
+
+A pre-run of the same circuit, with the reference held off until after the first div_clk edge, gives the
+time of that edge and the delay of the reference buffer from a cold start. Up to that edge the pre-run and
+the main run are the same circuit in the same state, so the main run's first reference edge can be placed
+from them. start_error_ps is then read from the waveforms at the first comparison, and
+freq_error_start_ppm is the oscillator frequency at the release against 5.000 GHz.
+
+The bank code and the preset Vtune are those that hold 5.000 GHz at the corner, found by the oscillator
+testbench (``tank.hold``). On transistors the varactors pull Vtune during the oscillator's build-up, and
+trapezoidal integration reads the tank slow by an amount that depends on the time step. With
+``--free-run`` the preset is therefore corrected first from a free run of the same top at the run's own
+step, by the measured error over Kvco at the preset.
+
+Runs from the settled start
+---------------------------
+
+Each run below is ``signoff sim signoff/bohquadsampler.toml BENCH --corner CORNER -j 1`` on the schematic,
+except the lock run, which was ``benches/lock.py @benches/lock_tt.args`` by hand at tt in
+``build/runs/loop/lock``. The code and Vtune are those that ``tank.hold`` found at the corner in the same
+run. Every run started 150 ps from lock with div_clk late, so UP acts first. CPU seconds are those of the
+whole command, the oscillator and model testbenches that it runs included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 12 12 12 12 12 10
+
+   * - Testbench
+     - Corner
+     - Code, Vtune
+     - freq_error_start_ppm
+     - start_error_ps
+     - lock_error_ps
+     - agreement_pct
+     - CPU s
+   * - settle
+     - tt
+     - 9, 0.684 V
+     - 0.0
+     - 149.99
+     - 15.22
+     - 4.9
+     - 412
+   * - settle
+     - slow
+     - 11, 0.621 V
+     - 0.6
+     - 149.98
+     - 15.52
+     - 6.2
+     - 455
+   * - settle
+     - fast
+     - 4, 0.590 V
+     - 0.0
+     - 149.97
+     - 11.79
+     - 26.6
+     - 448
+   * - lock
+     - tt
+     - 9, 0.679 V
+     - -17.2
+     - 150.00
+     - 20.77
+     - none
+     - 2606
+
+The lock run settled toward a static error of about -18 ps (-17.99 ps at the last of 57 comparisons, with
+a least value of -28.8 ps near 260 ns), so it never stayed inside the 10% band of the model's settling time
+and no agreement could be read. The settling top settles toward about -14 ps at tt. The lock plot
+(``doc/plots/lock.png``) was drawn from that run's waveforms by ``lockrun.plot``, because that run exited at
+the agreement before ``--plot`` was reached.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 12 12 14 12 10
+
+   * - Corner
+     - Code, Vtune
+     - freq_error_start_ppm
+     - start_error_ps
+     - count_error
+     - correction_pct
+     - power_mw
+     - CPU s
+   * - tt
+     - 8, 0.536 V
+     - -74.0
+     - 149.99
+     - 0
+     - 67.1
+     - 24.60
+     - 1497
+   * - slow
+     - 11, 0.621 V
+     - -31.2
+     - 149.99
+     - 11
+     - not read
+     - 24.01
+     - 1224
+   * - fast
+     - 4, 0.590 V
+     - -74.6
+     - 150.04
+     - 4
+     - not read
+     - 26.47
+     - 1230
+
+At slow the divide-by-32 gave 21 oscillator cycles between its first and second edges after the release of
+reset, and at fast 36, so the second comparison read -2121 ps and +982 ps and the loop ran away (Ten-cycle
+testbench failures). Those runs printed correction_pct 1056.6 and -218.5, which are not figures of the
+loop, and the testbench now reads no correction and exits non-zero after a miscount.

@@ -5,11 +5,15 @@ bohquadsampler delivers differential I and Q clocks at 5.000 GHz from a
 156.25 MHz reference for the transmitter of a 10 Gb/s half-rate serial link.
 It is an integer-N charge-pump PLL (N = 32, a CML divide-by-2 and a TSPC
 divide-by-16) around a bottom-series quadrature LC VCO, built from SG13G2
-sg13_lv devices at 1.2 V.
+sg13_lv devices at 1.2 V. I leads Q by 90 degrees.
 
-Every figure on this page is from the schematic (no layout exists yet) at
-the typical corner (tt, 1.2 V, 27 C) unless the row says otherwise, and
-names the testbench that produced it. No figure is from extracted layout.
+No block is drawn yet, so no figure on this page is from extracted layout.
+Each figure names the run that made it and says whether it comes from the
+schematic or from the phase-domain model. The corners are those of the
+sign-off configuration: tt (1.20 V, 27 C), slow (ss, 1.14 V, 125 C, resistor
+and capacitor worst case) and fast (ff, 1.26 V, -40 C, best case). The
+oscillator's Q tank is loaded by a working copy of the I side's divide-by-2,
+and each coil is a pi model with Q of 11, 10 and 12 at tt, slow and fast.
 
 Operating conditions
 --------------------
@@ -19,167 +23,365 @@ Supply                         1.14 to 1.26 V
 Temperature                    -40 to 125 C
 Reference                      156.25 MHz, CMOS level
 Output                         5.000 GHz, I and Q, CML
+Logic clock                    78.125 MHz (ref_clk / 2)
 ============================== =========================
+
+Results against the specification
+---------------------------------
+
+The table gives each row of the specification at every corner it names, from
+the sign-off run of CI (``signoff run signoff/bohquadsampler.toml``). Rows that
+are not met, and the parts not yet built, are listed with their reasons in
+``signoff/pending``.
+
+============================ ========== ============ ============ ============ =========
+Row                          Limit      tt           slow         fast         Source
+============================ ========== ============ ============ ============ =========
+range_low (GHz)              <= 4.90    4.786        4.837        4.714        schematic
+range_high (GHz)             >= 5.10    5.305        5.406        5.160        schematic
+code_overlap (%)             >= 25      68.1         64.0         72.4         schematic
+bank_step (MHz)              <= 40      32.8         36.9         27.0         schematic
+iq_phase_error (deg)         <= 2.0     6.15         5.99         6.32         schematic
+ref_spur (dBc)               <= -40     -111.8       -93.5        -90.8        schematic
+ref_spur_mismatch (dBc)      <= -40     -86.97                                 schematic
+bandwidth_low (MHz)          >= 3       3.26         3.35         3.18         model
+bandwidth_high (MHz)         <= 6       5.16         5.32         4.76         model
+phase_margin (deg)           >= 50      60.6         61.2         58.7         model
+ramp_lock                    0          0            0            0            model
+drift_settling (ps)          <= 5       0.22         1.19         0.02         model
+jitter (ps)                  <= 1.5     0.188        0.261        0.137        model
+settle_start (ps)            >= 100     149.99       149.98       149.97       schematic
+settle_lock (ps)             <= 20      15.22        15.52        11.79        schematic
+settle_agreement (%)         <= 20      4.9          6.2          26.6         schematic
+cycles_count                 0          0            11           4            schematic
+cycles_correction (%)        >= 10      67.1                                   schematic
+power (mW)                   <= 35      24.60                                  schematic
+lock_start (ps)              >= 100     see below                              schematic
+lock_typical (ps)            <= 20      see below                              schematic
+lock_agreement (%)           <= 20      none                                   schematic
+logic_failures               0          0                                      RTL
+logic_cases                  >= 6       21                                     RTL
+logic_reset                  0          0                                      RTL
+============================ ========== ============ ============ ============ =========
+
+The worst of the iq and pump mismatch samples is given. The flow rows of the
+logic are not built.
 
 Loop
 ----
 
-============================================ ============== ===================================
-Figure                                       Value          Run
-============================================ ============== ===================================
-Reference, N, output                         156.25 MHz,    
-                                             32, 5.000 GHz
-Icp, R1, C1, C2                              200 uA,        ``benches/cp.sp``, ``benches/lpf.sp``
-                                             15.5 kohm,
-                                             12.8 pF,
-                                             0.80 pF
-Lock code and Vtune preset                   6, 0.574 V     ``benches/lock_tt.args``
-PFD error at the start                       149.97 ps      lock testbench, whole loop
-Largest PFD error, last ten reference cycles 8.67 ps        lock testbench, whole loop
-Settled PFD error (static phase offset)      +7.6 ps        lock testbench, whole loop, last cycle
-Peak undershoot after the 150 ps step        -63 ps         lock testbench, whole loop
-============================================ ============== ===================================
+================================= ============ ============ ============ ================================
+Figure                            tt           slow         fast         Run (schematic)
+================================= ============ ============ ============ ================================
+Lock code, Vtune at 5.000 GHz     9, 0.684 V   11, 0.621 V  4, 0.590 V   ``tank.hold``, real tank loads
+Kvco at the lock point (MHz/V)    190.9        214.7        201.0        pump bench (slow and fast by
+                                                                         hand at given lock points)
+Icp at 0.5 VDD, trim code 2 (uA)  201.0        171.1        237.6        model bench
+R1, C1 (filter)                   16.0 kohm,   17.6 kohm,   14.4 kohm,   model bench, AC fit of lpf
+                                  20.0 pF      22.0 pF      18.0 pF
+C on vtune besides the varactors  0.171 pF     0.180 pF     0.161 pF     model bench
+Varactors at the vtune port (pF)  0.56 to 1.29 0.55 to 1.17 0.63 to 1.38 model bench, AC at the
+                                                                         operating point
+================================= ============ ============ ============ ================================
 
-The lock testbench is ``benches/lock.py @benches/lock_tt.args`` (``make lock``):
-the whole loop on transistors at tt, started from bank code 6 with Vtune
-preset at 0.574 V and a 150 ps phase error, for 62 reference cycles. The
-oscillator's varactors pull Vtune up by about 25 mV while the oscillation
-builds up before the first comparison, so the run starts with a small
-frequency error as well as the phase step. The transient is in
-``doc/plots/lock.png``.
+The filter is R1 (rppd, 1 um by 61.9 um) in series with C1 (three cap_cmim
+plates of 66.6 um), and C2 (one 8.15 um plate) across both. The varactors'
+capacitance at the vtune port is part of C2, so the plate is small. The pump
+current is a V/R current on the same rppd as R1, so Icp R1 tracks over the
+resistor corners (3.22, 3.01 and 3.43 V at tt, slow and fast).
 
-CPU time
---------
+Loop dynamics
+-------------
 
-============================== ================== ===================================
-Testbench                      CPU seconds (tt)   Note
-============================== ================== ===================================
-lock (whole loop, 62 cycles)   1865               pre-run 86, main run 1779
-lock on the settling top       838                Verilog-A oscillator and divider
-lock on the behavioural top    555
-``benches/qvco.sp``            1231               real tank loads
-``benches/div_toggle.sp``      146
-``benches/cp.sp``              109
-``benches/refbuf.sp``          42
-``benches/refbuf_quiet.sp``    31 to 43
-``benches/pfd.sp``             37
-============================== ================== ===================================
+From the phase-domain model with every parameter measured on the schematic
+at the corner's process and supply at -40, 27 and 125 C (model bench). Each
+code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
+-40 to 125 C, at five Vtune points.
+
+============================================ ============ ============ ============
+Figure                                       tt           slow         fast
+============================================ ============ ============ ============
+Closed-loop -3 dB bandwidth (MHz)            3.26 to 5.16 3.35 to 5.32 3.18 to 4.76
+Open-loop crossover (MHz)                    2.08 to 3.36 2.33 to 3.55 2.03 to 3.06
+Least phase margin (deg)                     60.6         61.2         58.7
+Kvco mean at -40, 27, 125 C (MHz/V)          205.6, 183.7 224.8, 202.3 182.4, 168.6
+                                             168.0        180.7        150.2
+Largest over smallest Kvco, window           1.32         1.40         1.44
+Lock drops in the -40 to 125 C ramp          0            0            0
+Peak phase error after a drift step (ps)     294.9        334.5        258.0
+Phase error 2 us after a drift step (ps)     0.22         1.19         0.02
+Cold start to lock (us)                      47.5         47.5         47.5
+Relock after 20 us without reference (us)    48.7         48.7         48.7
+CPU seconds of the model bench               680          640          697
+============================================ ============ ============ ============
+
+The ramp needed no drift step at any corner (Vtune stayed between 0.43 and
+0.69 VDD), so the drift figures come from one-code steps forced each way at
+the comparator trip points. The model is described in ``doc/model.rst``.
+
+Closed loop
+-----------
+
+Every closed-loop run starts from a settled oscillator: the divider is held
+in reset and the reference parked at VDD/2 for 62 ns after the oscillator
+starts, a pre-run measures the divided period and the reference buffer's
+delay, and the first reference edge is placed from them. A free run at the
+run's own time step corrects the Vtune preset first.
+
+=================================== ========== ========== ========== =====================================
+Figure                              tt         slow       fast       Run (schematic)
+=================================== ========== ========== ========== =====================================
+PFD error at the start (ps)         149.99     149.98     149.97     settle bench, Verilog-A oscillator
+                                                                     and dividers, transistors elsewhere
+Largest error, last 10 cycles (ps)  15.22      15.52      11.79      settle bench
+Settling time, model against run    4.9 %      6.2 %      26.6 %     settle bench and model
+Frequency error at the start (ppm)  0.0        0.6        0.0        settle bench
+Oscillator cycles off 32            0          11         4          cycles bench, every block on
+                                                                     transistors
+Phase error removed in 10 cycles    67.1 %                           cycles bench
+Supply power in lock (mW)           24.60      24.01      26.47      cycles bench, whole analog top
+=================================== ========== ========== ========== =====================================
+
+The whole loop on transistors at tt is the lock bench
+(``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
+start error of 110 ps. After the loop's undershoot the error decays with the
+time constant of the filter's zero, about 0.4 us, which sets the last ten
+cycles' figure. The lock transient of the CI run is in ``doc/plots/lock.png``.
+
+At slow and fast the divider's first period after its reset is released
+held 21 and 36 oscillator cycles, so the ten-cycle run starts far from lock
+and reads no correction. This is open in ``signoff/pending``.
+
+Jitter and phase noise
+----------------------
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so these figures are estimates from the noise bench
+(``benches/noise.py``) on the schematic. The oscillator's noise is its ISF,
+from 20 charge kicks on the tank nodes in one transient, applied to
+``.noise`` sources at 16 bias points around the cycle. The other blocks'
+``.noise`` reaches the output through the loop's transfer functions. The
+method is in ``doc/noise.rst``, and the phase noise by source at tt is in
+``doc/plots/phase_noise.png``.
+
+======================================== ======== ======== ========
+Figure                                   tt       slow     fast
+======================================== ======== ======== ========
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.188    0.261    0.137
+Oscillator phase noise at 1 MHz,         -118.2   -116.6   -117.7
+paper's equation (6) (dBc/Hz)
+Same, specification's form (dBc/Hz)      -121.2   -119.7   -120.7
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.271    0.258    0.277
+Share of the PFD and pump                57 %     59 %     55 %
+Share of the dividers                    15 %     19 %     13 %
+Share of R1                              15 %     13 %     17 %
+Share of the reference buffer            8 %      6 %      4 %
+Share of the oscillator                  6 %      4 %      11 %
+CPU seconds of the noise bench           808      804      925
+======================================== ======== ======== ========
+
+The measured Gamma_rms is about 1.5 times the ideal four-tank value, because
+the ISF is close to zero for the quarter cycle in which a tank node is at its
+minimum and the switch on that node is in triode. The specification's form of
+the phase-noise expression reads 3 dB below the paper's equation (6), as the
+known-answer test against the paper's Table I shows.
 
 Oscillator
 ----------
 
-========================================== ================= ============================
-Figure                                     Value             Testbench
-========================================== ================= ============================
-Band over 16 codes, Vtune 0.30 to 0.70 VDD 4.714 to 5.259 GHz ``benches/qvco.sp``
-Code 0 at 0.80 VDD                         5.271 GHz         ``benches/qvco.sp``
-Least overlap of adjacent codes            60.4 %            ``benches/qvco.sp``
-Largest bank step at 0.50 VDD              35.9 MHz          ``benches/qvco.sp``
-Least single-ended tank amplitude          0.538 V pk        ``benches/qvco.sp``
-Kvco at 0.30, 0.50, 0.70 VDD (code 7)      109, 229, 133     ``benches/qvco_kvco.sp``
-                                           MHz/V
-Codes 0, 7, 15 at 0.50 VDD                 5.236, 5.003,     ``benches/qvco_quad.sp``
-                                           4.772 GHz
-I-to-Q phase at codes 0, 7, 15             +90.37, +90.22,   ``benches/qvco_quad.sp``
-                                           +90.02 deg
-Differential amplitude, I and Q tank       0.98, 1.01 V pk   ``benches/qvco_quad.sp``
-Core current                               12.1 mA           ``benches/qvco_quad.sp``
-Return to I leading Q after a kick that    +90.2 deg at      ``benches/qvco_order.sp``
-puts Q ahead (code 7)                      36 ns
-Frequency at 50 and 200 steps a cycle      4.9642,           ``benches/qvco_steps.sp``
-(code 8)                                   4.9666 GHz
-========================================== ================= ============================
+The QVCO has a binary 4-bit bank and two varactor sections on each tank
+node. The upper section's gate is fed from vdd and the lower section's from
+0.60 VDD, so that their C-V transitions tile the Vtune window. Figures from
+the qvco bench (``benches/qvco.sp``) on the schematic, with both divide-by-2
+cells, the divide-by-16, both I/Q buffers into their serializer loads, the
+wire loads and a 20 fF extraction allowance on each tank node.
 
-``benches/qvco.sp`` holds the core, the coils, both divide-by-2 cells (the I
-one clocking the divide-by-16), both I/Q buffers into their serializer loads
-and the estimated wire loads. The other oscillator testbenches load each tank
-node with an estimate of 20 fF for the divider and 20 fF for the buffer. I
-leads Q by 90 degrees: ``i_p`` peaks a quarter period before ``q_p``. The
-tuning curves are in ``doc/plots/tuning.png``.
+====================================== ============= ============= =============
+Figure                                 tt            slow          fast
+====================================== ============= ============= =============
+Band, Vtune 0.30 to 0.70 VDD (GHz)     4.786 - 5.305 4.837 - 5.406 4.714 - 5.160
+Least code overlap (%)                 68.1          64.0          72.4
+Largest bank step (MHz)                32.8          36.9          27.0
+Code 0 at 0.80 VDD (GHz)               5.324         5.423         5.181
+Kvco at 0.30 to 0.70 VDD (MHz/V)       178 to 195    162 to 195    169 to 198
+Largest over smallest Kvco             1.095         1.202         1.167
+Supply pushing at 0.50 VDD (MHz/V)     -275          -273          -260
+Core current (mA)                      12.34         13.23         12.43
+Single-ended amplitude (V pk)          0.540 - 0.590 0.557 - 0.612 0.546 - 0.601
+CPU seconds of the qvco bench          400           402           385
+====================================== ============= ============= =============
 
-The same range deck was run by hand at the slow and fast corners (copies of
-the deck with the corner's models, supply, temperature and coil Q), which are
-not yet in the sign-off configuration:
+The frequencies read about 0.1% low because the tail bias line is still
+settling when the periods are timed. vvar and the varactor taps are referred
+to the supply, and the pushing in the table is stated rather than removed.
+The tuning curves are in ``doc/plots/tuning.png``.
 
-========================= ========== ========== ==========
-Figure                    tt         slow       fast
-========================= ========== ========== ==========
-fmin (GHz)                4.714      4.776      4.641
-fmax (GHz)                5.259      5.392      5.106
-Least overlap (%)         60.4       55.3       65.2
-Largest bank step (MHz)   35.9       41.8       29.6
-Least amplitude (V pk)    0.538      0.510      0.554
-CPU seconds               1231       1240       1197
-========================= ========== ========== ==========
+The largest terminal voltages of the tank-connected devices over every point
+of the qvco bench are given beside the gate rating of sg13_lv devices
+(1.65 V) and their drain-source breakdown (at least 2.0 V) in the kit's
+process specification, section 2.1.
 
-The band moves the opposite way to the plan: up at the slow corner and down
-at the fast one, because the fixed device capacitance of the tank moves with
-the corner. The bank step misses its 40 MHz limit at the slow corner. The
-fitted bit weights are 1 : 2.07 : 4.23 : 8.54 instead of binary, and shorter
-plates for bits 1 to 3 brought the slow step to 39.0 MHz in a scratch run,
-which is not yet in the cell.
+======================= ============================== ============================= ===========================
+Device                  Gate to drain (V)              Gate to source (V)            Drain to source (V)
+                        tt / slow / fast               tt / slow / fast              tt / slow / fast
+======================= ============================== ============================= ===========================
+Switch pair             1.03 / 1.09 / 1.03             1.12 / 1.18 / 1.12            1.14 / 1.18 / 1.15
+Coupling pair           1.18 / 1.22 / 1.18             1.18 / 1.23 / 1.19            0.48 / 0.47 / 0.50
+Bank switch             1.35 / 1.30 / 1.40                                           0.90 / 0.97 / 0.89
+Varactor                gate to channel                gate to bulk
+                        1.26 / 1.23 / 1.30             1.66 / 1.63 / 1.72
+Divider input           1.35 / 1.40 / 1.34             1.39 / 1.45 / 1.37
+I/Q buffer input        1.26 / 1.31 / 1.24             1.38 / 1.45 / 1.36
+======================= ============================== ============================= ===========================
+
+The varactor's gate-to-bulk voltage is over the gate rating at tt and fast.
+While its channel is inverted the oxide sees the gate-to-channel voltage, at
+most 1.30 V, but this is analysis and not simulated. It is open in
+``signoff/pending``.
+
+I/Q phase
+---------
+
+The iq bench (``benches/iq.py``) holds the core, the coils, both divide-by-2
+cells, the divide-by-16 with its Q-side input dummy, both I/Q buffers into
+their serializer loads and the wire loads. It runs k = +0.01 and -0.01 in one
+ngspice process at the code and Vtune that hold 5.000 GHz, at 210 steps a
+cycle, and reads the phase between the buffer outputs over 6 to 10 ns, signed
+against I leading Q.
+
+=================================== ========== ========== ========== =====================
+Figure                              tt         slow       fast       Run (schematic)
+=================================== ========== ========== ========== =====================
+Phase error, worse sign of k        0.08 deg   0.22 deg   0.38 deg   iq bench, no mismatch
+Phase error, k = 0                  0.03 deg   0.02 deg   0.04 deg   iq bench, no mismatch
+Settled phase after a Q-ahead start 90.06 deg  89.87 deg  90.43 deg  iq bench, no mismatch
+Worst of 12 mismatch samples        6.15 deg   5.99 deg   6.32 deg   iq bench, samples
+Median of 12 mismatch samples       1.60 deg   1.49 deg   1.63 deg   iq bench, samples
+CPU seconds, run without mismatch   327        315        314
+CPU seconds, one sample             about 150  about 150  about 150
+=================================== ========== ========== ========== =====================
+
+The phase error under mismatch misses the specification's 2 degrees. Scratch
+runs at tt put most of it in the gate-length draw of the core's 0.13 um
+switch and coupling pairs. It is open in ``signoff/pending``.
 
 Dividers
 --------
 
-========================================== ============ =========================
-Figure                                     Value        Testbench
-========================================== ============ =========================
-Ratio at 5.9 GHz and at 5.0 GHz, 0.4 V pk  32 and 32    ``benches/div_toggle.sp``
-Divide-by-2 supply current at 5.9 GHz      1.52 mA      ``benches/div_toggle.sp``
-Divide-by-16 supply current at 5.9 GHz     0.097 mA     ``benches/div_toggle.sp``
-========================================== ============ =========================
+The iq bench drives the divider chain at 1.1 times the frequency of code 0 at
+0.80 VDD, measured in the same run, from the tank's resistance at the tank's
+amplitude.
 
-The divide-by-2 needs at least about 0.4 V peak on each tank node. At 0.25 V
-peak it divides wrongly at 5.0 GHz (a scratch run, not a testbench).
+=================================== ========== ========== ==========
+Figure                              tt         slow       fast
+=================================== ========== ========== ==========
+Input frequency (GHz)               5.862      5.967      5.704
+Divide ratio                        32.000     32.002     32.000
+=================================== ========== ========== ==========
 
-Reference buffer and PFD
-------------------------
+Reference path, PFD and charge pump
+-----------------------------------
+
+Each of the pump's four switches (UP, DN and their dummies) is driven by an
+inverter of its own from one PFD output, so that both sides see the same
+number of stages and the same load. The pump bench (``benches/pump.py``)
+holds the bias, reference buffer, PFD, pump, filter and comparators on
+transistors, with the core's vtune port as a load, and places div_clk where
+the pump's net charge a cycle is zero. The static phase offset is the
+div_clk edge minus the ref_clk edge at the PFD inputs at that point.
+
+============================================= ========== ========== ==========
+Figure                                        tt         slow       fast
+============================================= ========== ========== ==========
+Worst UP/DN mismatch, 0.30 to 0.70 VDD        -0.90 %    -1.19 %    +0.84 %
+Charge a cycle, aligned edges                 +0.60 fC   +0.45 fC   +0.12 fC
+Static phase offset                           -2.44 ps   -2.26 ps   -0.41 ps
+Vtune ripple at 156.25 MHz                    4.2 uV     30.8 uV    44.9 uV
+Reference spur                                -111.8 dBc -93.5 dBc  -90.8 dBc
+CPU seconds of the pump bench                 327        180        164
+============================================= ========== ========== ==========
+
+The slow and fast columns were run by hand at given lock points, before the
+lock-point search was repaired. Ten mismatch samples at tt read -86.97 dBc at
+worst (pump bench, samples). The pump's mismatch at 0.20 and 0.80 VDD is
+4.9 % and -6.2 % at slow, so its compliance is stated as 0.30 to 0.70 VDD, with
+the window comparators inside it.
 
 ========================================== ============ ============================
-Figure                                     Value        Testbench
+Figure                                     Value (tt)   Testbench (schematic)
 ========================================== ============ ============================
-Reference buffer delay, square input       229 ps       ``benches/refbuf.sp``
-ref_clk duty cycle, square input           50.2 %       ``benches/refbuf.sp``
-Supply current, running                    25 uA        ``benches/refbuf.sp``
+UP and DN current at 0.5 VDD, trim code 2  200.9, 201.6 ``benches/cp.sp``
+                                           uA
+Trim codes 0 to 3 (UP)                     168.7, 184.7 ``benches/cp.sp``
+                                           200.9, 217.1
+                                           uA
+Pump power                                 402 uW       ``benches/cp.sp``
+PFD reset pulse (UP and DN overlap)        166 ps       ``benches/pfd.sp``
+Net UP-DN width at +20 and -20 ps          +-24.7 ps    ``benches/pfd.sp``
+Reference buffer delay, square input       235 ps       ``benches/refbuf.sp``
+ref_clk duty cycle                         50.2 %       ``benches/refbuf.sp``
 ref_clk edges in 10 us, reference stopped  0            ``benches/refbuf_quiet.sp``
-PFD reset pulse (UP and DN overlap)        168 ps       ``benches/pfd.sp``
-Net UP-DN width at +20 and -20 ps          23.3, -23.2  ``benches/pfd.sp``
-PFD supply current at 156.25 MHz           39 uA        ``benches/pfd.sp``
 ========================================== ============ ============================
-
-Charge pump and loop filter
----------------------------
-
-========================================== ================= ===================
-Figure                                     Value             Testbench
-========================================== ================= ===================
-UP and DN current at 0.5 VDD, trim code 2  200.6, 200.4 uA   ``benches/cp.sp``
-UP-DN mismatch over 0.30 to 0.70 VDD       0.94 % worst      ``benches/cp.sp``
-Trim codes 0 to 3 (UP)                     168.5, 184.5,     ``benches/cp.sp``
-                                           200.6, 216.8 uA
-Vtune drift, equal 150 ps pulses           1.4 uV a cycle    ``benches/cp.sp``
-R1, C1, C2                                 15.5 kohm,        ``benches/lpf.sp``
-                                           12.8 pF, 0.80 pF
-Filter phase at 0.8 and 12.8 MHz           -48.6, -47.0 deg  ``benches/lpf.sp``
-========================================== ================= ===================
 
 Bias, comparators and output buffers
 ------------------------------------
 
 ========================================== ================= =====================
-Figure                                     Value             Testbench
+Figure                                     Value (tt)        Testbench (schematic)
 ========================================== ================= =====================
-Current in each nbias line                 49.8 uA           ``benches/bias.sp``
-Pump reference current                     19.98 uA          ``benches/bias.sp``
-vmid, vvar                                 0.601, 1.020 V    ``benches/bias.sp``
-Bias block power                           0.265 mW          ``benches/bias.sp``
-comp_hi trip points, rising and falling    0.847, 0.832 V    ``benches/vtcomp.sp``
-comp_lo trip points, falling and rising    0.353, 0.367 V    ``benches/vtcomp.sp``
-I/Q buffer output into one serializer      0.37 V pk         ``benches/iqbuf.sp``
-input, single-ended
+vvar under the varactor ladder             1.079 V           ``benches/bias.sp``
+comp_hi trip points, rising and falling    0.706, 0.693 VDD  model bench
+comp_lo trip points, falling and rising    0.306, 0.294 VDD  model bench
 I/Q buffer supply current                  2.35 mA           ``benches/iqbuf.sp``
 ========================================== ================= =====================
+
+Control logic
+-------------
+
+pll_ctrl is described in ``doc/pll_ctrl.rst``. Its self-checking testbench
+runs the RTL in Icarus against a plant model built from the tt tuning table
+of the qvco bench.
+
+============================================ ================ =========================
+Figure                                       Value            Run
+============================================ ================ =========================
+Cases, failed checks, unknown outputs        21, 0, 0         logic bench
+Lint messages (Verilator -Wall)              0                logic bench
+Cells after Yosys synthesis (generic)        1050 (177 flops) logic bench
+Lock after reset (plant, tt table)           55.5 to 57.2 us  logic bench, RTL
+Drift hold-off                               2.02 us          logic bench, RTL
+ref_lost after the reference stops           0.30 us          logic bench, RTL
+UP/DN pulse check threshold, slow/typ/fast   0.80/0.52/0.36   kit Liberty tables of the
+                                             ns               delay cells, not simulated
+============================================ ================ =========================
+
+The pulse check is stricter than 1 ns at typical and fast, and lock windows
+that overlap the 2 us after a drift step are judged on the counts alone,
+because a bank step widens the PFD pulses to about 0.4 ns.
+
+CPU time
+--------
+
+CPU seconds of one run of each bench, from the development runs named above
+(schematic). The sign-off run of CI takes the sum over corners and samples,
+spread over every core.
+
+============== ========= ========= ========= ===============================
+Bench          tt        slow      fast      Note
+============== ========= ========= ========= ===============================
+qvco           400       402       385       52 points in one process
+iq             327       315       314       plus about 150 a sample, 36
+                                             samples
+pump           327       180       164       plus about 340 a sample, 10
+                                             samples at tt
+model          680       640       697
+noise          808       804       925
+settle         412       455       448
+cycles         1497      1224      1230
+lock           2606                          56 cycles, free run and pre-run
+                                             included
+logic          47                            no corners
+============== ========= ========= ========= ===============================
 
 Change table
 ------------
@@ -193,18 +395,21 @@ built in 0.35 um CMOS at 2 V and 2 GHz.
 Item               Prototype of the paper           bohquadsampler                   Reason
 ================== ================================ ================================ ==================================
 Process and supply 0.35 um CMOS, measured at 1.3 V  SG13G2 sg13_lv, 1.2 V            the product's process and supply
-Frequency          1.91 to 2.27 GHz                 4.74 to 5.29 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
+Frequency          1.91 to 2.27 GHz                 4.79 to 5.31 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
                                                                                      serializer
 Device stack       Msw 800/0.35, Mcpt 400/0.35,     Msw 120/0.13, Mcpt 600/0.13,     at s_c = 0.5 the coil coupling
                    tail 2000/1.0 (s_c = 0.5)        tail 480/0.5 (s_c = 5)           of k = 0.01 gave 7 degrees of
                                                                                      phase error; s_c = 5 brings it to
                                                                                      about 2 arctan k
-Current            16 mA                            12.1 mA                          power allocation of 14.4 mW
-Tank               2 x 1.2 nH, Q about 6            1.28 nH differential,            coil outside the drawn block,
-                                                    Q 10 to 12 (pi model)            Q from the corner's coil_q
-Tuning             accumulation MOS varactor        4-bit cap_cmim bank and an       a 17% continuous range would
-                   over the whole range             AC-coupled sg13_lv_nmos          need a Kvco far above the loop's
-                                                    varactor biased at 0.90 VDD      150 to 250 MHz/V
-Tuning rate        continuous only                  36 MHz a code, about 190 MHz/V   bank search sets the code, the
-                                                    mean over the window             loop holds Vtune
+Current            16 mA                            12.3 mA                          power allocation of 14.4 mW
+Tank               2 x 1.2 nH, Q about 6            1.214 nH differential,           coil outside the drawn block,
+                                                    Q 10 to 12 (pi model)            Q from the corner's coil_q; the
+                                                                                     inductance centres the band
+Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would
+                   over the whole range             two AC-coupled sg13_lv_nmos      need a Kvco far above the loop's
+                                                    varactor sections biased from    150 to 250 MHz/V; two sections
+                                                    vdd and 0.60 VDD                 keep Kvco within 1.2 times over
+                                                                                     the window
+Tuning rate        continuous only                  33 MHz a code, about 185 MHz/V   bank search sets the code, the
+                                                    over the window                  loop holds Vtune
 ================== ================================ ================================ ==================================

@@ -1,11 +1,14 @@
 Design review findings
 ======================
 
-The plan was reviewed before any circuit existed, and a second set of cases
-was raised on the revised plan. Each finding below has its failing case, its
-severity, the fix taken and the run or testbench that covers it. Where the
-covering part is not built yet, the finding waits under the key of
-``signoff/pending`` that is named in the last column.
+The plan was reviewed before any circuit existed, a second set of cases was
+raised on the revised plan, and the first loop that locked on transistors at
+tt was reviewed from its netlists, benches and plots. Each finding below has
+its failing case, its severity, the fix taken and the run or testbench that
+covers it. Where the covering part is not built yet, the finding waits under
+the key of ``signoff/pending`` that is named in the last column. Bench names
+are those of the sign-off configuration, which runs each one in CI at the
+corners of its rows.
 
 First review
 ------------
@@ -28,9 +31,9 @@ First review
        (200 uA and 15.5 kohm), zero 0.8 MHz, pole near 13 MHz. The pump
        reference is a V/R current on the same rppd as R1, so Icp R1 tracks
        over the resistor corners.
-     - ``benches/cp.sp`` and ``benches/lpf.sp`` at tt. The model rows wait as
-       ``bohquadsampler:spec:bandwidth_low``, ``bandwidth_high`` and
-       ``phase_margin``.
+     - The model bench prints the closed-loop -3 dB bandwidth and the
+       open-loop crossover of every code, lock point and temperature at tt,
+       slow and fast (rows bandwidth_low, bandwidth_high, phase_margin).
    * - R2
      - The reference stops while locked. The logic clock stops with it, lock
        stays asserted, the pump drives Vtune to a rail, and a stale drift
@@ -38,18 +41,19 @@ First review
      - high
      - ``ref_lost`` acts asynchronously, clears lock, turns the pump off and
        presets Vtune to vmid. Drift steps wait for a new lock.
-     - Written into the control logic's description. Waits as
-       ``bohquadsampler:spec:logic_failures`` and ``pll_ctrl``.
+     - Logic bench case ``ref_lost`` (reference stopped for 20 us on the
+       bench's own timer, restored after the plant moved two codes), and the
+       model bench's run with the reference lost and restored.
    * - R3
      - The oscillator fails to start or a divider misses edges, so the count
        handshake never answers and the search waits for ever.
      - high
      - A 64-cycle timeout on every count request. Both dividers toggle to the
        oscillator's highest frequency plus 10%.
-     - ``benches/div_toggle.sp`` divides by 32 at 5.9 GHz and at 5.0 GHz (tt,
-       schematic), above 1.1 times the 5.271 GHz of code 0 at 0.80 VDD. The
-       slow corner needs 6.0 GHz (code 0 at 5.406 GHz there), which a hand
-       run of the deck also divided. The timeouts wait as ``pll_ctrl``.
+     - Logic bench cases ``hold_search`` and ``hold_lock``. The iq bench drives
+       the divider chain at 1.1 times the frequency of code 0 at 0.80 VDD,
+       measured in the same run, at tt, slow and fast, and prints
+       ``divide_ratio``.
    * - R4
      - An NMOS varactor with its gate on the tank and its diffusions on Vtune
        sits in strong inversion over most of the window, so Kvco collapses at
@@ -57,7 +61,8 @@ First review
      - high
      - The varactor is AC-coupled through cap_cmim and biased through rppd
        from vvar.
-     - ``benches/qvco_kvco.sp`` at tt. Every corner waits with the qvco rows.
+     - The qvco bench prints Kvco at five points of the window at every
+       corner, and the model bench at -40, 27 and 125 C.
    * - R5
      - A static dummy on the Q tank matches only the DC part of the live
        divider's load, and one sign of k hides up to 2.9 degrees of phase
@@ -65,8 +70,9 @@ First review
      - high
      - A second working divide-by-2 on the Q tank, loaded as the first. The
        iq bench runs k = +0.01 and -0.01.
-     - The analog top holds both dividers. Waits as
-       ``bohquadsampler:spec:iq_phase_error``.
+     - The iq bench runs k = +0.01 and -0.01 in one process at every corner
+       with 12 mismatch samples, and k = 0 in the run without mismatch
+       (``phase_error_k0_deg``, expected under 0.1 degree).
    * - R6
      - With the MIM corner the band loses 3%, which leaves about 20 MHz of
        range margin at the slow corner, and the top bank step grows past
@@ -74,9 +80,9 @@ First review
      - medium
      - Every MIM of the tank is in the bank, so the MIM corner moves the band
        by about 1%. LSB about 1.15% of the tank.
-     - ``benches/qvco.sp`` at tt, and by hand at slow and fast, where the bank
-       step reads 41.8 MHz. Waits as ``bohquadsampler:spec:range_low``,
-       ``range_high``, ``code_overlap`` and ``bank_step``.
+     - The qvco bench at tt, slow and fast (rows range_low, range_high,
+       code_overlap, bank_step). The re-centring after extraction waits as
+       ``qvco_core_drawn``.
    * - R7
      - With the reference stopped, the self-biased input inverter rests at its
        trip point and its own noise makes edges, so the watchdog never fires.
@@ -97,12 +103,16 @@ First review
      - low
      - Frequencies come from at least 100 steps a cycle.
      - ``benches/qvco_steps.sp`` runs one code at 50 and 200 steps a cycle.
+       Every frequency bench runs at 100 steps a cycle or more.
    * - R10
      - The phase-noise expression of the specification reads 3 dB low
        against the oscillator paper's equation (6).
      - low
      - The model uses equation (6) and the datasheet gives both.
-     - Waits as ``bohquadsampler:spec:jitter``.
+     - ``tests/test_noise.py`` checks the noise code against the paper's
+       Table I (two tank resistors, about -146.5 dBc/Hz by equation (6) and
+       3 dB less by the specification's form). The noise bench prints both
+       forms at every corner.
 
 Second review
 -------------
@@ -123,30 +133,31 @@ Second review
      - high
      - Any UP or DN pulse longer than 1 ns blocks or drops lock. The counts
        stay as the coarse check.
-     - Written into the control logic's description. Waits as
-       ``review_lock_phase_check``.
+     - Logic bench case ``dead_pump`` (18 MHz off, lock never declared), run
+       with the pulse check's delay line at its typical, slow and fast
+       delays.
    * - 2
      - Nothing selects whether I leads or lags Q, and the phase-error row
        passes both orders.
      - high
      - I leads Q by 90 degrees. The measurement code signs the I-to-Q phase.
-     - ``benches/qvco_order.sp`` at tt and the measurement tests. Every
-       corner waits as ``review_iq_order``.
+     - ``tests/test_measure.py`` (Q leading fails), and the iq bench's start
+       with Q ahead, which must return to I leading Q, at tt, slow and fast
+       (``order_return_deg``).
    * - 3
      - After a reference loss with a temperature change the loop closes on a
        stale code, cannot reach lock, and nothing starts a new search.
      - high
      - A bank search follows every return of the reference and every loop
        closure that has not locked within eight windows.
-     - Written into the control logic's description. Waits as
-       ``review_ref_return_search``.
+     - Logic bench cases ``ref_lost`` and ``dead_pump``.
    * - 4
      - A reference buffer enabled by ``bias_en`` deadlocks start-up, because
        the logic clock comes from ``ref_clk``.
      - high
      - ``ref_en`` is a chip pin of the analog top and never a pll_ctrl output.
-     - The analog top and the lock run. The logic testbench case waits as
-       ``review_ref_en_pin``.
+     - The analog top and the lock run, and the logic bench case ``ref_en``
+       (ref_clk gated by the pin, start-up after it rises).
    * - 5
      - A pump trim that follows the bank code corrects a Kvco change that
        does not exist in lock, and pushes the bandwidth to 6.4 MHz at the
@@ -154,12 +165,102 @@ Second review
      - medium
      - One trim code for every bank code, set once as a calibration. The
        nominal code is 2 (200 uA).
-     - ``benches/cp.sp`` at tt. Waits with the model's bandwidth rows.
+     - ``benches/cp.sp`` at tt, the logic bench case ``registers`` (the trim
+       held through a search), and the model bench's bandwidth rows with one
+       trim code.
    * - 6
      - The register port is synchronous to an internal clock that no port
        brings out.
      - medium
      - The logic clock is an output port (``logic_clk``) and the register
        port is timed against it.
-     - Written into the control logic's description. Waits as
-       ``review_register_clock``.
+     - Logic bench case ``registers`` (writes and reads on logic_clk). The
+       port's timing waits for the logic's flow as ``review_register_clock``.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Kvco of 109, 229 and 133 MHz/V at 0.30, 0.50 and 0.70 VDD (code 7,
+       tt) gives a closed-loop bandwidth of 2.57 to 5.06 MHz, and drift
+       tracking moves Vtune to both ends of the window.
+     - high
+     - Each varactor is split into two sections, with gates fed from vdd and
+       from 0.60 VDD, so that their C-V transitions tile the window. The
+       filter is resized to R1 16 kohm, C1 20 pF and C2 0.1 pF around the
+       flattened Kvco.
+     - qvco bench (``kvco_030_mhz_per_v`` to ``kvco_070_mhz_per_v`` and
+       ``kvco_ratio``) and model bench (Kvco at five points and three
+       temperatures, bandwidth_low, bandwidth_high) at tt, slow and fast.
+   * - L2
+     - The varactors put 0.4 to 1.3 pF on vtune beside C2 = 0.80 pF, so the
+       phase margin falls to 48.2 degrees.
+     - high
+     - The vtune port's capacitance, from an AC run of the core, counts as
+       part of C2, and the C2 plate is cut to 0.1 pF.
+     - Model bench ``pm_min_deg`` with C(Vtune) measured at every corner.
+   * - L3
+     - The fast corner had 6 MHz of range margin on the schematic, which
+       15 to 30 fF of layout on each tank node removes.
+     - high
+     - 20 fF of extraction allowance on each tank node, binary bank weights,
+       a wider band (bank plates and varactor) and a coil of 1.214 nH.
+     - qvco bench at tt, slow and fast. The re-centring after extraction
+       waits as ``qvco_core_drawn``.
+   * - L4
+     - The lock run started while the oscillator amplitude was still
+       building, so it was a mixed phase and frequency step.
+     - medium
+     - Preset on and the pump off for at least 60 ns after the oscillator
+       starts, the divided period measured, the reference edge placed from
+       it, and the loop closed at that edge.
+     - lock, settle and cycles benches, each printing the frequency error at
+       the start.
+   * - L5
+     - Unequal drive of the pump's UP and DN switches left a static phase
+       offset of 7.6 ps.
+     - medium
+     - One inverter for each switch from its own PFD output, main and dummy
+       drivers cross-coupled, the PFD's reset pull-up split into two stacks
+       in opposite order, and the reference buffer's last stages widened so
+       that ref_clk's edge matches the divider's.
+     - pump bench (``static_offset_ps``, ``charge_per_cycle_fc``) at every
+       corner, ``benches/pfd.sp`` with the pump as its load, and settle_lock.
+   * - L6
+     - UP/DN mismatch at slow reached +2.0% and -1.7% at the window's ends,
+       and about 10% at 0.20 and 0.80 VDD.
+     - medium
+     - All four pump switches widened to 16 um, which halves their drop. The
+       pump's compliance is stated as 0.30 to 0.70 VDD, with the window
+       comparators inside it.
+     - pump bench ``mismatch_pct`` at every corner and in the mismatch
+       samples.
+   * - L7
+     - A Q-leads-I output read 0.2 degrees of quadrature error, and a
+       doubled divider or a missing edge read as a small PFD error.
+     - high
+     - The quadrature error is signed against I leading Q and fails on the
+       other order. PFD edges pair one to one, with exactly one divider edge
+       in each reference period.
+     - ``tests/test_measure.py`` (Q leading, doubled divider frequency and
+       missing edge, each of which must fail).
+   * - L8
+     - The tank swings above the supply onto lv gates, and vvar from a
+       supply divider pushes the frequency.
+     - low
+     - The largest terminal voltages of the tank-connected devices are
+       printed at every corner beside the kit's ratings. The bank's off nodes
+       moved to 0.5 VDD (bank switch gate to drain 1.78 V down to 1.40 V at
+       fast). The supply pushing is measured and stated.
+     - qvco bench (``*_max_v`` and ``pushing_mhz_per_v``) at every corner. The
+       varactor's gate-to-bulk voltage stays over the rating and waits as
+       ``review_varactor_gate_bulk``.

@@ -2,21 +2,14 @@
 * the logic-level inputs stand for pll_ctrl's outputs and are driven through kit buffers
 
 .include div16_input_load.spice
+.include pll_frame.spice
 
 .subckt pll_analog vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi comp_lo
 + bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset
 
-* logic output drivers
-xdrv_b0 b0 bank0 vdd vss sg13g2_buf_1
-xdrv_b1 b1 bank1 vdd vss sg13g2_buf_1
-xdrv_b2 b2 bank2 vdd vss sg13g2_buf_1
-xdrv_b3 b3 bank3 vdd vss sg13g2_buf_1
-xdrv_t0 t0 trim0 vdd vss sg13g2_buf_1
-xdrv_t1 t1 trim1 vdd vss sg13g2_buf_1
-xdrv_bias en_bias bias_en vdd vss sg13g2_buf_1
-xdrv_vco div_rst_b vco_en vdd vss sg13g2_buf_1
-xdrv_cp en_cp cp_en vdd vss sg13g2_buf_1
-xdrv_pre pre preset vdd vss sg13g2_buf_1
+* logic drivers and loop wire loads
+xframe vdd vss bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset
++ b0 b1 b2 b3 t0 t1 en_bias div_rst_b en_cp pre ref_in ref_clk up up_b dn dn_b vtune vmid comp_hi comp_lo pll_frame
 
 * bias
 xbias vdd vss en_bias nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias
@@ -47,12 +40,8 @@ xcomp vdd vss vtune nbias_comp comp_hi comp_lo vtcomp
 xw_qvco vss tank_ip tank_in tank_qp tank_qn vtune wires_qvco_core
 xw_div2 vss d2_ip d2_in d2_qp d2_qn wires_div2_cml
 xw_div16 vss div_clk wires_div16_tspc
-xw_ref vss ref_in ref_clk wires_refbuf
-xw_pfd vss up up_b dn dn_b wires_pfd
 xw_cp vss iref_cp wires_cp
-xw_lpf vss vtune vmid wires_lpf
 xw_bias vss nbias_vco nbias_cml nbias_comp vvar wires_bias
-xw_comp vss comp_hi comp_lo wires_vtcomp
 xw_buf vss i_p i_n q_p q_n wires_iqbuf
 
 * start-up states for simulation

@@ -1,32 +1,29 @@
 * settling top of the pll: verilog-a oscillator and divide-by-32, every other block on transistors
 * needs build/va/qvco_behav.osdi and build/va/div_behav.osdi loaded before the netlist is read
 
+.include pll_frame.spice
+
 .subckt pll_analog vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi comp_lo
 + bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset
++ f_vco=5e9 kvco=200e6 v_center=0.6 c_vtune=0 div_delay=0 div_sharpness=23 out_swing=0.6
 
-* logic output drivers
-xdrv_b0 b0 bank0 vdd vss sg13g2_buf_1
-xdrv_b1 b1 bank1 vdd vss sg13g2_buf_1
-xdrv_b2 b2 bank2 vdd vss sg13g2_buf_1
-xdrv_b3 b3 bank3 vdd vss sg13g2_buf_1
-xdrv_t0 t0 trim0 vdd vss sg13g2_buf_1
-xdrv_t1 t1 trim1 vdd vss sg13g2_buf_1
-xdrv_bias en_bias bias_en vdd vss sg13g2_buf_1
-xdrv_vco div_rst_b vco_en vdd vss sg13g2_buf_1
-xdrv_cp en_cp cp_en vdd vss sg13g2_buf_1
-xdrv_pre pre preset vdd vss sg13g2_buf_1
+* logic drivers and loop wire loads
+xframe vdd vss bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset
++ b0 b1 b2 b3 t0 t1 en_bias div_rst_b en_cp pre ref_in ref_clk up up_b dn dn_b vtune vmid comp_hi comp_lo pll_frame
 
 * bias
 xbias vdd vss en_bias nbias_vco nbias_cml iref_cp nbias_comp vmid vvar bias
 
 * oscillator and divide-by-32
-* the models ignore the bank code, vvar and nbias_vco
-* Sharpness 23 gives div_clk the 98 ps edge (10 to 90%) of the div16_tspc output at tt. The pfd's delay
-* depends on the edge time, and the default of 60 hid a static phase offset of about 30 ps.
+* The models ignore the bank code, vvar and nbias_vco. The settling testbench fits every parameter at its
+* corner, and the defaults only let the top be read alone. The pfd's delay depends on the edge time of
+* div_clk, so div_sharpness must match the div16_tspc output edge to avoid a false static phase offset.
+* The outputs take no part in the loop. With out_swing=0 the serializer loads stay still, and the time step
+* follows the loop's own edges and not 5 GHz.
 nqvco vtune i_p i_n q_p q_n theta qvco_model
-.model qvco_model qvco_behav f0=5e9 kvco=200e6 v0=0.6 amplitude=0.6 vcm=0.9
+.model qvco_model qvco_behav f0={f_vco} kvco={kvco} v0={v_center} cvtune={c_vtune} amplitude={out_swing} vcm=0.9
 ndiv theta div_rst_b div_clk div_model
-.model div_model div_behav f0=5e9 ratio=32 sharpness=23 vdd={vdd}
+.model div_model div_behav f0={f_vco} ratio=32 sharpness={div_sharpness} delay={div_delay} vdd={vdd}
 
 * reference path, pfd, pump, filter
 xref vdd vss ref_in ref_clk ref_en refbuf
@@ -40,10 +37,6 @@ xcomp vdd vss vtune nbias_comp comp_hi comp_lo vtcomp
 .ic v(xpfd.yu)={vdd} v(xpfd.yd)={vdd}
 
 * estimated wire loads
-xw_ref vss ref_in ref_clk wires_refbuf
-xw_pfd vss up up_b dn dn_b wires_pfd
 xw_cp vss iref_cp wires_cp
-xw_lpf vss vtune vmid wires_lpf
 xw_bias vss nbias_vco nbias_cml nbias_comp vvar wires_bias
-xw_comp vss comp_hi comp_lo wires_vtcomp
 .ends pll_analog

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bohquadsampler import lockrun, measure, spice
+
+
+def main(argv=None):
+    command = lockrun.parser("ten reference cycles on transistors, started in lock with a phase error")
+    command.set_defaults(cycles=10, free_run=True)
+    command.add_argument("--no-free-run", dest="free_run", action="store_false",
+                         help="keep the preset found at the corner")
+    args = lockrun.check(command, command.parse_args(argv))
+    setting = spice.setting_from_environment("loop/cycles", corner=args.corner, workdir=args.workdir)
+    top = lockrun.ROOT / args.top
+
+    code, vtune, source = lockrun.hold_point(args, setting)
+    kvco = None
+    if args.free_run:
+        from bohquadsampler import tank
+        kvco = tank.kvco(setting, code, [vtune])[0]
+    print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V"
+          + (f", Kvco {kvco / 1e6:.1f} MHz/V" if kvco else ""))
+
+    plan = {"top": top, "code": code, "vtune": vtune, "osdi": lockrun.verilog_a(setting, top)}
+    plan, frequency, first_div, ref_delay, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
+    tank_nodes = ("xpll.tank_ip", "xpll.tank_in")
+    result = lockrun.closed_run(args, setting, plan, "cycles", first_div, ref_delay, extra=tank_nodes)
+
+    # oscillator cycles between consecutive divider edges, from the first edge after the release
+    time, waves = result.time, result.waves
+    tank = waves["xpll.tank_ip"] - waves["xpll.tank_in"]
+    edges, counts = measure.oscillator_cycles(time, tank, waves["div_clk"], setting.vdd / 2, 0.0,
+                                              start=first_div - lockrun.REF_PERIOD / 2,
+                                              stop=result.times[-1] + lockrun.REF_PERIOD / 2)
+    if len(counts) < args.cycles:
+        raise lockrun.LockBenchError(f"{len(counts)} divider periods counted, need {args.cycles}")
+    count_error = lockrun.count_error(counts)
+    print(f"cycles run: {len(result.errors)} comparisons, errors "
+          + " ".join(f"{value * 1e12:.1f}" for value in result.errors) + " ps")
+    print(f"counts between divider edges: {' '.join(str(int(value)) for value in counts)}")
+    print(f"Vtune {result.vtune_close:.4f} V at the first comparison and {result.vtune_final:.4f} V at the last, "
+          f"{result.seconds:.1f} CPU seconds")
+
+    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
+    print(f"start_error_ps = {result.start_error_ps:.2f}")
+    print(f"count_error = {count_error}")
+    print(f"power_mw = {result.power_mw:.2f}")
+    print(f"cpu_s = {pre_seconds + result.seconds:.0f}")
+
+    # a miscount moves div_clk by whole oscillator cycles, so the share corrected would not be the loop's
+    if count_error:
+        print("no correction_pct: the dividers miscounted, so the share corrected would not be the loop's")
+        return 0
+    print(f"correction_pct = {lockrun.correction_pct(result.errors, args.cycles):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        if not lockrun.failed(error):
+            raise
+        print(f"cycles bench failed: {error}")
+        sys.exit(1)

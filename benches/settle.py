@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from bohquadsampler import lockrun, spice
+
+
+def main(argv=None):
+    command = lockrun.parser("phase step on the settling top, Verilog-A oscillator and divide-by-32 fitted at the corner")
+    command.set_defaults(top="spice/pll_settle.spice", cycles=60, tstep=10e-12)
+    args = lockrun.check(command, command.parse_args(argv))
+    setting = spice.setting_from_environment("loop/settle", corner=args.corner, workdir=args.workdir)
+    top = lockrun.ROOT / args.top
+
+    code, vtune, source = lockrun.hold_point(args, setting)
+    fit = lockrun.oscillator_fit(setting, code, vtune)
+    delay, edge_time, divider_seconds = lockrun.divider_fit(args, setting, fit)
+    print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V, {fit.f_center / 1e9:.6f} GHz, "
+          f"Kvco {fit.kvco / 1e6:.1f} MHz/V, C(Vtune) {fit.c_vtune * 1e12:.3f} pF, amplitude {fit.amplitude:.3f} V")
+    print(f"divider fit: delay {delay * 1e12:.1f} ps, div_clk edge {edge_time * 1e12:.1f} ps (10 to 90%), "
+          f"{divider_seconds:.1f} CPU seconds")
+
+    # the outputs take no part in the loop, so their swing is off and the step follows the loop's edges
+    parameters = {"f_vco": fit.f_center, "kvco": fit.kvco, "v_center": vtune, "c_vtune": fit.c_vtune,
+                  "div_delay": delay, "div_sharpness": lockrun.sharpness(edge_time, fit.f_center), "out_swing": 0}
+
+    # the model is linear in Vtune, so this preset holds the target exactly
+    preset = vtune + (args.f_target - fit.f_center) / fit.kvco
+    plan = {"top": top, "code": code, "vtune": preset, "parameters": parameters, "theta_f0": fit.f_center,
+            "osdi": lockrun.verilog_a(setting, top)}
+    plan, frequency, first_div, ref_delay, pre_seconds = lockrun.settled_start(args, setting, plan)
+    result = lockrun.closed_run(args, setting, plan, "settle", first_div, ref_delay)
+    print(f"settling run: {len(result.errors)} comparisons, Vtune {result.vtune_close:.4f} V at the first and "
+          f"{result.vtune_final:.4f} V at the last, {result.seconds:.1f} CPU seconds")
+
+    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
+    print(f"start_error_ps = {result.start_error_ps:.2f}")
+    print(f"lock_error_ps = {result.lock_error_ps:.2f}")
+    sys.stdout.flush()
+
+    # a run whose error has not settled into the band by its end still gives its other figures
+    try:
+        loop, model, model_settling, run_settling, agreement = lockrun.agreement(setting, code, vtune, result)
+    except lockrun.NoAgreement as error:
+        print(f"no agreement_pct: {error}")
+        print(f"cpu_s = {divider_seconds + pre_seconds + result.seconds:.0f}")
+        return 0
+    print(f"model at code {code}, {vtune:.4f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.1f} uA, "
+          f"R1 {loop.r1 / 1e3:.2f} kohm, C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF")
+    if args.plot:
+        lockrun.plot(lockrun.ROOT / args.plot, f"{top.name}, {setting.corner}, Verilog-A oscillator and dividers, "
+                     f"{setting.kind} elsewhere", result, model)
+    print(f"settling_model_ns = {model_settling * 1e9:.2f}")
+    print(f"settling_run_ns = {run_settling * 1e9:.2f}")
+    print(f"agreement_pct = {agreement:.1f}")
+    print(f"cpu_s = {divider_seconds + pre_seconds + result.seconds:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except Exception as error:
+        if not lockrun.failed(error):
+            raise
+        print(f"settle bench failed: {error}")
+        sys.exit(1)

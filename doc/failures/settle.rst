@@ -1,0 +1,42 @@
+Settling testbench failures
+===========================
+
+Vtune moved while the pump was disabled
+---------------------------------------
+
+The first settled start held cp_en low for 60 ns after the oscillator started, with the reference and the
+divider already running. Vtune, preset to 0.600 V, fell to 0.546 V and then rose again to 0.562 V before
+the loop was closed, so the run started 1787 ppm slow. With cp_en low the pump's current sources are off,
+but its switches still follow the pfd, and they join vtune to up_node, dn_node and the dummy node, which
+then float. Every pfd pulse shared charge between the filter and those nodes.
+
+Pump bias not settled when the loop closed
+------------------------------------------
+
+Starting those floating nodes at the preset kept Vtune within 1 mV through the hold, but the loop then
+moved the wrong way. The first comparison read +146 ps, and Vtune fell by 6.6, 28 and 55 mV over the next
+three reference cycles, so the error grew to 310 ps in ten cycles. After cp_en rose, nbias needed about
+10 ns to settle and pbias had moved only from 1.20 to 0.90 V after 25 ns. Until then the dummy amplifier
+had no tail current, the dummy node fell to ground, and the sink pulled far more than 200 uA while the
+source was still off.
+
+The testbench now enables the pump from time zero and keeps the pfd idle instead. The divider is held in
+reset (vco_en low) and the reference source stays at 0 V until the first compared edge, so neither switch
+closes. A pre-run with the same circuit finds the first div_clk edge after the release and the delay of
+the reference buffer from a cold start, and the main run places its first reference edge from them.
+The settling top at tt then started at exactly 150.00 ps and settled to 4.59 ps.
+
+Reference buffer delay drifted after a cold start
+-------------------------------------------------
+
+With the reference source at 0 V until its first edge, the first comparison was placed exactly, but the
+settling top then fell 30 ps in the first reference cycle and about 12 ps in each of the next ones, where
+the model moved about 6 ps. The run's settling time came out 28% shorter than the model's. The reference
+buffer's delay grew from 174 ps at the first edge to 248 ps after about 60 cycles. Its input capacitor
+(cap_cmim, with the rppd feedback of the self-biased inverter) had charged toward the trip point while the
+input sat at 0 V, and it settles with a time constant of about 80 ns. Starting that node from its settled
+voltage did not help, because it drifted away again during the 62 ns hold.
+
+The reference now rests at its mean level (VDD/2) through the hold and falls to 0 V half a period before
+its first rising edge, so the capacitor starts with its settled charge. The first edge is then 3.5 ps
+faster than the settled buffer, against 74 ps before.

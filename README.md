@@ -24,34 +24,45 @@ capacitance and the highest frequency. I leads Q by 90 degrees.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the
-typical corner (tt, 1.2 V, 27 C), and names the run that made it. None is
-from extracted layout or from the phase-domain model, which is not built yet.
+The table gives the figures of the last CI run of `signoff run
+signoff/bohquadsampler.toml` at each corner that the specification names.
+No block is drawn yet, so none is from extracted layout. The rows that are
+not met yet, and the parts not yet built (the drawn core, the logic's flow
+and the planted faults), are listed with their reasons in `signoff/pending`.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Phase error at the PFD when the loop starts | 149.97 ps | at least 100 ps | `make lock` (lock testbench, whole loop on transistors), schematic |
-| Largest PFD phase error, last ten reference cycles | 8.67 ps | at most 20 ps | same run, 62 reference cycles (0.41 us), 1865 CPU s |
-| Same, Verilog-A oscillator and divider, transistors elsewhere | 8.40 ps | at most 20 ps | lock testbench on `spice/pll_settle.spice`, schematic |
-| Same, behavioural loop | 4.55 ps | at most 20 ps | lock testbench on `spice/pll_behav.spice`, model |
-| Oscillator band, 16 codes, Vtune 0.30 to 0.70 VDD | 4.714 to 5.259 GHz | 4.90 and 5.10 GHz inside | `benches/qvco.sp`, schematic |
-| Largest bank step, least code overlap | 35.9 MHz, 60.4 % | 40 MHz, 25 % | `benches/qvco.sp`, schematic |
-| Kvco at 0.30, 0.50, 0.70 VDD | 109, 229, 133 MHz/V | | `benches/qvco_kvco.sp`, schematic |
-| I-to-Q phase at codes 0, 7, 15 | +90.37, +90.22, +90.02 deg | | `benches/qvco_quad.sp`, schematic, k = 0, no mismatch |
-| Divide-by-32 at 5.9 GHz and 5.0 GHz | 32, 32 | | `benches/div_toggle.sp`, schematic |
-| ref_clk edges in 10 us with the reference stopped | 0 | | `benches/refbuf_quiet.sp`, schematic |
-| Supply current, sum of the block testbenches | 20.6 mA (24.7 mW) | 35 mW | sum of the tt block testbenches in `doc/datasheet.rst`, schematic, not a loop run |
+| Row | Limit | tt | slow | fast | Source |
+|---|---|---|---|---|---|
+| range_low (GHz) | <= 4.90 | 4.786 | 4.837 | 4.714 | schematic |
+| range_high (GHz) | >= 5.10 | 5.305 | 5.406 | 5.160 | schematic |
+| code_overlap (%) | >= 25 | 68.1 | 64.0 | 72.4 | schematic |
+| bank_step (MHz) | <= 40 | 32.8 | 36.9 | 27.0 | schematic |
+| iq_phase_error (deg) | <= 2.0 | 6.15 | 5.99 | 6.32 | schematic |
+| ref_spur (dBc) | <= -40 | -111.8 | -93.5 | -90.8 | schematic |
+| ref_spur_mismatch (dBc) | <= -40 | -86.97 |  |  | schematic |
+| bandwidth_low (MHz) | >= 3 | 3.26 | 3.35 | 3.18 | model |
+| bandwidth_high (MHz) | <= 6 | 5.16 | 5.32 | 4.76 | model |
+| phase_margin (deg) | >= 50 | 60.6 | 61.2 | 58.7 | model |
+| ramp_lock | 0 | 0 | 0 | 0 | model |
+| drift_settling (ps) | <= 5 | 0.22 | 1.19 | 0.02 | model |
+| jitter (ps) | <= 1.5 | 0.188 | 0.261 | 0.137 | model |
+| settle_start (ps) | >= 100 | 149.99 | 149.98 | 149.97 | schematic |
+| settle_lock (ps) | <= 20 | 15.22 | 15.52 | 11.79 | schematic |
+| settle_agreement (%) | <= 20 | 4.9 | 6.2 | 26.6 | schematic |
+| cycles_count | 0 | 0 | 11 | 4 | schematic |
+| cycles_correction (%) | >= 10 | 67.1 |  |  | schematic |
+| power (mW) | <= 35 | 24.60 |  |  | schematic |
+| lock_start (ps) | >= 100 | see below |  |  | schematic |
+| lock_typical (ps) | <= 20 | see below |  |  | schematic |
+| lock_agreement (%) | <= 20 | none |  |  | schematic |
+| logic_failures | 0 | 0 |  |  | RTL |
+| logic_cases | >= 6 | 21 |  |  | RTL |
+| logic_reset | 0 | 0 |  |  | RTL |
 
-The rows of the specification that are not met yet, with their reasons, are
-in `signoff/pending`. They include every corner other than tt, the I/Q phase
-error under mismatch, the reference spur, jitter, the phase-domain model and
-the control logic.
-
-The lock transient is in `doc/plots/lock.png` and the tuning curves in
-`doc/plots/tuning.png`. Block figures, the CPU time of each testbench and the
-change table against the oscillator paper are in `doc/datasheet.rst`. The
-review findings and where each is covered are in `doc/design_review.rst`, and
-the failures met on the way are in `doc/failures/`.
+Block figures, the CPU time of each bench and the change table against the
+oscillator paper are in `doc/datasheet.rst`; the tuning curves, the lock
+transient and the phase noise by source are in `doc/plots/`. The review
+findings and the test or run that covers each are in `doc/design_review.rst`,
+and the failures met on the way are in `doc/failures/`.
 
 ## Layout of the repository
 
@@ -61,15 +72,17 @@ the failures met on the way are in `doc/failures/`.
 | `spice/` | levels above the leaves: the analog top, coils, wire loads, the behavioural and settling tops, the serializer load |
 | `va/` | Verilog-A oscillator and divider, compiled by OpenVAF into `build/va/` |
 | `benches/` | ngspice testbenches and the lock testbench script |
-| `bohquadsampler/` | measurement code and the lock run (Python) |
-| `tests/` | pytest tests of the measurement code; `tests/cases/` holds test inputs written for them |
+| `bohquadsampler/` | measurement code, the shared ngspice and tank runners, and the closed-loop runs (Python) |
+| `model/` | the phase-domain model and the noise estimate (Python with NumPy and SciPy) |
+| `rtl/` | the control logic pll_ctrl (SystemVerilog) |
+| `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, and test inputs written for them in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, control logic, design review, bring-up record and failure notes |
 
 ## Tools
 
-The project needs ngspice, xschem, OpenVAF, Python 3 with the packages of
-`requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+The project needs ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys,
+Python 3 with the packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off command of this machine. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that
 every failing item is on `signoff/pending`, which lists what is not built or
@@ -85,5 +98,7 @@ netlists and compiled Verilog-A):
 | `make lock` | the whole loop on transistors at tt, with `doc/plots/lock.png` |
 | `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
-`make run DECK=benches/NAME.sp` runs one testbench by hand at tt in
-`build/runs/NAME/`.
+`make bench BENCH=NAME CORNER=slow` runs one bench of the sign-off
+configuration at one corner without mismatch samples, `make qvco CORNER=fast`
+runs the range deck by hand, and `make run DECK=benches/NAME.sp` runs one
+block testbench by hand at tt in `build/runs/NAME/`.
