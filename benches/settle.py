@@ -60,10 +60,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as error:
-        if not lockrun.failed(error):
-            raise
-        print(f"settle bench failed: {error}")
-        sys.exit(1)
+    lockrun.run_bench(main, "settle")

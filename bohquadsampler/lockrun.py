@@ -1,5 +1,6 @@
 import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -349,6 +350,16 @@ def agreement(setting, code, vtune, result):
         raise NoAgreement("the run never left the settling band")
     return loop, (model_times, model_errors), model_settling, run_settling, \
         abs(model_settling - run_settling) / run_settling * 100
+
+
+def run_bench(main, name):
+    try:
+        sys.exit(main())
+    except Exception as error:
+        if not failed(error):
+            raise
+        print(f"{name} bench failed: {error}")
+        sys.exit(1)
 
 
 def failed(error):

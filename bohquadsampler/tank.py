@@ -49,16 +49,13 @@ def _bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def _real_loads():
+def stages():
     return [
         "* dividers, the q side loaded as the i side",
         "xdiv2_i vdd 0 i_p i_n d2_ip d2_in nbias_cml div2_cml",
         "xdiv2_q vdd 0 q_p q_n d2_qp d2_qn nbias_cml div2_cml",
         "xdiv16 vdd 0 d2_ip rst_b div_clk div16_tspc",
         "xdiv16_load vdd 0 d2_qp div16_input_load",
-        "",
-        "* the divide-by-16 is held in reset through the operating point, which has no solution at fast otherwise",
-        "vrst rst_b 0 pwl(0 0 50p 0 100p {vdd})",
         "",
         "* buffers into the serializer inputs",
         "xbuf_i vdd 0 i_p i_n out_ip out_in nbias_cml iqbuf",
@@ -73,13 +70,19 @@ def _real_loads():
     ]
 
 
+def _real_loads():
+    return [*stages(), "",
+            "* the divide-by-16 is held in reset through the operating point, which has no solution at fast otherwise",
+            "vrst rst_b 0 pwl(0 0 50p 0 100p {vdd})"]
+
+
 def _lumped_loads():
     return ["* input capacitance of the divider and buffer stages, averaged over the tank swing",
             "c_load_ip i_p 0 {c_load_i}", "c_load_in i_n 0 {c_load_i}",
             "c_load_qp q_p 0 {c_load_q}", "c_load_qn q_n 0 {c_load_q}"]
 
 
-def _bias():
+def bias():
     return [
         "* supply and bias; a diode stands for the pump's input on iref_cp",
         "vsupply vdd 0 {vdd}",
@@ -94,7 +97,7 @@ def _circuit(setting, k_iq, loads, vtune_source="vtune vtune 0 {vtune_v}"):
         *spice.includes(setting),
         ".param bit0=0 bit1=0 bit2=0 bit3=0 vtune_v={0.5*vdd} c_load_i=0 c_load_q=0",
         "",
-        *_bias(),
+        *bias(),
         "",
         "* controls",
         vtune_source,
@@ -237,7 +240,7 @@ def _measure_capacitance_fit(setting, name):
     weights = np.array([0.5, 1.5, 1.0]) / 3.0
     runs = [(amplitude, angle) for amplitude in FIT_AMPLITUDES for angle in angles]
     lines = [f"* input capacitance of the tank loads, {setting.corner} at {setting.temp:g} C",
-             *spice.includes(setting), ".param offset=0", "", *_bias(), "",
+             *spice.includes(setting), ".param offset=0", "", *bias(), "",
              "v_i_p i_p 0 dc {vdd+offset} ac 1", "v_i_n i_n 0 dc {vdd-offset} ac 1 180",
              "v_q_p q_p 0 dc {vdd+offset} ac 1", "v_q_n q_n 0 dc {vdd-offset} ac 1 180", "",
              *_real_loads(), "", ".control", "set num_threads=1"]

@@ -220,9 +220,14 @@ Review of the first transistor loop
      - The lock run started while the oscillator amplitude was still
        building, so it was a mixed phase and frequency step.
      - medium
-     - Preset on and the pump off for at least 60 ns after the oscillator
-       starts, the divided period measured, the reference edge placed from
-       it, and the loop closed at that edge.
+     - For 62 ns after the oscillator starts, the divider is held in reset
+       and the reference parked at VDD/2, so the PFD gives no pulse and the
+       pump no charge. A pre-run measures the divided period and the
+       reference buffer's delay, and the first reference edge is placed from
+       them. The pump stays enabled, because its bias needs over 25 ns after
+       cp_en rises, and preset stays low, because vmid would pull Vtune away
+       from the corner's lock point. A free run at the run's own step
+       corrects the Vtune preset (R9).
      - lock, settle and cycles benches, each printing the frequency error at
        the start.
    * - L5
