@@ -53,11 +53,11 @@ jitter (ps)                  <= 1.5     0.188        0.261        0.137        m
 settle_start (ps)            >= 100     149.99       149.98       149.97       schematic
 settle_lock (ps)             <= 20      15.22        15.52        11.79        schematic
 settle_agreement (%)         <= 20      4.9          6.2          26.6         schematic
-cycles_count                 0          0            11           4            schematic
-cycles_correction (%)        >= 10      67.1                                   schematic
-power (mW)                   <= 35      24.60                                  schematic
-lock_start (ps)              >= 100     see below                              schematic
-lock_typical (ps)            <= 20      see below                              schematic
+cycles_count                 0          0            0            0            schematic
+cycles_correction (%)        >= 10      74.2         68.8         73.3         schematic
+power (mW)                   <= 35      24.59                                  schematic
+lock_start (ps)              >= 100     110.00                                 schematic
+lock_typical (ps)            <= 20      17.20                                  schematic
 lock_agreement (%)           <= 20      none                                   schematic
 logic_failures               0          0                                      RTL
 logic_cases                  >= 6       21                                     RTL
@@ -136,21 +136,26 @@ PFD error at the start (ps)         149.99     149.98     149.97     settle benc
 Largest error, last 10 cycles (ps)  15.22      15.52      11.79      settle bench
 Settling time, model against run    4.9 %      6.2 %      26.6 %     settle bench and model
 Frequency error at the start (ppm)  0.0        0.6        0.0        settle bench
-Oscillator cycles off 32            0          11         4          cycles bench, every block on
+Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    67.1 %                           cycles bench
-Supply power in lock (mW)           24.60      24.01      26.47      cycles bench, whole analog top
+Phase error removed in 10 cycles    74.2 %     68.8 %     73.3 %     cycles bench
+Supply power in lock (mW)           24.59      24.01      26.46      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
-start error of 110 ps. After the loop's undershoot the error decays with the
-time constant of the filter's zero, about 0.4 us, which sets the last ten
-cycles' figure. The lock transient of the CI run is in ``doc/plots/lock.png``.
+start error of 110 ps. It read a start error of 110.00 ps and a largest
+error of 17.20 ps over the last ten cycles, in 2142 CPU seconds
+(``signoff sim ... lock --corner tt``, schematic). After the loop's undershoot
+the error decays with the time constant of the filter's zero, about 0.4 us,
+which sets the last ten cycles' figure, and it is still 15.2 ps at the end,
+outside 10 % of the step, so no settling time and no agreement with the model
+is read from this run. The lock transient of that run is in
+``doc/plots/lock.png``.
 
-At slow and fast the divider's first period after its reset is released
-held 21 and 36 oscillator cycles, so the ten-cycle run starts far from lock
-and reads no correction. This is open in ``signoff/pending``.
+The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
+low, because they floated in reset and gave a spurious first div_clk edge at
+slow and fast (21 and 36 oscillator cycles in the first period).
 
 Jitter and phase noise
 ----------------------
@@ -377,8 +382,8 @@ pump           327       180       164       plus about 340 a sample, 10
 model          680       640       697
 noise          808       804       925
 settle         412       455       448
-cycles         1497      1224      1230
-lock           2606                          56 cycles, free run and pre-run
+cycles         1090      1128      1147
+lock           2142                          56 cycles, free run and pre-run
                                              included
 logic          47                            no corners
 ============== ========= ========= ========= ===============================

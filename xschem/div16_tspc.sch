@@ -285,3 +285,33 @@ C {lab_pin.sym} 280 200 0 0 {name=l182 lab=q4}
 C {lab_pin.sym} 320 170 0 0 {name=l183 lab=vdd}
 C {lab_pin.sym} 320 200 0 0 {name=l184 lab=vdd}
 T {drives the pfd input, 10 fF plus wire} 350 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M47 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l185 lab=rst}
+C {lab_pin.sym} -20 400 0 0 {name=l186 lab=rst_b}
+C {lab_pin.sym} 20 430 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l188 lab=vss}
+T {reset inverter, drives three small gates} 50 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M48 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 430 0 0 {name=l189 lab=rst}
+C {lab_pin.sym} 280 400 0 0 {name=l190 lab=rst_b}
+C {lab_pin.sym} 320 370 0 0 {name=l191 lab=vdd}
+C {lab_pin.sym} 320 400 0 0 {name=l192 lab=vdd}
+T {reset inverter, twice the nmos width} 350 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=M49 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l193 lab=b2}
+C {lab_pin.sym} 580 400 0 0 {name=l194 lab=rst}
+C {lab_pin.sym} 620 430 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 620 400 0 0 {name=l196 lab=vss}
+T {holds b2 low in reset, so stage 2 leaves reset waiting for a clock edge; minimum size, off in operation} 650 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=M50 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l197 lab=b3}
+C {lab_pin.sym} 880 400 0 0 {name=l198 lab=rst}
+C {lab_pin.sym} 920 430 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 920 400 0 0 {name=l200 lab=vss}
+T {holds b3 low in reset, as b2} 950 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M51 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 0 {name=l201 lab=b4}
+C {lab_pin.sym} 1180 400 0 0 {name=l202 lab=rst}
+C {lab_pin.sym} 1220 430 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1220 400 0 0 {name=l204 lab=vss}
+T {holds b4 low in reset, as b2; stage 1 needs none, because its clock runs in reset} 1250 440 0 0 0.15 0.15 {}

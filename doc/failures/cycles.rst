@@ -14,14 +14,31 @@ integration reads an LC tank slow by an amount that grows with the step. Over te
 The testbench now runs the free run first, at its own step, and moves the preset by the measured error
 over Kvco at the preset before the pre-run and the main run.
 
-Short first divider period at slow
-----------------------------------
+Spurious div_clk edge at the divider's reset release
+----------------------------------------------------
 
-At slow (code 11, preset moved to 0.601 V by the free run), the first div_clk edge came 1.07 ns after
-vco_en rose, and the second only 21 oscillator cycles later. The second comparison read -2121 ps, the pump
-drove Vtune to 0.20 V, and count_error read 11. At tt the first edge came 3.39 ns after the release and
-every period held 32 cycles. At fast (code 4, preset 0.567 V) the first period held 36 cycles, the second
-comparison read +982 ps and count_error read 4. The divider's internal nodes were not saved, so the cause was not traced. A
-divide-by-16 whose stages leave reset on different div2 edges would give a short first period. Not fixed.
-The testbench must compare only from an edge after the divider's first whole period, which the idle-pfd
-start cannot give, because an unpaired div_clk edge holds DN on.
+At slow the first div_clk edge came 1.07 ns after vco_en rose and the next one 21 oscillator cycles
+later. At fast the first edge came 0.8 ns after the release and the next one 36 cycles later. Every later
+period held exactly 32 cycles at both corners, and at tt the first edge came a clean count of 16 cycles
+after the release. The pre-run placed the reference from the early edge, so the second comparison read
+-2121 ps at slow and +982 ps at fast, and the pump pulled Vtune far from lock. The testbench counted
+correctly. The tank zero crossings were 200 ps apart at every corner, and the count window starts at the
+first divider edge as it should.
+
+The cause is the reset of ``div16_tspc``. Reset holds q1 to q4 high, so stages 2 to 4 sit with their clock
+(the previous stage's q) high, which is their evaluate phase. Their precharge nodes b2, b3 and b4 are
+then floating and keep the value of the operating point (0.95 V at slow, 1.12 V at fast). When rst_b
+rises, each of these stages pulls its q low without a clock edge. The three stages fall together and
+race, because each fall ends the evaluate phase of the next stage. At slow q3 rang three times and q4
+fell 0.58 ns after the release. At fast q4 fell, rose and fell again within 1.5 ns. The counter therefore
+started from an arbitrary state. This was seen in the whole analog top run to 72 ns with the divider's
+internal nodes saved, at slow and fast.
+
+The fix belongs in the divider. An inverter on rst_b and an nmos from each of b2, b3 and b4 to vss,
+driven by the inverted reset, hold those nodes low in reset, so a stage leaves reset with q high and
+waits for a rising clock. The first stage needs no such device, because its clock runs during reset and
+keeps b1 precharged. With this change in a copy of the divider netlist, the first div_clk edge came 16
+cycles after the release at fast and 19 at slow, and the next period at fast held 32 cycles. At slow
+rst_b rose through the last 150 ps of a high phase of the divide-by-2 output, so q1 was left at 0.5 V for
+one low phase and fell fully only on the next clock. The first edge was therefore one divide-by-2 cycle
+late, which the pre-run absorbs. The divider schematic now carries the change (M47 to M51).

@@ -48,11 +48,11 @@ and the planted faults), are listed with their reasons in `signoff/pending`.
 | settle_start (ps) | >= 100 | 149.99 | 149.98 | 149.97 | schematic |
 | settle_lock (ps) | <= 20 | 15.22 | 15.52 | 11.79 | schematic |
 | settle_agreement (%) | <= 20 | 4.9 | 6.2 | 26.6 | schematic |
-| cycles_count | 0 | 0 | 11 | 4 | schematic |
-| cycles_correction (%) | >= 10 | 67.1 |  |  | schematic |
-| power (mW) | <= 35 | 24.60 |  |  | schematic |
-| lock_start (ps) | >= 100 | see below |  |  | schematic |
-| lock_typical (ps) | <= 20 | see below |  |  | schematic |
+| cycles_count | 0 | 0 | 0 | 0 | schematic |
+| cycles_correction (%) | >= 10 | 74.2 | 68.8 | 73.3 | schematic |
+| power (mW) | <= 35 | 24.59 |  |  | schematic |
+| lock_start (ps) | >= 100 | 110.00 |  |  | schematic |
+| lock_typical (ps) | <= 20 | 17.20 |  |  | schematic |
 | lock_agreement (%) | <= 20 | none |  |  | schematic |
 | logic_failures | 0 | 0 |  |  | RTL |
 | logic_cases | >= 6 | 21 |  |  | RTL |
