@@ -21,6 +21,7 @@ WINDOW = 4e-9
 ORDER_STOP = 8e-9
 ORDER_START = 0.7e-9
 KICK_AMPS = 0.125
+NOMINAL_RUNS = [("kzero", 0, -KICK_AMPS, RUN_STOP), ("order", 1, KICK_AMPS, ORDER_STOP)]
 DIVIDE_RATIO = 32
 TOGGLE_MARGIN = 1.10
 TOP_FRACTION = 0.80
@@ -175,8 +176,7 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def quadrature(setting, args):
-    nominal = "_mismatch" not in setting.header.read_text()
+def quadrature(setting, args, nominal):
     if args.code is not None and args.vtune is not None:
         code, vtune = args.code, args.vtune
     else:
@@ -184,7 +184,7 @@ def quadrature(setting, args):
 
     runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
     if nominal:
-        runs += [("kzero", 0, -KICK_AMPS, RUN_STOP), ("order", 1, KICK_AMPS, ORDER_STOP)]
+        runs += NOMINAL_RUNS
     step = 1.0 / (STEPS_PER_CYCLE * F_TARGET)
     deck = "\n".join(circuit(setting, code, vtune) + [""] + control(runs, step)) + "\n"
     spice.run(setting, deck, "iq")
@@ -215,15 +215,27 @@ def quadrature(setting, args):
     print(f"phase_error_deg = {worst:.4f}")
     print(f"phase_drift_deg = {drift:.4f}")
     if nominal:
-        print(f"phase_error_k0_deg = {errors['kzero']:.4f}")
-        order_start = phase(setting, "order", 0.0, ORDER_START, where="tank")
-        order_return = phase(setting, "order", ORDER_STOP - WINDOW, ORDER_STOP)
-        if order_start >= 0:
-            raise IqBenchError(f"the opposite start left I ahead of Q ({order_start:+.1f} deg), so it tests nothing")
-        print(f"order_start_deg = {order_start:.4f}")
-        print(f"order_return_deg = {order_return:.4f}")
-        print(f"order_return_error_deg = {measure.quadrature_error_deg(order_return):.4f}")
-    return nominal
+        nominal_figures(setting)
+    return code, vtune
+
+
+def nominal_runs(setting, code, vtune):
+    step = 1.0 / (STEPS_PER_CYCLE * F_TARGET)
+    deck = "\n".join(circuit(setting, code, vtune) + [""] + control(NOMINAL_RUNS, step)) + "\n"
+    spice.run(setting, deck, "iq_nominal")
+    nominal_figures(setting)
+
+
+def nominal_figures(setting):
+    k_zero = phase(setting, "kzero", RUN_STOP - WINDOW, RUN_STOP)
+    print(f"phase_error_k0_deg = {measure.quadrature_error_deg(k_zero):.4f}")
+    order_start = phase(setting, "order", 0.0, ORDER_START, where="tank")
+    order_return = phase(setting, "order", ORDER_STOP - WINDOW, ORDER_STOP)
+    if order_start >= 0:
+        raise IqBenchError(f"the opposite start left I ahead of Q ({order_start:+.1f} deg), so it tests nothing")
+    print(f"order_start_deg = {order_start:.4f}")
+    print(f"order_return_deg = {order_return:.4f}")
+    print(f"order_return_error_deg = {measure.quadrature_error_deg(order_return):.4f}")
 
 
 def main(argv=None):
@@ -236,8 +248,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     setting = spice.setting_from_environment("iq", args.corner, args.seed, args.workdir)
-    if quadrature(setting, args):
+
+    # signoff runs only mismatch samples for this row, so the first sample also runs the checks without
+    # mismatch (k = 0, the opposite start and the divider) on the corner's plain models
+    sampled = "_mismatch" in setting.header.read_text()
+    code, vtune = quadrature(setting, args, not sampled)
+    if not sampled:
         divider(setting)
+    elif setting.seed == 1:
+        plain = spice.without_mismatch(setting)
+        nominal_runs(plain, code, vtune)
+        divider(plain)
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

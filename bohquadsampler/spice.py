@@ -167,6 +167,16 @@ def at_temperature(setting, temp):
     return replace(setting, header=header, temp=float(temp))
 
 
+def without_mismatch(setting):
+    text = setting.header.read_text()
+    if "_mismatch" not in text:
+        return setting
+    header = setting.workdir / "header_nominal.spice"
+    text = re.sub(r"_mismatch\b", "", text)
+    header.write_text(re.sub(r"^\s*\.option\s+seed\s*=.*$", "", text, flags=re.M | re.I))
+    return replace(setting, header=header, seed=None)
+
+
 def _included(text, path):
     text = text.lower()
     return str(path).lower() in text or re.search(rf"^\s*\.include\s+\S*\b{re.escape(path.name.lower())}\b", text, re.M)

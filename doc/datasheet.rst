@@ -41,18 +41,18 @@ range_low (GHz)              <= 4.90    4.786        4.837        4.714        s
 range_high (GHz)             >= 5.10    5.305        5.406        5.160        schematic
 code_overlap (%)             >= 25      68.1         64.0         72.4         schematic
 bank_step (MHz)              <= 40      32.8         36.9         27.0         schematic
-iq_phase_error (deg)         <= 2.0     6.15         5.99         6.32         schematic
-ref_spur (dBc)               <= -40     -111.8       -93.5        -90.8        schematic
+iq_phase_error (deg)         <= 2.0     6.65         6.37         6.87         schematic
+ref_spur (dBc)               <= -40     -93.36       -91.28       -90.38       schematic
 ref_spur_mismatch (dBc)      <= -40     -86.97                                 schematic
 bandwidth_low (MHz)          >= 3       3.26         3.35         3.18         model
 bandwidth_high (MHz)         <= 6       5.16         5.32         4.76         model
 phase_margin (deg)           >= 50      60.6         61.2         58.7         model
 ramp_lock                    0          0            0            0            model
 drift_settling (ps)          <= 5       0.22         1.19         0.02         model
-jitter (ps)                  <= 1.5     0.188        0.261        0.137        model
-settle_start (ps)            >= 100     149.99       149.98       149.97       schematic
-settle_lock (ps)             <= 20      15.22        15.52        11.79        schematic
-settle_agreement (%)         <= 20      4.9          6.2          26.6         schematic
+jitter (ps)                  <= 1.5     0.182        0.246        0.132        model
+settle_start (ps)            >= 100     149.98       149.99       149.96       schematic
+settle_lock (ps)             <= 20      15.02        15.81        11.79        schematic
+settle_agreement (%)         <= 20      3.6          8.5          26.6         schematic
 cycles_count                 0          0            0            0            schematic
 cycles_correction (%)        >= 10      74.2         68.8         73.3         schematic
 power (mW)                   <= 35      24.59                                  schematic
@@ -94,7 +94,8 @@ Loop dynamics
 -------------
 
 From the phase-domain model with every parameter measured on the schematic
-at the corner's process and supply at -40, 27 and 125 C (model bench). Each
+at the corner's process and supply at -40, 27 and 125 C (model bench, CI
+run). Each
 code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
 -40 to 125 C, at five Vtune points.
 
@@ -112,7 +113,7 @@ Peak phase error after a drift step (ps)     294.9        334.5        258.0
 Phase error 2 us after a drift step (ps)     0.22         1.19         0.02
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               680          640          697
+CPU seconds of the model bench               614          600          607
 ============================================ ============ ============ ============
 
 The ramp needed no drift step at any corner (Vtune stayed between 0.43 and
@@ -131,11 +132,10 @@ run's own time step corrects the Vtune preset first.
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (schematic)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.99     149.98     149.97     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         149.98     149.99     149.96     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  15.22      15.52      11.79      settle bench
-Settling time, model against run    4.9 %      6.2 %      26.6 %     settle bench and model
-Frequency error at the start (ppm)  0.0        0.6        0.0        settle bench
+Largest error, last 10 cycles (ps)  15.02      15.81      11.79      settle bench
+Settling time, model against run    3.6 %      8.5 %      26.6 %     settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
 Phase error removed in 10 cycles    74.2 %     68.8 %     73.3 %     cycles bench
@@ -162,7 +162,7 @@ Jitter and phase noise
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so these figures are estimates from the noise bench
-(``benches/noise.py``) on the schematic. The oscillator's noise is its ISF,
+(``benches/noise.py``, CI run) on the schematic. The oscillator's noise is its ISF,
 from 20 charge kicks on the tank nodes in one transient, applied to
 ``.noise`` sources at 16 bias points around the cycle. The other blocks'
 ``.noise`` reaches the output through the loop's transfer functions. The
@@ -172,17 +172,18 @@ method is in ``doc/noise.rst``, and the phase noise by source at tt is in
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.188    0.261    0.137
-Oscillator phase noise at 1 MHz,         -118.2   -116.6   -117.7
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.182    0.246    0.132
+Oscillator phase noise at 1 MHz,         -117.5   -118.0   -117.1
 paper's equation (6) (dBc/Hz)
-Same, specification's form (dBc/Hz)      -121.2   -119.7   -120.7
-Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.271    0.258    0.277
-Share of the PFD and pump                57 %     59 %     55 %
-Share of the dividers                    15 %     19 %     13 %
-Share of R1                              15 %     13 %     17 %
-Share of the reference buffer            8 %      6 %      4 %
-Share of the oscillator                  6 %      4 %      11 %
-CPU seconds of the noise bench           808      804      925
+Same, specification's form (dBc/Hz)      -120.5   -121.0   -120.2
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.272    0.253    0.277
+Loop bandwidth at the lock point (MHz)   4.20     3.89     3.94
+Share of the PFD and pump                58 %     59 %     53 %
+Share of the dividers                    15 %     19 %     12 %
+Share of R1                              15 %     13 %     16 %
+Share of the reference buffer            5 %      6 %      4 %
+Share of the oscillator                  8 %      4 %      16 %
+CPU seconds of the noise bench           732      719      753
 ======================================== ======== ======== ========
 
 The measured Gamma_rms is about 1.5 times the ideal four-tank value, because
@@ -260,8 +261,8 @@ Figure                              tt         slow       fast       Run (schema
 Phase error, worse sign of k        0.08 deg   0.22 deg   0.38 deg   iq bench, no mismatch
 Phase error, k = 0                  0.03 deg   0.02 deg   0.04 deg   iq bench, no mismatch
 Settled phase after a Q-ahead start 90.06 deg  89.87 deg  90.43 deg  iq bench, no mismatch
-Worst of 12 mismatch samples        6.15 deg   5.99 deg   6.32 deg   iq bench, samples
-Median of 12 mismatch samples       1.60 deg   1.49 deg   1.63 deg   iq bench, samples
+Worst of 12 mismatch samples        6.65 deg   6.37 deg   6.87 deg   iq bench, samples
+Median of 12 mismatch samples       1.97 deg   2.16 deg   2.11 deg   iq bench, samples
 CPU seconds, run without mismatch   327        315        314
 CPU seconds, one sample             about 150  about 150  about 150
 =================================== ========== ========== ========== =====================
@@ -306,9 +307,10 @@ Reference spur                                -111.8 dBc -93.5 dBc  -90.8 dBc
 CPU seconds of the pump bench                 327        180        164
 ============================================= ========== ========== ==========
 
-The slow and fast columns were run by hand at given lock points, before the
-lock-point search was repaired. Ten mismatch samples at tt read -86.97 dBc at
-worst (pump bench, samples). The pump's mismatch at 0.20 and 0.80 VDD is
+These columns are from the development runs, before the filter's C2 plate
+was cut (the slow and fast ones by hand at given lock points). The CI run
+read -93.36, -91.28 and -90.38 dBc at tt, slow and fast, and -86.97 dBc at
+worst over ten mismatch samples at tt (pump bench, schematic). The pump's mismatch at 0.20 and 0.80 VDD is
 4.9 % and -6.2 % at slow, so its compliance is stated as 0.30 to 0.70 VDD, with
 the window comparators inside it.
 
@@ -367,21 +369,24 @@ because a bank step widens the PFD pulses to about 0.4 ns.
 CPU time
 --------
 
-CPU seconds of one run of each bench, from the development runs named above
-(schematic). The sign-off run of CI takes the sum over corners and samples,
-spread over every core.
+CPU seconds of one run of each bench, from the CI run where the bench printed
+them, otherwise from the development runs named above (schematic). The
+sign-off run of CI takes the sum over corners and samples, spread over every
+core. In CI the iq bench runs only its mismatch samples, and the first sample
+of each corner also runs the k = 0, opposite-start and divider checks on the
+corner's models without mismatch.
 
 ============== ========= ========= ========= ===============================
 Bench          tt        slow      fast      Note
 ============== ========= ========= ========= ===============================
 qvco           400       402       385       52 points in one process
-iq             327       315       314       plus about 150 a sample, 36
+iq             327       315       314       about 156 a sample, 36
                                              samples
-pump           327       180       164       plus about 340 a sample, 10
+pump           244       240       237       plus about 250 a sample, 10
                                              samples at tt
-model          680       640       697
-noise          808       804       925
-settle         412       455       448
+model          614       600       607
+noise          732       719       753
+settle         220       239       255
 cycles         1090      1128      1147
 lock           2142                          56 cycles, free run and pre-run
                                              included

@@ -29,3 +29,13 @@ iqbuf only                                             90.23, 89.82
 =====================================================  ===================
 
 The kit draws one gate length deviation (2 nm, one sigma) for each instance, whatever its width or finger count, so every 0.13 um switch and coupling device carries about 1.5 % of L mismatch as a whole. This is the largest term. A scratch copy of the core with each of XM1 to XM8 drawn as four repeated instances (and the buffer input pair as four) read 89.80 and 90.76 degrees at seed 3. The core is not changed here. The choices are a longer channel in the pairs or repeated instances, and the second only helps if the drawn fingers match independently, which the kit's model does not say.
+
+Checks without mismatch never ran in sign-off
+---------------------------------------------
+
+The testbench ran k = 0, the start with Q ahead and the divider check only when the header held no
+mismatch sections. A row with samples is run by signoff as mismatch samples alone, so in the first
+whole sign-off run none of the three checks ran at any corner, although each had passed in runs made
+with ``--samples 0``. The first sample of each corner now also runs the three checks on the corner's
+models without mismatch (the header with its mismatch sections replaced by the plain ones), at the code
+and Vtune that the sample found.

@@ -36,18 +36,18 @@ and the planted faults), are listed with their reasons in `signoff/pending`.
 | range_high (GHz) | >= 5.10 | 5.305 | 5.406 | 5.160 | schematic |
 | code_overlap (%) | >= 25 | 68.1 | 64.0 | 72.4 | schematic |
 | bank_step (MHz) | <= 40 | 32.8 | 36.9 | 27.0 | schematic |
-| iq_phase_error (deg) | <= 2.0 | 6.15 | 5.99 | 6.32 | schematic |
-| ref_spur (dBc) | <= -40 | -111.8 | -93.5 | -90.8 | schematic |
+| iq_phase_error (deg) | <= 2.0 | 6.65 | 6.37 | 6.87 | schematic |
+| ref_spur (dBc) | <= -40 | -93.36 | -91.28 | -90.38 | schematic |
 | ref_spur_mismatch (dBc) | <= -40 | -86.97 |  |  | schematic |
 | bandwidth_low (MHz) | >= 3 | 3.26 | 3.35 | 3.18 | model |
 | bandwidth_high (MHz) | <= 6 | 5.16 | 5.32 | 4.76 | model |
 | phase_margin (deg) | >= 50 | 60.6 | 61.2 | 58.7 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
 | drift_settling (ps) | <= 5 | 0.22 | 1.19 | 0.02 | model |
-| jitter (ps) | <= 1.5 | 0.188 | 0.261 | 0.137 | model |
-| settle_start (ps) | >= 100 | 149.99 | 149.98 | 149.97 | schematic |
-| settle_lock (ps) | <= 20 | 15.22 | 15.52 | 11.79 | schematic |
-| settle_agreement (%) | <= 20 | 4.9 | 6.2 | 26.6 | schematic |
+| jitter (ps) | <= 1.5 | 0.182 | 0.246 | 0.132 | model |
+| settle_start (ps) | >= 100 | 149.98 | 149.99 | 149.96 | schematic |
+| settle_lock (ps) | <= 20 | 15.02 | 15.81 | 11.79 | schematic |
+| settle_agreement (%) | <= 20 | 3.6 | 8.5 | 26.6 | schematic |
 | cycles_count | 0 | 0 | 0 | 0 | schematic |
 | cycles_correction (%) | >= 10 | 74.2 | 68.8 | 73.3 | schematic |
 | power (mW) | <= 35 | 24.59 |  |  | schematic |
