@@ -56,8 +56,8 @@ settle_agreement (%)         <= 20      3.6          8.5          26.6         s
 cycles_count                 0          0            0            0            schematic
 cycles_correction (%)        >= 10      74.2         68.8         73.3         schematic
 power (mW)                   <= 35      24.59                                  schematic
-lock_start (ps)              >= 100     110.00                                 schematic
-lock_typical (ps)            <= 20      17.20                                  schematic
+lock_start (ps)              >= 100     109.99                                 schematic
+lock_typical (ps)            <= 20      15.21                                  schematic
 lock_agreement (%)           <= 20      none                                   schematic
 logic_failures               0          0                                      RTL
 logic_cases                  >= 6       21                                     RTL
@@ -144,14 +144,14 @@ Supply power in lock (mW)           24.59      24.01      26.46      cycles benc
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
-start error of 110 ps. It read a start error of 110.00 ps and a largest
-error of 17.20 ps over the last ten cycles, in 2142 CPU seconds
-(``signoff sim ... lock --corner tt``, schematic). After the loop's undershoot
-the error decays with the time constant of the filter's zero, about 0.4 us,
-which sets the last ten cycles' figure, and it is still 15.2 ps at the end,
-outside 10 % of the step, so no settling time and no agreement with the model
-is read from this run. The lock transient of that run is in
-``doc/plots/lock.png``.
+start error of 110 ps. In the CI run it read a start error of 109.99 ps and
+a largest error of 15.21 ps over the last ten cycles, in 2301 CPU seconds
+(schematic). After the loop's undershoot the error decays with the time
+constant of the filter's zero, about 0.4 us, which sets the last ten cycles'
+figure, and it is still outside 10 % of the step at the end, so no settling
+time and no agreement with the model is read from the run. The lock transient
+in ``doc/plots/lock.png`` is from a development run of the same bench before
+the divide-by-16's reset was mended (110.00 ps and 17.20 ps).
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -387,8 +387,8 @@ pump           244       240       237       plus about 250 a sample, 10
 model          614       600       607
 noise          732       719       753
 settle         220       239       255
-cycles         1090      1128      1147
-lock           2142                          56 cycles, free run and pre-run
+cycles         1165      1210      1250
+lock           2301                          56 cycles, free run and pre-run
                                              included
 logic          47                            no corners
 ============== ========= ========= ========= ===============================

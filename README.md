@@ -51,8 +51,8 @@ and the planted faults), are listed with their reasons in `signoff/pending`.
 | cycles_count | 0 | 0 | 0 | 0 | schematic |
 | cycles_correction (%) | >= 10 | 74.2 | 68.8 | 73.3 | schematic |
 | power (mW) | <= 35 | 24.59 |  |  | schematic |
-| lock_start (ps) | >= 100 | 110.00 |  |  | schematic |
-| lock_typical (ps) | <= 20 | 17.20 |  |  | schematic |
+| lock_start (ps) | >= 100 | 109.99 |  |  | schematic |
+| lock_typical (ps) | <= 20 | 15.21 |  |  | schematic |
 | lock_agreement (%) | <= 20 | none |  |  | schematic |
 | logic_failures | 0 | 0 |  |  | RTL |
 | logic_cases | >= 6 | 21 |  |  | RTL |
