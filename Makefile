@@ -8,9 +8,9 @@ CELLS := qvco_core div2_cml div16_tspc refbuf pfd cp lpf bias vtcomp iqbuf
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(filter $(basename $(notdir $(wildcard xschem/*.sch))),$(CELLS)))
 VA_MODELS := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
 
-.PHONY: all setup netlists va test check lock clean run qvco bench
+.PHONY: all setup netlists va layout layout-plot test check lock clean run qvco bench
 
-all: netlists va
+all: netlists va layout
 
 netlists: $(NETLISTS)
 
@@ -26,6 +26,30 @@ va: $(VA_MODELS)
 build/va/%.osdi: va/%.va
 	@mkdir -p build/va
 	openvaf $< -o $@
+
+# the drawn core: the kit's resistor and MIM PCells from KLayout, then the Magic script that places and wires them
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/extracted/qvco_core.spice
+
+build/layout/kit_cells.gds: layout/kit_cells.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r $< > build/layout/kit_cells.log 2>&1 || { cat build/layout/kit_cells.log; exit 1; }
+
+build/layout/qvco_core.gds: layout/qvco_core.tcl build/layout/kit_cells.gds
+	@rm -f build/layout/*.mag build/layout/*.ext $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > qvco_core.log 2>&1 < /dev/null || { cat qvco_core.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/qvco_core.log)"; exit 1; }
+
+# the committed picture of the layout
+layout-plot: build/layout/qvco_core.gds
+	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd out=doc/plots/qvco_core_layout.png -r layout/plot_layout.py
+
+# capacitance-only extraction, fingers merged into the schematic's devices
+build/extracted/qvco_core.spice: layout/extract.tcl layout/merge_fingers.py build/layout/qvco_core.gds build/netlists/qvco_core.spice
+	@rm -f build/layout/qvco_core_flat.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 < /dev/null || { cat extract.log; exit 1; }
+	@test -s build/layout/qvco_core_flat.spice || { echo "magic wrote no extraction (see build/layout/extract.log)"; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/layout/qvco_core_flat.spice build/netlists/qvco_core.spice $@
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt

@@ -35,6 +35,14 @@ class TankError(SpiceError):
 
 
 @dataclass
+class Standin:
+    nbias_a: float
+    vvar_fraction: float
+    diode_w: str = "2u"
+    diode_l: str = "0.5u"
+
+
+@dataclass
 class Point:
     code: int
     vtune: float
@@ -92,12 +100,31 @@ def bias():
     ]
 
 
-def _circuit(setting, k_iq, loads, vtune_source="vtune vtune 0 {vtune_v}"):
+def standin_bias(standin):
+    return [
+        "* supply and bias stand-in, a diode sized as the bias block's nbias_vco diode and a source for vvar",
+        "vsupply vdd 0 {vdd}",
+        f"inbias vdd nbias_vco {standin.nbias_a:.6g}",
+        f"xnbias_diode nbias_vco nbias_vco 0 0 sg13_lv_nmos w={standin.diode_w} l={standin.diode_l} ng=1 m=1",
+        f"vvar_source vvar 0 {{{standin.vvar_fraction:.6g}*vdd}}",
+    ]
+
+
+def _fixed_loads(capacitance):
+    if not 0 < capacitance < 1e-12:
+        raise TankError(f"fixed load capacitance {capacitance!r} F is not plausible")
+    return ["* divider and buffer inputs as fixed capacitors",
+            *(f"c_load_{node.replace('_', '')} {node} 0 {capacitance:.6e}" for node in NODES)]
+
+
+def _circuit(setting, k_iq, loads, vtune_source="vtune vtune 0 {vtune_v}", capacitance=None, standin=None):
+    if loads == "fixed" and capacitance is None:
+        raise TankError("fixed loads need a capacitance")
     lines = [
         *spice.includes(setting),
         ".param bit0=0 bit1=0 bit2=0 bit3=0 vtune_v={0.5*vdd} c_load_i=0 c_load_q=0",
         "",
-        *bias(),
+        *(bias() if standin is None else standin_bias(standin)),
         "",
         "* controls",
         vtune_source,
@@ -105,15 +132,17 @@ def _circuit(setting, k_iq, loads, vtune_source="vtune vtune 0 {vtune_v}"):
         "",
         "* core and coils, center taps on vdd",
         "xcore vdd 0 i_p i_n q_p q_n vdd vtune b0 b1 b2 b3 nbias_vco vvar qvco_core",
-        f"xcoils i_p i_n q_p q_n vdd coil_pair k_iq={k_iq:g}",
+        f"xcoils i_p i_n q_p q_n vdd coil_pair k_iq={k_iq if isinstance(k_iq, str) else format(k_iq, 'g')}",
         "xw_qvco 0 i_p i_n q_p q_n vtune wires_qvco_core",
         "",
     ]
+    if loads == "fixed":
+        return lines + _fixed_loads(capacitance)
     if loads == "real":
         return lines + _real_loads()
     if loads == "lumped":
         return lines + _lumped_loads()
-    raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+    raise TankError(f"loads must be 'real', 'lumped' or 'fixed', not {loads!r}")
 
 
 def _alter(code, vtune):
@@ -131,9 +160,13 @@ def _polynomial(coefficients, variable):
                       for power, value in enumerate(reversed(coefficients)))
 
 
-def _tank_deck(setting, pairs, k_iq, loads, step, name, fit=None, amplitudes=None):
+def _tank_deck(setting, pairs, k_iq, loads, step, name, fit=None, amplitudes=None, capacitance=None,
+               standin=None, couplings=None):
+    if couplings is not None and len(couplings) != len(pairs):
+        raise TankError(f"{len(couplings)} coil couplings for {len(pairs)} points")
+    coil = k_iq if couplings is None else "{k_coil}"
     lines = [f"* tank points, {loads} loads, {setting.corner} at {setting.temp:g} C",
-             *_circuit(setting, k_iq, loads),
+             *_circuit(setting, coil, loads, capacitance=capacitance, standin=standin),
              "",
              "* the coil's DC current from this offset is close to its peak current at the settled amplitude",
              f".ic v(i_p)={{vdd+{AMPLITUDE_GUESS}/coil_q}} v(i_n)={{vdd-{AMPLITUDE_GUESS}/coil_q}}"]
@@ -141,6 +174,8 @@ def _tank_deck(setting, pairs, k_iq, loads, step, name, fit=None, amplitudes=Non
         lines += ["* the divider latches start from an exact balance in simulation, so one side is nudged",
                   ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
                   ".ic v(xdiv2_q.qm_p)={vdd} v(xdiv2_q.qm_n)={vdd-0.4}"]
+    if couplings is not None:
+        lines.append(f".param k_coil={couplings[0]:g}")
     lines += [".options method=trap", "", ".control", "set num_threads=1", "set appendwrite"]
     if fit is not None:
         lines.append(f"let amplitude_next = {AMPLITUDE_GUESS}")
@@ -149,6 +184,8 @@ def _tank_deck(setting, pairs, k_iq, loads, step, name, fit=None, amplitudes=Non
     saved = " ".join(f"v({node})" for node in NODES)
     for index, (code, vtune) in enumerate(pairs):
         lines += ["", f"* point {index}", *_alter(code, vtune)]
+        if couplings is not None:
+            lines.append(f"alterparam k_coil = {couplings[index]:g}")
 
         # the lumped loads follow the amplitude of the point before, or the one given
         if fit is not None:
@@ -209,10 +246,10 @@ def _vector(data, node, where):
     raise TankError(f"{where}: no vector {node}")
 
 
-def _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit=None, amplitudes=None):
+def _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit=None, amplitudes=None, **boundary):
     step = 1.0 / (F_HIGHEST * steps_per_cycle)
     (setting.workdir / f"{name}.raw").unlink(missing_ok=True)
-    deck = _tank_deck(setting, pairs, k_iq, loads, step, name, fit, amplitudes)
+    deck = _tank_deck(setting, pairs, k_iq, loads, step, name, fit, amplitudes, **boundary)
     spice.run(setting, deck, name)
     plots = spice.all_vectors(setting, name)
     if len(plots) != len(pairs):
@@ -273,7 +310,8 @@ def load_capacitance(setting, amplitude, temp=None, name="tank_loads"):
     return tuple(float(np.polyval(side, amplitude)) for side in _capacitance_fit(setting, name))
 
 
-def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=100, name="tank_points"):
+def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=100, name="tank_points",
+           capacitance=None, standin=None, couplings=None):
     setting = spice.at_temperature(setting, temp)
     pairs = [(int(code), float(vtune)) for code, vtune in pairs]
     if not pairs:
@@ -281,10 +319,17 @@ def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=1
     for code, vtune in pairs:
         _bits(code)
         _check_vtune(setting, vtune)
+    if loads == "fixed":
+        if capacitance is None:
+            raise TankError("fixed loads need a capacitance")
+        return _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, capacitance=float(capacitance),
+                           standin=standin, couplings=couplings)
+    if standin is not None or capacitance is not None:
+        raise TankError("a bias stand-in and a load capacitance go only with fixed loads")
     if loads == "real":
-        return _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name)
+        return _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, couplings=couplings)
     if loads != "lumped":
-        raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+        raise TankError(f"loads must be 'real', 'lumped' or 'fixed', not {loads!r}")
 
     # The loads' capacitance depends on the swing, so each point takes it at the amplitude of the point before,
     # and a point whose own amplitude asks for another value is run again with it.
@@ -292,7 +337,7 @@ def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=1
     key = (setting.header.read_text(), setting.netlist)
     first = _amplitude_memo.get(key, AMPLITUDE_GUESS)
     amplitudes = [first] + [None] * (len(pairs) - 1)
-    result = _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit, amplitudes)
+    result = _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit, amplitudes, couplings=couplings)
     _amplitude_memo[key] = result[-1].amplitude_v
     used = [first] + [point.amplitude_v for point in result[:-1]]
     again = [index for index, point in enumerate(result)
@@ -300,7 +345,8 @@ def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=1
              > CAPACITANCE_TOLERANCE]
     if again:
         rerun = _run_points(setting, [pairs[index] for index in again], k_iq, loads, steps_per_cycle,
-                            f"{name}_again", fit, [result[index].amplitude_v for index in again])
+                            f"{name}_again", fit, [result[index].amplitude_v for index in again],
+                            couplings=None if couplings is None else [couplings[index] for index in again])
         for index, point in zip(again, rerun):
             result[index] = point
     return result
@@ -338,17 +384,24 @@ def _tuning_curve(code, vtunes, frequencies, f_target):
     return vtune, volts_per_hz
 
 
-def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold"):
+def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capacitance=None, standin=None):
     setting = spice.at_temperature(setting, temp)
-    if loads not in ("real", "lumped"):
-        raise TankError(f"loads must be 'real' or 'lumped', not {loads!r}")
+    if loads not in ("real", "lumped", "fixed"):
+        raise TankError(f"loads must be 'real', 'lumped' or 'fixed', not {loads!r}")
     vdd = setting.vdd
     vtunes = [WINDOW_LOW * vdd, 0.5 * vdd, WINDOW_HIGH * vdd]
     low, high = vtunes[0], vtunes[-1]
     runs = itertools.count()
 
-    def run(pairs, kind="lumped"):
-        return [point.f_hz for point in points(setting, pairs, loads=kind, name=f"{name}_{next(runs)}")]
+    # fixed loads need no lumped stand-in, so every run of the search is on them
+    boundary = {}
+    curve_loads = "lumped"
+    if loads == "fixed":
+        boundary = {"capacitance": capacitance, "standin": standin}
+        curve_loads = "fixed"
+
+    def run(pairs, kind=curve_loads):
+        return [point.f_hz for point in points(setting, pairs, loads=kind, name=f"{name}_{next(runs)}", **boundary)]
 
     code, at_middle = _nearest_code(setting, f_target, run)
 

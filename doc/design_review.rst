@@ -164,7 +164,7 @@ Second review
        fast corner.
      - medium
      - One trim code for every bank code, set once as a calibration. The
-       nominal code is 2 (200 uA).
+       nominal code is 2 (220 uA since the core was drawn).
      - ``benches/cp.sp`` at tt, the logic bench case ``registers`` (the trim
        held through a search), and the model bench's bandwidth rows with one
        trim code.

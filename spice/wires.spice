@@ -8,11 +8,6 @@ c_in tank_in vss 8f
 c_qp tank_qp vss 8f
 c_qn tank_qn vss 8f
 c_vtune vtune vss 15f
-* extraction allowance for the undrawn core (switch drains, bank, coupling caps), dropped with this section after extraction
-c_extract_ip tank_ip vss 20f
-c_extract_in tank_in vss 20f
-c_extract_qp tank_qp vss 20f
-c_extract_qn tank_qn vss 20f
 .ends wires_qvco_core
 
 .subckt wires_div2_cml vss out_ip out_in out_qp out_qn

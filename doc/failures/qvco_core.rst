@@ -104,3 +104,72 @@ SG13G2 process specification (section 2.1, NMOS) states VGS of at most
 1.65 V for the thin-oxide devices. The bank inverters now take their supply
 from vbank, a 40k + 40k divider at 0.5 VDD, so an off node rests at 0.5 VDD
 and its gate-drain voltage stays under 1.40 V at every corner.
+
+Kit cells placed by their bounding box
+--------------------------------------
+
+The layout script first placed the kit's resistor and MIM cells with a bare
+``getcell``, which puts a cell's lower-left bounding-box corner at the box.
+The PCells' origins sit inside their bounding boxes (0.6 um for the MIM,
+0.2 and 0.61 um for the resistor), so every plate tab and resistor contact
+missed its wire by that much, and the bank capacitors of row C were left
+with one terminal. Cells are now placed by their origin (``getcell CELL
+child 0 0``).
+
+Stale cells reloaded by the layout script
+-----------------------------------------
+
+``load qvco_half`` reads an existing ``qvco_half.mag`` from the run folder,
+so a second run of the script painted over the first one's shapes, and the
+extraction merged varactor fingers of two placements into devices 0.36 um
+long. The Makefile now removes the folder's ``.mag`` and ``.ext`` files before
+the script runs.
+
+Extracted fingers ran nine times slower, and merged ones lost their fringe
+--------------------------------------------------------------------------
+
+Magic's flat extraction has one transistor a finger, 972 for the core. A
+tank point at tt took 153 CPU seconds on that netlist against 17.5 s on the
+schematic, which would have put the loop benches far past the CI budget.
+``layout/merge_fingers.py`` merges parallel fingers into one device. Its first
+version kept Magic's summed junction areas and the extracted netlist's
+``pre_layout=0``; the core then ran at 5.68 GHz without its wiring, against
+4.95 GHz for the same fingers one by one. The kit's model divides the
+fringe term ``cfrw`` by ``ng`` when ``pre_layout`` is 0, so a merged device of
+100 fingers keeps a hundredth of it. Merged devices are now written as the
+schematic writes them (summed width, ``ng``, the model's own junction areas and
+``pre_layout`` left at 1), and read 4.975 GHz against 4.952 GHz for the
+fingers one by one (tank point at tt, code 8, 0.6 V, no wiring). The merged
+netlist runs a tank point in 24 CPU seconds with its wiring.
+
+Floating resistor bodies stopped the operating point
+----------------------------------------------------
+
+Magic names the body of each rppd as a net of its own with wiring
+capacitance to its neighbours but no device terminal. With those capacitors
+in the netlist ngspice found a singular matrix at the operating point. The
+merge step leaves out the capacitance on such nets (280 fF, nearly all of it
+to vss) and says how much.
+
+Inner nets unnamed in the extraction
+------------------------------------
+
+The qvco bench sets initial conditions on the varactor gates and reads the
+terminal voltages of the bank switches and the coupling pair by their
+schematic names. The first extraction named those nets by position, so the
+bench stopped on an ``.ic`` syntax error. The top cell now labels every inner
+net of the schematic, and the extraction carries the schematic's names.
+
+Band 7% low after extraction
+----------------------------
+
+With the 1.214 nH coil the extracted core covered 4.512 to 4.900 GHz at tt
+(qvco bench), against 4.786 to 5.305 GHz on the schematic with its 20 fF
+allowance. Each tank node carries about 180 fF of wiring, 55 fF of it to the
+other node of the same tank, so its differential load is near 230 fF, not
+the 20 fF allowed for. The tank-bus pair in metal5 was first drawn 0.6 um
+apart and coupled 15 fF between the nodes; it is now 3.5 um apart. The coil
+was set to 1.0594 nH, which leaves 0.58% of margin at the low end at slow and
+0.59% at the high end at fast. The 1% that the review asked for is not
+reached, because the band's ratio fell from 1.108 to 1.087 at tt with the
+added fixed capacitance.

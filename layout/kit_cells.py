@@ -1,0 +1,45 @@
+# Writes the kit's resistor and MIM PCells that the core's layout script reads in, one cell a size.
+# Run as: klayout -zz -rd out=PATH -r layout/kit_cells.py (KLAYOUT_PATH set to the kit's klayout folder)
+import pya
+
+RESISTORS = {
+    "res_8p24": "8.24u",
+    "res_10": "10u",
+    "res_38": "38u",
+    "res_129": "129u",
+    "res_155": "155u",
+}
+CAPACITORS = {
+    "cap_20p8": ("20.8u", "20.8u"),
+    "cap_18p7": ("18.7u", "18.7u"),
+    "cap_bit0": ("3.75u", "3.84u"),
+    "cap_bit1": ("3.75u", "7.42u"),
+    "cap_bit2": ("3.75u", "14.58u"),
+    "cap_bit3": ("3.75u", "28.88u"),
+    "cap_20": ("20u", "20u"),
+    "cap_10": ("10u", "10u"),
+}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+holder = layout.create_cell("kit_cells")
+
+
+def place(name, pcell, params):
+    variant = layout.create_cell(pcell, "SG13_dev", params)
+    if variant is None:
+        raise SystemExit(f"the kit has no PCell {pcell}")
+    static = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+    static.name = name
+    layout.delete_cell(variant.cell_index())
+    holder.insert(pya.CellInstArray(static.cell_index(), pya.Trans()))
+
+
+for name, length in RESISTORS.items():
+    place(name, "rppd", {"w": "0.5u", "l": length, "b": 0})
+for name, (width, length) in CAPACITORS.items():
+    place(name, "cmim", {"w": width, "l": length})
+
+layout.write(out)
+for cell in sorted(layout.each_cell(), key=lambda c: c.name):
+    print(cell.name, cell.dbbox())

@@ -77,13 +77,15 @@ and the failures met on the way are in `doc/failures/`.
 | `rtl/` | the control logic pll_ctrl (SystemVerilog) |
 | `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, and test inputs written for them in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the drawn QVCO core: the Magic script, the kit's resistor and MIM PCells it reads, its extraction and the finger merge that gives the simulated netlist, built into `build/layout/` and `build/extracted/` |
 | `doc/` | datasheet, control logic, design review, bring-up record and failure notes |
 
 ## Tools
 
 The project needs ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys,
-Python 3 with the packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command of this machine. `signoff run` ends with one verdict line,
+Magic, KLayout (with the PDK's PCell library), Netgen, Python 3 with the
+packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that
 every failing item is on `signoff/pending`, which lists what is not built or
 not met yet.
@@ -96,6 +98,7 @@ netlists and compiled Verilog-A):
 | Command | What it does |
 |---|---|
 | `make lock` | the whole loop on transistors at tt, with `doc/plots/lock.png` |
+| `make layout` | the core's layout (`build/layout/qvco_core.gds`) and its merged extraction (`build/extracted/qvco_core.spice`) |
 | `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `make bench BENCH=NAME CORNER=slow` runs one bench of the sign-off
