@@ -63,7 +63,7 @@ def figures(points, drifts):
         "iq_kplus_deg": round(errors["kplus"], 4),
         "iq_kminus_deg": round(errors["kminus"], 4),
         "iq_drift_deg": round(abs(drift), 4),
-        "phase_error_deg": round(worst, 4),
+        "phase_error_deg": round(abs(worst), 4),
     }
 
 

@@ -198,32 +198,36 @@ Oscillator
 The QVCO has a binary 4-bit bank and two varactor sections on each tank
 node. The upper section's gate is fed from vdd and the lower section's from
 0.60 VDD, so that their C-V transitions tile the Vtune window. Figures from
-the qvco bench (``benches/qvco.sp``) on the schematic, with both divide-by-2
-cells, the divide-by-16, both I/Q buffers into their serializer loads, the
-wire loads and a 20 fF extraction allowance on each tank node.
+the qvco bench (``benches/qvco.sp``) on the extracted core (coil 1.0594 nH),
+with both divide-by-2 cells, the divide-by-16, both I/Q buffers into their
+serializer loads and the wire loads between the blocks, which are
+schematics.
 
 ====================================== ============= ============= =============
 Figure                                 tt            slow          fast
 ====================================== ============= ============= =============
-Band, Vtune 0.30 to 0.70 VDD (GHz)     4.786 - 5.305 4.837 - 5.406 4.714 - 5.160
-Least code overlap (%)                 68.1          64.0          72.4
-Largest bank step (MHz)                32.8          36.9          27.0
-Code 0 at 0.80 VDD (GHz)               5.324         5.423         5.181
-Kvco at 0.30 to 0.70 VDD (MHz/V)       178 to 195    162 to 195    169 to 198
-Largest over smallest Kvco             1.095         1.202         1.167
-Supply pushing at 0.50 VDD (MHz/V)     -275          -273          -260
-Core current (mA)                      12.34         13.23         12.43
-Single-ended amplitude (V pk)          0.540 - 0.590 0.557 - 0.612 0.546 - 0.601
-CPU seconds of the qvco bench          400           402           385
+Band, Vtune 0.30 to 0.70 VDD (GHz)     4.830 - 5.249 4.872 - 5.332 4.769 - 5.130
+Least code overlap (%)                 66.6          62.1          70.7
+Largest bank step (MHz)                28.8          32.3          23.9
+Code 0 at 0.80 VDD (GHz)               5.266         5.347         5.149
+Kvco at 0.30 to 0.70 VDD (MHz/V)       155 to 169    145 to 175    149 to 166
+Largest over smallest Kvco             1.093         1.206         1.115
+Supply pushing at 0.50 VDD (MHz/V)     -223          -227          -223
+Core current (mA)                      12.54         13.41         12.67
+Single-ended amplitude (V pk)          0.509 - 0.561 0.514 - 0.581 0.522 - 0.567
+CPU seconds of the qvco bench          QVCO_CPU
 ====================================== ============= ============= =============
 
-The frequencies read about 0.1% low because the tail bias line is still
-settling when the periods are timed. vvar and the varactor taps are referred
-to the supply, and the pushing in the table is stated rather than removed.
-The tuning curves are in ``doc/plots/tuning.png``.
+The band keeps 0.58% of margin at the low end at slow and 0.59% at the high
+end at fast, short of the 1% that the range's design review asked for (see
+``qvco_range_margin`` in ``signoff/pending``). The frequencies read about 0.1%
+low because the tail bias line is still settling when the periods are timed.
+vvar and the varactor taps are referred to the supply, and the pushing in the
+table is stated rather than removed. The tuning curves are in
+``doc/plots/tuning.png``, drawn on the schematic before the core was drawn.
 
 The largest terminal voltages of the tank-connected devices over every point
-of the qvco bench are given beside the gate rating of sg13_lv devices
+of the qvco bench (extracted core) are given beside the gate rating of sg13_lv devices
 (1.65 V) and their drain-source breakdown (at least 2.0 V) in the kit's
 process specification, section 2.1.
 
@@ -231,19 +235,95 @@ process specification, section 2.1.
 Device                  Gate to drain (V)              Gate to source (V)            Drain to source (V)
                         tt / slow / fast               tt / slow / fast              tt / slow / fast
 ======================= ============================== ============================= ===========================
-Switch pair             1.03 / 1.09 / 1.03             1.12 / 1.18 / 1.12            1.14 / 1.18 / 1.15
-Coupling pair           1.18 / 1.22 / 1.18             1.18 / 1.23 / 1.19            0.48 / 0.47 / 0.50
-Bank switch             1.35 / 1.30 / 1.40                                           0.90 / 0.97 / 0.89
+Switch pair             0.98 / 1.02 / 0.99             1.08 / 1.14 / 1.09            1.08 / 1.12 / 1.08
+Coupling pair           1.12 / 1.16 / 1.13             1.13 / 1.17 / 1.13            0.39 / 0.38 / 0.41
+Bank switch             1.34 / 1.29 / 1.38                                           0.76 / 0.82 / 0.75
 Varactor                gate to channel                gate to bulk
-                        1.26 / 1.23 / 1.30             1.66 / 1.63 / 1.72
-Divider input           1.35 / 1.40 / 1.34             1.39 / 1.45 / 1.37
-I/Q buffer input        1.26 / 1.31 / 1.24             1.38 / 1.45 / 1.36
+                        1.22 / 1.19 / 1.26             1.63 / 1.59 / 1.68
+Divider input           1.32 / 1.36 / 1.30             1.36 / 1.41 / 1.34
+I/Q buffer input        1.23 / 1.27 / 1.21             1.35 / 1.41 / 1.33
 ======================= ============================== ============================= ===========================
 
-The varactor's gate-to-bulk voltage is over the gate rating at tt and fast.
+The varactor's gate-to-bulk voltage is over the gate rating at fast.
 While its channel is inverted the oxide sees the gate-to-channel voltage, at
-most 1.30 V, but this is analysis and not simulated. It is open in
+most 1.26 V, but this is analysis and not simulated. It is open in
 ``signoff/pending``.
+
+Drawn core
+----------
+
+The QVCO core is the one drawn block (``layout/qvco_core.tcl``, a Magic
+script). The I tank is drawn once and placed twice, the Q copy mirrored about
+the centre line, so that the tanks differ only where the coupling-gate wires
+cross below them. In each tank, from the bottom, lie the coupling pair in two
+rows of 100 fingers with the tail as their shared source (AB BA ... in one row
+and BA AB ... in the other, so the pair is common-centroid), the switch pair
+in twenty 4-finger islands in ABBA order, the metal5 tank buses, the bank
+switches and the varactors, the bias rails and resistors, and three rows of
+MIM capacitors under two TopMetal1 sheets, one for each tank node, where the
+coils and the divider and buffer inputs connect. The tail (240 fingers) runs
+under both tanks. The ladder, the vbank divider, their decoupling capacitors
+and the four bank inverters are on the left. Resistors and MIM capacitors are
+the kit's KLayout PCells (``layout/kit_cells.py``); transistors and wiring are
+drawn by the script. The layout is in ``doc/plots/qvco_core_layout.png``
+(drawn by ``make layout-plot``).
+
+The benches simulate the core's own extraction (``layout/extract.tcl``,
+capacitance only), in which ``layout/merge_fingers.py`` merges the 972
+fingers that Magic extracts into the schematic's 33 transistors. Figures
+from ``signoff run signoff/qvco_core.toml`` (extracted layout):
+
+=============================================== =============================
+Figure                                          Value
+=============================================== =============================
+Outline (um)                                    170.1 x 204.3
+Area (um2)                                      34764
+Layout against schematic                        88 devices and 14 ports match
+Wiring capacitance (fF)                         2019
+Wiring on each tank node (fF)                   about 178, 55 of it to the
+                                                other node of the same tank
+Core I/Q error alone, k = +/-0.01 (deg)         0.62 / 0.91 / 0.44 at tt /
+                                                slow / fast (core bench)
+=============================================== =============================
+
+The core bench (``benches/core_iq.py``) holds 5.000 GHz with the core, its
+coils and 48.4 fF on each tank node for the divider and buffer inputs (from
+``tank.load_capacitance`` on the schematics at tt), and reads the departure
+from quadrature for k = +0.01 and -0.01 in one run. The tail bias is a
+2u/0.5u diode fed with the bias block's current at the corner (49.84, 56.32
+and 48.32 uA, operating point of the schematics) and vvar is 0.899 VDD. The
+planted layout fault of the core's configuration widens the Q tank's metal5
+p bus to 0.3 um under its n bus; in a development run of the core bench at tt
+it read 4.77 deg.
+
+Schematic to extracted layout at tt:
+
+================================== ======================== ========================
+Figure                             Schematic, 1.214 nH,     Extracted layout,
+                                   20 fF allowance a node   1.0594 nH
+================================== ======================== ========================
+Band (GHz)                         4.786 - 5.305            4.830 - 5.249
+Band with the 1.214 nH coil (GHz)  4.786 - 5.305            4.512 - 4.900
+Ratio of the band's ends           1.108                    1.087
+Kvco at 0.30 to 0.70 VDD (MHz/V)   178 to 195               155 to 169
+Kvco at the lock point (MHz/V)     190.9                    155.1
+Single-ended amplitude (V pk)      0.540 - 0.590            0.509 - 0.561
+Core current (mA)                  12.34                    12.54
+I/Q error, k = +/-0.01, no         0.08                     1.05
+mismatch (deg)
+Core I/Q error alone (deg)         0.29                     0.62
+================================== ======================== ========================
+
+The schematic figures are from the CI run before the core was drawn (qvco,
+pump and iq benches) and from a development run of the core bench. The
+extracted figures are from development runs of the same benches (qvco,
+pump, iq and core at tt). The extracted wiring put about 230 fF of
+differential load on each tank node, where 20 fF had been allowed, so the
+coil was set from 1.214 to 1.0594 nH, and the band's ratio fell. Kvco fell
+about 13%, and the pump current went from 200 to 220 uA to hold the loop
+bandwidth. The extracted source nodes of the pairs carry about 100 fF to
+the tail. That this weakens the coupling at 5 GHz, and so lets k = +/-0.01
+pull the phase further, is a likely reading that no run has checked.
 
 I/Q phase
 ---------

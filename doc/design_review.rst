@@ -213,9 +213,16 @@ Review of the first transistor loop
        15 to 30 fF of layout on each tank node removes.
      - high
      - 20 fF of extraction allowance on each tank node, binary bank weights,
-       a wider band (bank plates and varactor) and a coil of 1.214 nH.
-     - qvco bench at tt, slow and fast. The re-centring after extraction
-       waits as ``qvco_core_drawn``.
+       a wider band (bank plates and varactor) and a coil of 1.214 nH. Once
+       drawn, the core carried about 230 fF of differential wiring load on
+       each tank node, and the coil was re-centred to 1.0594 nH on the
+       extracted core, which leaves 0.58% at the low end at slow and 0.59% at
+       the high end at fast, short of the 1% asked for
+       (``qvco_range_margin``). The pump current went from 200 to 220 uA to
+       hold the bandwidth with the extracted core's lower Kvco.
+     - qvco bench at tt, slow and fast on the extracted core (rows
+       range_low, range_high); model bench (bandwidth_low,
+       bandwidth_high).
    * - L4
      - The lock run started while the oscillator amplitude was still
        building, so it was a mixed phase and frequency step.

@@ -25,13 +25,13 @@ def test_known_figures():
     values = core_iq.figures(points(91.5, 88.0), QUIET)
     assert values["iq_kplus_deg"] == pytest.approx(1.5)
     assert values["iq_kminus_deg"] == pytest.approx(-2.0)
-    assert values["phase_error_deg"] == pytest.approx(-2.0)
+    assert values["phase_error_deg"] == pytest.approx(2.0)
     assert (values["code"], values["vtune_v"], values["f_ghz"], values["amplitude_v"]) == (9, 0.6774, 5.001, 0.566)
     assert values["iq_drift_deg"] == pytest.approx(0.02)
 
 
 def test_worst_in_both_orders():
-    assert core_iq.figures(points(88.0, 91.5), QUIET)["phase_error_deg"] == pytest.approx(-2.0)
+    assert core_iq.figures(points(88.0, 91.5), QUIET)["phase_error_deg"] == pytest.approx(2.0)
     assert core_iq.figures(points(90.3, 89.8), QUIET)["phase_error_deg"] == pytest.approx(0.3)
     assert core_iq.figures(points(89.8, 90.3), QUIET)["phase_error_deg"] == pytest.approx(0.3)
 
