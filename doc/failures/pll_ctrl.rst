@@ -57,3 +57,16 @@ the picosecond, about 0.016% of 3.2 ns, so the loop settled where the
 rounded period was exact and the frequency read from Vtune was 0.6 MHz low.
 The plant and the testbench now use a 1 fs precision, and the error at lock
 reads 0.00 MHz.
+
+Dead-pump case on the extracted core's tuning table
+---------------------------------------------------
+
+The plant table of the logic testbench (``tests/cases/plant_tuning.mem``) is
+generated from the qvco bench's tuning table at tt. Generated from the
+extracted core's table (coil 1.0594 nH), three cases failed, ``dead_pump`` and
+its two delay variants: the output read -2.06 to 18.00 MHz off instead of
+staying between 17 and 19 MHz. The case solves the leak target for the bank
+in use when the loop closes, and with the new table a later search moved the
+bank, which the check does not allow for. The committed table is still the
+schematic's, on which all 21 cases pass; the case is to be made to solve its
+leak target again after each search before the table is renewed.
