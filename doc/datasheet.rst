@@ -7,9 +7,11 @@ It is an integer-N charge-pump PLL (N = 32, a CML divide-by-2 and a TSPC
 divide-by-16) around a bottom-series quadrature LC VCO, built from SG13G2
 sg13_lv devices at 1.2 V. I leads Q by 90 degrees.
 
-No block is drawn yet, so no figure on this page is from extracted layout.
-Each figure names the run that made it and says whether it comes from the
-schematic or from the phase-domain model. The corners are those of the
+The QVCO core is drawn, and every transistor-level figure on this page
+simulates it from its extraction, with the other blocks as schematics
+(marked extracted layout). Each figure names the run that made it and says
+whether it comes from extracted layout, the schematic or the phase-domain
+model. The corners are those of the
 sign-off configuration: tt (1.20 V, 27 C), slow (ss, 1.14 V, 125 C, resistor
 and capacitor worst case) and fast (ff, 1.26 V, -40 C, best case). The
 oscillator's Q tank is loaded by a working copy of the I side's divide-by-2,
@@ -30,57 +32,61 @@ Results against the specification
 ---------------------------------
 
 The table gives each row of the specification at every corner it names, from
-the sign-off run of CI (``signoff run signoff/bohquadsampler.toml``). Rows that
+the sign-off runs of CI (``signoff run signoff/bohquadsampler.toml``, and
+``signoff run signoff/qvco_core.toml`` for core_iq_error). Extracted means the
+drawn core from its extraction with the other blocks as schematics. Rows that
 are not met, and the parts not yet built, are listed with their reasons in
 ``signoff/pending``.
 
 ============================ ========== ============ ============ ============ =========
 Row                          Limit      tt           slow         fast         Source
 ============================ ========== ============ ============ ============ =========
-range_low (GHz)              <= 4.90    4.786        4.837        4.714        schematic
-range_high (GHz)             >= 5.10    5.305        5.406        5.160        schematic
-code_overlap (%)             >= 25      68.1         64.0         72.4         schematic
-bank_step (MHz)              <= 40      32.8         36.9         27.0         schematic
-iq_phase_error (deg)         <= 2.0     6.65         6.37         6.87         schematic
-ref_spur (dBc)               <= -40     -93.36       -91.28       -90.38       schematic
-ref_spur_mismatch (dBc)      <= -40     -86.97                                 schematic
-bandwidth_low (MHz)          >= 3       3.26         3.35         3.18         model
-bandwidth_high (MHz)         <= 6       5.16         5.32         4.76         model
-phase_margin (deg)           >= 50      60.6         61.2         58.7         model
+range_low (GHz)              <= 4.90    4.830        4.872        4.769        extracted
+range_high (GHz)             >= 5.10    5.249        5.332        5.130        extracted
+code_overlap (%)             >= 25      66.6         62.1         70.7         extracted
+bank_step (MHz)              <= 40      28.8         32.3         23.9         extracted
+iq_phase_error (deg)         <= 2.0     4.55         4.53         3.53         extracted
+ref_spur (dBc)               <= -40     -100.46      -96.80       -93.34       extracted
+ref_spur_mismatch (dBc)      <= -40     -90.55                                 extracted
+bandwidth_low (MHz)          >= 3       3.10         3.45         3.30         model
+bandwidth_high (MHz)         <= 6       4.97         5.61         4.39         model
+phase_margin (deg)           >= 50      60.6         61.3         58.7         model
 ramp_lock                    0          0            0            0            model
-drift_settling (ps)          <= 5       0.22         1.19         0.02         model
-jitter (ps)                  <= 1.5     0.182        0.246        0.132        model
-settle_start (ps)            >= 100     149.98       149.99       149.96       schematic
-settle_lock (ps)             <= 20      15.02        15.81        11.79        schematic
-settle_agreement (%)         <= 20      3.6          8.5          26.6         schematic
-cycles_count                 0          0            0            0            schematic
-cycles_correction (%)        >= 10      74.2         68.8         73.3         schematic
-power (mW)                   <= 35      24.59                                  schematic
-lock_start (ps)              >= 100     109.99                                 schematic
-lock_typical (ps)            <= 20      15.21                                  schematic
-lock_agreement (%)           <= 20      none                                   schematic
+drift_settling (ps)          <= 5       0.18         1.10         0.05         model
+jitter (ps)                  <= 1.5     0.167        0.235        0.124        model
+settle_start (ps)            >= 100     149.98       149.98       149.97       extracted
+settle_lock (ps)             <= 20      15.61        16.51        13.49        extracted
+settle_agreement (%)         <= 20      2.5          10.7         15.6         extracted
+cycles_count                 0          0            0            0            extracted
+cycles_correction (%)        >= 10      71.7         69.7         72.1         extracted
+power (mW)                   <= 35      24.68                                  extracted
+lock_start (ps)              >= 100     110.00                                 extracted
+lock_typical (ps)            <= 20      15.47                                  extracted
+lock_agreement (%)           <= 20      none                                   extracted
 logic_failures               0          0                                      RTL
 logic_cases                  >= 6       21                                     RTL
 logic_reset                  0          0                                      RTL
+core_iq_error (deg)          <= 2.0     0.62         0.91         0.44         extracted
 ============================ ========== ============ ============ ============ =========
 
-The worst of the iq and pump mismatch samples is given. The flow rows of the
-logic are not built.
+The worst of the iq and pump mismatch samples is given; the iq samples'
+medians are 2.31, 2.53 and 1.60 deg. The flow rows of the logic are not
+built.
 
 Loop
 ----
 
 ================================= ============ ============ ============ ================================
-Figure                            tt           slow         fast         Run (schematic)
+Figure                            tt           slow         fast         Run (extracted layout)
 ================================= ============ ============ ============ ================================
-Lock code, Vtune at 5.000 GHz     9, 0.684 V   11, 0.621 V  4, 0.590 V   ``tank.hold``, real tank loads
-Kvco at the lock point (MHz/V)    190.9        214.7        201.0        pump bench (slow and fast by
-                                                                         hand at given lock points)
-Icp at 0.5 VDD, trim code 2 (uA)  201.0        171.1        237.6        model bench
+Lock code, Vtune at 5.000 GHz     9, 0.617 V   11, 0.551 V  5, 0.686 V   ``tank.hold``, real tank loads
+                                                                         (settle bench)
+Kvco at the lock point (MHz/V)    155.1        162.2        146.8        pump bench
+Icp at 0.5 VDD, trim code 2 (uA)  221.1        188.2        261.3        model bench
 R1, C1 (filter)                   16.0 kohm,   17.6 kohm,   14.4 kohm,   model bench, AC fit of lpf
                                   20.0 pF      22.0 pF      18.0 pF
 C on vtune besides the varactors  0.171 pF     0.180 pF     0.161 pF     model bench
-Varactors at the vtune port (pF)  0.56 to 1.29 0.55 to 1.17 0.63 to 1.38 model bench, AC at the
+Varactors at the vtune port (pF)  0.62 to 1.24 0.58 to 1.13 0.76 to 1.38 model bench, AC at the
                                                                          operating point
 ================================= ============ ============ ============ ================================
 
@@ -88,37 +94,41 @@ The filter is R1 (rppd, 1 um by 61.9 um) in series with C1 (three cap_cmim
 plates of 66.6 um), and C2 (one 8.15 um plate) across both. The varactors'
 capacitance at the vtune port is part of C2, so the plate is small. The pump
 current is a V/R current on the same rppd as R1, so Icp R1 tracks over the
-resistor corners (3.22, 3.01 and 3.43 V at tt, slow and fast).
+resistor corners (3.54, 3.32 and 3.77 V at tt, slow and fast). The pump
+mirrors eleven times its 20 uA reference since the core was drawn.
 
 Loop dynamics
 -------------
 
-From the phase-domain model with every parameter measured on the schematic
-at the corner's process and supply at -40, 27 and 125 C (model bench, CI
-run). Each
+From the phase-domain model with every parameter measured on the extracted
+core and the other blocks' schematics at the corner's process and supply at
+-40, 27 and 125 C (model bench, CI run). Each
 code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
 -40 to 125 C, at five Vtune points.
 
 ============================================ ============ ============ ============
 Figure                                       tt           slow         fast
 ============================================ ============ ============ ============
-Closed-loop -3 dB bandwidth (MHz)            3.26 to 5.16 3.35 to 5.32 3.18 to 4.76
-Open-loop crossover (MHz)                    2.08 to 3.36 2.33 to 3.55 2.03 to 3.06
-Least phase margin (deg)                     60.6         61.2         58.7
-Kvco mean at -40, 27, 125 C (MHz/V)          205.6, 183.7 224.8, 202.3 182.4, 168.6
-                                             168.0        180.7        150.2
-Largest over smallest Kvco, window           1.32         1.40         1.44
+Closed-loop -3 dB bandwidth (MHz)            3.10 to 4.97 3.45 to 5.61 3.30 to 4.39
+Open-loop crossover (MHz)                    1.98 to 3.32 2.41 to 3.68 2.10 to 2.83
+Least phase margin (deg)                     60.6         61.3         58.7
+Kvco mean at -40, 27, 125 C (MHz/V)          183.4, 159.3 200.4, 182.6 154.5, 143.6
+                                             144.0        159.9        127.8
+Largest over smallest Kvco, window           1.37         1.49         1.54
 Lock drops in the -40 to 125 C ramp          0            0            0
-Peak phase error after a drift step (ps)     294.9        334.5        258.0
-Phase error 2 us after a drift step (ps)     0.22         1.19         0.02
+Peak phase error after a drift step (ps)     274.4        316.8        237.0
+Phase error 2 us after a drift step (ps)     0.18         1.10         0.05
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               614          600          607
+CPU seconds of the model bench               615          670          660
 ============================================ ============ ============ ============
 
-The ramp needed no drift step at any corner (Vtune stayed between 0.43 and
-0.69 VDD), so the drift figures come from one-code steps forced each way at
-the comparator trip points. The model is described in ``doc/model.rst``.
+The ramp needed a drift step only at fast (one step, 165.8 ps of peak error
+and no lock drop); at tt and slow Vtune stayed between 0.40 and 0.66 VDD. The
+drift figures come from one-code steps forced each way at the comparator trip
+points. Kvco varies up to 1.54 times over the window at fast and 125 C, over
+the 1.4 that the review of the first loop aimed for, with the bandwidth
+still inside its rows. The model is described in ``doc/model.rst``.
 
 Closed loop
 -----------
@@ -130,28 +140,29 @@ delay, and the first reference edge is placed from them. A free run at the
 run's own time step corrects the Vtune preset first.
 
 =================================== ========== ========== ========== =====================================
-Figure                              tt         slow       fast       Run (schematic)
+Figure                              tt         slow       fast       Run (extracted layout, CI)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.98     149.99     149.96     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         149.98     149.98     149.97     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  15.02      15.81      11.79      settle bench
-Settling time, model against run    3.6 %      8.5 %      26.6 %     settle bench and model
+Largest error, last 10 cycles (ps)  15.61      16.51      13.49      settle bench
+Settling time, model against run    2.5 %      10.7 %     15.6 %     settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    74.2 %     68.8 %     73.3 %     cycles bench
-Supply power in lock (mW)           24.59      24.01      26.46      cycles bench, whole analog top
+Phase error removed in 10 cycles    71.7 %     69.7 %     72.1 %     cycles bench
+Supply power in lock (mW)           24.68      24.10      26.56      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
-start error of 110 ps. In the CI run it read a start error of 109.99 ps and
-a largest error of 15.21 ps over the last ten cycles, in 2301 CPU seconds
-(schematic). After the loop's undershoot the error decays with the time
-constant of the filter's zero, about 0.4 us, which sets the last ten cycles'
-figure, and it is still outside 10 % of the step at the end, so no settling
-time and no agreement with the model is read from the run. The lock transient
-in ``doc/plots/lock.png`` is from a development run of the same bench before
-the divide-by-16's reset was mended (110.00 ps and 17.20 ps).
+start error of 110 ps. In the CI run (extracted layout) it read a start error
+of 110.00 ps and a largest error of 15.47 ps over the last ten cycles, in
+2557 CPU seconds. The error is still -13.6 ps at the last comparison,
+outside 10 % of the step, so no settling time and no agreement with the
+model is read from the run. The settle bench, with the Verilog-A oscillator
+and dividers, reads its settling time at every corner. The lock transient in
+``doc/plots/lock.png`` is from a development run of the same bench on the
+schematic, before the divide-by-16's reset was mended and the core was drawn
+(110.00 ps and 17.20 ps).
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -162,28 +173,30 @@ Jitter and phase noise
 
 ngspice has no periodic noise analysis and its devices are silent in
 transient, so these figures are estimates from the noise bench
-(``benches/noise.py``, CI run) on the schematic. The oscillator's noise is its ISF,
+(``benches/noise.py``, CI run) on the extracted core and the other blocks'
+schematics. The oscillator's noise is its ISF,
 from 20 charge kicks on the tank nodes in one transient, applied to
 ``.noise`` sources at 16 bias points around the cycle. The other blocks'
 ``.noise`` reaches the output through the loop's transfer functions. The
 method is in ``doc/noise.rst``, and the phase noise by source at tt is in
-``doc/plots/phase_noise.png``.
+``doc/plots/phase_noise.png``, drawn from a schematic run before the core was
+drawn.
 
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.182    0.246    0.132
-Oscillator phase noise at 1 MHz,         -117.5   -118.0   -117.1
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.167    0.235    0.124
+Oscillator phase noise at 1 MHz,         -119.3   -118.7   -120.0
 paper's equation (6) (dBc/Hz)
-Same, specification's form (dBc/Hz)      -120.5   -121.0   -120.2
-Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.272    0.253    0.277
-Loop bandwidth at the lock point (MHz)   4.20     3.89     3.94
-Share of the PFD and pump                58 %     59 %     53 %
-Share of the dividers                    15 %     19 %     12 %
-Share of R1                              15 %     13 %     16 %
+Same, specification's form (dBc/Hz)      -122.3   -121.7   -123.0
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.256    0.241    0.264
+Loop bandwidth at the lock point (MHz)   3.91     3.83     3.98
+Share of the PFD and pump                58 %     59 %     57 %
+Share of the dividers                    17 %     20 %     14 %
+Share of R1                              13 %     11 %     15 %
 Share of the reference buffer            5 %      6 %      4 %
-Share of the oscillator                  8 %      4 %      16 %
-CPU seconds of the noise bench           732      719      753
+Share of the oscillator                  7 %      4 %      10 %
+CPU seconds of the noise bench           811      813      809
 ======================================== ======== ======== ========
 
 The measured Gamma_rms is about 1.5 times the ideal four-tank value, because
@@ -215,7 +228,7 @@ Largest over smallest Kvco             1.093         1.206         1.115
 Supply pushing at 0.50 VDD (MHz/V)     -223          -227          -223
 Core current (mA)                      12.54         13.41         12.67
 Single-ended amplitude (V pk)          0.509 - 0.561 0.514 - 0.581 0.522 - 0.567
-CPU seconds of the qvco bench          QVCO_CPU
+Wall seconds of the qvco run in CI     418           422           419
 ====================================== ============= ============= =============
 
 The band keeps 0.58% of margin at the low end at slow and 0.59% at the high
@@ -335,34 +348,39 @@ ngspice process at the code and Vtune that hold 5.000 GHz, at 210 steps a
 cycle, and reads the phase between the buffer outputs over 6 to 10 ns, signed
 against I leading Q.
 
-=================================== ========== ========== ========== =====================
-Figure                              tt         slow       fast       Run (schematic)
-=================================== ========== ========== ========== =====================
-Phase error, worse sign of k        0.08 deg   0.22 deg   0.38 deg   iq bench, no mismatch
-Phase error, k = 0                  0.03 deg   0.02 deg   0.04 deg   iq bench, no mismatch
-Settled phase after a Q-ahead start 90.06 deg  89.87 deg  90.43 deg  iq bench, no mismatch
-Worst of 12 mismatch samples        6.65 deg   6.37 deg   6.87 deg   iq bench, samples
-Median of 12 mismatch samples       1.97 deg   2.16 deg   2.11 deg   iq bench, samples
-CPU seconds, run without mismatch   327        315        314
-CPU seconds, one sample             about 150  about 150  about 150
-=================================== ========== ========== ========== =====================
+=================================== ========== ========== ========== =============================
+Figure                              tt         slow       fast       Run (extracted layout)
+=================================== ========== ========== ========== =============================
+Phase error, worse sign of k        1.05 deg                         iq bench, no mismatch,
+                                                                     development run
+Phase error, k = 0                  0.04 deg   0.03 deg   0.08 deg   iq bench, no mismatch, CI
+Settled phase after a Q-ahead start 89.04 deg  88.79 deg  89.92 deg  iq bench, no mismatch, CI
+Worst of 12 mismatch samples        4.55 deg   4.53 deg   3.53 deg   iq bench, samples, CI
+Median of 12 mismatch samples       2.31 deg   2.53 deg   1.60 deg   iq bench, samples, CI
+CPU seconds, first sample with the  372        310        349
+runs without mismatch
+CPU seconds, one sample             190 - 197  133 - 185  167 - 190
+=================================== ========== ========== ========== =============================
 
 The phase error under mismatch misses the specification's 2 degrees. Scratch
-runs at tt put most of it in the gate-length draw of the core's 0.13 um
-switch and coupling pairs. It is open in ``signoff/pending``.
+runs at tt on the schematic put most of it in the gate-length draw of the
+core's 0.13 um switch and coupling pairs; the kit draws one length a
+transistor, whatever its finger count. It is open in ``signoff/pending``.
+The error without mismatch grew from 0.08 deg on the schematic to 1.05 deg
+on the extracted core at tt (see the drawn core's table above).
 
 Dividers
 --------
 
 The iq bench drives the divider chain at 1.1 times the frequency of code 0 at
 0.80 VDD, measured in the same run, from the tank's resistance at the tank's
-amplitude.
+amplitude (iq bench, first sample of each corner in CI, extracted layout).
 
 =================================== ========== ========== ==========
 Figure                              tt         slow       fast
 =================================== ========== ========== ==========
-Input frequency (GHz)               5.862      5.967      5.704
-Divide ratio                        32.000     32.002     32.000
+Input frequency (GHz)               5.800      5.885      5.670
+Divide ratio                        32.000     32.000     32.000
 =================================== ========== ========== ==========
 
 Reference path, PFD and charge pump
@@ -379,30 +397,33 @@ div_clk edge minus the ref_clk edge at the PFD inputs at that point.
 ============================================= ========== ========== ==========
 Figure                                        tt         slow       fast
 ============================================= ========== ========== ==========
-Worst UP/DN mismatch, 0.30 to 0.70 VDD        -0.90 %    -1.19 %    +0.84 %
-Charge a cycle, aligned edges                 +0.60 fC   +0.45 fC   +0.12 fC
-Static phase offset                           -2.44 ps   -2.26 ps   -0.41 ps
-Vtune ripple at 156.25 MHz                    4.2 uV     30.8 uV    44.9 uV
-Reference spur                                -111.8 dBc -93.5 dBc  -90.8 dBc
-CPU seconds of the pump bench                 327        180        164
+Worst UP/DN mismatch, 0.30 to 0.70 VDD        -0.89 %    -1.23 %    +0.84 %
+Pump current at the lock point (uA)           221.1      186.1      264.2
+Charge a cycle, aligned edges                 +0.59 fC   +0.51 fC   +0.09 fC
+Static phase offset                           -2.20 ps   -2.34 ps   -0.27 ps
+Vtune ripple at 156.25 MHz                    19.1 uV    27.8 uV    45.8 uV
+Reference spur                                -100.5 dBc -96.8 dBc  -93.3 dBc
+CPU seconds of the pump bench                 289        271        272
 ============================================= ========== ========== ==========
 
-These columns are from the development runs, before the filter's C2 plate
-was cut (the slow and fast ones by hand at given lock points). The CI run
-read -93.36, -91.28 and -90.38 dBc at tt, slow and fast, and -86.97 dBc at
-worst over ten mismatch samples at tt (pump bench, schematic). The pump's mismatch at 0.20 and 0.80 VDD is
-4.9 % and -6.2 % at slow, so its compliance is stated as 0.30 to 0.70 VDD, with
+The columns are from the CI run (pump bench, extracted layout). Over ten
+mismatch samples at tt the spur was -90.55 dBc at worst and the static phase
+offset reached -23.5 ps (255 to 286 CPU seconds a sample). The pump's mismatch
+at 0.20 and 0.80 VDD was 4.9 % and -6.2 % at slow before the pump current
+was raised to 220 uA, so its compliance is stated as 0.30 to 0.70 VDD, with
 the window comparators inside it.
 
 ========================================== ============ ============================
 Figure                                     Value (tt)   Testbench (schematic)
 ========================================== ============ ============================
-UP and DN current at 0.5 VDD, trim code 2  200.9, 201.6 ``benches/cp.sp``
+UP and DN current at 0.5 VDD, trim code 2  200.9, 201.6 ``benches/cp.sp``, with
+                                           uA           ten mirror fingers before
+                                                        the core was drawn
+Trim codes 0 to 3 (UP)                     168.7, 184.7 ``benches/cp.sp``, ten
+                                           200.9, 217.1 fingers
                                            uA
-Trim codes 0 to 3 (UP)                     168.7, 184.7 ``benches/cp.sp``
-                                           200.9, 217.1
-                                           uA
-Pump power                                 402 uW       ``benches/cp.sp``
+Pump power                                 402 uW       ``benches/cp.sp``, ten
+                                                        fingers
 PFD reset pulse (UP and DN overlap)        166 ps       ``benches/pfd.sp``
 Net UP-DN width at +20 and -20 ps          +-24.7 ps    ``benches/pfd.sp``
 Reference buffer delay, square input       235 ps       ``benches/refbuf.sp``
@@ -427,7 +448,8 @@ Control logic
 
 pll_ctrl is described in ``doc/pll_ctrl.rst``. Its self-checking testbench
 runs the RTL in Icarus against a plant model built from the tt tuning table
-of the qvco bench.
+of the qvco bench on the schematic, before the core was drawn (see
+``doc/failures/pll_ctrl.rst`` for why it is not yet renewed).
 
 ============================================ ================ =========================
 Figure                                       Value            Run
@@ -449,29 +471,37 @@ because a bank step widens the PFD pulses to about 0.4 ns.
 CPU time
 --------
 
-CPU seconds of one run of each bench, from the CI run where the bench printed
-them, otherwise from the development runs named above (schematic). The
-sign-off run of CI takes the sum over corners and samples, spread over every
-core. In CI the iq bench runs only its mismatch samples, and the first sample
-of each corner also runs the k = 0, opposite-start and divider checks on the
-corner's models without mismatch.
+CPU seconds of one run of each bench, from the CI run of the extracted
+layout (the qvco deck prints none, so its wall time is given). The sign-off
+run of CI takes the sum over corners and samples, spread over every core. In
+CI the iq bench runs only its mismatch samples, and the first sample of each
+corner also runs the k = 0, opposite-start and divider checks on the corner's
+models without mismatch.
 
 ============== ========= ========= ========= ===============================
 Bench          tt        slow      fast      Note
 ============== ========= ========= ========= ===============================
-qvco           400       402       385       52 points in one process
-iq             327       315       314       about 156 a sample, 36
-                                             samples
-pump           244       240       237       plus about 250 a sample, 10
+qvco           418       422       419       wall seconds, 52 points in one
+                                             process
+iq             372       310       349       first sample; 133 to 197 for
+                                             each other sample, 36 samples
+pump           289       271       272       plus 240 to 286 a sample, 10
                                              samples at tt
-model          614       600       607
-noise          732       719       753
-settle         220       239       255
-cycles         1165      1210      1250
-lock           2301                          56 cycles, free run and pre-run
+model          615       670       660
+noise          811       813       809
+settle         275       287       256
+cycles         1265      1254      1271
+lock           2557                          56 cycles, free run and pre-run
                                              included
-logic          47                            no corners
+logic          44                            no corners
+core           67        67        71        the core's own configuration
 ============== ========= ========= ========= ===============================
+
+The whole ``.ci/run`` took 83 minutes on 8 cores, over the 80 minutes that
+the project allows itself. Sign-off starts the runs in the order of the
+specification's rows, so the lock run, the longest, starts about 35 minutes
+in, and the core's configuration runs after the loop's. The lock bench is the
+one to make faster.
 
 Change table
 ------------
@@ -485,14 +515,14 @@ built in 0.35 um CMOS at 2 V and 2 GHz.
 Item               Prototype of the paper           bohquadsampler                   Reason
 ================== ================================ ================================ ==================================
 Process and supply 0.35 um CMOS, measured at 1.3 V  SG13G2 sg13_lv, 1.2 V            the product's process and supply
-Frequency          1.91 to 2.27 GHz                 4.79 to 5.31 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
+Frequency          1.91 to 2.27 GHz                 4.83 to 5.25 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
                                                                                      serializer
 Device stack       Msw 800/0.35, Mcpt 400/0.35,     Msw 120/0.13, Mcpt 600/0.13,     at s_c = 0.5 the coil coupling
                    tail 2000/1.0 (s_c = 0.5)        tail 480/0.5 (s_c = 5)           of k = 0.01 gave 7 degrees of
                                                                                      phase error; s_c = 5 brings it to
                                                                                      about 2 arctan k
-Current            16 mA                            12.3 mA                          power allocation of 14.4 mW
-Tank               2 x 1.2 nH, Q about 6            1.214 nH differential,           coil outside the drawn block,
+Current            16 mA                            12.5 mA                          power allocation of 14.4 mW
+Tank               2 x 1.2 nH, Q about 6            1.0594 nH differential,          coil outside the drawn block,
                                                     Q 10 to 12 (pi model)            Q from the corner's coil_q; the
                                                                                      inductance centres the band
 Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would
@@ -500,6 +530,6 @@ Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank a
                                                     varactor sections biased from    150 to 250 MHz/V; two sections
                                                     vdd and 0.60 VDD                 keep Kvco within 1.2 times over
                                                                                      the window
-Tuning rate        continuous only                  33 MHz a code, about 185 MHz/V   bank search sets the code, the
+Tuning rate        continuous only                  29 MHz a code, about 160 MHz/V   bank search sets the code, the
                                                     over the window                  loop holds Vtune
 ================== ================================ ================================ ==================================

@@ -25,38 +25,43 @@ capacitance and the highest frequency. I leads Q by 90 degrees.
 ## Results
 
 The table gives the figures of the last CI run of `signoff run
-signoff/bohquadsampler.toml` at each corner that the specification names.
-No block is drawn yet, so none is from extracted layout. The rows that are
-not met yet, and the parts not yet built (the drawn core, the logic's flow
-and the planted faults), are listed with their reasons in `signoff/pending`.
+signoff/bohquadsampler.toml` and `signoff run signoff/qvco_core.toml` at each
+corner that the specification names. The QVCO core is drawn: rows marked
+extracted layout simulate the core from its extraction and every other block
+from its schematic, rows marked model come from the phase-domain model with
+parameters measured on the same netlists, and the logic's rows come from its
+RTL testbench. The rows that are not met yet, and the parts not yet built
+(the logic's flow and three of the planted faults), are listed with their
+reasons in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 4.90 | 4.786 | 4.837 | 4.714 | schematic |
-| range_high (GHz) | >= 5.10 | 5.305 | 5.406 | 5.160 | schematic |
-| code_overlap (%) | >= 25 | 68.1 | 64.0 | 72.4 | schematic |
-| bank_step (MHz) | <= 40 | 32.8 | 36.9 | 27.0 | schematic |
-| iq_phase_error (deg) | <= 2.0 | 6.65 | 6.37 | 6.87 | schematic |
-| ref_spur (dBc) | <= -40 | -93.36 | -91.28 | -90.38 | schematic |
-| ref_spur_mismatch (dBc) | <= -40 | -86.97 |  |  | schematic |
-| bandwidth_low (MHz) | >= 3 | 3.26 | 3.35 | 3.18 | model |
-| bandwidth_high (MHz) | <= 6 | 5.16 | 5.32 | 4.76 | model |
-| phase_margin (deg) | >= 50 | 60.6 | 61.2 | 58.7 | model |
+| range_low (GHz) | <= 4.90 | 4.830 | 4.872 | 4.769 | extracted layout |
+| range_high (GHz) | >= 5.10 | 5.249 | 5.332 | 5.130 | extracted layout |
+| code_overlap (%) | >= 25 | 66.6 | 62.1 | 70.7 | extracted layout |
+| bank_step (MHz) | <= 40 | 28.8 | 32.3 | 23.9 | extracted layout |
+| iq_phase_error (deg) | <= 2.0 | 4.55 | 4.53 | 3.53 | extracted layout |
+| ref_spur (dBc) | <= -40 | -100.46 | -96.80 | -93.34 | extracted layout |
+| ref_spur_mismatch (dBc) | <= -40 | -90.55 |  |  | extracted layout |
+| bandwidth_low (MHz) | >= 3 | 3.10 | 3.45 | 3.30 | model |
+| bandwidth_high (MHz) | <= 6 | 4.97 | 5.61 | 4.39 | model |
+| phase_margin (deg) | >= 50 | 60.6 | 61.3 | 58.7 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
-| drift_settling (ps) | <= 5 | 0.22 | 1.19 | 0.02 | model |
-| jitter (ps) | <= 1.5 | 0.182 | 0.246 | 0.132 | model |
-| settle_start (ps) | >= 100 | 149.98 | 149.99 | 149.96 | schematic |
-| settle_lock (ps) | <= 20 | 15.02 | 15.81 | 11.79 | schematic |
-| settle_agreement (%) | <= 20 | 3.6 | 8.5 | 26.6 | schematic |
-| cycles_count | 0 | 0 | 0 | 0 | schematic |
-| cycles_correction (%) | >= 10 | 74.2 | 68.8 | 73.3 | schematic |
-| power (mW) | <= 35 | 24.59 |  |  | schematic |
-| lock_start (ps) | >= 100 | 109.99 |  |  | schematic |
-| lock_typical (ps) | <= 20 | 15.21 |  |  | schematic |
-| lock_agreement (%) | <= 20 | none |  |  | schematic |
+| drift_settling (ps) | <= 5 | 0.18 | 1.10 | 0.05 | model |
+| jitter (ps) | <= 1.5 | 0.167 | 0.235 | 0.124 | model |
+| settle_start (ps) | >= 100 | 149.98 | 149.98 | 149.97 | extracted layout |
+| settle_lock (ps) | <= 20 | 15.61 | 16.51 | 13.49 | extracted layout |
+| settle_agreement (%) | <= 20 | 2.5 | 10.7 | 15.6 | extracted layout |
+| cycles_count | 0 | 0 | 0 | 0 | extracted layout |
+| cycles_correction (%) | >= 10 | 71.7 | 69.7 | 72.1 | extracted layout |
+| power (mW) | <= 35 | 24.68 |  |  | extracted layout |
+| lock_start (ps) | >= 100 | 110.00 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 15.47 |  |  | extracted layout |
+| lock_agreement (%) | <= 20 | none |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
 | logic_cases | >= 6 | 21 |  |  | RTL |
 | logic_reset | 0 | 0 |  |  | RTL |
+| core_iq_error (deg) | <= 2.0 | 0.62 | 0.91 | 0.44 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
 oscillator paper are in `doc/datasheet.rst`; the tuning curves, the lock
@@ -76,7 +81,7 @@ and the failures met on the way are in `doc/failures/`.
 | `model/` | the phase-domain model and the noise estimate (Python with NumPy and SciPy) |
 | `rtl/` | the control logic pll_ctrl (SystemVerilog) |
 | `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, and test inputs written for them in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole PLL, and the drawn core alone), the locked limits and the pending list |
 | `layout/` | the drawn QVCO core: the Magic script, the kit's resistor and MIM PCells it reads, its extraction and the finger merge that gives the simulated netlist, built into `build/layout/` and `build/extracted/` |
 | `doc/` | datasheet, control logic, design review, bring-up record and failure notes |
 
