@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bohquadsampler import spice, tank
+from bohquadsampler import tank
 from bohquadsampler.tank import Point, TankError
 
 
@@ -64,14 +64,6 @@ def test_bits():
     assert tank._bits(11) == [1, 1, 0, 1]
     with pytest.raises(TankError):
         tank._bits(16)
-
-
-@pytest.fixture
-def setting(tmp_path, monkeypatch):
-    for key in list(spice.os.environ):
-        if key.startswith("SIGNOFF_"):
-            monkeypatch.delenv(key)
-    return spice.setting_from_environment("unused", workdir=tmp_path)
 
 
 def test_deck_holds_every_point(setting):

@@ -2,18 +2,10 @@ from dataclasses import replace
 
 import pytest
 
-from bohquadsampler import spice, tank
+from bohquadsampler import tank
 from bohquadsampler.tank import Point, TankError
 
 STANDIN = tank.Standin(nbias_a=49.84e-6, vvar_fraction=0.899)
-
-
-@pytest.fixture
-def setting(tmp_path, monkeypatch):
-    for key in list(spice.os.environ):
-        if key.startswith("SIGNOFF_"):
-            monkeypatch.delenv(key)
-    return spice.setting_from_environment("unused", workdir=tmp_path)
 
 
 def deck(setting, couplings=(0.01, -0.01), capacitance=48.4e-15):
