@@ -8,7 +8,7 @@ CELLS := qvco_core div2_cml div16_tspc refbuf pfd cp lpf bias vtcomp iqbuf
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(filter $(basename $(notdir $(wildcard xschem/*.sch))),$(CELLS)))
 VA_MODELS := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
 
-.PHONY: all setup netlists va layout layout-plot test check lock clean run qvco bench
+.PHONY: all setup netlists va layout layout-plot hold-start flow test check lock clean run qvco bench
 
 all: netlists va layout
 
@@ -57,13 +57,28 @@ setup:
 test: setup all
 	$(PYTHON) -m pytest -q tests
 
-# pytest, then every sign-off configuration; only SIGNOFF PASS on the last line is signed off
+# pytest, then every sign-off configuration side by side, each with its own log; only SIGNOFF PASS on the
+# last line is signed off
 check: test
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/check; runs=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  echo "== signoff run signoff/$${run#*:}.toml"; cat build/check/$${run#*:}.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# start points of the hold search at each corner (benches/hold_start.csv), renewed after a change to the tank
+hold-start: setup all
+	$(PYTHON) benches/hold_start.py
+
+# the stock OpenROAD flow of pll_ctrl, timed at the slow and fast Liberty corners
+flow: setup
+	$(PYTHON) benches/flow.py
 
 # the whole loop on transistors at tt, with its plot
 lock: setup all

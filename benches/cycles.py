@@ -25,15 +25,16 @@ def main(argv=None):
           + (f", Kvco {kvco / 1e6:.1f} MHz/V" if kvco else ""))
 
     plan = {"top": top, "code": code, "vtune": vtune, "osdi": lockrun.verilog_a(setting, top)}
-    plan, frequency, first_div, ref_delay, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
+    plan, start, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
     tank_nodes = ("xpll.tank_ip", "xpll.tank_in")
-    result = lockrun.closed_run(args, setting, plan, "cycles", first_div, ref_delay, extra=tank_nodes)
+    result = lockrun.closed_run(args, setting, plan, "cycles", start, extra=tank_nodes)
+    print(lockrun.start_line(result))
 
     # oscillator cycles between consecutive divider edges, from the first edge after the release
     time, waves = result.time, result.waves
     tank = waves["xpll.tank_ip"] - waves["xpll.tank_in"]
     edges, counts = measure.oscillator_cycles(time, tank, waves["div_clk"], setting.vdd / 2, 0.0,
-                                              start=first_div - lockrun.REF_PERIOD / 2,
+                                              start=result.times[0] - lockrun.REF_PERIOD / 2,
                                               stop=result.times[-1] + lockrun.REF_PERIOD / 2)
     if len(counts) < args.cycles:
         raise lockrun.LockBenchError(f"{len(counts)} divider periods counted, need {args.cycles}")
@@ -44,7 +45,7 @@ def main(argv=None):
     print(f"Vtune {result.vtune_close:.4f} V at the first comparison and {result.vtune_final:.4f} V at the last, "
           f"{result.seconds:.1f} CPU seconds")
 
-    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
+    print(f"freq_error_start_ppm = {lockrun.ppm(result.frequency, args.f_target):.1f}")
     print(f"start_error_ps = {result.start_error_ps:.2f}")
     print(f"count_error = {count_error}")
     print(f"power_mw = {result.power_mw:.2f}")

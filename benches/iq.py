@@ -180,7 +180,7 @@ def quadrature(setting, args, nominal):
     if args.code is not None and args.vtune is not None:
         code, vtune = args.code, args.vtune
     else:
-        code, vtune = tank.hold(setting, F_TARGET, loads="lumped")
+        code, vtune = tank.hold(setting, F_TARGET, loads="lumped", start=tank.start_point(setting, "lumped"))
 
     runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
     if nominal:

@@ -26,13 +26,14 @@ def main(argv=None):
     if behavioural:
         # the behavioural top's oscillator model is centred on the target at its own v0
         plan["theta_f0"] = args.f_target
-    plan, frequency, first_div, ref_delay, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
-    result = lockrun.closed_run(args, setting, plan, "lock", first_div, ref_delay)
+    plan, start, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
+    result = lockrun.closed_run(args, setting, plan, "lock", start)
+    print(lockrun.start_line(result))
     print(f"lock run: {len(result.errors)} comparisons, Vtune {result.vtune_close:.4f} V at the first and "
           f"{result.vtune_final:.4f} V at the last, final error {result.errors[-1] * 1e12:+.2f} ps, "
           f"{result.seconds:.1f} CPU seconds")
 
-    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
+    print(f"freq_error_start_ppm = {lockrun.ppm(result.frequency, args.f_target):.1f}")
     print(f"start_error_ps = {result.start_error_ps:.2f}")
     print(f"lock_error_ps = {result.lock_error_ps:.2f}")
     sys.stdout.flush()
@@ -48,8 +49,10 @@ def main(argv=None):
     # the model is taken where the loop runs, after the free run moved the preset
     # a run whose error has not settled into the band by its end still gives its other figures
     try:
+        # The tank deck's two lumped-load points read Kvco 3 to 12 % below the whole top at tt, depending on the
+        # swing guessed for the first point. Its real loads agree with the whole top within 1 %.
         loop, model, model_settling, run_settling, agreement = lockrun.agreement(setting, code, result.vtune_close,
-                                                                                 result)
+                                                                                 result, loads="real")
     except lockrun.NoAgreement as error:
         print(f"no agreement_pct: {error}")
         print(f"cpu_s = {pre_seconds + result.seconds:.0f}")

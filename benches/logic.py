@@ -17,8 +17,10 @@ CASES = [
     "cold_m40", "cold_27", "cold_125", "drift", "ref_lost", "hold_search",
     "hold_lock", "no_solution", "dead_pump", "ref_en", "registers", "reset",
 ]
-# the delay line's rising delay at the fast and slow Liberty corners, for the cases that the pulse check bears on
-LINE_CORNERS = {"0p36": "0.36ns", "0p80": "0.80ns"}
+# the pulse check's threshold at the fast and slow Liberty corners: the delay line's rising delay from the kit's
+# tables (0.36, 0.80 ns), and that delay less the falling delay to the check's D pin on the routed block of the
+# flow bench (0.27, 0.62 ns)
+LINE_CORNERS = {"0p27": "0.27ns", "0p36": "0.36ns", "0p62": "0.62ns", "0p80": "0.80ns"}
 LINE_CASES = ["cold_27", "drift", "ref_lost", "dead_pump"]
 DELAY_CELLS = ("sg13g2_dlygate4sd3_1", "sg13g2_dlygate4sd1_1")
 CASE_LINE = re.compile(r"^case (\S+): (pass|fail) \((\d+) checks, (\d+) failed, [\d.]+ us\)$")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -80,7 +81,8 @@ def measure_tank(setting, vtunes, vmid):
     # is run at five points, and the other codes take its curve scaled by their ratio at vmid
     step = tank.KVCO_STEP
     reference, bank, curves, cvar = {}, {}, {}, {}
-    for temp in TEMPS:
+
+    def one_temperature(temp):
         bank[temp] = {}
         reference[temp] = bank_at_middle(setting, temp, vmid, bank[temp])
         add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3))
@@ -91,6 +93,12 @@ def measure_tank(setting, vtunes, vmid):
         if np.any(curves[temp][1] <= 0):
             raise ModelBenchError(f"Kvco not positive at {temp} C: {curves[temp][1]}")
         cvar[temp] = np.asarray(tank.vtune_capacitance(setting, reference[temp], vtunes, temp=temp), dtype=float)
+
+    # The three temperatures share nothing, so each runs its own single-threaded ngspice chain beside the
+    # others. This shortens the bench's wall time, which bounds a planted fault's rerun of the model rows.
+    with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
+        for future in [pool.submit(one_temperature, temp) for temp in TEMPS]:
+            future.result()
 
     codes = sorted(set.union(*(set(bank[temp]) for temp in TEMPS)) &
                    set(range(min(reference.values()) - 2, max(reference.values()) + 3)))

@@ -430,7 +430,7 @@ def main(argv=None):
           "taken through the loop's transfer functions")
 
     # bank code and vtune that hold the output
-    code, vtune = tank.hold(setting, F_TARGET)
+    code, vtune = tank.hold(setting, F_TARGET, start=tank.start_point(setting, "real"))
     say("code", code)
     say("vtune_v", vtune)
 

@@ -228,7 +228,7 @@ def main(argv=None):
     # lock point and oscillator gain at this corner
     tank_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.code is None:
-        code, vtune = tank.hold(setting)
+        code, vtune = tank.hold(setting, start=tank.start_point(setting, "real"))
     else:
         code, vtune = args.code, args.vtune
         print(f"pump bench: lock point given by hand, code {code} at {vtune:.4f} V", file=sys.stderr)

@@ -30,12 +30,12 @@ def main(argv=None):
     preset = vtune + (args.f_target - fit.f_center) / fit.kvco
     plan = {"top": top, "code": code, "vtune": preset, "parameters": parameters, "theta_f0": fit.f_center,
             "osdi": lockrun.verilog_a(setting, top)}
-    plan, frequency, first_div, ref_delay, pre_seconds = lockrun.settled_start(args, setting, plan)
-    result = lockrun.closed_run(args, setting, plan, "settle", first_div, ref_delay)
+    plan, start, pre_seconds = lockrun.settled_start(args, setting, plan)
+    result = lockrun.closed_run(args, setting, plan, "settle", start)
     print(f"settling run: {len(result.errors)} comparisons, Vtune {result.vtune_close:.4f} V at the first and "
           f"{result.vtune_final:.4f} V at the last, {result.seconds:.1f} CPU seconds")
 
-    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
+    print(f"freq_error_start_ppm = {lockrun.ppm(result.frequency, args.f_target):.1f}")
     print(f"start_error_ps = {result.start_error_ps:.2f}")
     print(f"lock_error_ps = {result.lock_error_ps:.2f}")
     sys.stdout.flush()

@@ -19,6 +19,13 @@ PORTS = ("vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi co
          "bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset").split()
 VERILOG_A_MODELS = ("qvco_behav", "div_behav")
 FIT_STEP = 1e-12
+DIVIDE_BY_2 = ("xpll.d2_ip", "xpll.d2_in")
+DIVIDE_BY_16 = tuple(f"xpll.xdiv16.q{index}" for index in range(4, 0, -1))
+ALIGN_PERIODS = 25
+ALIGN_WINDOW = 11.5e-9
+ALIGN_NEAR = 0.45e-9
+FREE_REF = 0.75
+STOP_TAIL = 0.5e-9
 
 
 class LockBenchError(Exception):
@@ -36,6 +43,9 @@ class Result:
     seconds: float
     time: np.ndarray = field(repr=False)
     waves: dict = field(repr=False)
+    frequency: float = 0.0
+    vtune_release: float = 0.0
+    placement_ps: float = 0.0
 
     @property
     def start_error_ps(self):
@@ -116,7 +126,7 @@ def _initial_conditions(args, vtune):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in conditions.items())
 
 
-def deck(args, setting, plan, name, ref_first, stop):
+def deck(args, setting, plan, name, ref_first, stop, run=("run",)):
     top = plan["top"]
     levels = {f"bank{bit}": (plan["code"] >> bit) & 1 for bit in range(4)}
     levels |= {f"trim{bit}": (args.trim >> bit) & 1 for bit in range(2)}
@@ -149,7 +159,7 @@ def deck(args, setting, plan, name, ref_first, stop):
               _initial_conditions(args, plan["vtune"]), ".options method=trap",
               f".tran {args.tstep:.4e} {stop:.6e} 0 {args.tstep:.4e}", "",
               ".control", *(f"pre_osdi {path}" for path in plan.get("osdi", [])),
-              "set num_threads=1", "save " + " ".join(saves), "run",
+              "set num_threads=1", "save " + " ".join(saves), *run,
               f"write {name}.raw " + " ".join(saves), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -199,11 +209,40 @@ def frequency_nodes(plan):
     return ("xpll.theta",) if plan.get("theta_f0") else ("xpll.tank_ip", "xpll.tank_in")
 
 
-def prerun(args, setting, plan, name="prerun", timing=True):
-    # the reference starts after the first divider edge here, so the idle pfd leaves both runs alike until then
-    ref_first = args.hold + 1.2 * REF_PERIOD
-    stop = ref_first + 1.5e-9 if timing else args.hold
-    nodes = frequency_nodes(plan)
+@dataclass
+class Start:
+    first_div: float
+    ref_delay: float
+    frequency: float
+    vtune: float
+    seconds: float
+    release: float = 0.0
+    d2_near: float = 0.0
+    d2_period: float = 0.0
+    d2_trigger: float = 0.0
+    stop: float = 0.0
+
+
+def aligned(top):
+    return bool(re.search(r"\bdiv2_cml\b", Path(top).read_text()))
+
+
+def divide_by_2_edges(time, waves, stop):
+    d2 = waves[DIVIDE_BY_2[0]] - waves[DIVIDE_BY_2[1]]
+    near = measure.crossings(time, d2, 0.0, "rise", start=stop - ALIGN_NEAR, stop=stop)
+    span = measure.crossings(time, d2, 0.0, "rise", start=stop - ALIGN_WINDOW, stop=stop)
+    if len(near) == 0 or len(span) < ALIGN_PERIODS + 1:
+        raise LockBenchError(f"the divide-by-2 output gave {len(span)} rising edges in the "
+                             f"{ALIGN_WINDOW * 1e9:.1f} ns before {stop:.4e} s, need {ALIGN_PERIODS + 1}")
+    return float(near[0]), float((span[ALIGN_PERIODS] - span[0]) / ALIGN_PERIODS)
+
+
+def prerun(args, setting, plan, name="prerun", timing=True, align_run=False):
+    # The reference starts after the first divider edge here, so the idle pfd leaves the divider alike in both
+    # runs until then. The aligned start needs the edge soon after the release, and so takes 0.75 periods.
+    ref_first = args.hold + (FREE_REF if align_run else 1.2) * REF_PERIOD
+    stop = ref_first + (0.8e-9 if align_run else 1.5e-9) if timing else args.hold
+    nodes = frequency_nodes(plan) + (DIVIDE_BY_2 + DIVIDE_BY_16 if align_run else ())
     plan = dict(plan, saves=[f"v({node})" for node in nodes])
     seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop), name)
     time, waves = _load(setting, name, stop, nodes)
@@ -212,17 +251,49 @@ def prerun(args, setting, plan, name="prerun", timing=True):
     frequency = oscillator_frequency(plan, time, waves, args.hold - 12e-9, args.hold)
     vtune = float(np.interp(args.hold, time, waves["vtune"]))
     if not timing:
-        return frequency, vtune, None, None, seconds
+        return Start(0.0, 0.0, frequency, vtune, seconds)
     early = measure.crossings(time, waves["div_clk"], level, "rise", stop=args.hold)
     if len(early):
         raise LockBenchError(f"div_clk rose at {early[0]:.4e} s, before the release of reset")
     div_edges = measure.crossings(time, waves["div_clk"], level, "rise", start=args.hold)
-    if len(div_edges) == 0 or div_edges[0] >= ref_first:
-        raise LockBenchError("div_clk gave no rising edge within 1.2 reference periods of the release")
+    if len(div_edges) == 0 or div_edges[0] >= ref_first - 0.2e-9:
+        raise LockBenchError(f"div_clk gave no rising edge within {ref_first - args.hold - 0.2e-9:.3e} s "
+                             "of the release")
     ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise", start=args.hold)
     if len(ref_edges) != 1:
-        raise LockBenchError(f"ref_clk rose {len(ref_edges)} times in the pre-run, expected once")
-    return frequency, vtune, div_edges[0], ref_edges[0] - ref_first, seconds
+        raise LockBenchError(f"ref_clk rose {len(ref_edges)} times in the {name} run, expected once")
+    start = Start(float(div_edges[0]), float(ref_edges[0] - ref_first), frequency, vtune, seconds)
+    return align(args, start, time, waves, level) if align_run else start
+
+
+def align(args, start, time, waves, level):
+    # The closed run stops ahead of its own release and of the reference's fall to 0 V, so both can still be
+    # moved. With the release shifted by up to one divide-by-2 period, the fall comes no earlier than this.
+    fall = start.first_div - args.error_ps * 1e-12 - start.ref_delay - REF_PERIOD / 2 - REF_EDGE / 2
+    start.stop = min(args.hold - 0.5e-9, fall - ALIGN_NEAR - 0.1e-9)
+    if start.stop < args.hold - 2.5e-9:
+        raise LockBenchError(f"the first div_clk edge came {(start.first_div - args.hold) * 1e9:.2f} ns after the "
+                             "release, too soon to place the reference after the stop")
+    start.release = args.hold
+    start.d2_near, start.d2_period = divide_by_2_edges(time, waves, start.stop)
+    start.d2_trigger = trigger(time, waves, start.first_div, level)
+    return start
+
+
+def trigger(time, waves, first_div, level):
+    # Each divide-by-16 stage switches within half its clock period, so the edge that set the first div_clk edge
+    # is found by stepping back one stage at a time to the last edge of its clock.
+    edge = first_div
+    for node in DIVIDE_BY_16:
+        before = measure.crossings(time, waves[node], level, "both", stop=edge)
+        if len(before) == 0:
+            raise LockBenchError(f"{node} has no edge before {edge:.4e} s")
+        edge = before[-1]
+    d2 = waves[DIVIDE_BY_2[0]] - waves[DIVIDE_BY_2[1]]
+    before = measure.crossings(time, d2, 0.0, "both", stop=edge)
+    if len(before) == 0:
+        raise LockBenchError(f"the divide-by-2 output has no edge before {edge:.4e} s")
+    return float(before[-1])
 
 
 def comparisons(args, time, waves, level):
@@ -258,21 +329,99 @@ def count_error(counts):
     return int(np.max(np.abs(counts - RATIO)))
 
 
-def closed_run(args, setting, plan, name, first_div, ref_delay, extra=()):
-    ref_first = first_div - args.error_ps * 1e-12 - ref_delay
-    stop = first_div + (args.cycles + 0.6) * REF_PERIOD
-    plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in extra)])
-    seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop), name)
-    time, waves = _load(setting, name, stop, extra)
+def placement(args, setting, start):
+    # The release is moved to the free run's phase against the divide-by-2 output, so the divider counts alike.
+    # Its first edge then follows the same divide-by-2 edge, whose distance scales with the oscillator period,
+    # and the delay of the divide-by-16 stages, which does not.
+    # ngspice prints a value to six digits only, so the new times reach alter as vectors.
+    vdd = setting.vdd
+    begin = start.stop - ALIGN_WINDOW
+    edge = f"v({DIVIDE_BY_2[0]})=v({DIVIDE_BY_2[1]})"
+    lead = args.error_ps * 1e-12 + start.ref_delay + REF_EDGE / 2
+    lines = [f"stop when time = {start.stop:.9e}", "run",
+             "let near_edge = -1", "let first_edge = -1", "let last_edge = -1",
+             f"meas tran near_edge when {edge} rise=1 from={start.stop - ALIGN_NEAR:.9e}",
+             f"meas tran first_edge when {edge} rise=1 from={begin:.9e}",
+             f"meas tran last_edge when {edge} rise={ALIGN_PERIODS + 1} from={begin:.9e}",
+             f"let scale = (last_edge - first_edge) / {ALIGN_PERIODS * start.d2_period:.12e}",
+             f"let release_at = near_edge + {start.release - start.d2_near:.12e} * scale",
+             f"let div_at = near_edge + {start.d2_trigger - start.d2_near:.12e} * scale + "
+             f"{start.first_div - start.d2_trigger:.12e}",
+             f"let delay_at = div_at - {lead:.12e}",
+             f"if near_edge < 0 | first_edge < 0 | last_edge < 0 | release_at < {start.stop:.9e}",
+             "echo \"error: the divide-by-2 output was not found before the stop\"", "quit 1", "end",
+             f"if delay_at - {REF_PERIOD / 2:.6e} < {start.stop:.9e}",
+             "echo \"error: the reference would fall before the stop\"", "quit 1", "end",
+             *_vector("enable_wave", [0, 0, "release_at", 0, f"release_at + {REF_EDGE:.6e}", f"{vdd:g}"]),
+             *_vector("mean_wave", [0, f"{vdd / 2:g}", f"delay_at - {REF_PERIOD / 2:.6e}", f"{vdd / 2:g}",
+                                    f"delay_at - {REF_PERIOD / 2 - REF_EDGE:.6e}", 0]),
+             *_vector("pulse_wave", [0, f"{vdd:g}", "delay_at", f"{REF_EDGE:.6e}", f"{REF_EDGE:.6e}",
+                                     f"{REF_PERIOD / 2 - REF_EDGE:.6e}", f"{REF_PERIOD:.6e}"]),
+             "alter @vvco_en[pwl] = enable_wave", "alter @vref_mean[pwl] = mean_wave",
+             "alter @vref[pulse] = pulse_wave",
+             "resume"]
+    return lines
+
+
+def _vector(name, values):
+    return [f"let {name} = vector({len(values)})",
+            *(f"let {name}[{index}] = {value}" for index, value in enumerate(values))]
+
+
+def predicted_first_div(start, time, waves):
+    near, period = divide_by_2_edges(time, waves, start.stop)
+    return near + (start.d2_trigger - start.d2_near) * period / start.d2_period + start.first_div - start.d2_trigger
+
+
+def closed_run(args, setting, plan, name, start, extra=()):
+    ref_first = start.first_div - args.error_ps * 1e-12 - start.ref_delay
+    nodes = tuple(extra)
+    run = ("run",)
+    if start.stop:
+        nodes = tuple(dict.fromkeys(nodes + frequency_nodes(plan) + DIVIDE_BY_2))
+        run = placement(args, setting, start)
+    stop = start.first_div + ALIGN_NEAR + args.cycles * REF_PERIOD + STOP_TAIL
+    plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in nodes)])
+    seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop, run), name)
+    time, waves = _load(setting, name, stop, nodes)
     level = setting.vdd / 2
 
     times, errors = comparisons(args, time, waves, level)
+    frequency, vtune, missed = start.frequency, start.vtune, 0.0
+    if start.stop:
+        frequency = oscillator_frequency(plan, time, waves, args.hold - 12e-9, args.hold)
+        vtune = float(np.interp(args.hold, time, waves["vtune"]))
+        first = measure.crossings(time, waves["div_clk"], level, "rise", start=start.stop)[0]
+        missed = first - predicted_first_div(start, time, waves)
+        # the placement from the free run must hold to a fraction of a picosecond, or the free run's edge was
+        # not the one that this run gives
+        if abs(errors[0] * 1e12 - args.error_ps) > 1.0:
+            raise LockBenchError(f"first comparison {errors[0] * 1e12:.2f} ps, placed for {args.error_ps:.2f} ps "
+                                 f"(first div_clk edge {missed * 1e12:+.2f} ps from its prediction)")
     locked = (time >= times[0]) & (time <= times[-1])
     span = time[locked][-1] - time[locked][0]
     power = -np.trapezoid(waves["supply"][locked], time[locked]) / span * setting.vdd
-    # Vtune is read just ahead of the first pump pulse, which steps it by tens of mV
-    return Result(times[0], times, errors, float(np.interp(times[0] - 0.5e-9, time, waves["vtune"])),
-                  float(np.interp(times[-1], time, waves["vtune"])), power * 1e3, seconds, time, waves)
+    return Result(times[0], times, errors, mean_vtune(time, waves["vtune"], times[0]),
+                  float(np.interp(times[-1], time, waves["vtune"])), power * 1e3, seconds, time, waves,
+                  frequency, vtune, missed * 1e12)
+
+
+def mean_vtune(time, vtune, close):
+    # The varactors put a ripple of about 30 mV peak to peak at four times the oscillator frequency on Vtune,
+    # so a single sample misses the operating point by up to 15 mV. The mean is taken over the half period
+    # ahead of the first pump pulse, which steps Vtune by tens of mV.
+    keep = (time >= close - REF_PERIOD / 2) & (time <= close - 0.1e-9)
+    if np.count_nonzero(keep) < 100:
+        raise LockBenchError(f"{np.count_nonzero(keep)} Vtune samples ahead of the first comparison, need 100")
+    return float(np.trapezoid(vtune[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def start_line(result):
+    line = (f"closed run: {result.frequency / 1e9:.6f} GHz and Vtune {result.vtune_release:.4f} V at the release, "
+            f"{result.seconds:.1f} CPU seconds")
+    if result.placement_ps:
+        line += f", first div_clk edge {result.placement_ps:+.3f} ps from its placement"
+    return line
 
 
 def plot(path, title, result, model=None):
@@ -307,38 +456,53 @@ def hold_point(args, setting):
     from . import tank
     if args.code is not None:
         raise LockBenchError("--code without --vtune is not supported; give both or neither")
-    code, vtune = tank.hold(setting, f_target=args.f_target)
+    code, vtune = tank.hold(setting, f_target=args.f_target, start=tank.start_point(setting, "real"))
     return int(code), float(vtune), "tank.hold"
 
 
 def settled_start(args, setting, plan, kvco=None):
     # Trap integration reads the tank slow by a step-dependent amount, so a preset is corrected from a free run
     # at the run's own step and not from a deck at another step.
+    if args.free_run and (kvco is None or kvco <= 0):
+        raise LockBenchError("a free run needs the oscillator gain at the preset")
+    if aligned(plan["top"]):
+        # the free run also gives the first divider edge and the reference buffer's delay, so no pre-run is needed
+        start = prerun(args, setting, plan, "free" if args.free_run else "prerun", align_run=True)
+        print(f"{'free run' if args.free_run else 'pre-run'}: {start.frequency / 1e9:.6f} GHz and Vtune "
+              f"{start.vtune:.4f} V at the release with the preset at {plan['vtune']:.4f} V, first div_clk edge at "
+              f"{start.first_div * 1e9:.4f} ns, ref_in to ref_clk delay {start.ref_delay * 1e12:.1f} ps, "
+              f"{start.seconds:.1f} CPU seconds")
+        if args.free_run:
+            shifted = plan["vtune"] + (args.f_target - start.frequency) / kvco
+            print(f"preset moved to {shifted:.4f} V")
+            plan = dict(plan, vtune=shifted)
+        return plan, start, start.seconds
+
     seconds = 0.0
     if args.free_run:
-        if kvco is None or kvco <= 0:
-            raise LockBenchError("a free run needs the oscillator gain at the preset")
-        frequency, vtune, _, _, seconds = prerun(args, setting, plan, "free", timing=False)
-        shifted = plan["vtune"] + (args.f_target - frequency) / kvco
-        print(f"free run: {frequency / 1e9:.6f} GHz with the preset at {plan['vtune']:.4f} V (Vtune {vtune:.4f} V "
-              f"at the release), preset moved to {shifted:.4f} V, {seconds:.1f} CPU seconds")
+        free = prerun(args, setting, plan, "free", timing=False)
+        seconds = free.seconds
+        shifted = plan["vtune"] + (args.f_target - free.frequency) / kvco
+        print(f"free run: {free.frequency / 1e9:.6f} GHz with the preset at {plan['vtune']:.4f} V (Vtune "
+              f"{free.vtune:.4f} V at the release), preset moved to {shifted:.4f} V, {seconds:.1f} CPU seconds")
         plan = dict(plan, vtune=shifted)
-    frequency, vtune, first_div, ref_delay, more = prerun(args, setting, plan)
-    print(f"pre-run: {frequency / 1e9:.6f} GHz and Vtune {vtune:.4f} V at the release, first div_clk edge at "
-          f"{first_div * 1e9:.4f} ns, ref_in to ref_clk delay {ref_delay * 1e12:.1f} ps, {more:.1f} CPU seconds")
-    return plan, frequency, first_div, ref_delay, seconds + more
+    start = prerun(args, setting, plan)
+    print(f"pre-run: {start.frequency / 1e9:.6f} GHz and Vtune {start.vtune:.4f} V at the release, first div_clk "
+          f"edge at {start.first_div * 1e9:.4f} ns, ref_in to ref_clk delay {start.ref_delay * 1e12:.1f} ps, "
+          f"{start.seconds:.1f} CPU seconds")
+    return plan, start, seconds + start.seconds
 
 
 class NoAgreement(LockBenchError):
     pass
 
 
-def agreement(setting, code, vtune, result):
+def agreement(setting, code, vtune, result, loads="lumped"):
     from model import parameters, timedomain
     from model.loop import LoopError
     if not hasattr(parameters, "measure"):
         raise LockBenchError("model.parameters has no measure(), so no agreement can be read")
-    loop = parameters.measure(setting, code, vtune)
+    loop = parameters.measure(setting, code, vtune, loads=loads)
     step = float(result.errors[0])
     model_times, model_errors = timedomain.phase_step(loop, step, len(result.errors))
     try:

@@ -1,6 +1,7 @@
 import itertools
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -28,6 +29,7 @@ HOLD_TOLERANCE = 2e6
 KVCO_STEP = 0.01
 AC_FREQUENCY = 1e6
 NODES = ("i_p", "i_n", "q_p", "q_n")
+START_TABLE = Path(__file__).resolve().parents[1] / "benches/hold_start.csv"
 
 
 class TankError(SpiceError):
@@ -384,7 +386,8 @@ def _tuning_curve(code, vtunes, frequencies, f_target):
     return vtune, volts_per_hz
 
 
-def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capacitance=None, standin=None):
+def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capacitance=None, standin=None,
+         start=None):
     setting = spice.at_temperature(setting, temp)
     if loads not in ("real", "lumped", "fixed"):
         raise TankError(f"loads must be 'real', 'lumped' or 'fixed', not {loads!r}")
@@ -402,6 +405,19 @@ def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capac
 
     def run(pairs, kind=curve_loads):
         return [point.f_hz for point in points(setting, pairs, loads=kind, name=f"{name}_{next(runs)}", **boundary)]
+
+    # A start point only saves runs: the target is still held to the same tolerance on the loads asked for,
+    # and a start that misses hands over to the whole search.
+    if start is not None:
+        code, vtune, volts_per_hz = int(start[0]), float(start[1]), float(start[2])
+        if code in CODES and low <= vtune <= high and volts_per_hz > 0:
+            for _ in range(REFINE_RUNS):
+                error = run([(code, vtune)], loads)[0] - f_target
+                if abs(error) <= HOLD_TOLERANCE:
+                    return code, vtune
+                vtune -= error * volts_per_hz
+                if not low <= vtune <= high:
+                    break
 
     code, at_middle = _nearest_code(setting, f_target, run)
 
@@ -440,6 +456,28 @@ def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capac
         code = following
     raise TankError(f"no bank code holds {f_target / 1e9:.4f} GHz inside {WINDOW_LOW:.2f} to "
                     f"{WINDOW_HIGH:.2f} VDD ({'; '.join(tried)})")
+
+
+def start_point(setting, loads, table=None):
+    """(code, vtune, volts_per_hz) for hold's start at this corner, or None where the table has no such row."""
+    table = Path(table) if table is not None else START_TABLE
+    if not table.is_file():
+        return None
+    found = None
+    for number, line in enumerate(table.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = [field.strip() for field in line.split(",")]
+        if fields[0] == "corner":
+            continue
+        try:
+            corner, kind, code, vtune, kvco_mhz_v = fields
+            row = (int(code), float(vtune), 1.0 / (float(kvco_mhz_v) * 1e6))
+        except (ValueError, ZeroDivisionError):
+            raise TankError(f"{table}:{number}: cannot read {line!r}") from None
+        if corner == setting.corner and kind == loads:
+            found = row
+    return found
 
 
 def kvco(setting, code, vtunes, temp=None, loads="lumped", name="tank_kvco"):

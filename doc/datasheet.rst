@@ -468,6 +468,81 @@ The pulse check is stricter than 1 ns at typical and fast, and lock windows
 that overlap the 2 us after a drift step are judged on the counts alone,
 because a bank step widens the PFD pulses to about 0.4 ns.
 
+The pulse check's threshold is the delay line's rising delay. On the routed
+block of the flow bench, that delay less the falling delay from the port to
+the check's D pin is about 0.62 ns at slow and 0.27 ns at fast, against 0.80
+and 0.36 ns from the kit's tables, so the logic bench runs its pulse-check
+cases at all four values.
+
+Control logic layout
+--------------------
+
+pll_ctrl is placed and routed on ihp-sg13g2 by the stock OpenROAD flow
+(``flow/``, ``make flow``). The flow bench (``benches/flow.py``) runs it from
+the RTL and then times the routed block once for each Liberty corner, with
+that corner loaded alone, the flow's extracted parasitics (6_final.spef, one
+set of rules for both corners) and a 5% derate on cells and nets.
+
+=============== ============================ ======= ==========================================
+Clock           Defined at                   Period  Relation
+=============== ============================ ======= ==========================================
+ref_clk         port ref_clk                 6.4 ns  reference
+logic_clk       logic_clk_root/X             12.8 ns ref_clk divided by 2, clocks the logic
+logic_clk_port  port logic_clk               12.8 ns ref_clk divided by 2, times the register port
+div_clk         port div_clk                 6.4 ns  asynchronous
+up_check        end of the up delay line     6.4 ns  asynchronous
+dn_check        end of the dn delay line     6.4 ns  asynchronous
+=============== ============================ ======= ==========================================
+
+============================================= ================================================
+Ports or paths                                Constraint
+============================================= ================================================
+reg_addr, reg_wdata, reg_we                   input delay 5.12 ns max, 0 min, on logic_clk_port
+reg_rdata                                     output delay 5.12 ns max, 0 min, on logic_clk_port
+bank, cp_trim, bias_en, vco_en, cp_en,        output delay 6.4 ns max, 0 min, on logic_clk
+preset, locked, search_fail, ref_lost
+rst_n, comp_hi, comp_lo, up, dn               max delay 6.4 ns, no hold check
+logic_clk to and from div_clk, up_check,      max delay 6.4 ns without clock latency,
+dn_check                                      no hold check
+every clock                                   uncertainty 0.2 ns setup, 0.05 ns hold
+============================================= ================================================
+
+================================== ======== ======== ========
+Result (flow bench, development)   slow     fast     worst
+================================== ======== ======== ========
+setup slack (ns)                   1.526    4.965    1.526
+hold slack (ns)                    0.310    0.101    0.101
+register port setup slack (ns)     1.526    4.995    1.526
+register port hold slack (ns)      1.294    0.536    0.536
+================================== ======== ======== ========
+
+The routed block has 0 route violations, 1450 standard cells and 21894 um2
+of cell area on a die of 256.66 um square, at 45% utilisation. The flow
+bench took 357 CPU seconds on one core.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/cases/faults/`` that sign-off
+applies to a copy of the project, rebuilds and reruns at every corner of the
+row named; the fault counts as caught only when that row, met by the
+product, fails. The product carries no switch for any of them.
+
+================================= ================================== ================ =============================
+Fault                             Slip                               Row that fails   Development run, faulty copy
+================================= ================================== ================ =============================
+drift_direction                   the drift tracker steps the bank   logic_failures   24 failed checks (logic bench)
+                                  up on comp_hi and down on comp_lo
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.515 MHz at tt (model bench)
+                                  the same 16 kohm, so Icp R1 no
+                                  longer tracks
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      25.45, 33.81 and 22.78 ps at
+                                  set nodes, so the reset loses its                   tt, slow and fast (settle
+                                  delay and a dead zone opens                         bench)
+wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.77 deg at tt (core bench)
+                                  wide under its n bus
+================================= ================================== ================ =============================
+
 CPU time
 --------
 

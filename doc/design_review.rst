@@ -96,7 +96,10 @@ First review
      - medium
      - The lock run is at most 0.8 us from a settled oscillator with its own
        ``minutes``. Sweeps run inside one ngspice process.
-     - The CPU time of each bench is recorded in the datasheet.
+     - The CPU time of each bench and the wall time of the whole CI run are
+       recorded in the datasheet. The planted faults rerun the logic bench,
+       the settling run and the model bench, the three shortest benches that
+       show them.
    * - R9
      - Trapezoidal integration reads an LC oscillator 0.13% low at 50 steps a
        cycle.
@@ -174,8 +177,10 @@ Second review
      - medium
      - The logic clock is an output port (``logic_clk``) and the register
        port is timed against it.
-     - Logic bench case ``registers`` (writes and reads on logic_clk). The
-       port's timing waits for the logic's flow as ``review_register_clock``.
+     - Logic bench case ``registers`` (writes and reads on logic_clk), and
+       the flow bench, which times the register port against the clock at
+       the logic_clk port on the routed block at the slow and fast corners
+       (``register_setup_slack_ns``, ``register_hold_slack_ns``).
 
 Review of the first transistor loop
 -----------------------------------
@@ -216,10 +221,12 @@ Review of the first transistor loop
        a wider band (bank plates and varactor) and a coil of 1.214 nH. Once
        drawn, the core carried about 230 fF of differential wiring load on
        each tank node, and the coil was re-centred to 1.0594 nH on the
-       extracted core, which leaves 0.58% at the low end at slow and 0.59% at
-       the high end at fast, short of the 1% asked for
-       (``qvco_range_margin``). The pump current went from 200 to 220 uA to
-       hold the bandwidth with the extracted core's lower Kvco.
+       extracted core, which left 0.58% at the low end at slow and 0.59% at
+       the high end at fast. The bank's plates were then lengthened by 12%
+       with the coil at 1.0448 nH, which gives 1% at both ends, where a 22%
+       longer bank had cut bandwidth_low at fast to 2.87 MHz. The pump
+       current went from 200 to 220 uA to hold the bandwidth with the
+       extracted core's lower Kvco.
      - qvco bench at tt, slow and fast on the extracted core (rows
        range_low, range_high); model bench (bandwidth_low,
        bandwidth_high).

@@ -301,11 +301,11 @@ set BANK_LINES {b3p -55.0 b2p -49.0 b1p -43.0 b0p -37.0 b0n -31.0 b1n -25.0 b2n 
 set VAR_LINES {ga_p -52.0 gb_p -46.0 gb_n -16.0 ga_n -10.0}
 set LINES [dict merge $BANK_LINES $VAR_LINES]
 
-# bank switches: bit k has 2^(k+1) fingers of 3.5 um between its p and n lower plates
+# bank switches: bit k has 2^(k+1) fingers of 3.92 um between its p and n lower plates
 set y [expr {$M5_N + 0.75 + 0.9}]
 tap_row $y
 set y [expr {$y + 0.6}]
-set W_BANK 3.5
+set W_BANK 3.92
 set dy [expr {$y + 2.0}]
 set bank_gates [gate_rows $dy {g}]
 set bank_nets {b3p b3n b2p b2n b1p b1n b0p b0n}
@@ -396,7 +396,7 @@ set cap_rows {
 }
 foreach {net line} $BANK_LINES {
     set bit [string index $net 1]
-    set length [dict get {0 3.84 1 7.42 2 14.58 3 28.88} $bit]
+    set length [dict get {0 4.75 1 8.31 2 16.33 3 32.35} $bit]
     dict lappend cap_rows C $net cap_bit$bit [expr {$line - 1.875}] $length
 }
 set y [expr {$res_top + 1.0}]

@@ -222,8 +222,8 @@ def comparators(setting, temp=None):
     return Thresholds(*found), seconds
 
 
-def measure(setting, code, vtune, temp=None):
+def measure(setting, code, vtune, temp=None, loads="lumped"):
     pump, lpf, _ = pump_and_filter(setting, [vtune], temp)
-    kvco = tank.kvco(setting, code, [vtune], temp=temp, name="model_measure")[0]
+    kvco = tank.kvco(setting, code, [vtune], temp=temp, loads=loads, name="model_measure")[0]
     cvar = tank.vtune_capacitance(setting, code, [vtune], temp=temp, name="model_measure_cvtune")[0]
     return Loop(kvco, float(pump.icp[0]), lpf.r1, lpf.c1, lpf.c2 + cvar)

@@ -169,3 +169,162 @@ def test_deck_holds_the_pfd_idle_until_the_first_edge(tmp_path):
     assert "vpreset preset 0 {0*vdd}" in text
     assert f"vvco_en vco_en 0 pwl(0 0 {args.hold:.6e}" in text
     assert "xload_i vdd_load vss i_p i_n serin_load" in text
+
+
+def divide_by_2(time, frequency, phase=0.0):
+    wave = 0.2 * np.sin(2 * np.pi * frequency * (time - phase))
+    return {"xpll.d2_ip": 0.9 + wave, "xpll.d2_in": 0.9 - wave}
+
+
+def test_divide_by_2_edges():
+    time = np.arange(40e-9, 62e-9, 2e-12)
+    near, period = lockrun.divide_by_2_edges(time, divide_by_2(time, 2.5e9, 30e-12), 61.3e-9)
+    assert near == pytest.approx(61.23e-9, abs=0.01e-12)
+    assert period == pytest.approx(400e-12, abs=0.001e-12)
+
+
+def test_divide_by_2_edges_fail_without_a_clock():
+    time = np.arange(40e-9, 62e-9, 2e-12)
+    waves = divide_by_2(time, 2.5e9)
+    waves["xpll.d2_ip"] = waves["xpll.d2_in"] + 0.1
+    with pytest.raises(LockBenchError, match="divide-by-2"):
+        lockrun.divide_by_2_edges(time, waves, 61.3e-9)
+
+
+def step_wave(time, edges, rise=20e-12):
+    # a logic level that toggles at each edge, starting low
+    level = np.zeros_like(time)
+    for edge in edges:
+        level = np.abs(level - np.clip((time - edge) / rise + 0.5, 0, 1) * (time >= edge - rise))
+    return VDD * level
+
+
+def divider_chain(time, frequency, stage=80e-12, output=100e-12):
+    # each stage toggles a fixed delay after the rising edges of the one before
+    waves = divide_by_2(time, frequency)
+    edges = np.arange(np.ceil(time[0] * frequency), time[-1] * frequency) / frequency
+    for index in range(1, 5):
+        toggles = edges + stage
+        waves[f"xpll.xdiv16.q{index}"] = step_wave(time, toggles)
+        edges = toggles[::2]
+    rising = toggles[1::2] + output
+    waves["div_clk"] = step_wave(time, np.sort(np.concatenate([rising, rising + 3.2e-9])))
+    return waves, rising
+
+
+def free_start(args, frequency=2.5e9):
+    time = np.arange(40e-9, 70e-9, 0.5e-12)
+    waves, div_edges = divider_chain(time, frequency)
+    first_div = div_edges[div_edges > args.hold + 3e-9][0]
+    start = lockrun.Start(first_div, 260.2e-12, 5e9, 0.6, 100.0)
+    return lockrun.align(args, start, time, waves, VDD / 2)
+
+
+def test_trigger_steps_back_through_the_stages():
+    time = np.arange(40e-9, 70e-9, 0.5e-12)
+    waves, div_edges = divider_chain(time, 2.5e9)
+    first_div = div_edges[div_edges > 65e-9][0]
+    found = lockrun.trigger(time, waves, first_div, VDD / 2)
+    assert first_div - found == pytest.approx(4 * 80e-12 + 100e-12, abs=0.05e-12)
+    assert found * 2.5e9 == pytest.approx(round(found * 2.5e9), abs=1e-4)
+    del waves["xpll.xdiv16.q3"]
+    with pytest.raises(KeyError):
+        lockrun.trigger(time, waves, first_div, VDD / 2)
+
+
+def test_align_stops_ahead_of_the_release_and_the_fall():
+    args = options(["--code", "9", "--vtune", "0.6", "--error-ps", "110"])
+    start = free_start(args)
+    fall = start.first_div - 110e-12 - start.ref_delay - lockrun.REF_PERIOD / 2 - lockrun.REF_EDGE / 2
+    assert start.stop < fall - lockrun.ALIGN_NEAR
+    assert start.stop < args.hold - 0.4e-9
+    assert start.release == args.hold
+    time = np.arange(40e-9, 70e-9, 2e-12)
+    with pytest.raises(LockBenchError, match="too soon"):
+        lockrun.align(args, lockrun.Start(args.hold + 1.0e-9, 260e-12, 5e9, 0.6, 0.0), time,
+                      divide_by_2(time, 2.5e9), VDD / 2)
+
+
+def test_prediction_follows_the_phase_and_the_period():
+    args = options(["--code", "9", "--vtune", "0.6", "--error-ps", "110"])
+    start = free_start(args)
+    time = np.arange(40e-9, 70e-9, 2e-12)
+
+    # a later divide-by-2 phase moves the first edge later by as much, and an earlier one earlier
+    for phase in (10e-12, -10e-12):
+        moved = lockrun.predicted_first_div(start, time, divide_by_2(time, 2.5e9, phase))
+        assert moved - start.first_div == pytest.approx(phase, abs=0.01e-12)
+
+    # a slower oscillator stretches the divide-by-2 periods up to the trigger, but not the divider's own delay
+    slower = 2.5e9 * (1 - 1e-3)
+    predicted = lockrun.predicted_first_div(start, time, divide_by_2(time, slower))
+    near = lockrun.measure.crossings(time, divide_by_2(time, slower)["xpll.d2_ip"] - 0.9, 0.0, "rise",
+                                     start=start.stop - lockrun.ALIGN_NEAR)[0]
+    periods = round((start.d2_trigger - start.d2_near) * 2.5e9)
+    assert predicted == pytest.approx(near + periods / slower + 420e-12, abs=0.01e-12)
+
+
+def placement_deck(tmp_path, args, start, frequency, phase):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text(".subckt refbuf vdd vss ref_in ref_clk en\n.ends\n")
+    setting = lockrun.spice.Setting(tmp_path, header, netlist, "tt", VDD, 27.0, "schematic", {})
+    plan = {"top": lockrun.ROOT / args.top, "code": 9, "vtune": 0.6}
+    ref_first = start.first_div - args.error_ps * 1e-12 - start.ref_delay
+    text = lockrun.deck(args, setting, plan, "placed", ref_first, 80e-9, lockrun.placement(args, setting, start))
+
+    # the bench's own reference, enable and control lines around a divide-by-2 stand-in
+    sources = [line for line in text.splitlines() if line.split(" ")[0] in ("vref_mean", "vref", "rref", "cref",
+                                                                              "vvco_en")]
+    control = text[text.index(".control"):]
+    shift = -90 - 360 * frequency * phase
+    return "\n".join(["* placement", ".subckt stand_in", f"vp d2_ip 0 sin(0.9 0.2 {frequency:.12g} 0 0 {shift:.9g})",
+                      f"vn d2_in 0 sin(0.9 -0.2 {frequency:.12g} 0 0 {shift:.9g})", ".ends", "xpll stand_in",
+                      f".param vdd={VDD}",
+                      "vground vss 0 0", *sources, ".options method=trap", ".tran 2e-12 80e-9 0 2e-12",
+                      control.replace("save v(ref_clk) v(div_clk) v(vtune) i(vsupply)", "save")
+                      .replace("write placed.raw v(ref_clk) v(div_clk) v(vtune) i(vsupply)", "write placed.raw")])
+
+
+def test_placement_in_ngspice(tmp_path):
+    args = options(["--code", "9", "--vtune", "0.6", "--error-ps", "110"])
+    start = free_start(args)
+    slower = 2.5e9 * (1 - 660e-6)
+    run = SimpleNamespace(workdir=tmp_path, environment=dict(lockrun.spice.os.environ))
+    lockrun.spice._ngspice(run, placement_deck(tmp_path, args, start, slower, 40e-12), "placed")
+    data = lockrun.read(tmp_path / "placed.raw")
+    time = lockrun.vector(data, "time", "placed").real
+    waves = {node: lockrun.vector(data, node, "placed").real for node in ("xpll.d2_ip", "xpll.d2_in")}
+    first_div = lockrun.predicted_first_div(start, time, waves)
+
+    # the enable and the reference's edge land where the prediction puts them, to a small fraction of a ps
+    enable = lockrun.vector(data, "vco_en", "placed").real
+    near = lockrun.divide_by_2_edges(time, waves, start.stop)[0]
+    release = near + (start.release - start.d2_near) * 2.5e9 / slower
+    assert lockrun.measure.crossings(time, enable, VDD / 2, "rise")[0] == pytest.approx(
+        release + lockrun.REF_EDGE / 2, abs=0.01e-12)
+    source = lockrun.vector(data, "ref_source", "placed").real
+    edge = first_div - 110e-12 - start.ref_delay
+    assert lockrun.measure.crossings(time, source, VDD / 2, "rise")[0] == pytest.approx(edge, abs=0.01e-12)
+    mean = lockrun.vector(data, "ref_base", "placed").real
+    assert lockrun.measure.crossings(time, mean, VDD / 4, "fall")[0] == pytest.approx(
+        edge - lockrun.REF_PERIOD / 2, abs=0.01e-12)
+
+
+def test_placement_stops_without_a_divide_by_2_clock(tmp_path):
+    args = options(["--code", "9", "--vtune", "0.6", "--error-ps", "110"])
+    start = free_start(args)
+    run = SimpleNamespace(workdir=tmp_path, environment=dict(lockrun.spice.os.environ))
+    text = placement_deck(tmp_path, args, start, 2.5e9, 0.0).replace("sin(0.9 0.2", "sin(0.9 0")
+    with pytest.raises(lockrun.SpiceError, match="ngspice run placed failed"):
+        lockrun.spice._ngspice(run, text.replace("sin(0.9 -0.2", "sin(0.9 0"), "placed")
+    assert "the divide-by-2 output was not found" in (tmp_path / "placed.log").read_text()
+    assert not (tmp_path / "placed.raw").exists()
+
+
+def test_mean_vtune_removes_the_ripple():
+    time = np.arange(60e-9, 66e-9, 2e-12)
+    vtune = 0.6 + 0.013 * np.sin(2 * np.pi * 10e9 * time + 0.3) + np.where(time > 65e-9, 0.03, 0.0)
+    assert lockrun.mean_vtune(time, vtune, 65e-9) == pytest.approx(0.6, abs=0.3e-3)
+    with pytest.raises(LockBenchError, match="samples"):
+        lockrun.mean_vtune(time[::50], vtune[::50], 65e-9)

@@ -207,3 +207,45 @@ def test_one_lumped_point(setting):
     assert 4.5e9 < point.f_hz < 5.5e9
     assert 0.2 < point.amplitude_v < 0.9
     assert 80.0 < point.iq_deg < 100.0
+
+
+def test_hold_from_a_start_point_runs_only_the_refine(setting, monkeypatch):
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, bend=-150e6, offset=6.6e6))
+    code, vtune = tank.hold(setting, 5.0e9, start=(7, 0.6, 1 / 180e6))
+    assert code == 7
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+    assert calls and all(loads == "real" and len(pairs) == 1 for loads, pairs in calls)
+    assert len(calls) <= 3
+
+
+def test_hold_from_a_start_point_that_misses_searches_the_bank(setting, monkeypatch):
+    # code 2 cannot reach 5 GHz inside the window, so the whole search runs and finds code 7
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, bend=-150e6, offset=6.6e6))
+    code, vtune = tank.hold(setting, 5.0e9, start=(2, 0.6, 1 / 180e6))
+    assert code == 7
+    assert ("lumped", [(4, 0.6), (11, 0.6)]) in calls
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+
+
+def test_start_point_reads_the_row_of_the_corner(setting, tmp_path):
+    table = tmp_path / "start.csv"
+    table.write_text("# generated\ncorner,loads,code,vtune_v,kvco_mhz_per_v\n"
+                     "slow,real,11,0.5500,140.0\ntt,lumped,8,0.5744,160.0\ntt,real,9,0.6169,200.0\n")
+    code, vtune, volts_per_hz = tank.start_point(setting, "real", table)
+    assert (code, vtune) == (9, 0.6169)
+    assert volts_per_hz == pytest.approx(1 / 200e6)
+    assert tank.start_point(setting, "lumped", table)[:2] == (8, 0.5744)
+    assert tank.start_point(setting, "fixed", table) is None
+    assert tank.start_point(setting, "real", tmp_path / "missing.csv") is None
+
+
+def test_start_point_refuses_a_garbled_row(setting, tmp_path):
+    table = tmp_path / "start.csv"
+    table.write_text("corner,loads,code,vtune_v,kvco_mhz_per_v\ntt,real,9,0.6169\n")
+    with pytest.raises(TankError, match="cannot read"):
+        tank.start_point(setting, "real", table)
+    table.write_text("corner,loads,code,vtune_v,kvco_mhz_per_v\ntt,real,9,0.6169,0\n")
+    with pytest.raises(TankError, match="cannot read"):
+        tank.start_point(setting, "real", table)

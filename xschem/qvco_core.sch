@@ -215,20 +215,20 @@ C {lab_pin.sym} 2180 0 0 0 {name=l98 lab=b3}
 C {lab_pin.sym} 2220 30 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 2220 0 0 0 {name=l100 lab=vss}
 T {inverter pull-down, static load only} 2270 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C5 model=cap_cmim w=3.75e-6 l=3.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C5 model=cap_cmim w=3.75e-6 l=4.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l101 lab=i_p}
 C {lab_pin.sym} 0 330 0 0 {name=l102 lab=bi0_p}
-T {bit 0: 3.75u x 3.84u, 22 fF, LSB near 1.2% of the tank} 50 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C6 model=cap_cmim w=3.75e-6 l=3.84e-6 m=1 spiceprefix=X}
+T {bit 0: 3.75u x 4.75u, 27 fF, half of bit 1 in step on the extracted core} 50 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C6 model=cap_cmim w=3.75e-6 l=4.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l103 lab=i_n}
 C {lab_pin.sym} 0 630 0 0 {name=l104 lab=bi0_n}
-T {bit 0: 22 fF} 50 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M22 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0: 27 fF} 50 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=M22 l=0.13u w=7.84u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l105 lab=bi0_p}
 C {lab_pin.sym} -20 450 0 0 {name=l106 lab=b0}
 C {lab_pin.sym} 20 480 0 0 {name=l107 lab=bi0_n}
 C {lab_pin.sym} 20 450 0 0 {name=l108 lab=vss}
-T {7u gives a bit Q near 30 by hand} 70 430 0 0 0.2 0.2 {}
+T {7.84u gives a bit Q near 30 by hand} 70 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 300 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 270 0 0 {name=l109 lab=bi0_p}
 C {lab_pin.sym} 250 330 0 0 {name=l110 lab=b0_b}
@@ -237,20 +237,20 @@ C {sg13g2_pr/rppd.sym} 250 600 0 0 {name=R6 w=0.5e-6 l=38e-6 model=rppd body=vss
 C {lab_pin.sym} 250 570 0 0 {name=l111 lab=bi0_n}
 C {lab_pin.sym} 250 630 0 0 {name=l112 lab=b0_b}
 T {20k bias} 300 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C7 model=cap_cmim w=3.75e-6 l=7.42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=C7 model=cap_cmim w=3.75e-6 l=8.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 270 0 0 {name=l113 lab=i_p}
 C {lab_pin.sym} 400 330 0 0 {name=l114 lab=bi1_p}
-T {bit 1: plate 7.42u, trimmed for a binary step against bit 0} 450 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C8 model=cap_cmim w=3.75e-6 l=7.42e-6 m=1 spiceprefix=X}
+T {bit 1: plate 8.31u, 12% over the first sizing for range margin on the extracted core} 450 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=C8 model=cap_cmim w=3.75e-6 l=8.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=l115 lab=i_n}
 C {lab_pin.sym} 400 630 0 0 {name=l116 lab=bi1_n}
-T {bit 1: plate 7.42u} 450 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M23 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1: plate 8.31u} 450 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 450 0 0 {name=M23 l=0.13u w=15.68u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 0 {name=l117 lab=bi1_p}
 C {lab_pin.sym} 380 450 0 0 {name=l118 lab=b1}
 C {lab_pin.sym} 420 480 0 0 {name=l119 lab=bi1_n}
 C {lab_pin.sym} 420 450 0 0 {name=l120 lab=vss}
-T {14u gives a bit Q near 30 by hand} 470 430 0 0 0.2 0.2 {}
+T {15.68u gives a bit Q near 30 by hand} 470 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 650 300 0 0 {name=R7 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 270 0 0 {name=l121 lab=bi1_p}
 C {lab_pin.sym} 650 330 0 0 {name=l122 lab=b1_b}
@@ -259,20 +259,20 @@ C {sg13g2_pr/rppd.sym} 650 600 0 0 {name=R8 w=0.5e-6 l=38e-6 model=rppd body=vss
 C {lab_pin.sym} 650 570 0 0 {name=l123 lab=bi1_n}
 C {lab_pin.sym} 650 630 0 0 {name=l124 lab=b1_b}
 T {20k bias} 700 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C9 model=cap_cmim w=3.75e-6 l=14.58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 300 0 0 {name=C9 model=cap_cmim w=3.75e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 270 0 0 {name=l125 lab=i_p}
 C {lab_pin.sym} 800 330 0 0 {name=l126 lab=bi2_p}
-T {bit 2: plate 14.58u, trimmed for a binary step against bit 0} 850 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C10 model=cap_cmim w=3.75e-6 l=14.58e-6 m=1 spiceprefix=X}
+T {bit 2: plate 16.33u, as bit 1} 850 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=C10 model=cap_cmim w=3.75e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l127 lab=i_n}
 C {lab_pin.sym} 800 630 0 0 {name=l128 lab=bi2_n}
-T {bit 2: plate 14.58u} 850 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M24 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2: plate 16.33u} 850 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M24 l=0.13u w=31.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 420 0 0 {name=l129 lab=bi2_p}
 C {lab_pin.sym} 780 450 0 0 {name=l130 lab=b2}
 C {lab_pin.sym} 820 480 0 0 {name=l131 lab=bi2_n}
 C {lab_pin.sym} 820 450 0 0 {name=l132 lab=vss}
-T {28u gives a bit Q near 30 by hand} 870 430 0 0 0.2 0.2 {}
+T {31.36u gives a bit Q near 30 by hand} 870 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1050 300 0 0 {name=R9 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 270 0 0 {name=l133 lab=bi2_p}
 C {lab_pin.sym} 1050 330 0 0 {name=l134 lab=b2_b}
@@ -281,20 +281,20 @@ C {sg13g2_pr/rppd.sym} 1050 600 0 0 {name=R10 w=0.5e-6 l=38e-6 model=rppd body=v
 C {lab_pin.sym} 1050 570 0 0 {name=l135 lab=bi2_n}
 C {lab_pin.sym} 1050 630 0 0 {name=l136 lab=b2_b}
 T {20k bias} 1100 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C11 model=cap_cmim w=3.75e-6 l=28.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 300 0 0 {name=C11 model=cap_cmim w=3.75e-6 l=32.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 270 0 0 {name=l137 lab=i_p}
 C {lab_pin.sym} 1200 330 0 0 {name=l138 lab=bi3_p}
-T {bit 3: plate 28.88u, trimmed for a binary step against bit 0} 1250 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C12 model=cap_cmim w=3.75e-6 l=28.88e-6 m=1 spiceprefix=X}
+T {bit 3: plate 32.35u, as bit 1} 1250 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=C12 model=cap_cmim w=3.75e-6 l=32.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 0 {name=l139 lab=i_n}
 C {lab_pin.sym} 1200 630 0 0 {name=l140 lab=bi3_n}
-T {bit 3: plate 28.88u} 1250 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M25 l=0.13u w=56u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3: plate 32.35u} 1250 590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 450 0 0 {name=M25 l=0.13u w=62.72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 420 0 0 {name=l141 lab=bi3_p}
 C {lab_pin.sym} 1180 450 0 0 {name=l142 lab=b3}
 C {lab_pin.sym} 1220 480 0 0 {name=l143 lab=bi3_n}
 C {lab_pin.sym} 1220 450 0 0 {name=l144 lab=vss}
-T {56u gives a bit Q near 30 by hand} 1270 430 0 0 0.2 0.2 {}
+T {62.72u gives a bit Q near 30 by hand} 1270 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 300 0 0 {name=R11 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 270 0 0 {name=l145 lab=bi3_p}
 C {lab_pin.sym} 1450 330 0 0 {name=l146 lab=b3_b}
@@ -303,20 +303,20 @@ C {sg13g2_pr/rppd.sym} 1450 600 0 0 {name=R12 w=0.5e-6 l=38e-6 model=rppd body=v
 C {lab_pin.sym} 1450 570 0 0 {name=l147 lab=bi3_n}
 C {lab_pin.sym} 1450 630 0 0 {name=l148 lab=b3_b}
 T {20k bias} 1500 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C13 model=cap_cmim w=3.75e-6 l=3.84e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=C13 model=cap_cmim w=3.75e-6 l=4.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l149 lab=q_p}
 C {lab_pin.sym} 0 830 0 0 {name=l150 lab=bq0_p}
-T {bit 0: 3.75u x 3.84u, 22 fF, LSB near 1.2% of the tank} 50 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C14 model=cap_cmim w=3.75e-6 l=3.84e-6 m=1 spiceprefix=X}
+T {bit 0: 3.75u x 4.75u, 27 fF, half of bit 1 in step on the extracted core} 50 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1100 0 0 {name=C14 model=cap_cmim w=3.75e-6 l=4.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 0 {name=l151 lab=q_n}
 C {lab_pin.sym} 0 1130 0 0 {name=l152 lab=bq0_n}
-T {bit 0: 22 fF} 50 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=M26 l=0.13u w=7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 0: 27 fF} 50 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=M26 l=0.13u w=7.84u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l153 lab=bq0_p}
 C {lab_pin.sym} -20 950 0 0 {name=l154 lab=b0}
 C {lab_pin.sym} 20 980 0 0 {name=l155 lab=bq0_n}
 C {lab_pin.sym} 20 950 0 0 {name=l156 lab=vss}
-T {7u gives a bit Q near 30 by hand} 70 930 0 0 0.2 0.2 {}
+T {7.84u gives a bit Q near 30 by hand} 70 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 250 800 0 0 {name=R13 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 770 0 0 {name=l157 lab=bq0_p}
 C {lab_pin.sym} 250 830 0 0 {name=l158 lab=b0_b}
@@ -325,20 +325,20 @@ C {sg13g2_pr/rppd.sym} 250 1100 0 0 {name=R14 w=0.5e-6 l=38e-6 model=rppd body=v
 C {lab_pin.sym} 250 1070 0 0 {name=l159 lab=bq0_n}
 C {lab_pin.sym} 250 1130 0 0 {name=l160 lab=b0_b}
 T {20k bias} 300 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C15 model=cap_cmim w=3.75e-6 l=7.42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 800 0 0 {name=C15 model=cap_cmim w=3.75e-6 l=8.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 770 0 0 {name=l161 lab=q_p}
 C {lab_pin.sym} 400 830 0 0 {name=l162 lab=bq1_p}
-T {bit 1: plate 7.42u, trimmed for a binary step against bit 0} 450 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1100 0 0 {name=C16 model=cap_cmim w=3.75e-6 l=7.42e-6 m=1 spiceprefix=X}
+T {bit 1: plate 8.31u, 12% over the first sizing for range margin on the extracted core} 450 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1100 0 0 {name=C16 model=cap_cmim w=3.75e-6 l=8.31e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 1070 0 0 {name=l163 lab=q_n}
 C {lab_pin.sym} 400 1130 0 0 {name=l164 lab=bq1_n}
-T {bit 1: plate 7.42u} 450 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 950 0 0 {name=M27 l=0.13u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 1: plate 8.31u} 450 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 950 0 0 {name=M27 l=0.13u w=15.68u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 920 0 0 {name=l165 lab=bq1_p}
 C {lab_pin.sym} 380 950 0 0 {name=l166 lab=b1}
 C {lab_pin.sym} 420 980 0 0 {name=l167 lab=bq1_n}
 C {lab_pin.sym} 420 950 0 0 {name=l168 lab=vss}
-T {14u gives a bit Q near 30 by hand} 470 930 0 0 0.2 0.2 {}
+T {15.68u gives a bit Q near 30 by hand} 470 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 650 800 0 0 {name=R15 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 770 0 0 {name=l169 lab=bq1_p}
 C {lab_pin.sym} 650 830 0 0 {name=l170 lab=b1_b}
@@ -347,20 +347,20 @@ C {sg13g2_pr/rppd.sym} 650 1100 0 0 {name=R16 w=0.5e-6 l=38e-6 model=rppd body=v
 C {lab_pin.sym} 650 1070 0 0 {name=l171 lab=bq1_n}
 C {lab_pin.sym} 650 1130 0 0 {name=l172 lab=b1_b}
 T {20k bias} 700 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C17 model=cap_cmim w=3.75e-6 l=14.58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 800 0 0 {name=C17 model=cap_cmim w=3.75e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 770 0 0 {name=l173 lab=q_p}
 C {lab_pin.sym} 800 830 0 0 {name=l174 lab=bq2_p}
-T {bit 2: plate 14.58u, trimmed for a binary step against bit 0} 850 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=C18 model=cap_cmim w=3.75e-6 l=14.58e-6 m=1 spiceprefix=X}
+T {bit 2: plate 16.33u, as bit 1} 850 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1100 0 0 {name=C18 model=cap_cmim w=3.75e-6 l=16.33e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 1070 0 0 {name=l175 lab=q_n}
 C {lab_pin.sym} 800 1130 0 0 {name=l176 lab=bq2_n}
-T {bit 2: plate 14.58u} 850 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=M28 l=0.13u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 2: plate 16.33u} 850 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=M28 l=0.13u w=31.36u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 920 0 0 {name=l177 lab=bq2_p}
 C {lab_pin.sym} 780 950 0 0 {name=l178 lab=b2}
 C {lab_pin.sym} 820 980 0 0 {name=l179 lab=bq2_n}
 C {lab_pin.sym} 820 950 0 0 {name=l180 lab=vss}
-T {28u gives a bit Q near 30 by hand} 870 930 0 0 0.2 0.2 {}
+T {31.36u gives a bit Q near 30 by hand} 870 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1050 800 0 0 {name=R17 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 770 0 0 {name=l181 lab=bq2_p}
 C {lab_pin.sym} 1050 830 0 0 {name=l182 lab=b2_b}
@@ -369,20 +369,20 @@ C {sg13g2_pr/rppd.sym} 1050 1100 0 0 {name=R18 w=0.5e-6 l=38e-6 model=rppd body=
 C {lab_pin.sym} 1050 1070 0 0 {name=l183 lab=bq2_n}
 C {lab_pin.sym} 1050 1130 0 0 {name=l184 lab=b2_b}
 T {20k bias} 1100 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C19 model=cap_cmim w=3.75e-6 l=28.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=C19 model=cap_cmim w=3.75e-6 l=32.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 770 0 0 {name=l185 lab=q_p}
 C {lab_pin.sym} 1200 830 0 0 {name=l186 lab=bq3_p}
-T {bit 3: plate 28.88u, trimmed for a binary step against bit 0} 1250 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1100 0 0 {name=C20 model=cap_cmim w=3.75e-6 l=28.88e-6 m=1 spiceprefix=X}
+T {bit 3: plate 32.35u, as bit 1} 1250 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1100 0 0 {name=C20 model=cap_cmim w=3.75e-6 l=32.35e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1070 0 0 {name=l187 lab=q_n}
 C {lab_pin.sym} 1200 1130 0 0 {name=l188 lab=bq3_n}
-T {bit 3: plate 28.88u} 1250 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 950 0 0 {name=M29 l=0.13u w=56u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bit 3: plate 32.35u} 1250 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 950 0 0 {name=M29 l=0.13u w=62.72u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 920 0 0 {name=l189 lab=bq3_p}
 C {lab_pin.sym} 1180 950 0 0 {name=l190 lab=b3}
 C {lab_pin.sym} 1220 980 0 0 {name=l191 lab=bq3_n}
 C {lab_pin.sym} 1220 950 0 0 {name=l192 lab=vss}
-T {56u gives a bit Q near 30 by hand} 1270 930 0 0 0.2 0.2 {}
+T {62.72u gives a bit Q near 30 by hand} 1270 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 800 0 0 {name=R19 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 770 0 0 {name=l193 lab=bq3_p}
 C {lab_pin.sym} 1450 830 0 0 {name=l194 lab=b3_b}

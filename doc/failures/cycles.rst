@@ -42,3 +42,29 @@ cycles after the release at fast and 19 at slow, and the next period at fast hel
 rst_b rose through the last 150 ps of a high phase of the divide-by-2 output, so q1 was left at 0.5 V for
 one low phase and fell fully only on the next clock. The first edge was therefore one divide-by-2 cycle
 late, which the pre-run absorbs. The divider schematic now carries the change (M47 to M51).
+
+Three runs from t = 0
+---------------------
+
+The testbench ran the whole top three times from t = 0 (free run, pre-run and the ten-cycle run), each
+through the 62 ns hold. In the CI run that took 1265 CPU seconds at tt, 339 of them in the pre-run. The
+free run now also gives the first div_clk edge and the reference buffer's delay, and the ten-cycle run
+stops ahead of its release, aligns the release and places the reference from those figures, and resumes
+(the placement is described in the lock bench notes). At every corner on the extracted core the errors,
+the counts, correction_pct and power_mw are those of the CI run, and the first div_clk edge came within
+0.03 ps of its placement. At slow the free run's divider left reset one divide-by-2 period later than the
+pre-run's had, and the aligned release gave the same errors.
+
+======================== ========== ========== ==========
+Figure                   tt         slow       fast
+======================== ========== ========== ==========
+correction_pct           71.7 %     69.7 %     72.1 %
+power_mw                 24.68      24.10      26.56
+Placement of div_clk     +0.002 ps  +0.021 ps  -0.016 ps
+CPU seconds, CI run      1265       1254       1271
+CPU seconds, this change 756        824        780
+======================== ========== ========== ==========
+
+The runs of this change are development runs on a shared machine (tt under ``signoff sim``, slow and fast
+by hand on the CI run's headers and netlist), so their CPU seconds carry the load of the other jobs. The transistor
+time simulated falls from 266.5 to 198.0 ns.

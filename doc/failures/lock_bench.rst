@@ -21,3 +21,85 @@ The lock run at tt from the settled start (code 9, preset 0.664 V after the free
 15 ps, 10% of the 150 ps step. The model's settling time needs that band, so no agreement was read. The
 settling top with the same pfd and cp settles toward about -14 ps. Both point to net charge from the pfd
 and cp at zero phase error, the static offset that the pump testbench measures. Not fixed here.
+
+Pre-run that repeated the oscillator's settling
+-----------------------------------------------
+
+The lock bench ran the whole top three times from t = 0: a free run that corrects the preset, a pre-run at
+the corrected preset that finds the first div_clk edge and the delay of the reference buffer, and the
+closed run. The pre-run repeated the first 65 ns of the closed run and took 352 of the 2557 CPU seconds of
+the lock bench in the CI run, and 339 of 1265 in the cycles bench at tt.
+
+The pre-run is gone. The free run now runs on past the release to its first div_clk edge and to one
+reference edge 0.75 reference periods after the release, so it gives both figures at the uncorrected
+preset. The closed run stops at least 0.5 ns ahead of its release and of the reference's fall to 0 V. There
+the control section measures the divide-by-2 output, moves the release to the free run's phase against
+that output, places the reference and resumes. The divider then counts alike in both runs, and its first
+edge follows the same divide-by-2 edge, with the divide-by-2 periods scaled by the change of oscillator
+period and the delay of the divide-by-16 stages unscaled. ngspice prints a vector into a command with six
+digits only (0.1 ps at 65 ns), and ``source`` reads a new circuit in place of the stopped one, so the new
+times reach ``alter`` as vectors built with ``let``.
+
+The transistor time simulated by the lock bench falls from 560.9 to 492.4 ns. A development run of the
+lock bench at tt (by hand on the CI run's header and netlist, with the first version of the placement
+below) took 1893 CPU seconds (free run 224, closed run 1669) against 2557 in the CI run, on a machine
+that was less loaded than the CI's eight jobs. Its errors stay within 0.32 ps of the CI run's, and its
+last one reads -13.61 ps against -13.63 ps.
+
+Placement that scaled the divider's own delay
+---------------------------------------------
+
+The first version of the placement scaled the whole time from the release to the first div_clk edge by
+the ratio of the oscillator periods of the two runs (693 ppm at tt). Only the divide-by-2 periods scale,
+and the divide-by-16 stages add about 450 ps that do not, so the first div_clk edge came 0.31 ps ahead of
+its placement and the first comparison read 109.68 ps (lock bench at tt on the CI run's extracted core).
+The free run now saves the four divide-by-16 stages and steps back from its first div_clk edge, one stage
+at a time, to the divide-by-2 edge that set it. Only the time from the aligned divide-by-2 edge to that
+edge is scaled.
+
+No settling time in 56 reference cycles
+---------------------------------------
+
+In the CI run the lock bench at tt (110 ps step, 56 cycles) ended at -13.6 ps, outside the 11 ps band, so
+no agreement with the model was read. The model's own step response at the run's parameters is still
+-11.9 ps at cycle 56 and enters the band at cycle 59.3. A run of 90 cycles on the CI run's extracted core
+enters the band at cycle 77.2 (494.3 ns) and ends at -9.9 ps.
+
+The comparison showed three faults, two in the way the model was fed and one in the model:
+
+- The model's Vtune was one sample taken 0.5 ns ahead of the first comparison. The varactors of the two
+  tanks put a ripple of about 30 mV peak to peak at 20 GHz (four times the oscillator frequency) on Vtune,
+  so the sample read 0.5834 V where the mean over the half period before was 0.5977 V. The bench now takes
+  that mean.
+- The model's Kvco came from two tank points with lumped loads, each taking its load capacitance at the
+  swing of the point before. The first point takes a guessed swing, so the same Vtune (0.5834 V) read
+  144.2 MHz/V in one process and 159.6 MHz/V in another. The whole top gives 162.8 MHz/V between its two
+  presets, a regression of the error steps on the mean Vtune of each period gives 165.1 MHz/V, and the tank
+  points with real loads give 164.0 MHz/V at 0.5977 V. The lock bench now takes the real loads.
+- The model has no static phase offset. The run's tail approaches about -5 to -8 ps with a time constant
+  of 35 to 60 reference cycles (fits over cycles 40 to 90), against -2.2 ps from the pump bench. With an
+  11 ps band the settling time is set by that offset and not by the loop's dynamics, so the model with the
+  right Kvco settles sooner than before (50.7 against 59.2 cycles) and agrees worse.
+
+The three recorded attempts on the row are in the table. Each model figure is from ``timedomain`` at the
+run's own step and cycle count.
+
+======= ============================================ ============ ========== ========= =========
+Attempt Change                                       Run          Run (ns)   Model     Agreement
+                                                                             (ns)
+======= ============================================ ============ ========== ========= =========
+1       90 cycles in place of 56, model as before    110 ps, 90   494.25     335.72    32.1 %
+        (Kvco 159.6 MHz/V at the 0.5834 V sample)    cycles
+2       model at the mean Vtune (0.5977 V) with the  same run     494.25     324.38    34.4 %
+        real-load Kvco (164.0 MHz/V)
+3       step of 200 ps (band 20 ps), model as in 2   200 ps, 72   359.32     324.37    9.7 %
+                                                     cycles
+======= ============================================ ============ ========== ========= =========
+
+The runs are lock bench runs at tt on the CI run's extracted core and header, by hand. Attempt 2 takes the
+model's Icp, R1, C1 and C2 from the same measurement at 0.5993 V. With the 200 ps step the run enters its
+band at cycle 56.1 and the model at 50.7, and agreement_pct reads the same 9.7 % from 58 cycles on. The same run
+ends with lock_error_ps at 17.87 ps over its last ten cycles (72 cycles), and the error stays above 20 ps
+over the last ten of any run shorter than 66 cycles, because the tail toward the static offset is slow.
+The configuration keeps 110 ps and 56 cycles, where the figure is set by the static phase offset, which
+the model does not have.

@@ -35,3 +35,8 @@ Offset from unequal input edges
 -------------------------------
 
 Each flip-flop switches later on a slower input edge, so the PFD turns a difference in edge rate between ref and div into phase offset. With ideal ramps of 110 ps on ref and 80 ps on div (0 to 100%, 50% points aligned, 0.43 VDD, tt), the charge a cycle into the pump moved from -0.20 fC to -2.23 fC, about 0.3 ps of offset for each picosecond of difference. Input inverters in the PFD did not help (-2.17 fC), because they have the same dependence. In the pump bench, ref_clk from the reference buffer rose in 93 ps (10 to 90%) against 81 ps on div_clk from a kit buffer like the divider's output stage. The reference buffer's last two stages were doubled in width (4u/2u and 2u/1u), which brings ref_clk to 73 ps, and the static phase offset at tt to -2.4 ps. The offset now depends on the divider's output edge staying within about 10 ps of ref_clk's.
+
+Reset from the set nodes at the present sizes
+---------------------------------------------
+
+The reset NOR fed from yu and yd, with every other device at its present size, is kept as a planted circuit fault. In pfd.sp at tt (schematic) the reset width then falls from 166 ps to 78 ps. With pulses this short the charge a cycle at +10 and -10 ps of phase error falls from 2.01 and -2.32 fC to 0.0004 and -0.04 fC (pfd.sp with its phase errors changed), which is a dead zone. Outside it the gain is higher than with the full reset, at 21.9 fC for +50 ps against 9.5 fC. At -500 ps the charge of the fourth cycle has the wrong sign (+210 fC). In the settling run (schematic, behavioural oscillator and dividers) the loop stalls at the edge of the dead zone, and lock_error_ps reads 25.45 at tt, 33.81 at slow and 22.78 at fast against the specification's 20 ps. The reset must therefore stay on up_b and dn_b.

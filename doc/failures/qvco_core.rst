@@ -173,3 +173,190 @@ was set to 1.0594 nH, which leaves 0.58% of margin at the low end at slow and
 0.59% at the high end at fast. The 1% that the review asked for is not
 reached, because the band's ratio fell from 1.108 to 1.087 at tt with the
 added fixed capacitance.
+
+Range margin, attempt 2: a larger bank
+--------------------------------------
+
+For 1% at both ends, fmax at fast must reach 5.151 GHz and fmin at slow must
+stay under 4.851 GHz, a ratio of 1.0618 between them. The drawn core gave
+5.130 and 4.872 GHz, a ratio of 1.0530, so in capacitance (1/f^2) the two
+ends had to move 1.7% further apart. At slow the bank spans 15.8% of the
+code 0 tank, and each 1% more bank capacitance adds about 0.14% to that
+ratio. About 12% more bank was needed for 1%, and about 23% for 1.35%.
+
+The extraction also left bit 0 light. At tt and 0.50 VDD the bits move 1/f^2
+by 0.324, 0.741, 1.454 and 2.901 (10^-3 per GHz^2), so bit 0 gives 16% less
+per micron of plate than the others, and the largest step fell where bit 0
+turns off and bit 1 on (code 1 to 2, 32.3 MHz at slow).
+
+The plates of bits 1 to 3 were lengthened by 22% (9.05, 17.79 and 35.23 um),
+bit 0 to 5.12 um for a binary step, and the switch fingers from 3.5 to 4.25
+um, so that each bit keeps its Q. The change was drawn in the layout script
+and the kit's PCell list (DRC and LVS clean, 35972 um2 against 34764), and
+the coil was re-centred to 1.0337 nH from a short run of the two end points.
+Figures from the qvco bench on the extracted layout (``signoff sim`` at each
+corner, in a copy of the project):
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Band (GHz)                        4.801 - 5.288 4.834 - 5.369 4.750 - 5.170
+Margin, low / high end (%)        2.06 / 3.69   1.37 / 5.28   3.15 / 1.37
+Least code overlap (%)            63.3          58.7          67.7
+Largest bank step (MHz)           31.5          35.4          26.3
+Kvco at 0.30 to 0.70 VDD (MHz/V)  155 to 168    144 to 173    146 to 163
+Holding code, Vtune (VDD)         8, 0.447      10, 0.477     5, 0.496
+CPU seconds                       285           314           310
+================================= ============= ============= =============
+
+The margins are 4.90 GHz over fmin and fmax over 5.10 GHz, less one. The
+row's 1% is met at both ends at every corner. The largest step grows to 35.4
+MHz at slow, and Kvco falls by up to 2%, because the smaller coil puts more
+capacitance in the tank at 5.000 GHz. The model bench at tt reads a
+bandwidth of 3.40 to 4.94 MHz and 60.8 degrees of phase margin, against 3.10
+to 4.97 MHz and 60.6 degrees on an unchanged copy, because the lock points
+over temperature sit further inside the window (the least Kvco at a lock
+point is 134 MHz/V against 122).
+
+Carried into the project, the change failed bandwidth_low at fast. The model
+bench (``signoff sim``, fast, 662 CPU seconds) read 2.872 MHz against the
+specification's 3 MHz, because the least Kvco at a lock point over
+temperature fell to 103.9 MHz/V (the unchanged core gives 3.30 MHz at fast).
+At slow it read 3.66 to 5.41 MHz. Raising the pump current to bring the fast
+corner back over 3 MHz would take about 10%, which leaves bandwidth_high at
+slow near 5.95 MHz against its 6 MHz. The larger bank was therefore taken
+out again, and the range margin stays at 0.58 and 0.59%.
+
+Varactor gate above its rating
+------------------------------
+
+The gates of the upper varactor sections are fed from vdd through 4.4 kohm
+and coupled to the tank, and their bulk is the substrate. A gate swings
+about vdd by 0.78 of the tank amplitude (0.427 V for 0.55 V at fast), so it
+reaches 1.68 V at fast, over the 1.65 V rating. The gate cannot simply be
+biased lower, because with the bulk on vss the section's C-V step lies near
+Vtune = Vg - Vth, with Vth raised by Vtune itself, and the upper section
+gives the Kvco at the top of the window. Three changes were tried in copies
+of the project, with the qvco bench on the extracted layout.
+
+Varactor gate to bulk, attempt 1: gates fed from vvar
+-----------------------------------------------------
+
+The first attempt moved the feeds of the upper sections from vdd to vvar
+(0.90 VDD), in the schematic and in the layout (a vvar rail beside the vdd
+rail, joined to the head of the ladder), with the bench's initial gate
+voltage moved to match. At fast the gate reached 1.578 V and at tt 1.524 V.
+The step of the upper section moved down by 0.1 VDD, so Kvco peaked in the
+middle of the window and fell at its top, to 126 to 200 MHz/V at fast and
+113 to 205 MHz/V at tt (ratios 1.59 and 1.82, against 1.11 and 1.09). That
+fails the Kvco flatness of the design review, so the change was not taken
+(``signoff sim``, 361 and 289 CPU seconds).
+
+Varactor gate to bulk, attempt 2: an isolated p-well
+----------------------------------------------------
+
+The second attempt tied the bulk of the four upper sections to vtune, each
+inside the kit's isolated p-well (isolbox, nBuLay with its n-well on vdd),
+so that the gate-to-bulk voltage is the gate-to-channel voltage. It was not
+drawn. The bulk terminals and four isolbox devices (13 x 8 um) were edited
+into the extracted netlist, which keeps the drawn wiring, and the bench deck
+was run by hand with the corner's header, its gate-to-bulk figure taken
+against vtune for those sections. At fast the largest gate-to-bulk voltage
+was 1.260 V, but Kvco fell to 128 to 151 MHz/V (67 MHz over the window at
+code 4, against 80 MHz) and fmax to 5.116 GHz, 0.31% of margin. Without the
+body effect the upper section's step is wider and lies about 0.1 VDD higher,
+out of the window (335 CPU seconds).
+
+Varactor gate to bulk, attempt 3: isolated and re-tiled
+-------------------------------------------------------
+
+The third attempt kept the isolated upper sections of the second and
+re-tiled the window. vlow was moved from 0.60 to 0.65 VDD (the tap at 6.5 of
+the nine ladder pieces), both sections were made 8% larger (60.5 and 51.8
+um, with coupling plates of 21.61 and 19.43 um and feeds of 7.63 and 9.26
+um, which keep their time constants), and the coil was set to 1.0493 nH to
+hold the band. The netlist was edited and run as in the second attempt:
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Gate to bulk (V)                  1.22          1.20          1.27
+Gate to channel (V)               1.21          1.19          1.25
+Band (GHz)                        4.833 - 5.250 4.875 - 5.332 4.771 - 5.130
+Kvco at 0.30 to 0.70 VDD (MHz/V)  153 to 167    149 to 170    154 to 161
+Largest over smallest Kvco        1.090         1.144         1.044
+CPU seconds                       278           309           350
+================================= ============= ============= =============
+
+Every gate stays 0.38 V under the rating, the smallest Kvco at tt is 1.1%
+below the drawn core's and Kvco is flatter at slow and fast, and the ends of
+the band stay within 3 MHz of the drawn core's. This attempt meets the row
+on the netlist but is not drawn. Each upper section needs its nBuLay region
+with an n-well ring and a p-tap on vtune, which does not fit the present
+varactor row, where the upper and lower islands are 0.9 um apart. The four
+isolated wells add about 0.24 pF to vtune (58 to 62 fF each at 0.3 to 0.6 V
+by the kit's model), which the loop filter must count with the varactors.
+
+Larger bank with isolated varactors
+-----------------------------------
+
+The larger bank of the range's second attempt was also run with the
+varactors of the third attempt above and a coil of 1.0238 nH, on the edited
+netlist in the same way:
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Band (GHz)                        4.804 - 5.289 4.837 - 5.371 4.753 - 5.170
+Margin, low / high end (%)        2.00 / 3.70   1.30 / 5.31   3.08 / 1.38
+Largest bank step (MHz)           31.3          35.2          26.1
+Kvco at 0.30 to 0.70 VDD (MHz/V)  151 to 163    147 to 168    150 to 158
+Gate to bulk (V)                  1.22          1.20          1.27
+CPU seconds                       358           357           392
+================================= ============= ============= =============
+
+Together they meet both rows. The smallest Kvco at tt is then 2.7% below the
+drawn core's.
+
+Range margin, attempt 3: a smaller enlargement
+----------------------------------------------
+
+The third attempt took the smallest bank that the second attempt's figures
+predict for 1%. The plates of bits 1 to 3 were lengthened by 12% (8.31, 16.33
+and 32.35 um) and bit 0 to 4.75 um, half of bit 1 plus 0.6 um for the weight
+that bit 0 loses in the extraction. The switch fingers went from 3.5 to 3.92
+um, so that each bit keeps its Q near 30, and the coil was set to 1.0448 nH by
+interpolation between the drawn core and the second attempt. The change was
+drawn in the layout script, the kit's PCell list and the schematic (DRC and
+LVS clean, 35426 um2). Figures from the qvco bench on the extracted layout
+(``signoff sim`` at slow and fast, in a copy of the project):
+
+================================= ============= =============
+Figure                            slow          fast
+================================= ============= =============
+Band (GHz)                        4.850 - 5.353 4.758 - 5.152
+Margin, low / high end (%)        1.03 / 4.96   2.98 / 1.02
+Least code overlap (%)            62.2          70.5
+Largest bank step (MHz)           32.4          24.0
+Kvco at 0.30 to 0.70 VDD (MHz/V)  145 to 175    147 to 164
+Holding code, Vtune (VDD)         10, 0.437     5, 0.532
+CPU seconds                       354           358
+================================= ============= =============
+
+The ratio of fast fmax to slow fmin is 1.0623 against the 1.0618 needed.
+A 0.1 pH step of the coil moves the two binding margins by about 0.005 points
+each in opposite directions, so the coil was not re-centred. A second run of
+each corner gave the same figures, and the CPU seconds are from it. The model
+bench at fast (``signoff sim``, 618 CPU seconds) read a bandwidth of 3.339 to
+4.339 MHz and 58.8 degrees of phase margin, with a least Kvco at a lock point
+of 121.8 MHz/V, against 2.872 MHz and 103.9 MHz/V for the second attempt and
+3.30 MHz for the drawn core.
+
+This sizing meets the row's 1% at slow and fast and holds bandwidth_low at
+fast. The tt corner and the model bench at slow and tt were not run.
+
+The sizing was then carried into the project. Development runs of ``signoff
+sim`` on it read a band of 4.814 to 5.271 GHz at tt (qvco bench), a bandwidth
+of 3.49 to 5.03 MHz at tt and 3.15 to 5.77 MHz at slow (model bench), a
+settle_lock of 15.67 ps at slow (settle bench) and a core I/Q error of 0.91
+degrees at slow (core bench). The CI run gives the figures of record.
