@@ -42,7 +42,8 @@ def main(argv=None):
 
     # a run whose error has not settled into the band by its end still gives its other figures
     try:
-        loop, model, model_settling, run_settling, agreement = lockrun.agreement(setting, code, vtune, result)
+        loop, model, model_settling, run_settling, agreement = lockrun.agreement(setting, code, vtune, result,
+                                                                                 loads="real")
     except lockrun.NoAgreement as error:
         print(f"no agreement_pct: {error}")
         print(f"cpu_s = {divider_seconds + pre_seconds + result.seconds:.0f}")

@@ -20,7 +20,7 @@ Steps
 -----
 
 The PFD error is the div_clk edge minus the ref_clk edge, so a negative error means that div_clk leads.
-CPU seconds are the pre-run and the main run together.
+CPU seconds of the earlier runs in this table are the pre-run and the main run together; the pre-run has since been folded into the free run and the main run.
 
 .. list-table::
    :header-rows: 1
@@ -233,10 +233,11 @@ from the corner's preset with a time constant near 0.5 us.
    * - first div_clk edge
      - first comparison, with the reference edge placed ``--error-ps`` ahead of it
 
-A pre-run of the same circuit, with the reference held off until after the first div_clk edge, gives the
-time of that edge and the delay of the reference buffer from a cold start. Up to that edge the pre-run and
-the main run are the same circuit in the same state, so the main run's first reference edge can be placed
-from them. start_error_ps is then read from the waveforms at the first comparison, and
+The free run of the same circuit, with the reference held off until after the first div_clk edge, gives the
+time of that edge, the divide-by-2's phase and the delay of the reference buffer from a cold start. The main
+run stops just before its release, measures the divide-by-2 there, and places the release and its first
+reference edge with ``alter`` before it resumes, which takes out the small difference that the preset's
+correction makes to the divider's phase. start_error_ps is then read from the waveforms at the first comparison, and
 freq_error_start_ppm is the oscillator frequency at the release against 5.000 GHz.
 
 The bank code and the preset Vtune are those that hold 5.000 GHz at the corner, found by the oscillator

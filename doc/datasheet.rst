@@ -135,9 +135,13 @@ Closed loop
 
 Every closed-loop run starts from a settled oscillator: the divider is held
 in reset and the reference parked at VDD/2 for 62 ns after the oscillator
-starts, a pre-run measures the divided period and the reference buffer's
-delay, and the first reference edge is placed from them. A free run at the
-run's own time step corrects the Vtune preset first.
+starts. A free run at the run's own time step gives the oscillator frequency,
+which corrects the Vtune preset, and runs on past the release to give the
+divide-by-2's phase, the first div_clk edge and the reference buffer's delay.
+The closed run then stops just before its release, measures the divide-by-2
+there, places the release and the first reference edge with ``alter`` and
+resumes, so the settling of the oscillator is simulated twice and not three
+times.
 
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (extracted layout, CI)

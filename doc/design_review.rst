@@ -236,12 +236,13 @@ Review of the first transistor loop
      - medium
      - For 62 ns after the oscillator starts, the divider is held in reset
        and the reference parked at VDD/2, so the PFD gives no pulse and the
-       pump no charge. A pre-run measures the divided period and the
-       reference buffer's delay, and the first reference edge is placed from
-       them. The pump stays enabled, because its bias needs over 25 ns after
-       cp_en rises, and preset stays low, because vmid would pull Vtune away
-       from the corner's lock point. A free run at the run's own step
-       corrects the Vtune preset (R9).
+       pump no charge. A free run at the run's own step corrects the Vtune
+       preset (R9) and gives the divided period, the divider's phase and the
+       reference buffer's delay, from which the closed run places its first
+       reference edge at a stop just before the release. The pump stays
+       enabled, because its bias needs over 25 ns after cp_en rises, and
+       preset stays low, because vmid would pull Vtune away from the
+       corner's lock point.
      - lock, settle and cycles benches, each printing the frequency error at
        the start.
    * - L5

@@ -40,3 +40,13 @@ voltage did not help, because it drifted away again during the 62 ns hold.
 The reference now rests at its mean level (VDD/2) through the hold and falls to 0 V half a period before
 its first rising edge, so the capacitor starts with its settled charge. The first edge is then 3.5 ps
 faster than the settled buffer, against 74 ps before.
+
+Model Kvco from lumped loads at fast
+------------------------------------
+
+After the bank's plates were lengthened, the CI run read a settling agreement of 24.0% at fast (model
+381.7 ns against the run's 307.8 ns). The model took Kvco from two tank points with lumped loads, the first
+at a guessed swing, and read 135.8 MHz/V at code 5 and 0.6354 V, while the Verilog-A oscillator of the run
+is fitted to tank points with real loads. The settle bench's model now takes Kvco with real loads, as the
+lock bench's does: 149.0 MHz/V and 13.0% at fast, and 164.5 MHz/V and 6.6% at tt (development runs of
+``signoff sim``, extracted layout).

@@ -29,10 +29,11 @@ signoff/bohquadsampler.toml` and `signoff run signoff/qvco_core.toml` at each
 corner that the specification names. The QVCO core is drawn: rows marked
 extracted layout simulate the core from its extraction and every other block
 from its schematic, rows marked model come from the phase-domain model with
-parameters measured on the same netlists, and the logic's rows come from its
-RTL testbench. The rows that are not met yet, and the parts not yet built
-(the logic's flow and three of the planted faults), are listed with their
-reasons in `signoff/pending`.
+parameters measured on the same netlists, the logic's rows come from its RTL
+testbench, and the flow rows from pll_ctrl placed and routed by the stock
+OpenROAD flow. Stretch rows are printed and gate nothing. The rows that are
+not met are listed with their reasons and attempts in `signoff/pending`, and
+the four planted faults in `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
@@ -80,7 +81,8 @@ and the failures met on the way are in `doc/failures/`.
 | `bohquadsampler/` | measurement code, the shared ngspice and tank runners, and the closed-loop runs (Python) |
 | `model/` | the phase-domain model and the noise estimate (Python with NumPy and SciPy) |
 | `rtl/` | the control logic pll_ctrl (SystemVerilog) |
-| `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, and test inputs written for them in `tests/cases/` |
+| `flow/` | the configuration and constraints of pll_ctrl for the stock OpenROAD flow on ihp-sg13g2 |
+| `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, test inputs written for them in `tests/cases/`, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the sign-off configurations (the whole PLL, and the drawn core alone), the locked limits and the pending list |
 | `layout/` | the drawn QVCO core: the Magic script, the kit's resistor and MIM PCells it reads, its extraction and the finger merge that gives the simulated netlist, built into `build/layout/` and `build/extracted/` |
 | `doc/` | datasheet, control logic, design review, bring-up record and failure notes |
@@ -88,8 +90,9 @@ and the failures met on the way are in `doc/failures/`.
 ## Tools
 
 The project needs ngspice, xschem, OpenVAF, Icarus Verilog, Verilator, Yosys,
-Magic, KLayout (with the PDK's PCell library), Netgen, Python 3 with the
-packages of `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+Magic, KLayout (with the PDK's PCell library), Netgen, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of
+`requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that
 every failing item is on `signoff/pending`, which lists what is not built or
@@ -104,7 +107,9 @@ netlists and compiled Verilog-A):
 |---|---|
 | `make lock` | the whole loop on transistors at tt, with `doc/plots/lock.png` |
 | `make layout` | the core's layout (`build/layout/qvco_core.gds`) and its merged extraction (`build/extracted/qvco_core.spice`) |
-| `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make flow` | pll_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make hold-start` | the start points of the hold search at each corner (`benches/hold_start.csv`), after a change to the tank |
+| `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list; `.ci/run` checks the tools and runs it from a clean build |
 
 `make bench BENCH=NAME CORNER=slow` runs one bench of the sign-off
 configuration at one corner without mismatch samples, `make qvco CORNER=fast`
