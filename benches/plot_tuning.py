@@ -26,7 +26,7 @@ for code in range(16):
 axes.axhline(5.0, color="gray", linewidth=0.6, linestyle="--")
 axes.set_xlabel("Vtune / VDD")
 axes.set_ylabel("frequency (GHz)")
-axes.set_title(f"QVCO tuning, schematic at tt (1.2 V, 27 C)\n{run}", fontsize=9)
+axes.set_title(f"QVCO tuning at tt (1.2 V, 27 C)\n{run}", fontsize=9)
 axes.legend(title="code", fontsize=6, title_fontsize=7, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
 axes.grid(linewidth=0.3)
 figure.tight_layout()

@@ -35,43 +35,50 @@ The table gives each row of the specification at every corner it names, from
 the sign-off runs of CI (``signoff run signoff/bohquadsampler.toml``, and
 ``signoff run signoff/qvco_core.toml`` for core_iq_error). Extracted means the
 drawn core from its extraction with the other blocks as schematics. Rows that
-are not met, and the parts not yet built, are listed with their reasons in
+are not met are listed with their reasons and attempts in
 ``signoff/pending``.
 
 ============================ ========== ============ ============ ============ =========
 Row                          Limit      tt           slow         fast         Source
 ============================ ========== ============ ============ ============ =========
-range_low (GHz)              <= 4.90    4.830        4.872        4.769        extracted
-range_high (GHz)             >= 5.10    5.249        5.332        5.130        extracted
-code_overlap (%)             >= 25      66.6         62.1         70.7         extracted
-bank_step (MHz)              <= 40      28.8         32.3         23.9         extracted
-iq_phase_error (deg)         <= 2.0     4.55         4.53         3.53         extracted
-ref_spur (dBc)               <= -40     -100.46      -96.80       -93.34       extracted
-ref_spur_mismatch (dBc)      <= -40     -90.55                                 extracted
-bandwidth_low (MHz)          >= 3       3.10         3.45         3.30         model
-bandwidth_high (MHz)         <= 6       4.97         5.61         4.39         model
-phase_margin (deg)           >= 50      60.6         61.3         58.7         model
+range_low (GHz)              <= 4.90    4.814        4.850        4.758        extracted
+range_high (GHz)             >= 5.10    5.271        5.353        5.152        extracted
+code_overlap (%)             >= 25      66.5         62.2         70.5         extracted
+bank_step (MHz)              <= 40      28.9         32.4         24.0         extracted
+iq_phase_error (deg)         <= 2.0     4.75         4.56         3.74         extracted
+ref_spur (dBc)               <= -40     -97.11       -90.49       -92.82       extracted
+ref_spur_mismatch (dBc)      <= -40     -88.44                                 extracted
+ref_spur_stretch (dBc)       <= -45     -97.11       -90.49       -92.82       extracted
+bandwidth_low (MHz)          >= 3       3.49         3.15         3.34         model
+bandwidth_high (MHz)         <= 6       5.03         5.77         4.34         model
+phase_margin (deg)           >= 50      60.8         61.2         58.8         model
 ramp_lock                    0          0            0            0            model
-drift_settling (ps)          <= 5       0.18         1.10         0.05         model
-jitter (ps)                  <= 1.5     0.167        0.235        0.124        model
+drift_settling (ps)          <= 5       0.18         1.08         0.01         model
+jitter (ps)                  <= 1.5     0.164        0.234        0.119        model
+jitter_stretch (ps)          <= 1.0     0.164        0.234        0.119        model
 settle_start (ps)            >= 100     149.98       149.98       149.97       extracted
-settle_lock (ps)             <= 20      15.61        16.51        13.49        extracted
-settle_agreement (%)         <= 20      2.5          10.7         15.6         extracted
+settle_lock (ps)             <= 20      15.92        15.96        13.58        extracted
+settle_agreement (%)         <= 20      6.6          10.5         13.0         extracted
 cycles_count                 0          0            0            0            extracted
-cycles_correction (%)        >= 10      71.7         69.7         72.1         extracted
+cycles_correction (%)        >= 10      69.6         65.6         68.9         extracted
 power (mW)                   <= 35      24.68                                  extracted
 lock_start (ps)              >= 100     110.00                                 extracted
-lock_typical (ps)            <= 20      15.47                                  extracted
+lock_typical (ps)            <= 20      14.87                                  extracted
 lock_agreement (%)           <= 20      none                                   extracted
 logic_failures               0          0                                      RTL
-logic_cases                  >= 6       21                                     RTL
+logic_cases                  >= 6       29                                     RTL
 logic_reset                  0          0                                      RTL
-core_iq_error (deg)          <= 2.0     0.62         0.91         0.44         extracted
+flow_routing                 0          0                                      routed block
+flow_setup (ns)              >= 0       1.526                                  routed block
+flow_hold (ns)               >= 0       0.101                                  routed block
+core_iq_error (deg)          <= 2.0     0.69         0.91         0.31         extracted
 ============================ ========== ============ ============ ============ =========
 
 The worst of the iq and pump mismatch samples is given; the iq samples'
-medians are 2.31, 2.53 and 1.60 deg. The flow rows of the logic are not
-built.
+medians are 2.37, 2.53 and 1.78 deg. The stretch rows (jitter at most 1.0 ps,
+spur at most -45 dBc) are met with wide margin, so no binding row was traded
+for them. The flow rows are the worst of the slow and fast Liberty corners,
+on the routed block with a 5% derate.
 
 Loop
 ----
@@ -79,9 +86,9 @@ Loop
 ================================= ============ ============ ============ ================================
 Figure                            tt           slow         fast         Run (extracted layout)
 ================================= ============ ============ ============ ================================
-Lock code, Vtune at 5.000 GHz     9, 0.617 V   11, 0.551 V  5, 0.686 V   ``tank.hold``, real tank loads
+Lock code, Vtune at 5.000 GHz     9, 0.651 V   11, 0.636 V  5, 0.635 V   ``tank.hold``, real tank loads
                                                                          (settle bench)
-Kvco at the lock point (MHz/V)    155.1        162.2        146.8        pump bench
+Kvco at the lock point (MHz/V)    145.8        158.9        135.8        pump bench, lumped loads
 Icp at 0.5 VDD, trim code 2 (uA)  221.1        188.2        261.3        model bench
 R1, C1 (filter)                   16.0 kohm,   17.6 kohm,   14.4 kohm,   model bench, AC fit of lpf
                                   20.0 pF      22.0 pF      18.0 pF
@@ -109,24 +116,24 @@ code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
 ============================================ ============ ============ ============
 Figure                                       tt           slow         fast
 ============================================ ============ ============ ============
-Closed-loop -3 dB bandwidth (MHz)            3.10 to 4.97 3.45 to 5.61 3.30 to 4.39
-Open-loop crossover (MHz)                    1.98 to 3.32 2.41 to 3.68 2.10 to 2.83
-Least phase margin (deg)                     60.6         61.3         58.7
-Kvco mean at -40, 27, 125 C (MHz/V)          183.4, 159.3 200.4, 182.6 154.5, 143.6
-                                             144.0        159.9        127.8
-Largest over smallest Kvco, window           1.37         1.49         1.54
+Closed-loop -3 dB bandwidth (MHz)            3.49 to 5.03 3.15 to 5.77 3.34 to 4.34
+Open-loop crossover (MHz)                    2.22 to 3.29 2.21 to 3.72 2.15 to 2.81
+Least phase margin (deg)                     60.8         61.2         58.8
+Kvco mean at -40, 27, 125 C (MHz/V)          180.5, 157.3 199.6, 181.2 153.6, 143.0
+                                             142.7        157.9        125.9
+Largest over smallest Kvco, window           1.37         1.50         1.55
 Lock drops in the -40 to 125 C ramp          0            0            0
-Peak phase error after a drift step (ps)     274.4        316.8        237.0
-Phase error 2 us after a drift step (ps)     0.18         1.10         0.05
+Peak phase error after a drift step (ps)     274.6        314.9        239.8
+Phase error 2 us after a drift step (ps)     0.18         1.08         0.01
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               615          670          660
+CPU seconds of the model bench               779          828          776
 ============================================ ============ ============ ============
 
-The ramp needed a drift step only at fast (one step, 165.8 ps of peak error
-and no lock drop); at tt and slow Vtune stayed between 0.40 and 0.66 VDD. The
+The ramp needed no drift step at any corner. Vtune stayed between 0.51 and
+0.68 VDD at tt, 0.35 and 0.47 VDD at slow and 0.50 and 0.66 VDD at fast. The
 drift figures come from one-code steps forced each way at the comparator trip
-points. Kvco varies up to 1.54 times over the window at fast and 125 C, over
+points. Kvco varies up to 1.55 times over the window at fast and 125 C, over
 the 1.4 that the review of the first loop aimed for, with the bandwidth
 still inside its rows. The model is described in ``doc/model.rst``.
 
@@ -148,25 +155,25 @@ Figure                              tt         slow       fast       Run (extrac
 =================================== ========== ========== ========== =====================================
 PFD error at the start (ps)         149.98     149.98     149.97     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  15.61      16.51      13.49      settle bench
-Settling time, model against run    2.5 %      10.7 %     15.6 %     settle bench and model
+Largest error, last 10 cycles (ps)  15.92      15.96      13.58      settle bench
+Settling time, model against run    6.6 %      10.5 %     13.0 %     settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    71.7 %     69.7 %     72.1 %     cycles bench
+Phase error removed in 10 cycles    69.6 %     65.6 %     68.9 %     cycles bench
 Supply power in lock (mW)           24.68      24.10      26.56      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
 start error of 110 ps. In the CI run (extracted layout) it read a start error
-of 110.00 ps and a largest error of 15.47 ps over the last ten cycles, in
-2557 CPU seconds. The error is still -13.6 ps at the last comparison,
+of 110.00 ps and a largest error of 14.87 ps over the last ten cycles, in
+2351 CPU seconds. The error is still -13.2 ps at the last comparison,
 outside 10 % of the step, so no settling time and no agreement with the
 model is read from the run. The settle bench, with the Verilog-A oscillator
-and dividers, reads its settling time at every corner. The lock transient in
-``doc/plots/lock.png`` is from a development run of the same bench on the
-schematic, before the divide-by-16's reset was mended and the core was drawn
-(110.00 ps and 17.20 ps).
+and dividers, reads its settling time at every corner. Three attempts on the
+agreement row are recorded in ``doc/failures/lock_bench.rst``. The lock
+transient in ``doc/plots/lock.png`` is drawn by ``benches/plot_lock.py`` from
+this CI run's lock.raw.
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -189,18 +196,18 @@ drawn.
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.167    0.235    0.124
-Oscillator phase noise at 1 MHz,         -119.3   -118.7   -120.0
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.164    0.234    0.119
+Oscillator phase noise at 1 MHz,         -119.5   -118.4   -120.2
 paper's equation (6) (dBc/Hz)
-Same, specification's form (dBc/Hz)      -122.3   -121.7   -123.0
-Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.256    0.241    0.264
-Loop bandwidth at the lock point (MHz)   3.91     3.83     3.98
-Share of the PFD and pump                58 %     59 %     57 %
-Share of the dividers                    17 %     20 %     14 %
+Same, specification's form (dBc/Hz)      -122.5   -121.4   -123.2
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.254    0.237    0.263
+Loop bandwidth at the lock point (MHz)   3.67     3.73     3.69
+Share of the PFD and pump                58 %     59 %     56 %
+Share of the dividers                    16 %     20 %     14 %
 Share of R1                              13 %     11 %     15 %
 Share of the reference buffer            5 %      6 %      4 %
-Share of the oscillator                  7 %      4 %      10 %
-CPU seconds of the noise bench           811      813      809
+Share of the oscillator                  7 %      4 %      11 %
+CPU seconds of the noise bench           853      846      842
 ======================================== ======== ======== ========
 
 The measured Gamma_rms is about 1.5 times the ideal four-tank value, because
@@ -215,7 +222,7 @@ Oscillator
 The QVCO has a binary 4-bit bank and two varactor sections on each tank
 node. The upper section's gate is fed from vdd and the lower section's from
 0.60 VDD, so that their C-V transitions tile the Vtune window. Figures from
-the qvco bench (``benches/qvco.sp``) on the extracted core (coil 1.0594 nH),
+the qvco bench (``benches/qvco.sp``) on the extracted core (coil 1.0448 nH),
 with both divide-by-2 cells, the divide-by-16, both I/Q buffers into their
 serializer loads and the wire loads between the blocks, which are
 schematics.
@@ -225,23 +232,26 @@ Figure                                 tt            slow          fast
 ====================================== ============= ============= =============
 Band, Vtune 0.30 to 0.70 VDD (GHz)     4.830 - 5.249 4.872 - 5.332 4.769 - 5.130
 Least code overlap (%)                 66.6          62.1          70.7
-Largest bank step (MHz)                28.8          32.3          23.9
-Code 0 at 0.80 VDD (GHz)               5.266         5.347         5.149
-Kvco at 0.30 to 0.70 VDD (MHz/V)       155 to 169    145 to 175    149 to 166
-Largest over smallest Kvco             1.093         1.206         1.115
-Supply pushing at 0.50 VDD (MHz/V)     -223          -227          -223
+Largest bank step (MHz)                28.9          32.4          24.0
+Code 0 at 0.80 VDD (GHz)               5.288         5.368         5.171
+Kvco at 0.30 to 0.70 VDD (MHz/V)       156 to 169    145 to 175    147 to 164
+Largest over smallest Kvco             1.088         1.204         1.116
+Supply pushing at 0.50 VDD (MHz/V)     -220          -222          -212
 Core current (mA)                      12.54         13.41         12.67
-Single-ended amplitude (V pk)          0.509 - 0.561 0.514 - 0.581 0.522 - 0.567
+Single-ended amplitude (V pk)          0.505 - 0.559 0.509 - 0.579 0.520 - 0.566
 Wall seconds of the qvco run in CI     418           422           419
 ====================================== ============= ============= =============
 
-The band keeps 0.58% of margin at the low end at slow and 0.59% at the high
-end at fast, short of the 1% that the range's design review asked for (see
-``qvco_range_margin`` in ``signoff/pending``). The frequencies read about 0.1%
+The band keeps 1.03% of margin at the low end at slow and 1.02% at the high
+end at fast, the 1% that the range's design review asked for, since the
+bank's plates were lengthened by 12% and the coil set to 1.0448 nH. A 22%
+longer bank gave 1.37% at both ends but cut bandwidth_low at fast to 2.87 MHz
+(``doc/failures/qvco_core.rst``). The frequencies read about 0.1%
 low because the tail bias line is still settling when the periods are timed.
 vvar and the varactor taps are referred to the supply, and the pushing in the
-table is stated rather than removed. The tuning curves are in
-``doc/plots/tuning.png``, drawn on the schematic before the core was drawn.
+table is stated rather than removed. The tuning curves at tt are in
+``doc/plots/tuning.png``, drawn from the CI run's qvco bench (extracted
+layout).
 
 The largest terminal voltages of the tank-connected devices over every point
 of the qvco bench (extracted core) are given beside the gate rating of sg13_lv devices
@@ -252,19 +262,21 @@ process specification, section 2.1.
 Device                  Gate to drain (V)              Gate to source (V)            Drain to source (V)
                         tt / slow / fast               tt / slow / fast              tt / slow / fast
 ======================= ============================== ============================= ===========================
-Switch pair             0.98 / 1.02 / 0.99             1.08 / 1.14 / 1.09            1.08 / 1.12 / 1.08
-Coupling pair           1.12 / 1.16 / 1.13             1.13 / 1.17 / 1.13            0.39 / 0.38 / 0.41
-Bank switch             1.34 / 1.29 / 1.38                                           0.76 / 0.82 / 0.75
+Switch pair             0.97 / 1.02 / 0.98             1.08 / 1.13 / 1.08            1.07 / 1.12 / 1.08
+Coupling pair           1.13 / 1.16 / 1.13             1.13 / 1.17 / 1.13            0.39 / 0.38 / 0.41
+Bank switch             1.33 / 1.28 / 1.40                                           0.77 / 0.82 / 0.75
 Varactor                gate to channel                gate to bulk
-                        1.22 / 1.19 / 1.26             1.63 / 1.59 / 1.68
-Divider input           1.32 / 1.36 / 1.30             1.36 / 1.41 / 1.34
+                        1.22 / 1.19 / 1.26             1.62 / 1.59 / 1.68
+Divider input           1.31 / 1.36 / 1.30             1.36 / 1.41 / 1.34
 I/Q buffer input        1.23 / 1.27 / 1.21             1.35 / 1.41 / 1.33
 ======================= ============================== ============================= ===========================
 
 The varactor's gate-to-bulk voltage is over the gate rating at fast.
 While its channel is inverted the oxide sees the gate-to-channel voltage, at
 most 1.26 V, but this is analysis and not simulated. It is open in
-``signoff/pending``.
+``signoff/pending`` with its three attempts, the last of which, upper
+sections in the kit's isolated p-well, meets the rating on a hand-edited
+netlist and is not drawn.
 
 Drawn core
 ----------
@@ -293,13 +305,13 @@ from ``signoff run signoff/qvco_core.toml`` (extracted layout):
 =============================================== =============================
 Figure                                          Value
 =============================================== =============================
-Outline (um)                                    170.1 x 204.3
-Area (um2)                                      34764
+Outline (um)                                    170.1 x 208.2
+Area (um2)                                      35426
 Layout against schematic                        88 devices and 14 ports match
-Wiring capacitance (fF)                         2019
+Wiring capacitance (fF)                         2030
 Wiring on each tank node (fF)                   about 178, 55 of it to the
                                                 other node of the same tank
-Core I/Q error alone, k = +/-0.01 (deg)         0.62 / 0.91 / 0.44 at tt /
+Core I/Q error alone, k = +/-0.01 (deg)         0.69 / 0.91 / 0.31 at tt /
                                                 slow / fast (core bench)
 =============================================== =============================
 
@@ -310,8 +322,8 @@ from quadrature for k = +0.01 and -0.01 in one run. The tail bias is a
 2u/0.5u diode fed with the bias block's current at the corner (49.84, 56.32
 and 48.32 uA, operating point of the schematics) and vvar is 0.899 VDD. The
 planted layout fault of the core's configuration widens the Q tank's metal5
-p bus to 0.3 um under its n bus; in a development run of the core bench at tt
-it read 4.77 deg.
+p bus to 0.3 um under its n bus; in the CI run the faults check read 4.15 to
+5.17 deg from the core bench at the three corners.
 
 Schematic to extracted layout at tt:
 
@@ -339,8 +351,12 @@ differential load on each tank node, where 20 fF had been allowed, so the
 coil was set from 1.214 to 1.0594 nH, and the band's ratio fell. Kvco fell
 about 13%, and the pump current went from 200 to 220 uA to hold the loop
 bandwidth. The extracted source nodes of the pairs carry about 100 fF to
-the tail. That this weakens the coupling at 5 GHz, and so lets k = +/-0.01
-pull the phase further, is a likely reading that no run has checked.
+the tail. The extracted wiring raises the core's response to k = +/-0.01
+from about 0.05 deg on the schematic to 1.05 deg at tt, and moving the
+wiring capacitance to vss in the core bench brought it from 0.62 to 0.23
+deg (``doc/failures/core_iq.rst``). The bank's plates were later lengthened
+by 12% and the coil set to 1.0448 nH for 1% of range margin; the table keeps
+the figures of the change it describes.
 
 I/Q phase
 ---------
@@ -358,18 +374,22 @@ Figure                              tt         slow       fast       Run (extrac
 Phase error, worse sign of k        1.05 deg                         iq bench, no mismatch,
                                                                      development run
 Phase error, k = 0                  0.04 deg   0.03 deg   0.08 deg   iq bench, no mismatch, CI
-Settled phase after a Q-ahead start 89.04 deg  88.79 deg  89.92 deg  iq bench, no mismatch, CI
-Worst of 12 mismatch samples        4.55 deg   4.53 deg   3.53 deg   iq bench, samples, CI
-Median of 12 mismatch samples       2.31 deg   2.53 deg   1.60 deg   iq bench, samples, CI
-CPU seconds, first sample with the  372        310        349
+Settled phase after a Q-ahead start 89.11 deg  88.78 deg  89.89 deg  iq bench, no mismatch, CI
+Worst of 12 mismatch samples        4.75 deg   4.56 deg   3.74 deg   iq bench, samples, CI
+Median of 12 mismatch samples       2.37 deg   2.53 deg   1.78 deg   iq bench, samples, CI
+CPU seconds, first sample with the  277        271        256
 runs without mismatch
-CPU seconds, one sample             190 - 197  133 - 185  167 - 190
+CPU seconds, one sample             118 - 142  103 - 125  108 - 129
 =================================== ========== ========== ========== =============================
 
-The phase error under mismatch misses the specification's 2 degrees. Scratch
-runs at tt on the schematic put most of it in the gate-length draw of the
-core's 0.13 um switch and coupling pairs; the kit draws one length a
-transistor, whatever its finger count. It is open in ``signoff/pending``.
+The phase error under mismatch misses the specification's 2 degrees. It is
+a random offset of about 1.9 deg (one sigma, tt), set by the 2 nm
+gate-length draw of the coupling devices, whose gate capacitance detunes the
+tanks against each other, plus the core's response to the coil coupling,
+which the extracted wiring raises. Three attempts (a longer I/Q buffer input
+pair, a coupling pair of 200u/0.39u on the schematic and the same pair
+drawn) are recorded in ``doc/failures/core_iq.rst`` and ``iqbuf.rst``, and
+the row is open in ``signoff/pending``.
 The error without mismatch grew from 0.08 deg on the schematic to 1.05 deg
 on the extracted core at tt (see the drawn core's table above).
 
@@ -383,7 +403,7 @@ amplitude (iq bench, first sample of each corner in CI, extracted layout).
 =================================== ========== ========== ==========
 Figure                              tt         slow       fast
 =================================== ========== ========== ==========
-Input frequency (GHz)               5.800      5.885      5.670
+Input frequency (GHz)               5.824      5.908      5.695
 Divide ratio                        32.000     32.000     32.000
 =================================== ========== ========== ==========
 
@@ -403,16 +423,16 @@ Figure                                        tt         slow       fast
 ============================================= ========== ========== ==========
 Worst UP/DN mismatch, 0.30 to 0.70 VDD        -0.89 %    -1.23 %    +0.84 %
 Pump current at the lock point (uA)           221.1      186.1      264.2
-Charge a cycle, aligned edges                 +0.59 fC   +0.51 fC   +0.09 fC
-Static phase offset                           -2.20 ps   -2.34 ps   -0.27 ps
-Vtune ripple at 156.25 MHz                    19.1 uV    27.8 uV    45.8 uV
-Reference spur                                -100.5 dBc -96.8 dBc  -93.3 dBc
-CPU seconds of the pump bench                 289        271        272
+Charge a cycle, aligned edges                 +0.57 fC   +0.10 fC   -0.07 fC
+Static phase offset                           -2.17 ps   -0.46 ps   +0.22 ps
+Vtune ripple at 156.25 MHz                    29.9 uV    58.8 uV    52.6 uV
+Reference spur                                -97.1 dBc  -90.5 dBc  -92.8 dBc
+CPU seconds of the pump bench                 187        197        183
 ============================================= ========== ========== ==========
 
 The columns are from the CI run (pump bench, extracted layout). Over ten
-mismatch samples at tt the spur was -90.55 dBc at worst and the static phase
-offset reached -23.5 ps (255 to 286 CPU seconds a sample). The pump's mismatch
+mismatch samples at tt the spur was -88.44 dBc at worst and the static phase
+offset reached -23.2 ps (226 to 310 CPU seconds a sample). The pump's mismatch
 at 0.20 and 0.80 VDD was 4.9 % and -6.2 % at slow before the pump current
 was raised to 220 uA, so its compliance is stated as 0.30 to 0.70 VDD, with
 the window comparators inside it.
@@ -458,7 +478,7 @@ of the qvco bench on the schematic, before the core was drawn (see
 ============================================ ================ =========================
 Figure                                       Value            Run
 ============================================ ================ =========================
-Cases, failed checks, unknown outputs        21, 0, 0         logic bench
+Cases, failed checks, unknown outputs        29, 0, 0         logic bench
 Lint messages (Verilator -Wall)              0                logic bench
 Cells after Yosys synthesis (generic)        1050 (177 flops) logic bench
 Lock after reset (plant, tt table)           55.5 to 57.2 us  logic bench, RTL
@@ -466,6 +486,8 @@ Drift hold-off                               2.02 us          logic bench, RTL
 ref_lost after the reference stops           0.30 us          logic bench, RTL
 UP/DN pulse check threshold, slow/typ/fast   0.80/0.52/0.36   kit Liberty tables of the
                                              ns               delay cells, not simulated
+Same, on the routed block, slow/fast         0.62/0.27 ns     flow bench's routed delays,
+                                                              read by hand
 ============================================ ================ =========================
 
 The pulse check is stricter than 1 ns at typical and fast, and lock windows
@@ -512,7 +534,7 @@ every clock                                   uncertainty 0.2 ns setup, 0.05 ns 
 ============================================= ================================================
 
 ================================== ======== ======== ========
-Result (flow bench, development)   slow     fast     worst
+Result (flow bench, CI)            slow     fast     worst
 ================================== ======== ======== ========
 setup slack (ns)                   1.526    4.965    1.526
 hold slack (ns)                    0.310    0.101    0.101
@@ -522,7 +544,7 @@ register port hold slack (ns)      1.294    0.536    0.536
 
 The routed block has 0 route violations, 1450 standard cells and 21894 um2
 of cell area on a die of 256.66 um square, at 45% utilisation. The flow
-bench took 357 CPU seconds on one core.
+bench took 315 CPU seconds on one core in CI.
 
 Planted faults
 --------------
@@ -533,17 +555,17 @@ row named; the fault counts as caught only when that row, met by the
 product, fails. The product carries no switch for any of them.
 
 ================================= ================================== ================ =============================
-Fault                             Slip                               Row that fails   Development run, faulty copy
+Fault                             Slip                               Row that fails   CI faults check, faulty copy
 ================================= ================================== ================ =============================
-drift_direction                   the drift tracker steps the bank   logic_failures   24 failed checks (logic bench)
+drift_direction                   the drift tracker steps the bank   logic_failures   40 failed checks (logic bench)
                                   up on comp_hi and down on comp_lo
-r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.515 MHz at tt (model bench)
-                                  the same 16 kohm, so Icp R1 no
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.827, 2.785 and 2.414 MHz at
+                                  the same 16 kohm, so Icp R1 no                      tt, slow and fast (model bench)
                                   longer tracks
-pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      25.45, 33.81 and 22.78 ps at
-                                  set nodes, so the reset loses its                   tt, slow and fast (settle
-                                  delay and a dead zone opens                         bench)
-wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.77 deg at tt (core bench)
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      25.48, 33.89 and 22.80 ps at
+                                  set nodes, so the reset loses its                   tt, slow and fast (settle bench)
+                                  delay and a dead zone opens
+wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.15 to 5.17 deg (core bench)
                                   wide under its n bus
 ================================= ================================== ================ =============================
 
@@ -552,35 +574,41 @@ CPU time
 
 CPU seconds of one run of each bench, from the CI run of the extracted
 layout (the qvco deck prints none, so its wall time is given). The sign-off
-run of CI takes the sum over corners and samples, spread over every core. In
-CI the iq bench runs only its mismatch samples, and the first sample of each
-corner also runs the k = 0, opposite-start and divider checks on the corner's
-models without mismatch.
+run of CI takes the sum over corners and samples, spread over every core,
+and the CPU seconds of the same bench grow by up to a half when all eight
+cores are busy. In CI the iq bench runs only its mismatch samples, and the
+first sample of each corner also runs the k = 0, opposite-start and divider
+checks on the corner's models without mismatch.
 
 ============== ========= ========= ========= ===============================
 Bench          tt        slow      fast      Note
 ============== ========= ========= ========= ===============================
-qvco           418       422       419       wall seconds, 52 points in one
+qvco           438       424       433       wall seconds, 52 points in one
                                              process
-iq             372       310       349       first sample; 133 to 197 for
+iq             277       271       256       first sample; 103 to 142 for
                                              each other sample, 36 samples
-pump           289       271       272       plus 240 to 286 a sample, 10
+pump           187       197       183       plus 226 to 310 a sample, 10
                                              samples at tt
-model          615       670       660
-noise          811       813       809
-settle         275       287       256
-cycles         1265      1254      1271
-lock           2557                          56 cycles, free run and pre-run
-                                             included
-logic          44                            no corners
-core           67        67        71        the core's own configuration
+model          779       828       776       three ngspice processes side by
+                                             side
+noise          853       846       842
+settle         313       320       317
+cycles         989       1000      891
+lock           2351                          56 cycles, hold, free run and
+                                             closed run
+logic          73                            no corners
+flow           315                           no corners, one core
+core           75        66        74        the core's own configuration
 ============== ========= ========= ========= ===============================
 
-The whole ``.ci/run`` took 83 minutes on 8 cores, over the 80 minutes that
-the project allows itself. Sign-off starts the runs in the order of the
-specification's rows, so the lock run, the longest, starts about 35 minutes
-in, and the core's configuration runs after the loop's. The lock bench is the
-one to make faster.
+The whole ``.ci/run`` of this work took about 91 minutes on 8 cores, over
+the 80 minutes that the project allows itself. Sign-off starts the runs in
+the order of the specification's rows, so the lock run, the longest, starts
+about 35 minutes in, and the planted faults rerun their rows after the whole
+specification group (about 8 minutes, set by the model and settle benches at
+fast). The hold start points, the parallel model bench and the pre-run
+folded into the free run cut the CPU of the benches ahead of the lock run,
+but the lock bench itself (2351 CPU seconds) is still the tail.
 
 Change table
 ------------
@@ -601,7 +629,7 @@ Device stack       Msw 800/0.35, Mcpt 400/0.35,     Msw 120/0.13, Mcpt 600/0.13,
                                                                                      phase error; s_c = 5 brings it to
                                                                                      about 2 arctan k
 Current            16 mA                            12.5 mA                          power allocation of 14.4 mW
-Tank               2 x 1.2 nH, Q about 6            1.0594 nH differential,          coil outside the drawn block,
+Tank               2 x 1.2 nH, Q about 6            1.0448 nH differential,          coil outside the drawn block,
                                                     Q 10 to 12 (pi model)            Q from the corner's coil_q; the
                                                                                      inductance centres the band
 Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would

@@ -5,8 +5,8 @@ The plan was reviewed before any circuit existed, a second set of cases was
 raised on the revised plan, and the first loop that locked on transistors at
 tt was reviewed from its netlists, benches and plots. Each finding below has
 its failing case, its severity, the fix taken and the run or testbench that
-covers it. Where the covering part is not built yet, the finding waits under
-the key of ``signoff/pending`` that is named in the last column. Bench names
+covers it. Where the finding is not closed, it stays under the key of
+``signoff/pending`` that is named in the last column. Bench names
 are those of the sign-off configuration, which runs each one in CI at the
 corners of its rows.
 
@@ -282,5 +282,7 @@ Review of the first transistor loop
        moved to 0.5 VDD (bank switch gate to drain 1.78 V down to 1.40 V at
        fast). The supply pushing is measured and stated.
      - qvco bench (``*_max_v`` and ``pushing_mhz_per_v``) at every corner. The
-       varactor's gate-to-bulk voltage stays over the rating and waits as
-       ``review_varactor_gate_bulk``.
+       varactor's gate-to-bulk voltage stays over the rating at fast and is
+       open as ``review_varactor_gate_bulk``, with three attempts; the third,
+       the upper sections in an isolated p-well, holds 1.27 V on a
+       hand-edited netlist and is not drawn.

@@ -37,32 +37,37 @@ the four planted faults in `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 4.90 | 4.830 | 4.872 | 4.769 | extracted layout |
-| range_high (GHz) | >= 5.10 | 5.249 | 5.332 | 5.130 | extracted layout |
-| code_overlap (%) | >= 25 | 66.6 | 62.1 | 70.7 | extracted layout |
-| bank_step (MHz) | <= 40 | 28.8 | 32.3 | 23.9 | extracted layout |
-| iq_phase_error (deg) | <= 2.0 | 4.55 | 4.53 | 3.53 | extracted layout |
-| ref_spur (dBc) | <= -40 | -100.46 | -96.80 | -93.34 | extracted layout |
-| ref_spur_mismatch (dBc) | <= -40 | -90.55 |  |  | extracted layout |
-| bandwidth_low (MHz) | >= 3 | 3.10 | 3.45 | 3.30 | model |
-| bandwidth_high (MHz) | <= 6 | 4.97 | 5.61 | 4.39 | model |
-| phase_margin (deg) | >= 50 | 60.6 | 61.3 | 58.7 | model |
+| range_low (GHz) | <= 4.90 | 4.814 | 4.850 | 4.758 | extracted layout |
+| range_high (GHz) | >= 5.10 | 5.271 | 5.353 | 5.152 | extracted layout |
+| code_overlap (%) | >= 25 | 66.5 | 62.2 | 70.5 | extracted layout |
+| bank_step (MHz) | <= 40 | 28.9 | 32.4 | 24.0 | extracted layout |
+| iq_phase_error (deg) | <= 2.0 | 4.75 | 4.56 | 3.74 | extracted layout |
+| ref_spur (dBc) | <= -40 | -97.11 | -90.49 | -92.82 | extracted layout |
+| ref_spur_mismatch (dBc) | <= -40 | -88.44 |  |  | extracted layout |
+| ref_spur_stretch (dBc) | <= -45 | -97.11 | -90.49 | -92.82 | extracted layout |
+| bandwidth_low (MHz) | >= 3 | 3.49 | 3.15 | 3.34 | model |
+| bandwidth_high (MHz) | <= 6 | 5.03 | 5.77 | 4.34 | model |
+| phase_margin (deg) | >= 50 | 60.8 | 61.2 | 58.8 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
-| drift_settling (ps) | <= 5 | 0.18 | 1.10 | 0.05 | model |
-| jitter (ps) | <= 1.5 | 0.167 | 0.235 | 0.124 | model |
+| drift_settling (ps) | <= 5 | 0.18 | 1.08 | 0.01 | model |
+| jitter (ps) | <= 1.5 | 0.164 | 0.234 | 0.119 | model |
+| jitter_stretch (ps) | <= 1.0 | 0.164 | 0.234 | 0.119 | model |
 | settle_start (ps) | >= 100 | 149.98 | 149.98 | 149.97 | extracted layout |
-| settle_lock (ps) | <= 20 | 15.61 | 16.51 | 13.49 | extracted layout |
-| settle_agreement (%) | <= 20 | 2.5 | 10.7 | 15.6 | extracted layout |
+| settle_lock (ps) | <= 20 | 15.92 | 15.96 | 13.58 | extracted layout |
+| settle_agreement (%) | <= 20 | 6.6 | 10.5 | 13.0 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
-| cycles_correction (%) | >= 10 | 71.7 | 69.7 | 72.1 | extracted layout |
+| cycles_correction (%) | >= 10 | 69.6 | 65.6 | 68.9 | extracted layout |
 | power (mW) | <= 35 | 24.68 |  |  | extracted layout |
 | lock_start (ps) | >= 100 | 110.00 |  |  | extracted layout |
-| lock_typical (ps) | <= 20 | 15.47 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 14.87 |  |  | extracted layout |
 | lock_agreement (%) | <= 20 | none |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
-| logic_cases | >= 6 | 21 |  |  | RTL |
+| logic_cases | >= 6 | 29 |  |  | RTL |
 | logic_reset | 0 | 0 |  |  | RTL |
-| core_iq_error (deg) | <= 2.0 | 0.62 | 0.91 | 0.44 | extracted layout |
+| flow_routing | 0 | 0 |  |  | routed block |
+| flow_setup (ns) | >= 0 | 1.526 |  |  | routed block |
+| flow_hold (ns) | >= 0 | 0.101 |  |  | routed block |
+| core_iq_error (deg) | <= 2.0 | 0.69 | 0.91 | 0.31 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
 oscillator paper are in `doc/datasheet.rst`; the tuning curves, the lock
@@ -95,8 +100,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with the packages of
 `requirements.txt`, the IHP SG13G2 PDK under `$PDK_ROOT`, and
 `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line,
 and only SIGNOFF PASS on that line is signed off. SIGNOFF OPEN means that
-every failing item is on `signoff/pending`, which lists what is not built or
-not met yet.
+every failing item is on `signoff/pending`, which lists what is not met,
+with its best figure and the attempts made on it.
 
 ## Commands
 
