@@ -605,7 +605,7 @@ The whole ``.ci/run`` of this work took about 91 minutes on 8 cores, over
 the 80 minutes that the project allows itself. Sign-off starts the runs in
 the order of the specification's rows, so the lock run, the longest, starts
 about 35 minutes in, and the planted faults rerun their rows after the whole
-specification group (about 8 minutes, set by the model and settle benches at
+specification group (861 seconds, set by the model and settle benches at
 fast). The hold start points, the parallel model bench and the pre-run
 folded into the free run cut the CPU of the benches ahead of the lock run,
 but the lock bench itself (2351 CPU seconds) is still the tail.
