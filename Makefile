@@ -80,18 +80,24 @@ hold-start: setup all
 flow: setup
 	$(PYTHON) benches/flow.py
 
-# the whole loop on transistors at tt, with its plot
+# the lock bench of the sign-off configuration at tt (extracted core), then its plot from the run's lock.raw;
+# the plot is still drawn when a row is not met, and the status is the run's
+LOCK_RUN := build/signoff-dev/lock-tt
 lock: setup all
-	$(PYTHON) benches/lock.py @benches/lock_tt.args --plot doc/plots/lock.png
+	@status=0; signoff sim signoff/bohquadsampler.toml lock --corner tt --samples 0 --out $(LOCK_RUN) || status=$$?; \
+	if [ -f $(LOCK_RUN)/spec/lock/tt/lock.raw ]; then \
+	  $(PYTHON) benches/plot_lock.py $(LOCK_RUN)/spec/lock/tt \
+	    --title "pll_analog.spice, tt, extracted layout, make lock (signoff sim)" || status=1; \
+	else echo "no $(LOCK_RUN)/spec/lock/tt/lock.raw, so no plot"; status=1; fi; \
+	exit $$status
 
 clean:
 	rm -rf build
 
-# the range deck by hand at one corner, with the header that bohquadsampler.spice writes: make qvco CORNER=slow
+# the range bench of the sign-off configuration at one corner (extracted core): make qvco CORNER=slow
 CORNER ?= tt
 qvco: setup all
-	$(PYTHON) -c "from bohquadsampler import spice; spice.setting_from_environment('qvco', corner='$(CORNER)')"
-	cd build/runs/qvco && ROOT=$(CURDIR) ngspice -b $(CURDIR)/benches/qvco.sp header.spice 2>&1 | tee run.log
+	signoff sim signoff/bohquadsampler.toml qvco --corner $(CORNER) --samples 0 --out build/signoff-dev/qvco-$(CORNER)
 
 # one bench of the configuration at one corner: make bench BENCH=model CORNER=slow
 bench: setup all

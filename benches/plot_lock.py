@@ -13,12 +13,19 @@ from bohquadsampler import lockrun
 def main(argv=None):
     parser = argparse.ArgumentParser(description="doc/plots/lock.png from the lock.raw of a lock bench run")
     parser.add_argument("folder", help="run folder that holds lock.raw")
-    parser.add_argument("--cycles", type=int, default=56)
-    parser.add_argument("--error-ps", type=float, default=110.0)
+    parser.add_argument("--bench-args", default=str(ROOT / "benches/lock_tt.args"),
+                        help="the lock bench's arguments, for its cycles and start error")
+    parser.add_argument("--cycles", type=int)
+    parser.add_argument("--error-ps", type=float)
     parser.add_argument("--vdd", type=float, default=1.2)
     parser.add_argument("--title", default="pll_analog.spice, tt, extracted layout")
     parser.add_argument("--out", default=str(ROOT / "doc/plots/lock.png"))
     args = parser.parse_args(argv)
+
+    # the comparisons are counted as the bench counted them, from its own arguments file
+    bench = lockrun.parser().parse_args([f"@{args.bench_args}"])
+    args.cycles = bench.cycles if args.cycles is None else args.cycles
+    args.error_ps = bench.error_ps if args.error_ps is None else args.error_ps
 
     setting = SimpleNamespace(workdir=Path(args.folder), vdd=args.vdd)
     time, waves = lockrun._load(setting, "lock", 0.0)

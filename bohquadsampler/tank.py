@@ -1,5 +1,6 @@
 import itertools
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -408,22 +409,18 @@ def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capac
 
     # A start point only saves runs: the target is still held to the same tolerance on the loads asked for,
     # and a start that misses hands over to the whole search.
+    tried = []
     if start is not None:
-        code, vtune, volts_per_hz = int(start[0]), float(start[1]), float(start[2])
-        if code in CODES and low <= vtune <= high and volts_per_hz > 0:
-            for _ in range(REFINE_RUNS):
-                error = run([(code, vtune)], loads)[0] - f_target
-                if abs(error) <= HOLD_TOLERANCE:
-                    return code, vtune
-                vtune -= error * volts_per_hz
-                if not low <= vtune <= high:
-                    break
+        held, missed = _from_start(start, f_target, low, high, lambda pairs: run(pairs, loads))
+        if held is not None:
+            return held
+        tried.append(missed)
+        print(f"hold {missed}; searching the whole bank", file=sys.stderr, flush=True)
 
     code, at_middle = _nearest_code(setting, f_target, run)
 
     # Each code's tuning curve comes from the lumped loads, and a fixed number of runs on the loads asked for
     # then corrects for their offset. A code that cannot reach the target hands over to its neighbour.
-    tried = []
     for _ in range(CODE_LIMIT):
         pairs = [(code, vtune) for vtune in vtunes if not (vtune == vtunes[1] and code in at_middle)]
         found = dict(zip((vtune for _, vtune in pairs), run(pairs)))
@@ -456,6 +453,26 @@ def hold(setting, f_target=5e9, temp=None, loads="real", name="tank_hold", capac
         code = following
     raise TankError(f"no bank code holds {f_target / 1e9:.4f} GHz inside {WINDOW_LOW:.2f} to "
                     f"{WINDOW_HIGH:.2f} VDD ({'; '.join(tried)})")
+
+
+def _from_start(start, f_target, low, high, run):
+    # A start made for other netlists can land far off the target, past the step's reach or where the tank has
+    # not settled. Such a run ends the start and hands over to the search, so its error is kept and not raised.
+    code, vtune, volts_per_hz = int(start[0]), float(start[1]), float(start[2])
+    if code not in CODES or not low <= vtune <= high or volts_per_hz <= 0:
+        return None, f"start at code {code}, {vtune:.4f} V: outside the bank or the window"
+    for _ in range(REFINE_RUNS):
+        where = f"start at code {code}, {vtune:.4f} V"
+        try:
+            error = run([(code, vtune)])[0] - f_target
+        except TankError as failure:
+            return None, f"{where}: {failure}"
+        if abs(error) <= HOLD_TOLERANCE:
+            return (code, vtune), None
+        vtune -= error * volts_per_hz
+        if not low <= vtune <= high:
+            break
+    return None, f"{where}: {error / 1e6:+.2f} MHz"
 
 
 def start_point(setting, loads, table=None):

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from bohquadsampler import tank
+from bohquadsampler import spice, tank
 from bohquadsampler.tank import Point, TankError
 
 
@@ -227,6 +227,68 @@ def test_hold_from_a_start_point_that_misses_searches_the_bank(setting, monkeypa
     assert code == 7
     assert ("lumped", [(4, 0.6), (11, 0.6)]) in calls
     assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+
+
+def start_past_the_step(setting, monkeypatch, band, start, frequency):
+    # The start's real run goes through the tank deck's own reading, with ngspice replaced by waves at
+    # frequency sampled at the deck's step. Every other run is the fake band's.
+    step = 1 / (tank.F_HIGHEST * 100)
+    monkeypatch.setattr(spice, "run", lambda setting, deck, name: 0.0)
+    monkeypatch.setattr(spice, "all_vectors", lambda setting, name: [tank_waves(frequency=frequency, step=step)])
+
+    def run(setting, pairs, loads="real", steps_per_cycle=100, name="", **options):
+        if loads == "real" and list(pairs) == [start]:
+            return tank._run_points(setting, list(pairs), 0.01, loads, steps_per_cycle, name)
+        return band(setting, pairs, loads=loads, steps_per_cycle=steps_per_cycle, name=name, **options)
+    return run
+
+
+def test_hold_from_a_start_past_the_step_searches_the_bank(setting, monkeypatch, capsys):
+    # a start made for the extracted core, run on netlists without its wiring, reads 5.5441 GHz, which the
+    # step of the tank deck cannot sample 100 times a cycle
+    calls = []
+    band = fake_band(calls, bend=-150e6, offset=6.6e6)
+    monkeypatch.setattr(tank, "points", start_past_the_step(setting, monkeypatch, band, (9, 0.6505), 5.5441e9))
+    code, vtune = tank.hold(setting, 5.0e9, start=(9, 0.6505, 1 / 155.9e6))
+    assert code == 7
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) - 150e6 * (vtune - 0.6) ** 2 == pytest.approx(5.0e9, abs=2e6)
+    assert calls[0] == ("lumped", [(4, 0.6), (11, 0.6)])
+    notes = capsys.readouterr().err
+    assert "start at code 9, 0.6505 V" in notes and "5.5441 GHz gives fewer than 100 steps a cycle" in notes
+    assert "searching the whole bank" in notes
+
+
+def test_hold_from_a_start_that_does_not_settle_searches_the_bank(setting, monkeypatch):
+    calls = []
+    band = fake_band(calls, bend=-150e6, offset=6.6e6)
+
+    def run(setting, pairs, loads="real", **options):
+        if loads == "real" and list(pairs) == [(9, 0.6505)]:
+            return [read(tank_waves(drift=0.3e9))]
+        return band(setting, pairs, loads=loads, **options)
+
+    monkeypatch.setattr(tank, "points", run)
+    code, vtune = tank.hold(setting, 5.0e9, start=(9, 0.6505, 1 / 155.9e6))
+    assert code == 7
+    assert ("lumped", [(4, 0.6), (11, 0.6)]) in calls
+
+
+def test_hold_from_a_start_that_stays_off_the_target_searches_the_bank(setting, monkeypatch):
+    # a slope guess five times too small moves Vtune a fifth of the way each run, so three runs stay off
+    calls = []
+    monkeypatch.setattr(tank, "points", fake_band(calls, offset=6.6e6))
+    code, vtune = tank.hold(setting, 5.0e9, start=(7, 0.5, 1 / 900e6))
+    assert [loads for loads, _ in calls[:3]] == ["real", "real", "real"]
+    assert calls[3] == ("lumped", [(4, 0.6), (11, 0.6)])
+    assert code == 7
+    assert 5.21e9 - 30e6 * code + 180e6 * (vtune - 0.6) == pytest.approx(5.0e9, abs=2e6)
+
+
+def test_hold_names_the_missed_start_when_the_search_fails(setting, monkeypatch):
+    band = fake_band([], offset=200e6)
+    monkeypatch.setattr(tank, "points", start_past_the_step(setting, monkeypatch, band, (9, 0.6505), 5.5441e9))
+    with pytest.raises(TankError, match=r"\(start at code 9, 0\.6505 V: .*fewer than 100 steps a cycle; code 14: "):
+        tank.hold(setting, 5.0e9, start=(9, 0.6505, 1 / 155.9e6))
 
 
 def test_start_point_reads_the_row_of_the_corner(setting, tmp_path):

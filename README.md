@@ -105,18 +105,21 @@ with its best figure and the attempts made on it.
 
 ## Commands
 
-Each of these does its own set-up on a fresh machine (Python packages,
-netlists and compiled Verilog-A):
+Each of these does the set-up it needs on a fresh machine (Python packages,
+netlists, compiled Verilog-A, and the core's layout and extraction). The
+commands that run a bench run it through `signoff sim` on the netlists of the
+sign-off configuration, so the QVCO core is simulated from its extraction and
+every other block from its schematic.
 
 | Command | What it does |
 |---|---|
-| `make lock` | the whole loop on transistors at tt, with `doc/plots/lock.png` |
+| `make lock` | the lock bench (the whole loop on transistors) at tt, run in `build/signoff-dev/lock-tt/`, then `doc/plots/lock.png` drawn from that run's `lock.raw` by `benches/plot_lock.py` |
+| `make qvco CORNER=slow` | the range bench (`benches/qvco.sp`) at one corner, run in `build/signoff-dev/qvco-CORNER/` |
+| `make bench BENCH=NAME CORNER=slow` | one bench of the sign-off configuration at one corner without mismatch samples, run in `build/signoff-dev/NAME-CORNER/` |
 | `make layout` | the core's layout (`build/layout/qvco_core.gds`) and its merged extraction (`build/extracted/qvco_core.spice`) |
 | `make flow` | pll_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
-| `make hold-start` | the start points of the hold search at each corner (`benches/hold_start.csv`), after a change to the tank |
+| `make hold-start` | the start points of the hold search at each corner (`benches/hold_start.csv`) from the extracted core, after a change to the tank |
 | `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list; `.ci/run` checks the tools and runs it from a clean build |
 
-`make bench BENCH=NAME CORNER=slow` runs one bench of the sign-off
-configuration at one corner without mismatch samples, `make qvco CORNER=fast`
-runs the range deck by hand, and `make run DECK=benches/NAME.sp` runs one
-block testbench by hand at tt in `build/runs/NAME/`.
+`make run DECK=benches/NAME.sp` runs one block testbench by hand at tt in
+`build/runs/NAME/`, on the schematics.
