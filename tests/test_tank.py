@@ -244,8 +244,7 @@ def start_past_the_step(setting, monkeypatch, band, start, frequency):
 
 
 def test_hold_from_a_start_past_the_step_searches_the_bank(setting, monkeypatch, capsys):
-    # a start made for the extracted core, run on netlists without its wiring, reads 5.5441 GHz, which the
-    # step of the tank deck cannot sample 100 times a cycle
+    # the start's run reads 5.5441 GHz, which the step of the tank deck cannot sample 100 times a cycle
     calls = []
     band = fake_band(calls, bend=-150e6, offset=6.6e6)
     monkeypatch.setattr(tank, "points", start_past_the_step(setting, monkeypatch, band, (9, 0.6505), 5.5441e9))

@@ -103,3 +103,28 @@ ends with lock_error_ps at 17.87 ps over its last ten cycles (72 cycles), and th
 over the last ten of any run shorter than 66 cycles, because the tail toward the static offset is slow.
 The configuration keeps 110 ps and 56 cycles, where the figure is set by the static phase offset, which
 the model does not have.
+
+The lock command on a fresh clone
+---------------------------------
+
+On a fresh clone with an empty HOME, ``make lock`` built the netlists, the layout and its extraction, and the
+lock bench then stopped in the hold search with "tank_hold_1.raw: 5.5441 GHz gives fewer than 100 steps a
+cycle". The command ran ``benches/lock.py`` by hand, and a setting made by hand takes every cell from
+``build/netlists``, so the core was its schematic without the 2030 fF of wiring of its extraction. Run by hand
+in the same way at tt, the start point of ``benches/hold_start.csv`` (code 9 at 0.6505 V, made for the extracted
+core) read 368.81 MHz high, its next step left the Vtune window and the whole search began. The first probe of
+that search, code 4 at mid window, read 5.5441 GHz, above the 5.5 GHz for which the tank decks set their step,
+and its error ended the bench. The schematic core without its wiring cannot hold 5.000 GHz at all, because code
+15 reads 5.1301 GHz at 0.30 VDD (tank points with real loads, by hand at tt, 93 CPU seconds with the other
+three points). ``make qvco`` ran its deck by hand on the schematic core in the same way.
+
+``make lock`` and ``make qvco`` now run their benches through ``signoff sim`` on the netlists of the sign-off
+configuration, with the core from its extraction, and ``make lock`` draws ``doc/plots/lock.png`` from that
+run's lock.raw. The start of the hold search now also hands over to the whole search when one of its runs
+raises an error (too few steps a cycle, or a tank that has not settled), and not only when it stays off the
+target or leaves the window. A search that then fails names the start's reading in its message.
+
+On a fresh clone with an empty HOME, ``make lock`` held code 9 at 0.6505 V from the start point in one
+real-loads run, took Kvco and began the free run, where it was stopped two minutes in. ``make qvco CORNER=tt``
+ran to its end in 347 wall seconds and read 4.8135 to 5.2710 GHz, a code overlap of 66.5 % and a largest bank
+step of 28.9 MHz, the figures of the CI run.
