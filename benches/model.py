@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +27,7 @@ DRIFT_READ = 2e-6
 REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
+STEPS_PER_CYCLE = 75
 
 
 class ModelBenchError(Exception):
@@ -60,7 +61,7 @@ def bank_at_middle(setting, temp, vmid, known):
     while above - below > 1:
         code = (below + above) // 2
         known[code] = tank.points(setting, [(code, vmid)], temp=temp, loads="lumped",
-                                  name=f"model_bank_{label(temp)}_{code}")[0].f_hz
+                                  steps_per_cycle=STEPS_PER_CYCLE, name=f"model_bank_{label(temp)}_{code}")[0].f_hz
         if known[code] >= F_TARGET:
             below = code
         else:
@@ -68,11 +69,11 @@ def bank_at_middle(setting, temp, vmid, known):
     return min(known, key=lambda code: abs(known[code] - F_TARGET))
 
 
-def add_codes(setting, temp, vmid, known, codes):
+def add_codes(setting, temp, vmid, known, codes, name):
     missing = sorted(code for code in codes if code not in known and 0 <= code <= 15)
     if missing:
         found = tank.points(setting, [(code, vmid) for code in missing], temp=temp, loads="lumped",
-                            name=f"model_bank_more_{label(temp)}")
+                            steps_per_cycle=STEPS_PER_CYCLE, name=f"{name}_{label(temp)}")
         known.update({point.code: point.f_hz for point in found})
 
 
@@ -82,28 +83,26 @@ def measure_tank(setting, vtunes, vmid):
     step = tank.KVCO_STEP
     reference, bank, curves, cvar = {}, {}, {}, {}
 
-    def one_temperature(temp):
+    # Each lumped-load point takes its load from the amplitude of the point run before it at the same
+    # temperature, so the order of the runs below is kept: another order moves single Kvco points by up to 3%.
+    for temp in TEMPS:
         bank[temp] = {}
         reference[temp] = bank_at_middle(setting, temp, vmid, bank[temp])
-        add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3))
+        add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3), "model_bank_near")
         pairs = [(reference[temp], v + side * step) for v in vtunes for side in (-1, 1)]
-        found = tank.points(setting, pairs, temp=temp, loads="lumped", name=f"model_kvco_{label(temp)}")
+        found = tank.points(setting, pairs, temp=temp, loads="lumped", steps_per_cycle=STEPS_PER_CYCLE,
+                            name=f"model_kvco_{label(temp)}")
         lower, upper = np.array([p.f_hz for p in found[::2]]), np.array([p.f_hz for p in found[1::2]])
         curves[temp] = (0.5 * (lower + upper), (upper - lower) / (2 * step))
         if np.any(curves[temp][1] <= 0):
             raise ModelBenchError(f"Kvco not positive at {temp} C: {curves[temp][1]}")
-        cvar[temp] = np.asarray(tank.vtune_capacitance(setting, reference[temp], vtunes, temp=temp), dtype=float)
-
-    # The three temperatures share nothing, so each runs its own single-threaded ngspice chain beside the
-    # others. This shortens the bench's wall time, which bounds a planted fault's rerun of the model rows.
-    with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
-        for future in [pool.submit(one_temperature, temp) for temp in TEMPS]:
-            future.result()
+        cvar[temp] = np.asarray(tank.vtune_capacitance(setting, reference[temp], vtunes, temp=temp,
+                                                       name=f"model_cvtune_{label(temp)}"), dtype=float)
 
     codes = sorted(set.union(*(set(bank[temp]) for temp in TEMPS)) &
                    set(range(min(reference.values()) - 2, max(reference.values()) + 3)))
     for temp in TEMPS:
-        add_codes(setting, temp, vmid, bank[temp], codes)
+        add_codes(setting, temp, vmid, bank[temp], codes, "model_bank_all")
         check_bank(temp, bank[temp])
 
     f, kvco = {}, {}
@@ -115,12 +114,22 @@ def measure_tank(setting, vtunes, vmid):
     return codes, reference, f, kvco, cvar
 
 
-def main():
-    setting = spice.setting_from_environment("model")
+@dataclass
+class Measured:
+    vtunes: np.ndarray
+    pumps: dict
+    filters: dict
+    thresholds: parameters.Thresholds
+    codes: list
+    reference: dict
+    f: dict
+    kvco: dict
+    cvar: dict
+
+
+def measure_all(setting):
     vdd = setting.vdd
     vtunes = np.array(POINTS) * vdd
-    window = (WINDOW[0] * vdd, WINDOW[1] * vdd)
-    print(f"model bench at {setting.corner}, {setting.kind}, vdd {vdd:g} V, corner temperature {setting.temp:g} C")
 
     # pump, filter and comparators
     pumps, filters = {}, {}
@@ -130,6 +139,15 @@ def main():
 
     # oscillator
     codes, reference, f, kvco, cvar = measure_tank(setting, vtunes, 0.5 * vdd)
+    return Measured(vtunes, pumps, filters, thresholds, codes, reference, f, kvco, cvar)
+
+
+def judge(setting, measured):
+    vdd = setting.vdd
+    vtunes = measured.vtunes
+    window = (WINDOW[0] * vdd, WINDOW[1] * vdd)
+    pumps, filters, thresholds = measured.pumps, measured.filters, measured.thresholds
+    codes, reference, f, kvco, cvar = measured.codes, measured.reference, measured.f, measured.kvco, measured.cvar
 
     # printed parameters
     print("temp_c  code  " + "  ".join(f"f_ghz@{p:.2f}" for p in POINTS) + "  " +
@@ -249,6 +267,13 @@ def main():
     if pll.lock_cycle is not None:
         say("ref_restore_code", pll.code)
         say("ref_restore_lock_us", 1e6 * (pll.lock_cycle - restored_at) / cycles_per_second)
+
+
+def main():
+    setting = spice.setting_from_environment("model")
+    print(f"model bench at {setting.corner}, {setting.kind}, vdd {setting.vdd:g} V, "
+          f"corner temperature {setting.temp:g} C")
+    judge(setting, measure_all(setting))
 
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     say("cpu_s", sum(u.ru_utime + u.ru_stime for u in usage), 5)

@@ -590,7 +590,8 @@ iq             277       271       256       first sample; 103 to 142 for
 pump           187       197       183       plus 226 to 310 a sample, 10
                                              samples at tt
 model          779       828       776       three ngspice processes side by
-                                             side
+                                             side; one at a time since, see
+                                             below
 noise          853       846       842
 settle         313       320       317
 cycles         989       1000      891
@@ -609,6 +610,14 @@ specification group (861 seconds, set by the model and settle benches at
 fast). The hold start points, the parallel model bench and the pre-run
 folded into the free run cut the CPU of the benches ahead of the lock run,
 but the lock bench itself (2351 CPU seconds) is still the tail.
+
+The model bench now runs one ngspice process at a time, with the KLU solver
+and 75 steps a cycle in its tank points. It took 452, 492 and 455 CPU seconds
+at tt, slow and fast in a development run (signoff sim, extracted layout,
+eight cores under load), against 537, 671 and 618 seconds for the earlier
+bench run one temperature at a time on the same machine. Its figures moved
+by at most 0.032 MHz of bandwidth, as ``doc/failures/model.rst`` lists; the
+table above still gives the CI run.
 
 Change table
 ------------

@@ -82,7 +82,7 @@ Parameters
        wire loads, fitted to Z(s); the fit must hold within 5% from 10 kHz to 1 GHz
    * - Kvco, f
      - ``bohquadsampler/tank.py`` points with lumped loads at each point plus and minus 10 mV, for the code
-       nearest 5.000 GHz at 0.5 VDD; other codes at 0.5 VDD only
+       nearest 5.000 GHz at 0.5 VDD; other codes at 0.5 VDD only; 75 steps a cycle at 5.5 GHz
    * - C(Vtune)
      - ``tank.vtune_capacitance``, an AC run at the core's vtune port with the core's wire load
    * - comparator thresholds
@@ -90,7 +90,9 @@ Parameters
        temperature
 
 Pump and filter are measured at -40, 27 and 125 C, like the oscillator, and are interpolated linearly in
-temperature. ``parameters.measure(setting, code, vtune, temp)`` returns one ``Loop`` from these runs.
+temperature. The bench runs one ngspice process at a time, the three temperatures one after another. The
+tank points keep the order of the bank search, the nearby codes and the Kvco pairs, because each lumped-load
+point takes its load from the amplitude of the point run before it at the same temperature. ``parameters.measure(setting, code, vtune, temp)`` returns one ``Loop`` from these runs.
 
 In lock every code runs at 5.000 GHz with the same total tank capacitance, so Kvco depends on Vtune and not
 on the code. The other codes therefore take the measured curve of the reference code, scaled by their

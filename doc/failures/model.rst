@@ -27,3 +27,98 @@ netlist the same codes, run alone and in one process, were in order (5.044, 5.01
 7, 8 and 9), so the cause was not found. The
 bench now stops with the frequencies listed when the bank frequency does not fall with the code, and
 names each run after its temperature so that no log is overwritten.
+
+Three ngspice processes in one bench
+------------------------------------
+
+The bench ran its three temperatures as three single-threaded ngspice processes side by side, to shorten its
+wall time. Sign-off gives each bench run one core, so in a full CI run the bench crowded the other runs, and
+its own CPU time grew to 779, 828 and 776 seconds at tt, slow and fast (CI run, extracted layout). The
+temperatures now run one after another, one ngspice process at a time. Run that way without other changes,
+the bench printed the CI figures to the last digit and took 537, 671 and 618 CPU seconds (development run,
+signoff sim, extracted layout, eight cores under load).
+
+Cheaper tank points
+-------------------
+
+Most of the bench's time goes into the tank points, 10 ns transients at 100 steps a cycle of 5.5 GHz. These
+changes were tried at the three corners, and the figures were compared with the one-at-a-time run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Change
+     - Result
+   * - each temperature's codes in one process, from the hold search's start code
+     - single Kvco points moved by up to 3.2 %, bw_min_mhz at slow from 3.152 to 3.185; each lumped-load
+       point takes its load from the amplitude of the point run before it, so the order of the runs moves
+       the figures; not kept
+   * - 2 ns window or 5 ns settling
+     - the amplitude at 27 C (tt) still falls from 514 to 496 mV over 16 ns and the frequency rises with
+       it, so Kvco moved by 1 %; not kept
+   * - three or four Vtune points in place of five
+     - bw_max_mhz at slow fell from 5.76 to 5.70 or 5.55 MHz (bench's judgement repeated on the printed
+       tables); not kept
+   * - the frequency ratio of each code at 27 C interpolated between -40 and 125 C
+     - up to 2.7 MHz off at slow; not kept
+   * - the KLU solver in the tank points
+     - the same frequency to 1 Hz, 14 % less CPU; kept
+   * - 75 steps a cycle in place of 100
+     - frequencies 0.77 to 0.83 MHz lower, Kvco within 0.1 % (code 9 at tt and 27 C); kept
+
+With the last two, and the order of the runs kept, the printed figures moved as below (development run,
+signoff sim, extracted layout). The frequency table moved by at most 1.0 MHz and the Kvco table by at most
+0.37 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, 100 steps then 75
+     - tt
+     - slow
+     - fast
+   * - bw_min_mhz (limit 3)
+     - 3.486, 3.488
+     - 3.152, 3.184
+     - 3.339, 3.346
+   * - bw_max_mhz (limit 6)
+     - 5.034, 5.038
+     - 5.770, 5.781
+     - 4.339, 4.313
+   * - pm_min_deg (limit 50)
+     - 60.82, 60.81
+     - 61.15, 61.18
+     - 58.82, 58.81
+   * - ramp_lock_drops
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - drift_settle_ps (limit 5)
+     - 0.1773, 0.1768
+     - 1.084, 1.083
+     - 0.01155, 0.01145
+   * - lock cases
+     - 102, 102
+     - 105, 104
+     - 112, 112
+   * - CPU seconds
+     - 537, 452
+     - 671, 492
+     - 618, 455
+
+bw_max_mhz at slow moved by 5 % of its margin. bw_min_mhz at slow rose by 0.032 MHz, away from its limit,
+because one lock case at the edge of the window left it as the frequencies fell. The CPU time did not reach
+the 400 seconds aimed for, and the machine was more loaded during the later runs (load average 12 to 13
+against 8 to 10). Run together on the same machine, one tank point took 9.7 to 9.9 CPU seconds before and
+7.9 to 8.2 seconds after.
+
+Bandwidth at the lower edge of the window
+------------------------------------------
+
+At fast, code 2 at 125 C reads 5.0012 GHz at 0.30 VDD, 1.2 MHz above the target. With every frequency of
+the surface 1.5 MHz lower, that code holds the target at the lower edge of the window with a Kvco of about
+95 MHz/V, and bw_min_mhz falls from 3.34 to 2.66 MHz (the bench's judgement repeated on the printed tables
+of the development run). The margin of bandwidth_low at fast therefore rests on about 1 MHz of oscillator
+frequency, less than the error of the lumped loads. Not mended.
