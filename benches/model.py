@@ -28,8 +28,7 @@ REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
 
-# fewer than the 100 of the other frequency benches: the tank reads 0.8 MHz lower and Kvco within 0.1%
-STEPS_PER_CYCLE = 75
+STEPS_PER_CYCLE = 100
 
 
 class ModelBenchError(Exception):

@@ -612,12 +612,7 @@ folded into the free run cut the CPU of the benches ahead of the lock run,
 but the lock bench itself (2351 CPU seconds) is still the tail.
 
 The model bench now runs one ngspice process at a time, with the KLU solver
-and 75 steps a cycle in its tank points. It took 452, 492 and 455 CPU seconds
-at tt, slow and fast in a development run (signoff sim, extracted layout,
-eight cores under load), against 537, 671 and 618 seconds for the earlier
-bench run one temperature at a time on the same machine. Its figures moved
-by at most 0.032 MHz of bandwidth, as ``doc/failures/model.rst`` lists; the
-table above still gives the CI run.
+in its tank points.
 
 Change table
 ------------

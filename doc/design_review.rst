@@ -106,9 +106,7 @@ First review
      - low
      - Frequencies come from at least 100 steps a cycle.
      - ``benches/qvco_steps.sp`` runs one code at 50 and 200 steps a cycle.
-       Every frequency bench runs at 100 steps a cycle or more, except the
-       model bench's tank points at 75, which read 0.8 MHz lower with Kvco
-       within 0.1 % (``doc/failures/model.rst``).
+       Every frequency bench runs at 100 steps a cycle or more.
    * - R10
      - The phase-noise expression of the specification reads 3 dB low
        against the oscillator paper's equation (6).

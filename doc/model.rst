@@ -82,7 +82,7 @@ Parameters
        wire loads, fitted to Z(s); the fit must hold within 5% from 10 kHz to 1 GHz
    * - Kvco, f
      - ``bohquadsampler/tank.py`` points with lumped loads at each point plus and minus 10 mV, for the code
-       nearest 5.000 GHz at 0.5 VDD; other codes at 0.5 VDD only; 75 steps a cycle at 5.5 GHz
+       nearest 5.000 GHz at 0.5 VDD; other codes at 0.5 VDD only; 100 steps a cycle at 5.5 GHz
    * - C(Vtune)
      - ``tank.vtune_capacitance``, an AC run at the core's vtune port with the core's wire load
    * - comparator thresholds

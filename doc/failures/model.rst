@@ -65,9 +65,11 @@ changes were tried at the three corners, and the figures were compared with the 
    * - the KLU solver in the tank points
      - the same frequency to 1 Hz, 14 % less CPU; kept
    * - 75 steps a cycle in place of 100
-     - frequencies 0.77 to 0.83 MHz lower, Kvco within 0.1 % (code 9 at tt and 27 C); kept
+     - frequencies 0.77 to 0.83 MHz lower, Kvco within 0.1 % (code 9 at tt and 27 C); taken out again,
+       because frequency figures keep 100 steps a cycle (design review R9) and the least bandwidth at
+       fast rests on about 1 MHz of one code's frequency
 
-With the last two, and the order of the runs kept, the printed figures moved as below (development run,
+With KLU and 75 steps a cycle, and the order of the runs kept, the printed figures moved as below (development run,
 signoff sim, extracted layout). The frequency table moved by at most 1.0 MHz and the Kvco table by at most
 0.37 %.
 
