@@ -14,8 +14,11 @@ from bohquadsampler.spice import SpiceError
 
 F_TARGET = 5.0e9
 K_IQ = 0.01
-STEPS_PER_CYCLE = 210
 STEPS_LEAST = 200
+# 200 steps a cycle up to 0.5 % above the target, since the real loads leave the run about 0.1 % above it
+F_STEP = 1.005 * F_TARGET
+# the divider chain is driven by an ideal sine and only counted, so its run needs no more than 50 steps a cycle
+DIVIDER_STEPS = 50
 RUN_STOP = 10e-9
 WINDOW = 4e-9
 ORDER_STOP = 8e-9
@@ -134,7 +137,7 @@ def divider_circuit(setting, f_in, amplitude, r_source):
         ".control",
         "set num_threads=1",
         "save div_clk d2_p d2_n in_p in_n",
-        f"tran {1 / (120 * f_in):.4e} {2e-9 + 3.5 * DIVIDE_RATIO / f_in:.4e} 0 {1 / (120 * f_in):.4e}",
+        f"tran {1 / (DIVIDER_STEPS * f_in):.4e} {2e-9 + 3.5 * DIVIDE_RATIO / f_in:.4e} 0 {1 / (DIVIDER_STEPS * f_in):.4e}",
         "write divider.raw v(div_clk) v(d2_p) v(d2_n) v(in_p) v(in_n)",
         ".endc",
         ".end",
@@ -185,7 +188,7 @@ def quadrature(setting, args, nominal):
     runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
     if nominal:
         runs += NOMINAL_RUNS
-    step = 1.0 / (STEPS_PER_CYCLE * F_TARGET)
+    step = 1.0 / (STEPS_LEAST * F_STEP)
     deck = "\n".join(circuit(setting, code, vtune) + [""] + control(runs, step)) + "\n"
     spice.run(setting, deck, "iq")
 
@@ -220,7 +223,7 @@ def quadrature(setting, args, nominal):
 
 
 def nominal_runs(setting, code, vtune):
-    step = 1.0 / (STEPS_PER_CYCLE * F_TARGET)
+    step = 1.0 / (STEPS_LEAST * F_STEP)
     deck = "\n".join(circuit(setting, code, vtune) + [""] + control(NOMINAL_RUNS, step)) + "\n"
     spice.run(setting, deck, "iq_nominal")
     nominal_figures(setting)

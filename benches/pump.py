@@ -18,6 +18,7 @@ from bohquadsampler.spur import (  # noqa: E402
 from bohquadsampler.tank import TankError  # noqa: E402
 
 F_REF = 156.25e6
+F_TARGET = 5.0e9
 PERIOD = 1 / F_REF
 EDGE = 100e-12
 FIRST_EDGE = 2e-9
@@ -26,6 +27,8 @@ MEASURED_CYCLES = 4
 MAX_STEP = 5e-12
 TRIM_CODE = 2
 WINDOW = (0.30, 0.70)
+# the currents are smooth over the window, so 61 points a sweep read the mismatch and Icp as 121 did
+SWEEP_STEP = 0.01
 LEAST_STEP = 5e-12
 # ref_clk leaves the reference buffer about 160 ps later than div_clk leaves its kit buffer at tt
 INITIAL_SKEW = 160e-12
@@ -99,6 +102,28 @@ def _check_filter(setting):
         raise PumpError(f"lpf has no node {FILTER_NODE!r} between R1 and C1 to start at the lock voltage")
 
 
+def aimed_start(setting):
+    # Mismatch moves the oscillator by some MHz, so the table's start misses and costs the hold a run with real
+    # loads. The lumped loads draw the same core mismatch as the real ones, so one lumped point at the table's
+    # lumped start gives the shift, and the real start is moved by it.
+    start = tank.start_point(setting, "real")
+    lumped = tank.start_point(setting, "lumped")
+    if start is None or lumped is None or lumped[0] != start[0]:
+        return start
+    code, vtune, volts_per_hz = start
+
+    # a lumped run leaves its amplitude to the next one, and tank.kvco's figure depends on it, so the memory is
+    # put back as it was
+    kept = dict(tank._amplitude_memo)
+    point = tank.points(setting, [lumped[:2]], loads="lumped", name="tank_aim")[0]
+    tank._amplitude_memo.clear()
+    tank._amplitude_memo.update(kept)
+
+    vtune -= (point.f_hz - F_TARGET) * volts_per_hz
+    vtune = min(max(vtune, tank.WINDOW_LOW * setting.vdd), tank.WINDOW_HIGH * setting.vdd)
+    return code, vtune, volts_per_hz
+
+
 def currents(setting, code, vtune):
     vdd = setting.vdd
     low, high = 0.2 * vdd, 0.8 * vdd
@@ -116,11 +141,11 @@ def currents(setting, code, vtune):
              "let trip = v(xref.in)",
              "echo \"refbuf_trip = $&trip\"",
              f"alter vsw_up dc={vdd:.6g}", "alter vsw_up_b dc=0",
-             f"dc vforce {low:.6g} {high:.6g} {0.005 * vdd:.6g}",
+             f"dc vforce {low:.6g} {high:.6g} {SWEEP_STEP * vdd:.6g}",
              "wrdata pump_up.txt i(vforce)",
              "alter vsw_up dc=0", f"alter vsw_up_b dc={vdd:.6g}",
              f"alter vsw_dn dc={vdd:.6g}", "alter vsw_dn_b dc=0",
-             f"dc vforce {low:.6g} {high:.6g} {0.005 * vdd:.6g}",
+             f"dc vforce {low:.6g} {high:.6g} {SWEEP_STEP * vdd:.6g}",
              "wrdata pump_dn.txt i(vforce)",
              ".endc", ".end"]
     seconds = spice.run(setting, "\n".join(lines) + "\n", "pump_currents")
@@ -228,7 +253,9 @@ def main(argv=None):
     # lock point and oscillator gain at this corner
     tank_start = resource.getrusage(resource.RUSAGE_CHILDREN)
     if args.code is None:
-        code, vtune = tank.hold(setting, start=tank.start_point(setting, "real"))
+        sampled = "_mismatch" in setting.header.read_text()
+        start = aimed_start(setting) if sampled else tank.start_point(setting, "real")
+        code, vtune = tank.hold(setting, F_TARGET, start=start)
     else:
         code, vtune = args.code, args.vtune
         print(f"pump bench: lock point given by hand, code {code} at {vtune:.4f} V", file=sys.stderr)

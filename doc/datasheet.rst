@@ -364,9 +364,16 @@ I/Q phase
 The iq bench (``benches/iq.py``) holds the core, the coils, both divide-by-2
 cells, the divide-by-16 with its Q-side input dummy, both I/Q buffers into
 their serializer loads and the wire loads. It runs k = +0.01 and -0.01 in one
-ngspice process at the code and Vtune that hold 5.000 GHz, at 210 steps a
+ngspice process at the code and Vtune that hold 5.000 GHz, at 201 steps a
 cycle, and reads the phase between the buffer outputs over 6 to 10 ns, signed
 against I leading Q.
+
+The phase is not yet settled in that window. Runs of 30 ns at tt on mismatch
+sample 2 (development runs, extracted layout) move it by about 0.035 deg a
+nanosecond at 6 to 10 ns, with a time constant of about 8 ns, and the
+settled error reads 2.72 deg where the bench reads 2.46 deg. No start state
+tried reached the settled phase sooner, so the window stays where it is (I/Q
+bench design failures, "Phase still moving at the end of the run").
 
 =================================== ========== ========== ========== =============================
 Figure                              tt         slow       fast       Run (extracted layout)
@@ -609,6 +616,35 @@ specification group (861 seconds, set by the model and settle benches at
 fast). The hold start points, the parallel model bench and the pre-run
 folded into the free run cut the CPU of the benches ahead of the lock run,
 but the lock bench itself (2351 CPU seconds) is still the tail.
+
+After that CI run, the iq bench takes 201 steps a cycle in place of 210 and
+its divider check 50 steps a cycle of its sine input in place of 120, and a
+mismatch sample of the pump bench aims its hold search with one lumped
+point, which saves one tank run with real loads. The runs of the iq bench
+cannot be shortened while its phase is still moving (see I/Q phase), and
+the pump bench's three runs cannot be shortened or merged without moving
+its figures (charge pump design failures, "Cheaper runs of the pump
+bench"). Development runs at tt with two samples (signoff sim, extracted
+layout), each run beside the bench as it was before on the same busy
+machine, read the CPU seconds below.
+
+========================================== ========== ==========
+Run                                        Before     After
+========================================== ========== ==========
+iq, sample 1 with the runs without         287        252
+mismatch
+iq, sample 2                               122        127
+pump, tt                                   257        222
+pump, sample 1                             252        272
+pump, sample 2                             251        214
+========================================== ========== ==========
+
+The same work differs by 10 % or more between runs on a loaded machine (the
+pump's tt run is unchanged but for its DC sweeps), so only the iq bench's
+first sample shows its saving clearly. The iq figures agree with the runs
+before to 0.0002 deg. A pump sample now holds 5.000 GHz at another point
+inside the hold's 2 MHz, which moved the spur of sample 2 from -98.58 to
+-99.41 dBc and that of sample 1 by 0.03 dB.
 
 Change table
 ------------

@@ -43,3 +43,15 @@ Switch drop at slow
 
 At slow (ss, 1.14 V, 125 C) the 8 um PMOS and 4 um NMOS switches dropped about 0.1 V at the window edges, which left the cascodes with 90 mV and gave an UP/DN mismatch of +2.0% at 0.30 VDD and -1.7% at 0.70 VDD. All four switches are now 16 um, which halves the drop. The mismatch over 0.30 to 0.70 VDD at slow fell to +0.84% and -1.18% (DC sweep with the bias block's reference current).
 
+
+Cheaper runs of the pump bench
+------------------------------
+
+The pump bench's three transients of 50 ns at a 5 ps step take more than half of its CPU time. Four ways of cutting them were tried at tt (extracted layout, development runs), and none kept the figures.
+
+- The three runs as one transient, with the divided clock's source moved at a stop half a period after a reference edge and one cycle before each later window. The bench is still settling at 50 ns (the charge a cycle moves by about 0.02 fC and the skew at the PFD by about 0.08 ps a cycle, as the reference buffer's delay settles), so the later runs met a different state than the first. The charge slope read 286.85 uA against 257.91, the ripple 33.84 uV against 29.89 and the spur -96.03 dBc against -97.11.
+- On the last run of mismatch sample 1, a largest step of 10 ps moved the skews at the PFD by about 0.3 ps and the ripple by 0.1 %. At 20 ps the ripple read 55.6 uV against 47.0.
+- The three runs in one ngspice process, each from its own .ic state. Without a reset between the runs the second one did not start from its .ic state, and Vtune fell from 0.65 to 0.36 V in its first cycle. With a reset every figure agreed with three processes (the static offset to 0.001 ps and the ripple to 0.3 %), but the saving was under a second, because each run's operating point costs about as much as starting a process.
+- Fewer cycles read the charge and the ripple at another point of the same settling, which moves both.
+
+The runs are kept as they were. A mismatch sample now saves one run with real loads in the hold search instead: one lumped point at the table's lumped start gives the shift that the sample's mismatch puts on the oscillator (the lumped and real decks hold the same devices ahead of the core, so they draw the same core mismatch), and the real start is moved by it. At tt the shift read by the lumped point agreed with the real one to 0.04 and 1.1 MHz on samples 1 and 2, inside the hold's 2 MHz. The DC sweeps of the pump currents take 61 points in place of 121, which leaves the mismatch and Icp unchanged at the printed digits.

@@ -39,3 +39,20 @@ whole sign-off run none of the three checks ran at any corner, although each had
 with ``--samples 0``. The first sample of each corner now also runs the three checks on the corner's
 models without mismatch (the header with its mismatch sections replaced by the plain ones), at the code
 and Vtune that the sample found.
+
+Phase still moving at the end of the run
+----------------------------------------
+
+A shorter run from a settled start was tried to cut the bench's CPU time. Runs of 30 ns of the bench's own deck at tt, sample 2 (extracted layout, development runs, both signs of k) show that the phase has not settled in the bench's window. Over each nanosecond the buffer phase moves by about 0.035 degrees at 6 to 10 ns and still by about 0.01 degrees at 20 ns, while the differential tank amplitude falls from 0.906 V at 4 ns to 0.883 V at 29 ns and nbias_vco falls from 0.5664 V to 0.5627 V, so the slow part has a time constant of about 8 ns.
+
+============================  ===================  ===================
+Window (ns)                   k = +0.01 (deg)      k = -0.01 (deg)
+============================  ===================  ===================
+3 to 5                        90.135               92.278
+6 to 10 (the bench)           89.968               92.463
+25 to 30                      89.77                92.72
+============================  ===================  ===================
+
+Two other start states gave the same phase as the bench's own after the first nanosecond, to within 0.02 degrees: the varactor gate nodes started at the charge they settle to (their coupling capacitors start charged by the I coil's 45 mV offset and take about 4 ns to lose it), and the I coil started at its settled peak current of 27 mA in place of 30 mA. Forcing nbias_vco to its settled value at the start did not hold, because the node returns to its bias within the first nanosecond. The slow part is therefore a property of the loaded core and not of the start, and no start state tried here reaches the settled phase sooner.
+
+A window earlier than 6 ns would move the figure by up to 0.2 degrees, so the runs stay at 10 ns with the window at 6 to 10 ns, and phase_drift_deg (0.05 to 0.07 degrees between the halves of the window) shows what is left. At this sample the figure reads 0.26 degrees short of the settled error (2.46 against about 2.72 degrees). The bench now runs 200 steps a cycle (201 at 5.000 GHz) in place of 210, which moved the figure by 0.0002 degrees at samples 1 and 2, and the divider chain's check runs 50 steps a cycle of its sine input in place of 120. Reading the settled figure would need runs of about 25 ns for each sign of k.
