@@ -36,7 +36,7 @@ build/layout/kit_cells.gds: layout/kit_cells.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r $< > build/layout/kit_cells.log 2>&1 || { cat build/layout/kit_cells.log; exit 1; }
 
 build/layout/qvco_core.gds: layout/qvco_core.tcl build/layout/kit_cells.gds
-	@rm -f build/layout/*.mag build/layout/*.ext $@
+	@rm -f build/layout/*.mag build/layout/*.ext build/layout/qvco_core_wells.txt $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > qvco_core.log 2>&1 < /dev/null || { cat qvco_core.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/qvco_core.log)"; exit 1; }
 
@@ -44,12 +44,14 @@ build/layout/qvco_core.gds: layout/qvco_core.tcl build/layout/kit_cells.gds
 layout-plot: build/layout/qvco_core.gds
 	klayout -zz -rd gds=$< -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd out=doc/plots/qvco_core_layout.png -r layout/plot_layout.py
 
-# capacitance-only extraction, fingers merged into the schematic's devices
-build/extracted/qvco_core.spice: layout/extract.tcl layout/merge_fingers.py build/layout/qvco_core.gds build/netlists/qvco_core.spice
+# capacitance-only extraction, fingers merged into the schematic's devices, with the junctions of the
+# isolated p-wells that the layout script lists
+build/extracted/qvco_core.spice: layout/extract.tcl layout/merge_fingers.py layout/well_junctions.py build/layout/qvco_core.gds build/netlists/qvco_core.spice
 	@rm -f build/layout/qvco_core_flat.spice
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1 < /dev/null || { cat extract.log; exit 1; }
 	@test -s build/layout/qvco_core_flat.spice || { echo "magic wrote no extraction (see build/layout/extract.log)"; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/layout/qvco_core_flat.spice build/netlists/qvco_core.spice $@
+	$(PYTHON) layout/merge_fingers.py build/layout/qvco_core_flat.spice build/netlists/qvco_core.spice build/layout/qvco_core_merged.spice
+	$(PYTHON) layout/well_junctions.py build/layout/qvco_core_wells.txt build/layout/qvco_core_merged.spice $@
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt

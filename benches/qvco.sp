@@ -66,7 +66,7 @@ xw_bias 0 nbias_vco nbias_cml nbias_comp vvar wires_bias
 * capacitors start at their settled charge and skip a 3 ns relaxation.
 .ic v(i_p)={vdd + 0.05} v(i_n)={vdd - 0.05}
 .ic v(xcore.ga_ip)={vdd + 0.043} v(xcore.ga_in)={vdd - 0.043}
-.ic v(xcore.gb_ip)={0.6 * vdd + 0.045} v(xcore.gb_in)={0.6 * vdd - 0.045}
+.ic v(xcore.gb_ip)={0.65 * vdd + 0.045} v(xcore.gb_in)={0.65 * vdd - 0.045}
 
 * the divider latches start from an exact balance in simulation, so one side is nudged
 .ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd - 0.4}
@@ -106,26 +106,34 @@ let amp_min = 10
 let amp_max = 0
 let core_current = 0
 
-* largest terminal voltages over every run, as |v| in volts
+* largest terminal voltages over every run, as |v| in volts, over both tanks and both
+* dividers and buffers. Every nmos has its bulk on vss except the upper varactor sections,
+* whose isolated p-wells are on vtune.
 let switch_gd = 0
 let switch_gs = 0
 let switch_ds = 0
 let coupling_gd = 0
 let coupling_gs = 0
 let coupling_ds = 0
+let tank_gb = 0
 let bank_gd = 0
 let bank_ds = 0
-let varactor_gc = 0
-let varactor_gb = 0
+let bank_gb = 0
+let upper_gc = 0
+let lower_gc = 0
+let lower_gb = 0
 let divider_gs = 0
 let divider_gd = 0
 let buffer_gs = 0
 let buffer_gd = 0
 
-save i_p i_n q_p q_n vdd vtune vcore#branch b0 b3
-save xcore.si_p xcore.si_n xcore.tail xcore.ga_ip xcore.ga_in xcore.gb_ip xcore.gb_in
-save xcore.bi0_p xcore.bi0_n xcore.bi3_p xcore.bi3_n
-save xdiv2_i.tail_m xdiv2_i.track_m xdiv2_i.hold_m xbuf_i.tail out_ip out_in
+save i_p i_n q_p q_n vdd vtune vcore#branch b0 b1 b2 b3
+save xcore.si_p xcore.si_n xcore.sq_p xcore.sq_n xcore.tail
+save xcore.ga_ip xcore.ga_in xcore.ga_qp xcore.ga_qn xcore.gb_ip xcore.gb_in xcore.gb_qp xcore.gb_qn
+save xcore.bi0_p xcore.bi0_n xcore.bi1_p xcore.bi1_n xcore.bi2_p xcore.bi2_n xcore.bi3_p xcore.bi3_n
+save xcore.bq0_p xcore.bq0_n xcore.bq1_p xcore.bq1_n xcore.bq2_p xcore.bq2_n xcore.bq3_p xcore.bq3_n
+save xdiv2_i.tail_m xdiv2_i.track_m xdiv2_i.hold_m xdiv2_q.tail_m xdiv2_q.track_m xdiv2_q.hold_m
+save xbuf_i.tail xbuf_q.tail out_ip out_in out_qp out_qn
 
 let run = 0
 let runs = 52
@@ -194,46 +202,68 @@ while run < runs
     let const.amp_max = max(const.amp_max, max(ip_max - ip_min, qp_max - qp_min) / 2)
 
     * terminal voltages of the tank-connected devices
-    let stress = abs(v(i_n) - v(i_p))
+    * switches M1 to M4: drain on its tank node, gate on the other node, source on s_p or s_n
+    let stress = max(abs(v(i_n) - v(i_p)), abs(v(q_n) - v(q_p)))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.switch_gd = max(const.switch_gd, s_value)
-    let stress = max(abs(v(i_n) - v(xcore.si_p)), abs(v(i_p) - v(xcore.si_n)))
+    let stress = max(max(abs(v(i_n) - v(xcore.si_p)), abs(v(i_p) - v(xcore.si_n))), max(abs(v(q_n) - v(xcore.sq_p)), abs(v(q_p) - v(xcore.sq_n))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.switch_gs = max(const.switch_gs, s_value)
-    let stress = max(abs(v(i_p) - v(xcore.si_p)), abs(v(i_n) - v(xcore.si_n)))
+    let stress = max(max(abs(v(i_p) - v(xcore.si_p)), abs(v(i_n) - v(xcore.si_n))), max(abs(v(q_p) - v(xcore.sq_p)), abs(v(q_n) - v(xcore.sq_n))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.switch_ds = max(const.switch_ds, s_value)
-    let stress = max(abs(v(q_p) - v(xcore.si_p)), abs(v(q_n) - v(xcore.si_n)))
+
+    * coupling M5 to M8: gate on the other tank, drain on s_p or s_n, source on the tail
+    let stress = max(max(abs(v(q_p) - v(xcore.si_p)), abs(v(q_n) - v(xcore.si_n))), max(abs(v(i_n) - v(xcore.sq_p)), abs(v(i_p) - v(xcore.sq_n))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.coupling_gd = max(const.coupling_gd, s_value)
-    let stress = max(abs(v(q_p) - v(xcore.tail)), abs(v(q_n) - v(xcore.tail)))
+    let stress = max(max(abs(v(q_p) - v(xcore.tail)), abs(v(q_n) - v(xcore.tail))), max(abs(v(i_p) - v(xcore.tail)), abs(v(i_n) - v(xcore.tail))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.coupling_gs = max(const.coupling_gs, s_value)
-    let stress = max(abs(v(xcore.si_p) - v(xcore.tail)), abs(v(xcore.si_n) - v(xcore.tail)))
+    let stress = max(max(abs(v(xcore.si_p) - v(xcore.tail)), abs(v(xcore.si_n) - v(xcore.tail))), max(abs(v(xcore.sq_p) - v(xcore.tail)), abs(v(xcore.sq_n) - v(xcore.tail))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.coupling_ds = max(const.coupling_ds, s_value)
-    let stress = max(max(abs(v(b0) - v(xcore.bi0_p)), abs(v(b0) - v(xcore.bi0_n))), max(abs(v(b3) - v(xcore.bi3_p)), abs(v(b3) - v(xcore.bi3_n))))
+
+    * the tank nodes against vss: gate to bulk of the switches, the coupling pair and the
+    * divider and buffer inputs
+    let stress = max(max(abs(v(i_p)), abs(v(i_n))), max(abs(v(q_p)), abs(v(q_n))))
+    meas tran s_value max stress from=$&t_first to=$&t_last
+    let const.tank_gb = max(const.tank_gb, s_value)
+
+    * bank switches, every bit of both tanks: gate on its bit, drain and source on the lower plates
+    let stress = max(max(max(abs(v(b0) - v(xcore.bi0_p)), abs(v(b0) - v(xcore.bi0_n))), max(abs(v(b1) - v(xcore.bi1_p)), abs(v(b1) - v(xcore.bi1_n)))), max(max(abs(v(b2) - v(xcore.bi2_p)), abs(v(b2) - v(xcore.bi2_n))), max(abs(v(b3) - v(xcore.bi3_p)), abs(v(b3) - v(xcore.bi3_n)))))
+    let stress = max(stress, max(max(max(abs(v(b0) - v(xcore.bq0_p)), abs(v(b0) - v(xcore.bq0_n))), max(abs(v(b1) - v(xcore.bq1_p)), abs(v(b1) - v(xcore.bq1_n)))), max(max(abs(v(b2) - v(xcore.bq2_p)), abs(v(b2) - v(xcore.bq2_n))), max(abs(v(b3) - v(xcore.bq3_p)), abs(v(b3) - v(xcore.bq3_n))))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.bank_gd = max(const.bank_gd, s_value)
-    let stress = max(abs(v(xcore.bi0_p) - v(xcore.bi0_n)), abs(v(xcore.bi3_p) - v(xcore.bi3_n)))
+    let stress = max(max(max(abs(v(xcore.bi0_p) - v(xcore.bi0_n)), abs(v(xcore.bi1_p) - v(xcore.bi1_n))), max(abs(v(xcore.bi2_p) - v(xcore.bi2_n)), abs(v(xcore.bi3_p) - v(xcore.bi3_n)))), max(max(abs(v(xcore.bq0_p) - v(xcore.bq0_n)), abs(v(xcore.bq1_p) - v(xcore.bq1_n))), max(abs(v(xcore.bq2_p) - v(xcore.bq2_n)), abs(v(xcore.bq3_p) - v(xcore.bq3_n)))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.bank_ds = max(const.bank_ds, s_value)
-    let stress = max(max(abs(v(xcore.ga_ip) - v(vtune)), abs(v(xcore.ga_in) - v(vtune))), max(abs(v(xcore.gb_ip) - v(vtune)), abs(v(xcore.gb_in) - v(vtune))))
+    let stress = max(max(abs(v(b0)), abs(v(b1))), max(abs(v(b2)), abs(v(b3))))
     meas tran s_value max stress from=$&t_first to=$&t_last
-    let const.varactor_gc = max(const.varactor_gc, s_value)
-    let stress = max(max(abs(v(xcore.ga_ip)), abs(v(xcore.ga_in))), max(abs(v(xcore.gb_ip)), abs(v(xcore.gb_in))))
+    let const.bank_gb = max(const.bank_gb, s_value)
+
+    * varactors: drains and sources on vtune; the upper sections' bulk is vtune, the lower ones' vss
+    let stress = max(max(abs(v(xcore.ga_ip) - v(vtune)), abs(v(xcore.ga_in) - v(vtune))), max(abs(v(xcore.ga_qp) - v(vtune)), abs(v(xcore.ga_qn) - v(vtune))))
     meas tran s_value max stress from=$&t_first to=$&t_last
-    let const.varactor_gb = max(const.varactor_gb, s_value)
-    let stress = max(abs(v(i_p) - v(xdiv2_i.tail_m)), abs(v(i_n) - v(xdiv2_i.tail_m)))
+    let const.upper_gc = max(const.upper_gc, s_value)
+    let stress = max(max(abs(v(xcore.gb_ip) - v(vtune)), abs(v(xcore.gb_in) - v(vtune))), max(abs(v(xcore.gb_qp) - v(vtune)), abs(v(xcore.gb_qn) - v(vtune))))
+    meas tran s_value max stress from=$&t_first to=$&t_last
+    let const.lower_gc = max(const.lower_gc, s_value)
+    let stress = max(max(abs(v(xcore.gb_ip)), abs(v(xcore.gb_in))), max(abs(v(xcore.gb_qp)), abs(v(xcore.gb_qn))))
+    meas tran s_value max stress from=$&t_first to=$&t_last
+    let const.lower_gb = max(const.lower_gb, s_value)
+
+    * divide-by-2 and buffer inputs of both tanks
+    let stress = max(max(abs(v(i_p) - v(xdiv2_i.tail_m)), abs(v(i_n) - v(xdiv2_i.tail_m))), max(abs(v(q_p) - v(xdiv2_q.tail_m)), abs(v(q_n) - v(xdiv2_q.tail_m))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.divider_gs = max(const.divider_gs, s_value)
-    let stress = max(abs(v(i_p) - v(xdiv2_i.track_m)), abs(v(i_n) - v(xdiv2_i.hold_m)))
+    let stress = max(max(abs(v(i_p) - v(xdiv2_i.track_m)), abs(v(i_n) - v(xdiv2_i.hold_m))), max(abs(v(q_p) - v(xdiv2_q.track_m)), abs(v(q_n) - v(xdiv2_q.hold_m))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.divider_gd = max(const.divider_gd, s_value)
-    let stress = max(abs(v(i_p) - v(xbuf_i.tail)), abs(v(i_n) - v(xbuf_i.tail)))
+    let stress = max(max(abs(v(i_p) - v(xbuf_i.tail)), abs(v(i_n) - v(xbuf_i.tail))), max(abs(v(q_p) - v(xbuf_q.tail)), abs(v(q_n) - v(xbuf_q.tail))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.buffer_gs = max(const.buffer_gs, s_value)
-    let stress = max(abs(v(i_p) - v(out_in)), abs(v(i_n) - v(out_ip)))
+    let stress = max(max(abs(v(i_p) - v(out_in)), abs(v(i_n) - v(out_ip))), max(abs(v(q_p) - v(out_qn)), abs(v(q_n) - v(out_qp))))
     meas tran s_value max stress from=$&t_first to=$&t_last
     let const.buffer_gd = max(const.buffer_gd, s_value)
 
@@ -365,17 +395,28 @@ else
   echo switch_vgd_max_v = $&switch_gd
   echo switch_vgs_max_v = $&switch_gs
   echo switch_vds_max_v = $&switch_ds
+  echo switch_vgb_max_v = $&tank_gb
   echo coupling_vgd_max_v = $&coupling_gd
   echo coupling_vgs_max_v = $&coupling_gs
   echo coupling_vds_max_v = $&coupling_ds
+  echo coupling_vgb_max_v = $&tank_gb
   echo bank_vgd_max_v = $&bank_gd
   echo bank_vds_max_v = $&bank_ds
+  echo bank_vgb_max_v = $&bank_gb
+  echo varactor_upper_vgc_max_v = $&upper_gc
+  echo varactor_upper_vgb_max_v = $&upper_gc
+  echo varactor_lower_vgc_max_v = $&lower_gc
+  echo varactor_lower_vgb_max_v = $&lower_gb
+  let varactor_gc = max(upper_gc, lower_gc)
+  let varactor_gb = max(upper_gc, lower_gb)
   echo varactor_vgc_max_v = $&varactor_gc
   echo varactor_vgb_max_v = $&varactor_gb
   echo divider_vgs_max_v = $&divider_gs
   echo divider_vgd_max_v = $&divider_gd
+  echo divider_vgb_max_v = $&tank_gb
   echo buffer_vgs_max_v = $&buffer_gs
   echo buffer_vgd_max_v = $&buffer_gd
+  echo buffer_vgb_max_v = $&tank_gb
 end
 
 * tuning table for the plot and the logic's plant table

@@ -334,32 +334,69 @@ foreach {bit x column} $bank_x {
 set bank_top [expr {[dict get $bank_buses b0n] + 0.25}]
 set BANK_GATE_Y [dict get $bank_gates g]
 
-# varactors: two sections a tank node, gates AC-coupled, drains and sources on vtune
+# isolated p-well around a box of active area: nBuLay under it, an n-well ring over the nBuLay edge with
+# its n-tap and metal1 ring; returns the point on the ring's top side where its tie to vdd starts, and
+# keeps the p-well's area and perimeter for its junction to the nBuLay, which the extraction lacks
+proc isolation {x1 y1 x2 y2} {
+    global wells
+    set inner [list [expr {$x1 - 0.6}] [expr {$y1 - 1.0}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
+    lassign $inner a b c d
+    lappend wells [expr {($c - $a) * ($d - $b)}] [expr {2.0 * ($c - $a + $d - $b)}]
+    rect dnwell [expr {$a - 0.7}] [expr {$b - 0.7}] [expr {$c + 0.7}] [expr {$d + 0.7}]
+    foreach {layer from to} {nwell 0.0 1.65 nsd 0.85 1.35 metal1 0.95 1.25} {
+        rect $layer [expr {$a - $to}] [expr {$b - $to}] [expr {$c + $to}] [expr {$b - $from}]
+        rect $layer [expr {$a - $to}] [expr {$d + $from}] [expr {$c + $to}] [expr {$d + $to}]
+        rect $layer [expr {$a - $to}] [expr {$b - $from}] [expr {$a - $from}] [expr {$d + $from}]
+        rect $layer [expr {$c + $from}] [expr {$b - $from}] [expr {$c + $to}] [expr {$d + $from}]
+    }
+    rect nsc [expr {$a - 1.18}] [expr {$b - 1.18}] [expr {$c + 1.18}] [expr {$b - 1.02}]
+    rect nsc [expr {$a - 1.18}] [expr {$d + 1.02}] [expr {$c + 1.18}] [expr {$d + 1.18}]
+    rect nsc [expr {$a - 1.18}] [expr {$b - 0.6}] [expr {$a - 1.02}] [expr {$d + 0.6}]
+    rect nsc [expr {$c + 1.02}] [expr {$b - 0.6}] [expr {$c + 1.18}] [expr {$d + 0.6}]
+    return [list [expr {$a + 1.0}] [expr {$d + 1.1}]]
+}
+
+# varactors: two sections a tank node, gates AC-coupled, drains and sources on vtune. The upper sections
+# (ga) sit each in its own isolated p-well, bulk on vtune through a p-tap row over the fingers, so that
+# their gates, which swing about vdd, see vdd less vtune across the oxide and not vdd.
 set y [expr {$bank_top + 0.8}]
 tap_row $y
 set y [expr {$y + 0.6}]
-set W_VAR 4.0
+set W_VAR 4.32
 set L_VAR 0.25
-set dy [expr {$y + 2.0}]
+set dy [expr {$y + 2.6}]
 set var_gates [gate_rows $dy {g}]
-set var_buses [bus_rows [expr {$dy + $W_VAR}] {vtune}]
-set var_list {ga_p -58.0 14 gb_p -48.0 12 gb_n -22.9 12 ga_n -14.2 14}
+set var_buses [bus_rows [expr {$dy + $W_VAR + 0.8}] {vtune}]
+set well_ties {}
+set wells {}
+set var_list {ga_p -58.0 14 gb_p -44.3 12 gb_n -24.0 12 ga_n -12.5 14}
 foreach {net x count} $var_list {
     set right [island n $x $dy $W_VAR $L_VAR [lrepeat $count g] [lrepeat [expr {$count + 1}] vtune] $var_buses $var_gates]
     set line [dict get $LINES $net]
-    gate_bus [dict get $var_gates g] [expr {$x - 0.1}] [expr {$right + 0.1}]
+    gate_bus [dict get $var_gates g] [expr {min($x, $line) - 0.1}] [expr {max($right, $line) + 0.1}]
     stack $line [dict get $var_gates g] 1 4
+    if {[string match ga_* $net]} {
+        set tap_y [expr {$dy + $W_VAR + 0.7}]
+        tap $x $right $tap_y
+        lappend well_ties {*}[isolation $x $dy $right [expr {$tap_y + 0.25}]]
+    }
 }
 set VTUNE_Y [dict get $var_buses vtune]
 strip_bus $VTUNE_Y [expr {$ROW_X - 0.1}] 0.0
 
 # bias rails in metal2, across the half to the centre line, where the mirrored half continues them
-set y [expr {$VTUNE_Y + 0.25 + 0.8}]
+set y [expr {$VTUNE_Y + 2.4}]
 tap_row $y
 set RAILS {vdd vlow b0_b b1_b b2_b b3_b b0 b1 b2 b3}
 set rail_y [bus_rows [expr {$y + 0.2}] $RAILS]
 foreach net $RAILS {
     strip_bus [dict get $rail_y $net] [expr {$X_OUT + 1.5}] 0.0
+}
+
+# the n-well rings up to vdd in metal2
+foreach {tie_x tie_y} $well_ties {
+    stack $tie_x $tie_y 1 2
+    rect metal2 [expr {$tie_x - 0.25}] $tie_y [expr {$tie_x + 0.25}] [dict get $rail_y vdd]
 }
 
 # bank gates up to their rails in metal3
@@ -371,7 +408,7 @@ foreach bit {0 1 2 3} {
 
 # bias resistors, each on its line: the lower end to its rail in metal1, the upper end to the line
 set RES_BOTTOM [expr {[dict get $rail_y b3] + 0.25 + 1.5}]
-set resistors {ga_p res_8p24 8.24 vdd ga_n res_8p24 8.24 vdd gb_p res_10 10.0 vlow gb_n res_10 10.0 vlow}
+set resistors {ga_p res_7p63 7.63 vdd ga_n res_7p63 7.63 vdd gb_p res_9p26 9.26 vlow gb_n res_9p26 9.26 vlow}
 foreach bit {0 1 2 3} {
     lappend resistors b${bit}p res_38 38.0 b${bit}_b b${bit}n res_38 38.0 b${bit}_b
 }
@@ -387,11 +424,11 @@ foreach {net cell length rail} $resistors {
 }
 set res_top [expr {$RES_BOTTOM + 38.0 + 0.61}]
 
-# capacitors: rows A (20.8 um) and B (18.7 um) hold the varactor sections, row C the bank; each lower plate
+# capacitors: rows A (21.61 um) and B (19.43 um) hold the varactor sections, row C the bank; each lower plate
 # (metal5) has a tab down to a via onto its line, in the gap below its row
 set cap_rows {
-    A {ga_p cap_20p8 -57.6 20.8 ga_n cap_20p8 -24.8 20.8}
-    B {gb_p cap_18p7 -56.0 18.7 gb_n cap_18p7 -24.0 18.7}
+    A {ga_p cap_21p61 -57.6 21.61 ga_n cap_21p61 -25.6 21.61}
+    B {gb_p cap_19p43 -56.0 19.43 gb_n cap_19p43 -24.0 19.43}
     C {}
 }
 foreach {net line} $BANK_LINES {
@@ -527,13 +564,15 @@ foreach yg [list $gate_low $gate_high] {
 rect metal3 [expr {$x - 0.25}] [expr {$gate_low - 0.25}] [expr {$x + 0.25}] [expr {$gate_high + 0.25}]
 
 # ---------------------------------------------------------------- bias of the banks and the varactors
-# left of the I tank: the 0.60 VDD ladder for the second varactor sections, the 0.5 VDD supply of the
+# left of the I tank: the 0.65 VDD ladder for the second varactor sections, the 0.5 VDD supply of the
 # bank inverters, their two decoupling capacitors and the four inverters
 
 set RES_Y 2.0
 set RES_X0 -64.5
 set RES_PITCH 2.0
-# ladder: nine 129 um pieces, three a resistor, in series from vvar (top of piece 0) to vss (foot of piece 8)
+# ladder: nine 129 um pieces in series from vvar (top of piece 0) to vss (foot of piece 8), with vlow
+# 2.5 pieces down; piece 2 is drawn as two stacked halves, 63.81 um above the tap and 62.69 um below it,
+# which leaves room for the gap between them and keeps the tap at 6.5 / 9 of vvar
 set pieces {}
 for {set i 0} {$i < 11} {incr i} {
     lappend pieces [expr {$RES_X0 - $RES_PITCH * $i}]
@@ -543,8 +582,14 @@ proc piece_x {i} {
     return [expr {[lindex $pieces $i] + 0.25}]
 }
 for {set i 0} {$i < 9} {incr i} {
-    place res_129 [lindex $pieces $i] $RES_Y
+    if {$i != 2} {
+        place res_129 [lindex $pieces $i] $RES_Y
+    }
 }
+place res_62p69 [lindex $pieces 2] $RES_Y
+place res_63p81 [lindex $pieces 2] [expr {$RES_Y + 129.0 - 63.81}]
+set VLOW_LOW [expr {$RES_Y + 62.69 + 0.28}]
+set VLOW_HIGH [expr {$RES_Y + 129.0 - 63.81 - 0.28}]
 place res_155 [lindex $pieces 9] $RES_Y
 place res_155 [lindex $pieces 10] $RES_Y
 set foot [expr {$RES_Y - 0.28}]
@@ -569,12 +614,15 @@ proc rise {x y1 y2} {
     rect metal3 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
 }
 
-# vlow: the foot of pieces 2 and 3, up to its rail and on to its capacitor
+# vlow: the joint of the two halves of piece 2, across to its rise, up to its rail and on to its capacitor
 set VLOW_X [expr {([piece_x 2] + [piece_x 3]) / 2.0}]
+set VLOW_Y [expr {($VLOW_LOW + $VLOW_HIGH) / 2.0}]
 set C21_Y 100.0
-stack $VLOW_X $foot 1 3
+rect metal1 [expr {[piece_x 2] - 0.15}] [expr {$VLOW_LOW - 0.15}] [expr {[piece_x 2] + 0.15}] [expr {$VLOW_HIGH + 0.15}]
+rect metal1 $VLOW_X [expr {$VLOW_Y - 0.15}] [piece_x 2] [expr {$VLOW_Y + 0.15}]
+stack $VLOW_X $VLOW_Y 1 3
 stack $VLOW_X [dict get $rail_y vlow] 2 3
-rise $VLOW_X $foot [expr {$C21_Y - 2.0}]
+rise $VLOW_X $VLOW_Y [expr {$C21_Y - 2.0}]
 
 # vdd: the head of piece 9 down to its rail
 set VDD_X [piece_x 9]
@@ -710,4 +758,13 @@ foreach {net i_name q_name} {ga_p ga_ip ga_qp ga_n ga_in ga_qn gb_p gb_ip gb_qp 
 save qvco_core
 select top cell
 gds write qvco_core.gds
+
+# the isolated p-wells of both tanks, as isolated net, ring net, area (um2) and perimeter (um)
+set listing [open qvco_core_wells.txt w]
+foreach copy {i q} {
+    foreach {area perimeter} $wells {
+        puts $listing [format "vtune vdd %.4f %.4f" $area $perimeter]
+    }
+}
+close $listing
 quit -noprompt

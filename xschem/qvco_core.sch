@@ -73,96 +73,96 @@ C {lab_pin.sym} 480 0 0 0 {name=l34 lab=nbias}
 C {lab_pin.sym} 520 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 520 0 0 0 {name=l36 lab=vss}
 T {tail 240 x the 2u/0.5u diode for 12 mA, 2u fingers like the diode} 570 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C1 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -600 0 0 {name=C1 model=cap_cmim w=21.61e-6 l=21.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -630 0 0 {name=l200 lab=i_p}
 C {lab_pin.sym} 1000 -570 0 0 {name=l201 lab=ga_ip}
-T {coupling 20.8u x 20.8u, about 3 x the section} 1050 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {coupling 21.61u x 21.61u, about 3 x the section} 1050 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R1 w=0.5e-6 l=7.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l202 lab=ga_ip}
 C {lab_pin.sym} 1000 -420 0 0 {name=l203 lab=vdd}
-T {feed 4.4k keeps the 3k feed's time constant} 1050 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -300 0 0 {name=M10 l=0.25u w=56u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+T {feed 4.1k keeps the 3k feed's time constant} 1050 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1000 -300 0 0 {name=M10 l=0.25u w=60.48u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l204 lab=vtune}
 C {lab_pin.sym} 980 -300 0 0 {name=l205 lab=ga_ip}
 C {lab_pin.sym} 1020 -270 0 0 {name=l206 lab=vtune}
-C {lab_pin.sym} 1020 -300 0 0 {name=l207 lab=vss}
-T {upper section 56u/0.25u, biased from vdd, covers the top of the window} 1070 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 -600 0 0 {name=C2 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1020 -300 0 0 {name=l207 lab=vtune}
+T {upper section 60.48u/0.25u, biased from vdd, covers the top of the window; in an isolated p-well with its bulk on vtune, so its gate sees vdd less vtune} 1070 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -600 0 0 {name=C2 model=cap_cmim w=21.61e-6 l=21.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -630 0 0 {name=l208 lab=i_n}
 C {lab_pin.sym} 1400 -570 0 0 {name=l209 lab=ga_in}
-C {sg13g2_pr/rppd.sym} 1400 -450 0 0 {name=R2 w=0.5e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -450 0 0 {name=R2 w=0.5e-6 l=7.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -480 0 0 {name=l210 lab=ga_in}
 C {lab_pin.sym} 1400 -420 0 0 {name=l211 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 -300 0 0 {name=M11 l=0.25u w=56u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1400 -300 0 0 {name=M11 l=0.25u w=60.48u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 0 {name=l212 lab=vtune}
 C {lab_pin.sym} 1380 -300 0 0 {name=l213 lab=ga_in}
 C {lab_pin.sym} 1420 -270 0 0 {name=l214 lab=vtune}
-C {lab_pin.sym} 1420 -300 0 0 {name=l215 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=C3 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1420 -300 0 0 {name=l215 lab=vtune}
+C {sg13g2_pr/cap_cmim.sym} 1800 -600 0 0 {name=C3 model=cap_cmim w=21.61e-6 l=21.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -630 0 0 {name=l216 lab=q_p}
 C {lab_pin.sym} 1800 -570 0 0 {name=l217 lab=ga_qp}
-C {sg13g2_pr/rppd.sym} 1800 -450 0 0 {name=R3 w=0.5e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -450 0 0 {name=R3 w=0.5e-6 l=7.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 -480 0 0 {name=l218 lab=ga_qp}
 C {lab_pin.sym} 1800 -420 0 0 {name=l219 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 -300 0 0 {name=M12 l=0.25u w=56u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 1800 -300 0 0 {name=M12 l=0.25u w=60.48u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 0 {name=l220 lab=vtune}
 C {lab_pin.sym} 1780 -300 0 0 {name=l221 lab=ga_qp}
 C {lab_pin.sym} 1820 -270 0 0 {name=l222 lab=vtune}
-C {lab_pin.sym} 1820 -300 0 0 {name=l223 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=C4 model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 -300 0 0 {name=l223 lab=vtune}
+C {sg13g2_pr/cap_cmim.sym} 2200 -600 0 0 {name=C4 model=cap_cmim w=21.61e-6 l=21.61e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -630 0 0 {name=l224 lab=q_n}
 C {lab_pin.sym} 2200 -570 0 0 {name=l225 lab=ga_qn}
-C {sg13g2_pr/rppd.sym} 2200 -450 0 0 {name=R4 w=0.5e-6 l=8.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 -450 0 0 {name=R4 w=0.5e-6 l=7.63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -480 0 0 {name=l226 lab=ga_qn}
 C {lab_pin.sym} 2200 -420 0 0 {name=l227 lab=vdd}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 -300 0 0 {name=M13 l=0.25u w=56u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2200 -300 0 0 {name=M13 l=0.25u w=60.48u ng=14 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 2220 -330 0 0 {name=l228 lab=vtune}
 C {lab_pin.sym} 2180 -300 0 0 {name=l229 lab=ga_qn}
 C {lab_pin.sym} 2220 -270 0 0 {name=l230 lab=vtune}
-C {lab_pin.sym} 2220 -300 0 0 {name=l231 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 -600 0 0 {name=C22 model=cap_cmim w=18.7e-6 l=18.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2220 -300 0 0 {name=l231 lab=vtune}
+C {sg13g2_pr/cap_cmim.sym} 2600 -600 0 0 {name=C22 model=cap_cmim w=19.43e-6 l=19.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 -630 0 0 {name=l232 lab=i_p}
 C {lab_pin.sym} 2600 -570 0 0 {name=l233 lab=gb_ip}
-T {coupling 18.7u x 18.7u, about 3 x the section} 2650 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2600 -450 0 0 {name=R24 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {coupling 19.43u x 19.43u, about 3 x the section} 2650 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2600 -450 0 0 {name=R24 w=0.5e-6 l=9.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 -480 0 0 {name=l234 lab=gb_ip}
 C {lab_pin.sym} 2600 -420 0 0 {name=l235 lab=vlow}
-T {feed 5.3k keeps the 3k feed's time constant} 2650 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2600 -300 0 0 {name=M30 l=0.25u w=48u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+T {feed 4.9k keeps the 3k feed's time constant} 2650 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 2600 -300 0 0 {name=M30 l=0.25u w=51.84u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 2620 -330 0 0 {name=l236 lab=vtune}
 C {lab_pin.sym} 2580 -300 0 0 {name=l237 lab=gb_ip}
 C {lab_pin.sym} 2620 -270 0 0 {name=l238 lab=vtune}
 C {lab_pin.sym} 2620 -300 0 0 {name=l239 lab=vss}
-T {lower section 48u/0.25u, biased from vlow, covers the bottom of the window} 2670 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=C23 model=cap_cmim w=18.7e-6 l=18.7e-6 m=1 spiceprefix=X}
+T {lower section 51.84u/0.25u, biased from vlow, covers the bottom of the window} 2670 -320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -600 0 0 {name=C23 model=cap_cmim w=19.43e-6 l=19.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 -630 0 0 {name=l240 lab=i_n}
 C {lab_pin.sym} 3000 -570 0 0 {name=l241 lab=gb_in}
-C {sg13g2_pr/rppd.sym} 3000 -450 0 0 {name=R25 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 -450 0 0 {name=R25 w=0.5e-6 l=9.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -480 0 0 {name=l242 lab=gb_in}
 C {lab_pin.sym} 3000 -420 0 0 {name=l243 lab=vlow}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 -300 0 0 {name=M31 l=0.25u w=48u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3000 -300 0 0 {name=M31 l=0.25u w=51.84u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 3020 -330 0 0 {name=l244 lab=vtune}
 C {lab_pin.sym} 2980 -300 0 0 {name=l245 lab=gb_in}
 C {lab_pin.sym} 3020 -270 0 0 {name=l246 lab=vtune}
 C {lab_pin.sym} 3020 -300 0 0 {name=l247 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3400 -600 0 0 {name=C24 model=cap_cmim w=18.7e-6 l=18.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 -600 0 0 {name=C24 model=cap_cmim w=19.43e-6 l=19.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3400 -630 0 0 {name=l248 lab=q_p}
 C {lab_pin.sym} 3400 -570 0 0 {name=l249 lab=gb_qp}
-C {sg13g2_pr/rppd.sym} 3400 -450 0 0 {name=R26 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3400 -450 0 0 {name=R26 w=0.5e-6 l=9.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3400 -480 0 0 {name=l250 lab=gb_qp}
 C {lab_pin.sym} 3400 -420 0 0 {name=l251 lab=vlow}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3400 -300 0 0 {name=M32 l=0.25u w=48u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3400 -300 0 0 {name=M32 l=0.25u w=51.84u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 3420 -330 0 0 {name=l252 lab=vtune}
 C {lab_pin.sym} 3380 -300 0 0 {name=l253 lab=gb_qp}
 C {lab_pin.sym} 3420 -270 0 0 {name=l254 lab=vtune}
 C {lab_pin.sym} 3420 -300 0 0 {name=l255 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 3800 -600 0 0 {name=C25 model=cap_cmim w=18.7e-6 l=18.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3800 -600 0 0 {name=C25 model=cap_cmim w=19.43e-6 l=19.43e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3800 -630 0 0 {name=l256 lab=q_n}
 C {lab_pin.sym} 3800 -570 0 0 {name=l257 lab=gb_qn}
-C {sg13g2_pr/rppd.sym} 3800 -450 0 0 {name=R27 w=0.5e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3800 -450 0 0 {name=R27 w=0.5e-6 l=9.26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3800 -480 0 0 {name=l258 lab=gb_qn}
 C {lab_pin.sym} 3800 -420 0 0 {name=l259 lab=vlow}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3800 -300 0 0 {name=M33 l=0.25u w=48u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 3800 -300 0 0 {name=M33 l=0.25u w=51.84u ng=12 m=1 model=sg13_lv_nmos rfmode=1 spiceprefix=X}
 C {lab_pin.sym} 3820 -330 0 0 {name=l260 lab=vtune}
 C {lab_pin.sym} 3780 -300 0 0 {name=l261 lab=gb_qn}
 C {lab_pin.sym} 3820 -270 0 0 {name=l262 lab=vtune}
@@ -391,18 +391,18 @@ C {sg13g2_pr/rppd.sym} 1450 1100 0 0 {name=R20 w=0.5e-6 l=38e-6 model=rppd body=
 C {lab_pin.sym} 1450 1070 0 0 {name=l195 lab=bq3_n}
 C {lab_pin.sym} 1450 1130 0 0 {name=l196 lab=b3_b}
 T {20k bias} 1500 1090 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -600 0 0 {name=R21 w=0.5e-6 l=387e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 -600 0 0 {name=R21 w=0.5e-6 l=321.81e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -630 0 0 {name=l400 lab=vvar}
 C {lab_pin.sym} 4200 -570 0 0 {name=l401 lab=vlow}
-T {ladder 200k, one of three equal segments, so vlow is exactly 2/3 of vvar} 4250 -610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 -450 0 0 {name=R22 w=0.5e-6 l=387e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ladder 600k from vvar, 2.5 of its nine 129u pieces above vlow, so vlow is 0.65 vdd} 4250 -610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4200 -450 0 0 {name=R22 w=0.5e-6 l=449.69e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -480 0 0 {name=l402 lab=vlow}
 C {lab_pin.sym} 4200 -420 0 0 {name=l403 lab=vmid_ladder}
-T {ladder segment 200k, 3 uA from vvar in all} 4250 -460 0 0 0.2 0.2 {}
+T {ladder segment, 3.5 pieces} 4250 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4200 -300 0 0 {name=R23 w=0.5e-6 l=387e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4200 -330 0 0 {name=l404 lab=vmid_ladder}
 C {lab_pin.sym} 4200 -270 0 0 {name=l405 lab=vss}
-T {ladder segment 200k} 4250 -310 0 0 0.2 0.2 {}
+T {ladder segment, 3 pieces} 4250 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 -150 0 0 {name=C21 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -180 0 0 {name=l406 lab=vlow}
 C {lab_pin.sym} 4200 -120 0 0 {name=l407 lab=vss}

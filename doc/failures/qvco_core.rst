@@ -360,3 +360,73 @@ sim`` on it read a band of 4.814 to 5.271 GHz at tt (qvco bench), a bandwidth
 of 3.49 to 5.03 MHz at tt and 3.15 to 5.77 MHz at slow (model bench), a
 settle_lock of 15.67 ps at slow (settle bench) and a core I/Q error of 0.91
 degrees at slow (core bench). The CI run gives the figures of record.
+
+Varactor gate to bulk, attempt 4: the third attempt drawn
+---------------------------------------------------------
+
+The third attempt was drawn in the layout script and the schematic. Each
+upper section sits in an isolated p-well of its own: an nBuLay region of
+11.72 by 8.27 um, an n-well ring over its edge with an n-tap and metal1 ring
+tied up to the vdd rail in metal2, and a p-tap row on vtune above the
+fingers, inside the ring. The fingers are 4.32 um wide (60.48 and 51.84 um for
+the upper and lower sections), the coupling plates 21.61 and 19.43 um and the
+feeds 7.63 and 9.26 um. The ladder's third piece is drawn as two stacked
+halves of 63.81 and 62.69 um with vlow at their joint, which puts vlow at
+6.5 / 9 of vvar (0.65 VDD). The lower sections were moved 1 um or more clear
+of the nBuLay and the varactor row grew by 2.6 um, so the core went from 35426
+to 36210 um2. DRC and LVS are clean (``signoff run signoff/qvco_core.toml
+--only drc,lvs,pex``) and the extraction gives the upper sections their bulk
+on vtune. The coil was left at 1.0448 nH. Figures from the qvco bench on the
+extracted layout (development runs of ``signoff sim``, no mismatch):
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Band (GHz)                        4.790 - 5.243 4.827 - 5.324 4.736 - 5.125
+Margin, low / high end (%)        2.29 / 2.80   1.51 / 4.40   3.47 / 0.49
+Least code overlap (%)            66.3          62.0          70.3
+Largest bank step (MHz)           28.8          32.2          23.9
+Kvco at 0.30 to 0.70 VDD (MHz/V)  152 to 166    147 to 168    152 to 159
+Largest over smallest Kvco        1.093         1.145         1.049
+Holding code, Vtune (VDD)         8, 0.562      10, 0.562     4, 0.538
+Upper sections, gate to bulk (V)  1.22          1.20          1.26
+Lower sections, gate to bulk (V)  1.24          1.21          1.28
+CPU seconds                       440           459           462
+================================= ============= ============= =============
+
+Every varactor section stays 0.37 V or more under the 1.65 V rating, as the
+third attempt's edited netlist gave. The band fell by about 0.5% at every
+corner against the drawn core, because the sections and their coupling
+plates are 8% larger, so the high end at fast keeps only 0.49% of margin. Fast fmax over slow fmin is 1.0617 against the 1.0618 that
+1% at both ends needs, so a re-centred coil gives close to 1% at both ends
+and no more.
+
+The bench now prints the gate-to-bulk voltage of every tank-connected
+transistor of both tanks. The tank nodes reach 1.73, 1.69 and 1.80 V against
+vss at tt, slow and fast, and that is the gate-to-bulk voltage of the switch
+and coupling pairs and of the divider and buffer inputs. Their channels are
+inverted whenever their gates are that high, and their gate-to-source and
+gate-to-drain voltages stay at or under 1.42 V, but the gate-to-bulk figure
+is over the rating and is not mended.
+
+Isolated wells and the sign-off LVS
+-----------------------------------
+
+The kit's isolbox was first placed in the schematic over each well, so that
+the junction between the isolated p-well and its nBuLay would be simulated.
+The sign-off LVS then extracts the core with the kit's KLayout deck and stops
+on the schematic with "XD1 uses isolbox, which is neither a defined
+subcircuit nor a device of the kit", whatever the instance's prefix. Magic's
+extraction, which the LVS uses otherwise, takes the p-well as part of vtune
+and the nBuLay and its ring as part of vdd, with no device between them, and
+the check of the project's own extraction refuses an isolbox that the
+schematic lacks. Neither netlist can therefore hold the isolbox.
+
+The junction is instead added to the merged extraction as one fixed
+capacitor a well between vtune and vdd (``layout/well_junctions.py``), from
+the p-well's area and edge that the layout script lists and the area and edge
+terms of the kit's isolbox model at a reverse bias of 0.6 V, vdd less vtune
+at mid window at tt. That gives 67.0 fF a well and 268 fF in all. An AC run of
+the kit's isolbox of the same size at tt read 71.7, 67.0 and 63.3 fF at 0.36,
+0.6 and 0.84 V of reverse bias, so the fixed value is within 7% over the
+window. The model bench's AC run at the vtune port counts it in C2.
