@@ -221,7 +221,9 @@ Oscillator
 
 The QVCO has a binary 4-bit bank and two varactor sections on each tank
 node. The upper section's gate is fed from vdd and the lower section's from
-0.60 VDD, so that their C-V transitions tile the Vtune window. Figures from
+0.65 VDD, so that their C-V transitions tile the Vtune window. Each upper
+section sits in an isolated p-well with its bulk on vtune, so that its gate,
+which swings about vdd, sees vdd less vtune across the oxide. Figures from
 the qvco bench (``benches/qvco.sp``) on the extracted core (coil 1.0448 nH),
 with both divide-by-2 cells, the divide-by-16, both I/Q buffers into their
 serializer loads and the wire loads between the blocks, which are
@@ -253,30 +255,37 @@ table is stated rather than removed. The tuning curves at tt are in
 ``doc/plots/tuning.png``, drawn from the CI run's qvco bench (extracted
 layout).
 
-The largest terminal voltages of the tank-connected devices over every point
-of the qvco bench (extracted core) are given beside the gate rating of sg13_lv devices
-(1.65 V) and their drain-source breakdown (at least 2.0 V) in the kit's
-process specification, section 2.1.
+The largest terminal voltages of the tank-connected devices of both tanks
+over every point of the qvco bench are given beside the gate rating of sg13_lv
+devices (1.65 V) and their drain-source breakdown (at least 2.0 V) in the kit's
+process specification, section 2.1. They are from development runs of
+``signoff sim`` on the core with its isolated upper varactor sections
+(extracted layout, coil 1.0448 nH), before the coil is re-centred for it.
+Every nmos has its bulk on vss except the upper varactor sections, whose bulk
+is vtune.
 
-======================= ============================== ============================= ===========================
-Device                  Gate to drain (V)              Gate to source (V)            Drain to source (V)
-                        tt / slow / fast               tt / slow / fast              tt / slow / fast
-======================= ============================== ============================= ===========================
-Switch pair             0.97 / 1.02 / 0.98             1.08 / 1.13 / 1.08            1.07 / 1.12 / 1.08
-Coupling pair           1.13 / 1.16 / 1.13             1.13 / 1.17 / 1.13            0.39 / 0.38 / 0.41
-Bank switch             1.33 / 1.28 / 1.40                                           0.77 / 0.82 / 0.75
-Varactor                gate to channel                gate to bulk
-                        1.22 / 1.19 / 1.26             1.62 / 1.59 / 1.68
-Divider input           1.31 / 1.36 / 1.30             1.36 / 1.41 / 1.34
-I/Q buffer input        1.23 / 1.27 / 1.21             1.35 / 1.41 / 1.33
-======================= ============================== ============================= ===========================
+================== ================== ================== ================== ==================
+Device             Gate to drain (V)  Gate to source (V) Drain to source    Gate to bulk (V)
+                                                         (V)
+                   tt / slow / fast   tt / slow / fast   tt / slow / fast   tt / slow / fast
+================== ================== ================== ================== ==================
+Switch pair        0.99 / 1.03 / 0.99 1.08 / 1.14 / 1.09 1.08 / 1.12 / 1.09 1.73 / 1.69 / 1.80
+Coupling pair      1.12 / 1.15 / 1.12 1.12 / 1.15 / 1.12 0.39 / 0.37 / 0.41 1.73 / 1.69 / 1.80
+Bank switch        1.34 / 1.28 / 1.39                    0.75 / 0.80 / 0.73 1.23 / 1.17 / 1.29
+Varactor, upper    to channel                                               1.22 / 1.20 / 1.26
+                   1.22 / 1.20 / 1.26
+Varactor, lower    to channel                                               1.24 / 1.21 / 1.28
+                   0.81 / 0.80 / 0.82
+Divider input      1.32 / 1.37 / 1.31 1.37 / 1.42 / 1.35                    1.73 / 1.69 / 1.80
+I/Q buffer input   1.24 / 1.28 / 1.22 1.36 / 1.42 / 1.33                    1.73 / 1.69 / 1.80
+================== ================== ================== ================== ==================
 
-The varactor's gate-to-bulk voltage is over the gate rating at fast.
-While its channel is inverted the oxide sees the gate-to-channel voltage, at
-most 1.26 V, but this is analysis and not simulated. It is open in
-``signoff/pending`` with its three attempts, the last of which, upper
-sections in the kit's isolated p-well, meets the rating on a hand-edited
-netlist and is not drawn.
+Every varactor section now holds its gate within 1.28 V of its bulk. The
+gates of the switch and coupling pairs and of the divider and buffer inputs
+sit on the tank nodes, which reach 1.80 V against vss at fast, over the
+rating. Their channels are inverted while their gates are that high, and the
+oxide then sees the gate-to-source and gate-to-drain voltages, at most
+1.42 V, but this is analysis and not a rated figure, and it is open.
 
 Drawn core
 ----------
@@ -288,7 +297,8 @@ cross below them. In each tank, from the bottom, lie the coupling pair in two
 rows of 100 fingers with the tail as their shared source (AB BA ... in one row
 and BA AB ... in the other, so the pair is common-centroid), the switch pair
 in twenty 4-finger islands in ABBA order, the metal5 tank buses, the bank
-switches and the varactors, the bias rails and resistors, and three rows of
+switches and the varactors (each upper section in its isolated p-well, an
+nBuLay region with an n-well ring on vdd), the bias rails and resistors, and three rows of
 MIM capacitors under two TopMetal1 sheets, one for each tank node, where the
 coils and the divider and buffer inputs connect. The tail (240 fingers) runs
 under both tanks. The ladder, the vbank divider, their decoupling capacitors
@@ -299,16 +309,21 @@ drawn by the script. The layout is in ``doc/plots/qvco_core_layout.png``
 
 The benches simulate the core's own extraction (``layout/extract.tcl``,
 capacitance only), in which ``layout/merge_fingers.py`` merges the 972
-fingers that Magic extracts into the schematic's 33 transistors. Figures
-from ``signoff run signoff/qvco_core.toml`` (extracted layout):
+fingers that Magic extracts into the schematic's 33 transistors.
+``layout/well_junctions.py`` then adds the junction of each isolated p-well to
+its nBuLay as a capacitor from vtune to vdd, 67.0 fF a well from the kit's
+isolbox model at 0.6 V of reverse bias, because the sign-off LVS cannot
+compare the kit's isolbox and neither netlist can hold one. Figures from
+``signoff run signoff/qvco_core.toml`` (extracted layout):
 
 =============================================== =============================
 Figure                                          Value
 =============================================== =============================
-Outline (um)                                    170.1 x 208.2
-Area (um2)                                      35426
+Outline (um)                                    170.1 x 212.8
+Area (um2)                                      36210
 Layout against schematic                        88 devices and 14 ports match
-Wiring capacitance (fF)                         2030
+Wiring capacitance (fF)                         2047, and 268 of the isolated
+                                                wells' junctions
 Wiring on each tank node (fF)                   about 178, 55 of it to the
                                                 other node of the same tank
 Core I/Q error alone, k = +/-0.01 (deg)         0.69 / 0.91 / 0.31 at tt /
@@ -635,7 +650,7 @@ Tank               2 x 1.2 nH, Q about 6            1.0448 nH differential,     
 Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would
                    over the whole range             two AC-coupled sg13_lv_nmos      need a Kvco far above the loop's
                                                     varactor sections biased from    150 to 250 MHz/V; two sections
-                                                    vdd and 0.60 VDD                 keep Kvco within 1.2 times over
+                                                    vdd and 0.65 VDD                 keep Kvco within 1.2 times over
                                                                                      the window
 Tuning rate        continuous only                  29 MHz a code, about 160 MHz/V   bank search sets the code, the
                                                     over the window                  loop holds Vtune

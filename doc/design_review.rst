@@ -281,8 +281,10 @@ Review of the first transistor loop
        printed at every corner beside the kit's ratings. The bank's off nodes
        moved to 0.5 VDD (bank switch gate to drain 1.78 V down to 1.40 V at
        fast). The supply pushing is measured and stated.
-     - qvco bench (``*_max_v`` and ``pushing_mhz_per_v``) at every corner. The
-       varactor's gate-to-bulk voltage stays over the rating at fast and is
-       open as ``review_varactor_gate_bulk``, with three attempts; the third,
-       the upper sections in an isolated p-well, holds 1.27 V on a
-       hand-edited netlist and is not drawn.
+     - qvco bench (``*_max_v`` and ``pushing_mhz_per_v``) at every corner, for
+       every tank-connected device of both tanks. The upper varactor sections
+       are drawn in isolated p-wells with their bulk on vtune (fourth attempt
+       of ``review_varactor_gate_bulk``), and every varactor section holds
+       1.28 V or less from gate to bulk in development runs at tt, slow and
+       fast. The gates on the tank nodes (switch and coupling pairs, divider
+       and buffer inputs) reach 1.80 V against vss at fast, which is open.

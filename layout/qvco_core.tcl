@@ -334,9 +334,9 @@ foreach {bit x column} $bank_x {
 set bank_top [expr {[dict get $bank_buses b0n] + 0.25}]
 set BANK_GATE_Y [dict get $bank_gates g]
 
-# isolated p-well around a box of active area: nBuLay under it, an n-well ring over the nBuLay edge with
-# its n-tap and metal1 ring; returns the point on the ring's top side where its tie to vdd starts, and
-# keeps the p-well's area and perimeter for its junction to the nBuLay, which the extraction lacks
+# isolated p-well around an active box: nBuLay, and an n-well ring over its edge with an n-tap and metal1
+# ring; returns where the ring's tie to vdd starts. The p-well's area and perimeter are kept for its
+# junction to the nBuLay, which the extraction lacks.
 proc isolation {x1 y1 x2 y2} {
     global wells
     set inner [list [expr {$x1 - 0.6}] [expr {$y1 - 1.0}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]]
@@ -570,9 +570,9 @@ rect metal3 [expr {$x - 0.25}] [expr {$gate_low - 0.25}] [expr {$x + 0.25}] [exp
 set RES_Y 2.0
 set RES_X0 -64.5
 set RES_PITCH 2.0
-# ladder: nine 129 um pieces in series from vvar (top of piece 0) to vss (foot of piece 8), with vlow
-# 2.5 pieces down; piece 2 is drawn as two stacked halves, 63.81 um above the tap and 62.69 um below it,
-# which leaves room for the gap between them and keeps the tap at 6.5 / 9 of vvar
+# ladder: nine 129 um pieces in series from vvar (top of piece 0) to vss (foot of piece 8). Piece 2 is two
+# stacked pieces, 63.81 um above the vlow tap and 62.69 um below it, which puts vlow at 6.5 / 9 of vvar
+# and leaves room for the gap between them.
 set pieces {}
 for {set i 0} {$i < 11} {incr i} {
     lappend pieces [expr {$RES_X0 - $RES_PITCH * $i}]
@@ -614,7 +614,7 @@ proc rise {x y1 y2} {
     rect metal3 [expr {$x - 0.25}] [expr {min($y1, $y2) - 0.25}] [expr {$x + 0.25}] [expr {max($y1, $y2) + 0.25}]
 }
 
-# vlow: the joint of the two halves of piece 2, across to its rise, up to its rail and on to its capacitor
+# vlow: the joint inside piece 2, across to its rise, up to its rail and on to its capacitor
 set VLOW_X [expr {([piece_x 2] + [piece_x 3]) / 2.0}]
 set VLOW_Y [expr {($VLOW_LOW + $VLOW_HIGH) / 2.0}]
 set C21_Y 100.0

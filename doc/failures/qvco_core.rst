@@ -430,3 +430,30 @@ at mid window at tt. That gives 67.0 fF a well and 268 fF in all. An AC run of
 the kit's isolbox of the same size at tt read 71.7, 67.0 and 63.3 fF at 0.36,
 0.6 and 0.84 V of reverse bias, so the fixed value is within 7% over the
 window. The model bench's AC run at the vtune port counts it in C2.
+
+The change moves the capacitance at the vtune port. An AC run of the vtune
+port at tt and 27 C (code 8, the tank's lumped loads, as the model bench runs
+it) read 1.24, 1.10, 1.05, 0.91 and 0.62 pF at 0.30, 0.40, 0.50, 0.60 and
+0.70 VDD on the drawn core before the change, and 1.57, 1.35, 1.29, 1.23 and
+1.08 pF after it. The wells give 0.27 pF of the difference; the rest, 0.07 to
+0.19 pF at the ends of the window and about zero in its middle, comes from
+the upper sections' bulk on vtune and the larger sections. The model bench
+counts the port's capacitance in C2, and it meets the loop's rows at every
+corner with the filter unchanged (development runs of ``signoff sim``, no
+mismatch):
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Closed-loop bandwidth (MHz)       3.55 to 5.08  3.32 to 5.30  3.31 to 4.46
+Least phase margin (deg)          57.1          56.6          56.0
+Kvco at the lock points (MHz/V)   140 to 205    141 to 227    120 to 165
+Vtune port, -40 to 125 C (pF)     1.01 to 1.61  0.88 to 1.50  1.18 to 1.69
+Phase error 2 us after a drift    0.17          1.07          0.01
+step (ps)
+CPU seconds                       718           676           758
+================================= ============= ============= =============
+
+The phase margin falls by about 3 to 5 degrees against the CI run of the
+drawn core (60.8, 61.2 and 58.8 degrees), because C2 grows against C1, and
+the bandwidth stays inside 3 to 6 MHz, so the filter was not resized.
