@@ -457,3 +457,9 @@ CPU seconds                       718           676           758
 The phase margin falls by about 3 to 5 degrees against the CI run of the
 drawn core (60.8, 61.2 and 58.8 degrees), because C2 grows against C1, and
 the bandwidth stays inside 3 to 6 MHz, so the filter was not resized.
+
+The core bench on the same extraction (development runs of ``signoff sim
+signoff/qvco_core.toml core``, no mismatch) reads a core I/Q error of 0.93,
+1.11 and 0.17 degrees at tt, slow and fast, against 0.69, 0.91 and 0.31 for
+the drawn core in CI, inside the row's 2.0 degrees (88, 77 and 75 CPU
+seconds).
