@@ -420,6 +420,7 @@ C {lab_pin.sym} 4600 -330 0 0 {name=l412 lab=vbank}
 C {lab_pin.sym} 4600 -270 0 0 {name=l413 lab=vss}
 T {0.15 pF keeps vbank quiet when a bit switches} 4650 -310 0 0 0.2 0.2 {}
 T {an off bank node at vdd swung to 1.78 V against its grounded gate at fast, over the 1.65 V gate rating. At 0.5 vdd it stays near 1.1 V and above vss} 4650 -200 0 0 0.2 0.2 {}
+T {the junctions of the upper sections' isolated p-wells to their nBuLay, about 67 fF each from vtune to vdd, are not drawn here: the sign-off LVS cannot compare the kit's isolbox, so layout/well_junctions.py adds them to the extraction} 4650 -150 0 0 0.2 0.2 {}
 T {coupling, as the first upper} 1450 -610 0 0 0.2 0.2 {}
 T {feed, as the first upper} 1450 -460 0 0 0.2 0.2 {}
 T {upper section, same size} 1470 -320 0 0 0.2 0.2 {}

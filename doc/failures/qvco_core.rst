@@ -394,8 +394,10 @@ Lower sections, gate to bulk (V)  1.24          1.21          1.28
 CPU seconds                       440           459           462
 ================================= ============= ============= =============
 
-Every varactor section stays 0.37 V or more under the 1.65 V rating, as the
-third attempt's edited netlist gave. The band fell by about 0.5% at every
+A second run of each corner on the extraction with the wells' junctions
+(below) gave the same figures, since vtune and vdd are held by sources in this
+bench. Every varactor section stays 0.37 V or more under the 1.65 V rating, as
+the third attempt's edited netlist gave. The band fell by about 0.5% at every
 corner against the drawn core, because the sections and their coupling
 plates are 8% larger, so the high end at fast keeps only 0.49% of margin. Fast fmax over slow fmin is 1.0617 against the 1.0618 that
 1% at both ends needs, so a re-centred coil gives close to 1% at both ends

@@ -89,7 +89,7 @@ and the failures met on the way are in `doc/failures/`.
 | `flow/` | the configuration and constraints of pll_ctrl for the stock OpenROAD flow on ihp-sg13g2 |
 | `tests/` | pytest tests of the measurement code and the model, the logic's testbench in `tests/logic/`, test inputs written for them in `tests/cases/`, and the planted faults in `tests/cases/faults/` |
 | `signoff/` | the sign-off configurations (the whole PLL, and the drawn core alone), the locked limits and the pending list |
-| `layout/` | the drawn QVCO core: the Magic script, the kit's resistor and MIM PCells it reads, its extraction and the finger merge that gives the simulated netlist, built into `build/layout/` and `build/extracted/` |
+| `layout/` | the drawn QVCO core: the Magic script, the kit's resistor and MIM PCells it reads, its extraction, the finger merge that gives the simulated netlist and the isolated wells' junctions added to it, built into `build/layout/` and `build/extracted/` |
 | `doc/` | datasheet, control logic, design review, bring-up record and failure notes |
 
 ## Tools
