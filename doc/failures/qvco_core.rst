@@ -373,8 +373,8 @@ the upper and lower sections), the coupling plates 21.61 and 19.43 um and the
 feeds 7.63 and 9.26 um. The ladder's third piece is drawn as two stacked
 halves of 63.81 and 62.69 um with vlow at their joint, which puts vlow at
 6.5 / 9 of vvar (0.65 VDD). The lower sections were moved 1 um or more clear
-of the nBuLay and the varactor row grew by 2.6 um, so the core went from 35426
-to 36210 um2. DRC and LVS are clean (``signoff run signoff/qvco_core.toml
+of the nBuLay, the varactor row grew by 3.1 um and the capacitor rows by 1.5
+um, so the core went from 35426 to 36210 um2. DRC and LVS are clean (``signoff run signoff/qvco_core.toml
 --only drc,lvs,pex``) and the extraction gives the upper sections their bulk
 on vtune. The coil was left at 1.0448 nH. Figures from the qvco bench on the
 extracted layout (development runs of ``signoff sim``, no mismatch):
