@@ -32,14 +32,19 @@ STEPS_PER_CYCLE = 200
 KICKS = 20
 KICK_CHARGE = 15e-15
 KICK_WIDTH = 6e-12
-KICK_SPACING_CYCLES = 15.382
+KICK_SPACING_CYCLES = 10.35
 SETTLE_BEFORE_KICKS = 6e-9
-SETTLE_AFTER_KICK = 1.9e-9
-BIAS_POINTS = 16
+SETTLE_AFTER_KICK = 1.5e-9
+SETTLED_WINDOW = 0.5e-9
+DRIFT_START = 4e-9
+DRIFT_DEGREE = 8
+DRIFT_RESIDUAL = 0.03
+BIAS_POINTS = 8
 
 # reference path
 REF_EDGE = 100e-12
-REF_CYCLES = 3
+REF_CYCLES = 2
+REF_TAIL = 1.5e-9
 EDGE_STEP = 2e-12
 
 SOURCES = ("vco", "refbuf", "pfd_pump", "dividers", "r1")
@@ -64,6 +69,7 @@ def say(name, value, digits=4):
 class Clock:
     def __init__(self):
         self.start = self._now()
+        self.last = self.start
 
     @staticmethod
     def _now():
@@ -72,6 +78,11 @@ class Clock:
 
     def seconds(self):
         return self._now() - self.start
+
+    def stage(self, name):
+        now = self._now()
+        print(f"cpu_{name}_s = {now - self.last:.1f}", flush=True)
+        self.last = now
 
 
 def coil_inductance():
@@ -101,26 +112,34 @@ def hold_lines(code, vtune):
             f"alterparam vtune_v = {vtune:.6g}"]
 
 
+def kick_signs(count):
+    # Each node takes both signs in turn, so a mean of the ISF makes no ramp that the drift fit could take up.
+    # With kicks 10.35 cycles apart each node's kicks fall on ten evenly spaced phases, and every phase is
+    # kicked once with each sign (once on i_p, once on q_p), so the kick's second-order part cancels.
+    return np.where(np.arange(count) // 2 % 2 == 0, 1.0, -1.0)
+
+
 def kick_times(period):
     spacing = KICK_SPACING_CYCLES * period
-    if spacing < 3e-9:
-        raise NoiseBenchError(f"kicks {spacing * 1e9:.2f} ns apart, closer than 3 ns")
+    if spacing < SETTLE_AFTER_KICK + SETTLED_WINDOW:
+        raise NoiseBenchError(f"kicks {spacing * 1e9:.2f} ns apart leave less than "
+                              f"{SETTLED_WINDOW * 1e9:.1f} ns of settled cycles after each")
     return SETTLE_BEFORE_KICKS + spacing * np.arange(KICKS)
 
 
 def kick_deck(setting, code, vtune, period, step):
     times = kick_times(period)
-    stop = times[-1] + KICK_SPACING_CYCLES * period
+    stop = times[-1] + KICK_SPACING_CYCLES * period + SETTLED_WINDOW
     pulses = {"i_p": ["0 0"], "q_p": ["0 0"]}
-    for index, start in enumerate(times):
+    for index, (start, sign) in enumerate(zip(times, kick_signs(len(times)))):
         node = "i_p" if index % 2 == 0 else "q_p"
-        pulses[node] += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {{kick_peak}}",
-                         f"{start + KICK_WIDTH:.6e} 0"]
+        peak = sign * 2 * KICK_CHARGE / KICK_WIDTH
+        pulses[node] += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
+    saved = "v(i_p) v(i_n) v(q_p) v(q_n) v(d2_ip) v(div_clk)"
     lines = [f"* charge kicks on the tank nodes, {setting.corner} at {setting.temp:g} C",
              *oscillator_lines(setting),
-             ".param kick_peak=0",
              "",
-             "* kicks alternate between i_p and q_p",
+             "* kicks alternate between i_p and q_p, and change sign every second kick",
              f"ikick_i 0 i_p pwl({' '.join(pulses['i_p'])})",
              f"ikick_q 0 q_p pwl({' '.join(pulses['q_p'])})",
              "",
@@ -131,15 +150,12 @@ def kick_deck(setting, code, vtune, period, step):
              "",
              ".control",
              "set num_threads=1",
-             *hold_lines(code, vtune)]
-    # the reference run carries the same sources at zero, so both runs share their breakpoints
-    for name, peak in (("kick_reference", 0.0), ("kick_run", 2 * KICK_CHARGE / KICK_WIDTH)):
-        lines += [f"alterparam kick_peak = {peak:.6e}", "reset",
-                  "save v(i_p) v(i_n) v(q_p) v(q_n) v(d2_ip) v(div_clk)",
-                  f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-                  f"write {name}.raw v(i_p) v(i_n) v(q_p) v(q_n) v(d2_ip) v(div_clk)",
-                  "destroy all"]
-    lines += [".endc", ".end"]
+             *hold_lines(code, vtune),
+             "reset",
+             f"save {saved}",
+             f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+             f"write kicks.raw {saved}",
+             ".endc", ".end"]
     return "\n".join(lines) + "\n", times
 
 
@@ -166,38 +182,41 @@ def slew(t, v, level, edge):
     return float(np.median(slopes))
 
 
-def extract_isf(reference, kicked, times, period):
-    t_ref, t_kick = reference["time"], kicked["time"]
-    i_ref = reference["i_p"] - reference["i_n"]
-    q_ref = reference["q_p"] - reference["q_n"]
-    i_kick = kicked["i_p"] - kicked["i_n"]
-    q_kick = kicked["q_p"] - kicked["q_n"]
+def extract_isf(run, times, period):
+    t = run["time"]
+    i_diff = run["i_p"] - run["i_n"]
+    q_diff = run["q_p"] - run["q_n"]
 
-    # the excess phase is common to I and Q once a kick has settled, so both are averaged
+    # The excess phase is common to I and Q once a kick has settled, so one fit takes both. The start-up
+    # drift of the run is fitted with the steps, which takes the place of a second run without kicks.
     centres = times + KICK_WIDTH / 2
-    steps = 0.5 * (isf.phase_steps(t_ref, i_ref, t_kick, i_kick, centres, period, SETTLE_AFTER_KICK) +
-                   isf.phase_steps(t_ref, q_ref, t_kick, q_kick, centres, period, SETTLE_AFTER_KICK))
-    phases = isf.kick_phases(t_ref, i_ref, centres)
-    iq_deg = measure.iq_phase_deg(t_ref, i_ref, q_ref, start=SETTLE_BEFORE_KICKS - 20 * period,
+    steps, residual = isf.phase_steps(t, [i_diff, q_diff], centres, period, SETTLE_AFTER_KICK, DRIFT_START,
+                                      DRIFT_DEGREE, guard=KICK_WIDTH)
+    if residual > DRIFT_RESIDUAL * np.sqrt(np.mean(steps ** 2)) / (2 * np.pi) * period:
+        raise NoiseBenchError(f"the drift and steps leave {residual * 1e15:.2f} fs rms of the crossings unfitted, "
+                              f"over {100 * DRIFT_RESIDUAL:g} % of the rms step")
+    phases = isf.kick_phases(t, i_diff, centres)
+    iq_deg = measure.iq_phase_deg(t, i_diff, q_diff, start=SETTLE_BEFORE_KICKS - 20 * period,
                                   stop=SETTLE_BEFORE_KICKS)
     if not 45 < iq_deg < 135:
         raise NoiseBenchError(f"I leads Q by {iq_deg:.2f} degrees, so the tanks do not run in quadrature")
 
     # a kick on q_p samples the I tank's ISF a quarter cycle earlier
     offsets = np.where(np.arange(len(times)) % 2 == 0, 0.0, np.radians(iq_deg))
-    return phases - offsets, steps, iq_deg
+    return phases - offsets, steps, iq_deg, residual
 
 
-def bias_points(reference, period):
-    t = reference["time"]
-    i_diff = reference["i_p"] - reference["i_n"]
+def bias_points(run, period):
+    # the last cycle before the first kick
+    t = run["time"]
+    i_diff = run["i_p"] - run["i_n"]
     rising = measure.crossings(t, i_diff, 0.0, "rise", stop=SETTLE_BEFORE_KICKS - period)
     if len(rising) < 2:
         raise NoiseBenchError("no settled cycle before the first kick")
     start = rising[-1]
     phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     instants = start + phases / (2 * np.pi) * period
-    voltages = {node: np.interp(instants, t, reference[node]) for node in ("i_p", "i_n", "q_p", "q_n")}
+    voltages = {node: np.interp(instants, t, run[node]) for node in ("i_p", "i_n", "q_p", "q_n")}
     return phases, voltages
 
 
@@ -259,7 +278,22 @@ def spectra(setting, name, count):
     return f, np.array(rows)
 
 
-def reference_lines(setting, vtune):
+def divider_lines():
+    return [
+        "* dividers from a quiet tank",
+        "vtank_p tank_p 0 {vdd}",
+        "vtank_n tank_n 0 {vdd}",
+        "xdiv2 vdd 0 tank_p tank_n d2_p d2_n nbias_cml div2_cml",
+        "* the divide-by-16 is held in reset, as its operating point has no solution at fast otherwise",
+        "vrst rst_b 0 0",
+        "xdiv16 vdd 0 d2_p rst_b div_clk div16_tspc",
+        "xw_div2 0 d2_p d2_n 0 0 wires_div2_cml",
+        "xw_div16 0 div_clk wires_div16_tspc",
+        "",
+    ]
+
+
+def reference_lines(setting, vtune, dividers=True):
     vdd = setting.vdd
     level = {0: "0", 1: "{vdd}"}
     trim = parameters.TRIM
@@ -275,16 +309,7 @@ def reference_lines(setting, vtune):
         "xref vdd 0 ref_in ref_clk vdd refbuf",
         "xw_ref 0 ref_in ref_clk wires_refbuf",
         "",
-        "* dividers from a quiet tank",
-        "vtank_p tank_p 0 {vdd}",
-        "vtank_n tank_n 0 {vdd}",
-        "xdiv2 vdd 0 tank_p tank_n d2_p d2_n nbias_cml div2_cml",
-        "* the divide-by-16 is held in reset, as its operating point has no solution at fast otherwise",
-        "vrst rst_b 0 0",
-        "xdiv16 vdd 0 d2_p rst_b div_clk div16_tspc",
-        "xw_div2 0 d2_p d2_n 0 0 wires_div2_cml",
-        "xw_div16 0 div_clk wires_div16_tspc",
-        "",
+        *(divider_lines() if dividers else []),
         "* pfd, pump and filter",
         "xpfd vdd 0 ref_clk pfd_div up up_b dn dn_b pfd",
         "xw_pfd 0 up up_b dn dn_b wires_pfd",
@@ -300,9 +325,11 @@ def reference_lines(setting, vtune):
 
 
 def edge_deck(setting, vtune):
-    # both PFD inputs take ref_clk, so UP and DN each last one reset pulse
+    # Both PFD inputs take ref_clk, so UP and DN each last one reset pulse. The run ends just after the third
+    # reference edge, which gives the two pulses after the first period that are read. The dividers drive
+    # nothing here and their edges come from the kick run, so they are left out.
     lines = [f"* edges of the reference path, {setting.corner} at {setting.temp:g} C",
-             *reference_lines(setting, vtune),
+             *reference_lines(setting, vtune, dividers=False),
              "rdiv pfd_div ref_clk 1",
              f"vref ref_src 0 pulse(0 {{vdd}} 1n {REF_EDGE:.3e} {REF_EDGE:.3e} "
              f"{1 / (2 * F_REF) - REF_EDGE:.6e} {1 / F_REF:.6e})",
@@ -310,7 +337,7 @@ def edge_deck(setting, vtune):
              ".control",
              "set num_threads=1",
              "save v(xref.x1) v(ref_clk) v(up_b) v(dn_b) v(up) v(dn)",
-             f"tran {EDGE_STEP:.3e} {1e-9 + REF_CYCLES / F_REF:.6e} 0 {EDGE_STEP:.3e}",
+             f"tran {EDGE_STEP:.3e} {1e-9 + REF_CYCLES / F_REF + REF_TAIL:.6e} 0 {EDGE_STEP:.3e}",
              "write edges.raw v(xref.x1) v(ref_clk) v(up_b) v(dn_b) v(up) v(dn)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -431,6 +458,7 @@ def main(argv=None):
 
     # bank code and vtune that hold the output
     code, vtune = tank.hold(setting, F_TARGET, start=tank.start_point(setting, "real"))
+    clock.stage("hold")
     say("code", code)
     say("vtune_v", vtune)
 
@@ -439,24 +467,22 @@ def main(argv=None):
     step = period / STEPS_PER_CYCLE
     deck, times = kick_deck(setting, code, vtune, period, step)
     spice.run(setting, deck, "kicks")
-    reference = waves(setting, "kick_reference")
-    kicked = waves(setting, "kick_run")
-    i_ref = reference["i_p"] - reference["i_n"]
-    f0 = measure.frequency(reference["time"], i_ref, 0.0, "rise", start=SETTLE_BEFORE_KICKS / 2,
+    clock.stage("kicks")
+    run = waves(setting, "kicks")
+    f0 = measure.frequency(run["time"], run["i_p"] - run["i_n"], 0.0, "rise", start=SETTLE_BEFORE_KICKS / 2,
                            stop=SETTLE_BEFORE_KICKS)
     if abs(f0 - F_TARGET) > 0.01 * F_TARGET:
         raise NoiseBenchError(f"the kick run oscillates at {f0 / 1e9:.4f} GHz, not at the held frequency")
     if 1 / (f0 * step) < STEPS_PER_CYCLE * 0.99:
         raise NoiseBenchError(f"{1 / (f0 * step):.0f} steps a cycle, fewer than {STEPS_PER_CYCLE}")
     period = 1 / f0
-    window = reference["time"] > SETTLE_BEFORE_KICKS / 2
-    amplitude = np.mean([np.ptp(reference[node][window & (reference["time"] < SETTLE_BEFORE_KICKS)]) / 2
-                         for node in ("i_p", "i_n", "q_p", "q_n")])
+    window = (run["time"] > SETTLE_BEFORE_KICKS / 2) & (run["time"] < SETTLE_BEFORE_KICKS)
+    amplitude = np.mean([np.ptp(run[node][window]) / 2 for node in ("i_p", "i_n", "q_p", "q_n")])
     capacitance = 2 / ((2 * np.pi * f0) ** 2 * coil_inductance())
     q_max = capacitance * amplitude
 
-    phases, steps, iq_deg = extract_isf(reference, kicked, times, period)
-    gamma = steps * q_max / KICK_CHARGE
+    phases, steps, iq_deg, drift_residual = extract_isf(run, times, period)
+    gamma = steps * q_max / (KICK_CHARGE * kick_signs(len(times)))
     coefficients = isf.fit(phases, gamma)
     residual = np.sqrt(np.mean((isf.evaluate(coefficients, phases) - gamma) ** 2))
     gamma_rms = isf.rms(coefficients)
@@ -473,14 +499,17 @@ def main(argv=None):
     say("gamma_rms_squared_ideal", 1 / (2 * TANKS ** 2))
     say("gamma_mean", isf.mean(coefficients), 3)
     say("isf_fit_residual", residual, 3)
-    print("kick  node  phase_deg  gamma")
-    for index, (phase, value) in enumerate(zip(phases, gamma)):
-        print(f"{index:4d}  {'i_p' if index % 2 == 0 else 'q_p'}  {np.degrees(phase) % 360:9.1f}  {value:+.4f}")
+    say("isf_drift_residual_fs", drift_residual * 1e15, 3)
+    print("kick  node  sign  phase_deg  gamma")
+    for index, (phase, sign, value) in enumerate(zip(phases, kick_signs(len(times)), gamma)):
+        print(f"{index:4d}  {'i_p' if index % 2 == 0 else 'q_p'}  {'+' if sign > 0 else '-':>4}  "
+              f"{np.degrees(phase) % 360:9.1f}  {value:+.4f}")
 
     # device noise at bias points around the cycle
-    points, voltages = bias_points(reference, period)
+    points, voltages = bias_points(run, period)
     spice.run(setting, tank_noise_deck(setting, code, vtune, points, voltages, coefficients,
                                        np.radians(iq_deg), q_max, f0), "tank_noise")
+    clock.stage("tank_noise")
     _, white = spectra(setting, "tank_white", BIAS_POINTS)
     _, single = spectra(setting, "tank_single", BIAS_POINTS)
     f_flicker, flicker = spectra(setting, "tank_flicker", BIAS_POINTS)
@@ -502,6 +531,7 @@ def main(argv=None):
 
     # reference path, dividers, pump and filter
     spice.run(setting, edge_deck(setting, vtune), "edges")
+    clock.stage("edges")
     edges = spice.vectors(setting, "edges")
     t_edges = np.real(edges["time"])
     node = {name: trace(edges, name, "edges.raw") for name in ("xref.x1", "ref_clk", "up_b", "dn_b", "up", "dn")}
@@ -517,10 +547,11 @@ def main(argv=None):
              "ref_clk": slew(t_edges, node["ref_clk"], vdd / 2, "rise"),
              "up_b": slew(t_edges, node["up_b"], vdd / 2, "fall"),
              "dn_b": slew(t_edges, node["dn_b"], vdd / 2, "fall"),
-             "d2_p": slew(reference["time"], reference["d2_ip"], vdd / 2, "rise"),
-             "div_clk": slew(reference["time"], reference["div_clk"], vdd / 2, "rise")}
+             "d2_p": slew(run["time"], run["d2_ip"], vdd / 2, "rise"),
+             "div_clk": slew(run["time"], run["div_clk"], vdd / 2, "rise")}
 
     spice.run(setting, stage_deck(setting, vtune), "stages")
+    clock.stage("stages")
     trips = spice.figures(spice.log_text(setting, "stages"))
     for name in STAGES:
         trip = spice.figure(trips, f"trip_{name}", "stages.log")
@@ -534,12 +565,14 @@ def main(argv=None):
               "dividers": np.hypot(sigma_t["d2_p"], sigma_t["div_clk"])}
 
     spice.run(setting, current_deck(setting, vtune), "currents")
+    clock.stage("currents")
     f_current, both = spectra(setting, "current_both", 1)
     _, off = spectra(setting, "current_off", 1)
     pump_density = noise.gated_density(f_current, np.maximum(both[0] - off[0], 1e-300), t_on * F_REF, F_REF, f)
     filter_density = noise.log_interpolate(f_current, off[0], f)
 
     loop = parameters.measure(setting, code, vtune)
+    clock.stage("loop")
     say("kvco_mhz_v", loop.kvco / 1e6)
     say("icp_ua", loop.icp * 1e6)
     say("bw_mhz", bandwidth_hz(loop) / 1e6)

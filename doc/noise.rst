@@ -6,13 +6,17 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 measured by charge injection, applied to ``.noise`` sources taken at bias points around the cycle. The other
 blocks' noise comes from ``.noise`` runs of those blocks and reaches the output through the loop's transfer
 functions. The bench prints whether its netlists are schematic or extracted, and says that every figure is
-an estimate. All figures below are from the schematic.
+an estimate. The figures below simulate the QVCO core from its merged extraction and every other block from
+its schematic. Under ``signoff sim`` the bench's first line reads schematic for these runs, because
+signoff's copy of the extraction lacks the header line that the bench recognises, and signoff's row status
+reads schematic as well.
 
 The bench is ``benches/noise.py``, the ``noise`` command bench of ``signoff/bohquadsampler.toml``. It runs
-every simulation it needs at its own corner, in this order: the bank code and Vtune that hold 5.000 GHz
-(``tank.hold``), the kick transient, the tank noise, the reference path's edges and stage noise, the pump and
-filter currents, and the loop parameters. The code is in ``model/isf.py`` and ``model/noise.py`` and is tested
-by ``tests/test_noise.py``.
+every simulation it needs at its own corner, one ngspice process at a time, in this order: the bank code and
+Vtune that hold 5.000 GHz (``tank.hold``), the kick transient, the tank noise, the reference path's edges and
+stage noise, the pump and filter currents, and the loop parameters. It prints the CPU seconds of each of these
+stages (``cpu_hold_s`` to ``cpu_loop_s``) and of the whole run (``cpu_s``). The code is in ``model/isf.py``
+and ``model/noise.py`` and is tested by ``tests/test_noise.py``.
 
 Impulse sensitivity function
 ----------------------------
@@ -20,31 +24,44 @@ Impulse sensitivity function
 The oscillator runs with its real loads (both divide-by-2 cells, the divide-by-16, both I/Q buffers into
 serializer inputs, the bias block and the wire loads) at the held code and Vtune, with coil coupling
 k = +0.01. One transient holds 20 triangular current kicks of 15 fC and 6 ps, alternately into i_p and q_p,
-15.382 oscillator cycles (3.08 ns) apart, so that successive kicks land at well-spread phases of the cycle. A
-second run carries the same sources at zero current, so that both runs share their breakpoints and agree
-exactly up to the first kick. Both use trap with a step of at most 1 ps, which is 200 steps a cycle.
+from 6 ns on and 10.35 oscillator cycles (2.07 ns) apart. The charge changes sign every second kick. Each
+node's ten kicks then fall on ten evenly spaced phases of the cycle, and each of these phases is kicked once
+on i_p and once on q_p, with opposite signs. The run uses trap with a step of at most 1 ps, which is 200 steps
+a cycle.
 
-The phase step of a kick is the change in the mean offset of the zero crossings of both differential tank
-voltages, read from 1.9 ns after the kick until the next one, against the run without kicks. The ISF sample is::
+There is no second run without kicks. The tanks' frequency still settles from the start-up during the run
+(the zero crossings leave a straight line by up to 3 ps over 60 ns at tt), so this drift is fitted together
+with the kicks. The rising and the falling zero crossings of both differential tank voltages form four
+classes. Their crossings from 4 ns on, except those within 1.5 ns after a kick or one kick width before it,
+are fitted by least squares with a Legendre series of degree 8 for each class plus one step of the excess
+phase at each kick, which all four classes share. The bench stops if the fit leaves more than 3 % of the rms
+step unexplained (``isf_drift_residual_fs``, about 1 fs against steps of about 110 fs). The ISF sample is::
 
-    Gamma = q_max * delta_phi / delta_q,    q_max = C * V_max,    C = 2 / (w0^2 * L_diff)
+    Gamma = q_max * delta_phi / (s * delta_q),    q_max = C * V_max,    C = 2 / (w0^2 * L_diff)
 
-where V_max is the single-ended peak amplitude and L_diff the coil's differential inductance, so C is the
-single-ended tank capacitance of the oscillating mode. A kick on q_p samples the I tank's ISF earlier by the
-measured I-to-Q phase. A Fourier series to the third harmonic is fitted to the 20 samples, and i_n and q_n
-take the same ISF half a cycle later. Gamma_rms is the rms of the fitted series and is printed beside the
-value of an ideal four-tank oscillator, Gamma_rms^2 = 1/(2 n^2) = 0.03125 with n = 4 (Gamma_rms = 0.177),
-after P. Andreani and X. Wang, "On the phase-noise and phase-error performances of multiphase LC CMOS VCOs",
-IEEE Journal of Solid-State Circuits, 2004, section II.
+where s is the kick's sign, V_max the single-ended peak amplitude and L_diff the coil's differential
+inductance, so C is the single-ended tank capacitance of the oscillating mode. A kick on q_p samples the I
+tank's ISF earlier by the measured I-to-Q phase. A Fourier series to the third harmonic is fitted to the 20
+samples, and i_n and q_n take the same ISF half a cycle later. Gamma_rms is the rms of the fitted series and
+is printed beside the value of an ideal four-tank oscillator, Gamma_rms^2 = 1/(2 n^2) = 0.03125 with n = 4
+(Gamma_rms = 0.177), after P. Andreani and X. Wang, "On the phase-noise and phase-error performances of
+multiphase LC CMOS VCOs", IEEE Journal of Solid-State Circuits, 2004, section II.
+
+The ISF's mean (``gamma_mean``) is below 0.001 and is the least certain figure of the fit, while the flicker
+term below goes with its square. The even phases keep the ISF's fourth to sixth harmonics out of the fitted
+mean, and the opposite signs at each phase cancel the kick's second-order part. A tt run repeated with every
+sign reversed read each sample within 0.019 of the first (0.007 rms), which leaves the mean uncertain by about
+0.001.
 
 Oscillator phase noise
 ----------------------
 
-Sixteen bias points are taken from one cycle of the unkicked run. At each point the four tank nodes are held
-at their instantaneous voltages by sources, and ``.noise`` reads the sum of the four short-circuit noise
+Eight bias points are taken from the last cycle before the first kick. At each point the four tank nodes are
+held at their instantaneous voltages by sources, and ``.noise`` reads the sum of the four short-circuit noise
 currents, each weighted by its node's ISF over q_max, at the oscillation frequency. The mean of these
 densities over the points is the white part of the excess phase rate, with every correlation between the
-nodes kept. Flicker enters through the ISF's mean: a second ``.noise`` run from 1 kHz to 100 MHz weights
+nodes kept. The density repeats every quarter cycle within 3 %, so eight points give the mean of sixteen
+within 0.07 dB (compared on the sixteen points of a tt run). Flicker enters through the ISF's mean: a second ``.noise`` run from 1 kHz to 100 MHz weights
 each node's current by the ISF mean over q_max.
 
 The single-sideband phase noise is the paper's equation (6)::
@@ -93,26 +110,55 @@ is their sum in power. Each source's share is its part of that power.
 Results
 -------
 
-.. table:: Figures of ``signoff sim signoff/bohquadsampler.toml noise --corner CORNER -j 1`` (schematic, estimate)
+.. table:: Figures of ``signoff sim signoff/bohquadsampler.toml noise --corner CORNER --samples 0`` (development runs, extracted core with the other blocks' schematics, estimate)
 
    ============================== ========= ========= =========
    Figure                         tt        slow      fast
    ============================== ========= ========= =========
-   jitter_ps (limit 1.5)          0.188     0.261     0.137
-   oscillator (ps)                0.045     0.054     0.046
-   reference buffer (ps)          0.053     0.062     0.027
-   PFD and pump (ps)              0.141     0.200     0.102
-   dividers (ps)                  0.072     0.112     0.049
-   filter R1 (ps)                 0.073     0.094     0.057
-   vco_pn_1mhz_dbc                -118.2    -116.6    -117.7
-   vco_pn_1mhz_spec_form_dbc      -121.2    -119.7    -120.7
-   gamma_rms (ideal 0.177)        0.271     0.258     0.277
-   gamma_mean                     -0.0007   -0.0011   -0.0013
-   code, vtune_v                  9, 0.676  10, 0.546 4, 0.597
-   bw_mhz                         4.56      4.59      4.59
-   reset_pulse_ps                 165       228       120
-   CPU seconds                    808       804       925
+   jitter_ps (limit 1.5)          0.164     0.234     0.119
+   oscillator (ps)                0.047     0.047     0.038
+   reference buffer (ps)          0.037     0.057     0.025
+   PFD and pump (ps)              0.125     0.180     0.090
+   dividers (ps)                  0.065     0.104     0.045
+   filter R1 (ps)                 0.059     0.078     0.046
+   vco_pn_1mhz_dbc                -118.6    -118.7    -120.6
+   vco_pn_1mhz_spec_form_dbc      -121.6    -121.7    -123.6
+   gamma_rms (ideal 0.177)        0.249     0.238     0.256
+   gamma_mean                     0.0009    -0.0003   0.0005
+   code, vtune_v                  9, 0.651  11, 0.636 5, 0.635
+   bw_mhz                         3.67      3.73      3.69
+   reset_pulse_ps                 165       229       120
+   CPU seconds                    328       307       334
    ============================== ========= ========= =========
+
+The CPU seconds were taken at a load average of about 13 on eight cores. At tt they split into 233 s for the
+kick transient, 25 s for the hold, 26 s for the loop parameters, 16 s for the edges, 15 s for the stage
+decks, 12 s for the tank noise and 1 s for the currents. The kick transient grows with the number of device
+instances in the oscillator and its loads, and the other stages hardly at all.
+
+The bench ran two kick transients (one without kicks) 15.382 cycles apart and sixteen bias points until the
+change recorded in the failure notes. Its tt run on the same netlists and machine compares as follows:
+
+.. table:: tt, development runs, extracted core with the other blocks' schematics
+
+   ============================== ================= =================
+   Figure                         two runs          one run
+   ============================== ================= =================
+   jitter_ps                      0.164             0.164
+   oscillator (ps)                0.044             0.047
+   gamma_rms                      0.2535            0.2491
+   gamma_mean                     0.00009           0.0009
+   isf_fit_residual               0.015             0.017
+   tank_noise_weighted_pa_rthz    38.23             37.86
+   vco_pn_1mhz_white_eq6_dbc      -119.5            -119.7
+   vco_pn_1mhz_dbc                -119.5            -118.6
+   CPU seconds (kick transient)   646 (518)         328 (233)
+   ============================== ================= =================
+
+The two-run figure was taken at a load average of about 8, the one-run figure at about 13. On the kicked
+run of the two-run bench, the drift fit reproduces the steps taken against the run without kicks
+to 0.4 % rms (1 % at worst). The higher ``vco_pn_1mhz_dbc`` comes from the flicker term and the larger ISF
+mean, which is inside the mean's uncertainty.
 
 The measured Gamma_rms is about 1.5 times the ideal four-tank value at every corner. The ISF is close to zero
 for the quarter cycle in which a tank node sits at its minimum, where the switch transistor whose drain is on
@@ -130,9 +176,10 @@ Limits of the estimate
 The edge noise of the dividers counts the output inverters of the divide-by-2 and the divide-by-16 only. The
 four ripple stages of the divide-by-16 add jitter that is not counted. The flicker term uses the ISF mean with
 the tank currents averaged over the cycle, not the Fourier mean of the ISF times the cyclostationary current.
-The ISF of i_n and q_n is taken from symmetry. The excess phase still moves by up to about a twentieth of a
-step after 1.9 ns, and that part is counted in the next kick's step. None of this is checked against a
-periodic noise analysis, which ngspice lacks.
+The ISF of i_n and q_n is taken from symmetry. The excess phase still moves slightly after 1.5 ns, and the
+fit leaves that part in its residual or counts it in the next kick's step (reading a tt run from 1.9 ns
+after each kick moved the steps by 0.6 % rms). The drift fit assumes that the start-up drift is smooth over
+2 ns. None of this is checked against a periodic noise analysis, which ngspice lacks.
 
 Known-answer test
 -----------------
@@ -141,5 +188,6 @@ Known-answer test
 1.3 nH and 163 ohm a tank at 2 GHz, 820 mV peak, and Gamma_rms^2 = 1/8, at 3 MHz offset and 300 K (the paper
 gives no temperature). Both tank resistors give -146.5 dBc/Hz by equation (6) and -149.5 dBc/Hz by the
 specification's form, and one resistor gives the paper's N_L of 3.76e-16 V^2/Hz. The ISF extraction is tested
-on synthetic waveforms with a known sinusoidal ISF and mean, with both signs, and must fail on kicks closer
-than the settling time, a flat waveform, too few samples and a kick that is not small.
+on synthetic waveforms with a known sinusoidal ISF and mean, with both signs of the ISF and of the kicks and
+with a start-up drift, and must fail on kicks closer than the settling time, a flat waveform, no settled
+cycles before the first kick, too few samples and a kick that is not small.

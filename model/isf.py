@@ -1,4 +1,5 @@
 import numpy as np
+from numpy.polynomial import legendre
 
 from bohquadsampler import measure
 
@@ -7,53 +8,75 @@ class IsfError(ValueError):
     pass
 
 
-def excess_phase(t_ref, v_ref, t_kick, v_kick, start, stop, period, previous=0.0):
-    """Mean phase of the kicked run against the reference run, in radians, over one window.
+def _classes(t, waves, kick_times, period, settle, start, stop, guard):
+    # rising and falling crossings form separate classes, as they are not exactly half a cycle apart
+    classes = []
+    for v in waves:
+        for edge in ("rise", "fall"):
+            times = measure.crossings(t, v, 0.0, edge, start, stop)
+            settling = np.zeros(len(times), dtype=bool)
+            for kick in kick_times:
+                settling |= (times > kick - guard) & (times < kick + settle)
+            times = times[~settling]
+            bounds = np.concatenate([[start], kick_times, [stop]])
+            counts = np.histogram(times, bounds)[0]
+            if np.any(counts < 2):
+                window = int(np.argmin(counts))
+                raise IsfError(f"fewer than two {edge} crossings between {bounds[window]:.4e} and "
+                               f"{bounds[window + 1]:.4e} s")
+            cycles = np.concatenate([[0], np.cumsum(np.round(np.diff(times) / period))])
+            classes.append((times, cycles))
+    return classes
 
-    Both waveforms are differential tank voltages. An earlier crossing in the kicked run reads as a phase lead.
-    Crossings are paired around the excess phase of the window before, so that the phase may grow over many
-    kicks, while one kick must move it by less than an eighth of a period.
+
+def phase_steps(t, waves, kick_times, period, settle, start, degree=8, guard=0.0):
+    """Phase step of each kick in one kicked run, and the rms residual of the fit in seconds.
+
+    The waves are differential tank voltages. The crossings outside the settling time after each kick and
+    outside the guard before it are fitted as a slow drift, a Legendre series of the given degree for each wave
+    and edge, plus a step of the excess phase at every kick that all classes share. An earlier crossing reads
+    as a phase lead, and one kick must move the phase by less than an eighth of a cycle.
     """
-    reference = measure.crossings(t_ref, v_ref, 0.0, "both", start, stop)
-    kicked = measure.crossings(t_kick, v_kick, 0.0, "both", start, stop)
-    if len(reference) < 4 or len(kicked) < 4:
-        raise IsfError(f"fewer than four crossings between {start:.4e} and {stop:.4e} s")
-    predicted = -previous * period / (2 * np.pi)
-    nearest = np.abs(kicked[:, None] - predicted - reference[None, :]).argmin(axis=1)
-    shift = kicked - reference[nearest]
-    if np.max(np.abs(shift - predicted)) > period / 8:
-        raise IsfError(f"a crossing moved by {np.max(np.abs(shift - predicted)) * 1e12:.2f} ps in one kick, "
-                       "more than an eighth of a period, so the kick is not small")
-    return -2 * np.pi * np.mean(shift) / period
-
-
-def kick_phases(t_ref, v_ref, kick_times):
-    """Phase of each kick in the cycle, 0 at the rising zero crossing of the differential reference."""
-    rising = measure.crossings(t_ref, v_ref, 0.0, "rise")
-    phases = []
-    for time in kick_times:
-        before = rising[rising <= time]
-        after = rising[rising > time]
-        if len(before) == 0 or len(after) == 0:
-            raise IsfError(f"no full cycle of the reference around the kick at {time:.4e} s")
-        phases.append(2 * np.pi * (time - before[-1]) / (after[0] - before[-1]))
-    return np.array(phases)
-
-
-def phase_steps(t_ref, v_ref, t_kick, v_kick, kick_times, period, settle, guard=None):
-    """Phase step caused by each kick, from the excess phase before it and after it."""
     kick_times = np.asarray(kick_times, dtype=float)
     if len(kick_times) < 2 or np.any(np.diff(kick_times) <= settle):
         raise IsfError("kicks must be at least one settling time apart")
-    guard = period if guard is None else guard
-    ends = np.append(kick_times[1:], min(t_ref[-1], t_kick[-1]) + guard)
-    before = excess_phase(t_ref, v_ref, t_kick, v_kick, kick_times[0] - settle, kick_times[0] - guard, period)
-    steps = []
-    for time, end in zip(kick_times, ends):
-        after = excess_phase(t_ref, v_ref, t_kick, v_kick, time + settle, end - guard, period, before)
-        steps.append(after - before)
-        before = after
-    return np.array(steps)
+    stop = t[-1] - period
+    if kick_times[0] <= start or kick_times[-1] + settle >= stop:
+        raise IsfError("the run must hold settled cycles before the first kick and after the last")
+    classes = _classes(t, waves, kick_times, period, settle, start, stop, guard)
+
+    columns, observed = [], []
+    for index, (times, cycles) in enumerate(classes):
+        scaled = 2 * (times - start) / (stop - start) - 1
+        drift = np.zeros((len(times), len(classes) * (degree + 1)))
+        drift[:, index * (degree + 1):(index + 1) * (degree + 1)] = legendre.legvander(scaled, degree)
+        kicks = (times[:, None] > kick_times[None, :]) / (-2 * np.pi)
+        columns.append(np.hstack([drift, kicks]))
+        observed.append((times - times[0]) / period - cycles)
+    matrix, observed = np.vstack(columns), np.concatenate(observed)
+    solution, *_ = np.linalg.lstsq(matrix, observed, rcond=None)
+    steps = solution[-len(kick_times):]
+    residual = float(np.sqrt(np.mean((observed - matrix @ solution) ** 2)) * period)
+
+    if np.max(np.abs(steps)) > np.pi / 4:
+        raise IsfError(f"a kick moved the phase by {np.max(np.abs(steps)):.3f} rad, more than an eighth of a "
+                       "cycle, so the kick is not small")
+    return steps, residual
+
+
+def kick_phases(t, v, kick_times):
+    """Phase of each kick in the cycle, 0 at the rising zero crossing of the differential wave.
+
+    Only the two rising crossings before each kick are used, so the kick's own step does not enter.
+    """
+    rising = measure.crossings(t, v, 0.0, "rise")
+    phases = []
+    for time in kick_times:
+        before = rising[rising <= time]
+        if len(before) < 2:
+            raise IsfError(f"no full cycle before the kick at {time:.4e} s")
+        phases.append(2 * np.pi * (time - before[-1]) / (before[-1] - before[-2]))
+    return np.array(phases)
 
 
 def fit(phases, values, harmonics=3):

@@ -103,19 +103,19 @@ def test_gated_rejects_a_short_sweep_and_a_bad_duty():
         noise.gated_density(f, np.full_like(f, 1e-22), 1.5, 156.25e6, [1e5])
 
 
-def synthetic_kicks(gamma, charge_ratio, kicks=24, f0=5e9, spacing=3.05e-9, steps=200):
+def synthetic_kicks(gamma, charge_ratio, kicks=24, f0=5e9, spacing=3.05e-9, steps=200, drift=0.0, signs=None):
     period = 1 / f0
     t = np.arange(0, (kicks + 2) * spacing, period / steps)
     kick_times = spacing * (1 + np.arange(kicks)) + 0.37 * period * np.arange(kicks)
     theta = (2 * np.pi * f0 * kick_times) % (2 * np.pi)
-    jumps = charge_ratio * gamma(theta)
-    phase = np.zeros_like(t)
+    jumps = charge_ratio * gamma(theta) * (1.0 if signs is None else signs)
+    # a start-up that pulls the frequency by drift (relative) with a 15 ns time constant
+    phase = 2 * np.pi * f0 * drift * 15e-9 * (1 - np.exp(-t / 15e-9))
     for time, jump in zip(kick_times, jumps):
         # the phase settles over about a cycle, as the tank's amplitude recovers
         phase += jump * np.clip((t - time) / period, 0, 1)
-    reference = np.sin(2 * np.pi * f0 * t)
-    kicked = np.sin(2 * np.pi * f0 * t + phase)
-    return t, reference, kicked, kick_times, period
+    waves = [np.sin(2 * np.pi * f0 * t + phase), np.sin(2 * np.pi * f0 * t + phase - np.pi / 2)]
+    return t, waves, kick_times, period
 
 
 def test_isf_of_a_known_sinusoid():
@@ -123,14 +123,45 @@ def test_isf_of_a_known_sinusoid():
         return 0.25 * np.cos(theta) + 0.02
 
     ratio = 0.02
-    t, reference, kicked, kick_times, period = synthetic_kicks(gamma, ratio)
-    steps = isf.phase_steps(t, reference, t, kicked, kick_times, period, settle=1e-9)
-    phases = isf.kick_phases(t, reference, kick_times)
+    t, waves, kick_times, period = synthetic_kicks(gamma, ratio)
+    steps, residual = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)
+    phases = isf.kick_phases(t, waves[0], kick_times)
     coefficients = isf.fit(phases, steps / ratio)
     assert coefficients[1] == pytest.approx(0.25, abs=0.005)
     assert coefficients[2] == pytest.approx(0.0, abs=0.005)
     assert isf.mean(coefficients) == pytest.approx(0.02, abs=0.002)
     assert isf.rms(coefficients) == pytest.approx(np.sqrt(0.02 ** 2 + 0.25 ** 2 / 2), rel=0.02)
+    assert residual < 1e-15
+
+
+def test_isf_takes_out_a_start_up_drift():
+    def gamma(theta):
+        return 0.25 * np.cos(theta) + 0.02
+
+    ratio = 0.02
+    t, waves, kick_times, period = synthetic_kicks(gamma, ratio)
+    steady, _ = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)
+    t, waves, kick_times, period = synthetic_kicks(gamma, ratio, drift=5e-5)
+    drifting, residual = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)
+    assert np.max(np.abs(drifting - steady)) < 0.01 * np.max(np.abs(steady))
+    assert residual < 0.01 * np.sqrt(np.mean(steady ** 2)) / (2 * np.pi) * period
+
+    # a straight line cannot follow the drift, so its steps are off
+    crude, crude_residual = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9, degree=1)
+    assert crude_residual > 10 * residual
+
+
+def test_isf_mean_with_kicks_of_both_signs():
+    def gamma(theta):
+        return 0.25 * np.cos(theta) + 0.02
+
+    ratio = 0.02
+    signs = np.where(np.arange(24) // 2 % 2 == 0, 1.0, -1.0)
+    t, waves, kick_times, period = synthetic_kicks(gamma, ratio, drift=5e-5, signs=signs)
+    steps, _ = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)
+    coefficients = isf.fit(isf.kick_phases(t, waves[0], kick_times), steps / (ratio * signs))
+    assert isf.mean(coefficients) == pytest.approx(0.02, abs=0.002)
+    assert coefficients[1] == pytest.approx(0.25, abs=0.005)
 
 
 def test_isf_sign_follows_the_kick():
@@ -138,9 +169,9 @@ def test_isf_sign_follows_the_kick():
         return -0.25 * np.cos(theta)
 
     ratio = 0.02
-    t, reference, kicked, kick_times, period = synthetic_kicks(gamma, ratio)
-    steps = isf.phase_steps(t, reference, t, kicked, kick_times, period, settle=1e-9)
-    coefficients = isf.fit(isf.kick_phases(t, reference, kick_times), steps / ratio)
+    t, waves, kick_times, period = synthetic_kicks(gamma, ratio)
+    steps, _ = isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)
+    coefficients = isf.fit(isf.kick_phases(t, waves[0], kick_times), steps / ratio)
     assert coefficients[1] == pytest.approx(-0.25, abs=0.005)
 
 
@@ -148,11 +179,15 @@ def test_isf_rejects_crowded_kicks_and_flat_waveforms():
     def gamma(theta):
         return 0.25 * np.cos(theta)
 
-    t, reference, kicked, kick_times, period = synthetic_kicks(gamma, 0.02)
+    t, waves, kick_times, period = synthetic_kicks(gamma, 0.02)
     with pytest.raises(isf.IsfError):
-        isf.phase_steps(t, reference, t, kicked, kick_times, period, settle=5e-9)
+        isf.phase_steps(t, waves, kick_times, period, settle=5e-9, start=1e-9)
     with pytest.raises(isf.IsfError):
-        isf.phase_steps(t, reference, t, np.zeros_like(t), kick_times, period, settle=1e-9)
+        isf.phase_steps(t, waves, kick_times, period, settle=2.95e-9, start=1e-9)
+    with pytest.raises(isf.IsfError):
+        isf.phase_steps(t, [np.zeros_like(t)], kick_times, period, settle=1e-9, start=1e-9)
+    with pytest.raises(isf.IsfError):
+        isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=kick_times[0])
     with pytest.raises(isf.IsfError):
         isf.fit(np.linspace(0, 6, 5), np.ones(5))
 
@@ -161,6 +196,6 @@ def test_isf_rejects_a_large_kick():
     def gamma(theta):
         return 0.25 * np.cos(theta)
 
-    t, reference, kicked, kick_times, period = synthetic_kicks(gamma, 4.0)
+    t, waves, kick_times, period = synthetic_kicks(gamma, 4.0)
     with pytest.raises(isf.IsfError):
-        isf.phase_steps(t, reference, t, kicked, kick_times, period, settle=1e-9)
+        isf.phase_steps(t, waves, kick_times, period, settle=1e-9, start=1e-9)

@@ -35,3 +35,45 @@ ngspice fell back to a transient operating point that had not finished after fou
 in these decks ran out of reset from a quiet tank, which has no DC solution at fast, as the tank benches had
 already found. Its reset is now held low in every reference-path deck, where the divider is idle and the noise
 of its output stage is taken with that stage's input held.
+
+Bench past its time-out under full load
+---------------------------------------
+
+The bench took 842 to 853 CPU seconds a corner in CI, and on a second machine under full load it ran past its
+30-minute time-out at all three corners. Timed by stage (development run, signoff sim, tt, extracted core), it
+spent 518 of 646 CPU seconds in the kick transient, which ran twice for 67.5 ns at 1 ps (with kicks and
+without), then 40 s in the reference path's edges, 33 s in the loop parameters, 21 s in the tank noise at
+sixteen bias points, 18 s in the hold and 16 s in the stage and current decks. The run without kicks now goes,
+and the start-up drift that it cancelled is fitted with the kicks' steps. The kicks are read from 1.5 ns after
+each in place of 1.9 ns and are 10.35 cycles apart in place of 15.382, so the run is 47.9 ns long in place of
+67.5 ns. The tank noise takes eight bias points, and the edge run ends 1.5 ns after the third reference edge
+and leaves out the idle dividers. The tt run then takes 328 CPU seconds, 233 of them in the kick transient,
+at a load average of about 13 against about 8 for the 646 seconds.
+
+Drift fit thrown by a crossing inside a kick
+--------------------------------------------
+
+The first run with the drift fit at tt stopped with 6.21 fs of the crossings unfitted, 5.5 % of the rms step.
+One falling crossing lay inside the 6 ps pulse of the next kick and was counted before it, 86 fs off, and the
+fit bent around it over four kicks. Crossings from one kick width before each kick's centre are now left out,
+and the same run leaves 0.56 fs.
+
+No settled cycles after the last kick at fast
+---------------------------------------------
+
+With kicks 12.382 cycles apart the run ended one kick spacing after the last kick, and the fit drops the
+last cycle, so 0.38 ns remained after the settling time. At fast that held a single rising crossing of the I
+tank and the fit stopped. The run now ends 0.5 ns later.
+
+ISF mean moved by the kicks' phases and signs
+---------------------------------------------
+
+With the drift fit, kicks 12.382 cycles apart and the sign changed every second kick, the tt run read
+``gamma_mean`` as -0.00177 against 0.00009 from the two-run bench, and the flicker term, which goes with its
+square, moved ``vco_pn_1mhz_dbc`` from -119.5 to -116.5 dBc/Hz and the jitter from 0.164 to 0.168 ps. The
+same run with every sign reversed read -0.00023, and the mean of the two runs -0.00069. The mean of 20
+samples at uneven phases takes in part of the ISF's higher harmonics, which the fit's residual (0.017) puts
+at about 0.005, and the kick's second-order part, about 0.003 a sample. The kicks are now 10.35 cycles apart
+(12.35 in the first such run), so each node's kicks fall on ten even phases and every phase is kicked once
+with each sign. The tt run then reads 0.00095, -118.6 dBc/Hz and 0.164 ps (0.00076, -118.9 dBc/Hz and
+0.1641 ps at 12.35 cycles).
