@@ -153,10 +153,12 @@ change recorded in the failure notes. Its tt run on the same netlists and machin
    vco_pn_1mhz_white_eq6_dbc      -119.5            -119.7
    vco_pn_1mhz_dbc                -119.5            -118.6
    CPU seconds (kick transient)   646 (518)         328 (233)
+   CPU seconds, side by side      676               286 (178)
    ============================== ================= =================
 
-The two-run figure was taken at a load average of about 8, the one-run figure at about 13. On the kicked
-run of the two-run bench, the drift fit reproduces the steps taken against the run without kicks
+The first row of CPU seconds comes from separate runs at load averages of about 8 (two runs) and 13 (one
+run), the second from both benches started together at a load average of about 11. On the kicked run of the
+two-run bench, the drift fit reproduces the steps taken against the run without kicks
 to 0.4 % rms (1 % at worst). The higher ``vco_pn_1mhz_dbc`` comes from the flicker term and the larger ISF
 mean, which is inside the mean's uncertainty.
 

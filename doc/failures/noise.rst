@@ -47,8 +47,8 @@ sixteen bias points, 18 s in the hold and 16 s in the stage and current decks. T
 and the start-up drift that it cancelled is fitted with the kicks' steps. The kicks are read from 1.5 ns after
 each in place of 1.9 ns and are 10.35 cycles apart in place of 15.382, so the run is 47.9 ns long in place of
 67.5 ns. The tank noise takes eight bias points, and the edge run ends 1.5 ns after the third reference edge
-and leaves out the idle dividers. The tt run then takes 328 CPU seconds, 233 of them in the kick transient,
-at a load average of about 13 against about 8 for the 646 seconds.
+and leaves out the idle dividers. Started together at tt, the two benches took 676 and 286 CPU seconds (178
+of them in the kick transient), with the same jitter of 0.164 ps.
 
 Drift fit thrown by a crossing inside a kick
 --------------------------------------------
