@@ -54,6 +54,11 @@ def test_signoff_merged_extraction(signoff_files):
     assert spice.setting_from_environment("unused").kind == "extracted"
 
 
+def test_signoff_copy_of_own_extraction(signoff_files):
+    (signoff_files / "cells.spice").write_text("\n* qvco_core, extracted by the project\n* qvco_core\n")
+    assert spice.setting_from_environment("unused").kind == "extracted"
+
+
 def test_signoff_missing_variable(signoff_files, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(SpiceError, match="SIGNOFF_NETLIST not set"):
