@@ -9,7 +9,7 @@ from bohquadsampler import lockrun, measure, spice
 
 def main(argv=None):
     command = lockrun.parser("ten reference cycles on transistors, started in lock with a phase error")
-    command.set_defaults(cycles=10, free_run=True)
+    command.set_defaults(cycles=10, free_run=True, tstep=3e-12, hold=60e-9)
     command.add_argument("--no-free-run", dest="free_run", action="store_false",
                          help="keep the preset found at the corner")
     args = lockrun.check(command, command.parse_args(argv))

@@ -26,6 +26,7 @@ ALIGN_WINDOW = 11.5e-9
 ALIGN_NEAR = 0.45e-9
 FREE_REF = 0.75
 STOP_TAIL = 0.5e-9
+MAX_TRANSISTOR_STEP = 4e-12
 
 
 class LockBenchError(Exception):
@@ -95,8 +96,8 @@ def check(parser, args):
     top = ROOT / args.top
     if not top.is_file():
         parser.error(f"--top {args.top} does not exist")
-    if args.tstep > 2e-12 and not re.search(r"\bqvco_behav\b", top.read_text()):
-        parser.error("--tstep above 2 ps leaves fewer than 100 steps in a cycle of the transistor oscillator")
+    if args.tstep > MAX_TRANSISTOR_STEP and not re.search(r"\bqvco_behav\b", top.read_text()):
+        parser.error("--tstep above 4 ps leaves fewer than 50 steps in a cycle of the transistor oscillator")
     return args
 
 

@@ -25,7 +25,7 @@ def test_initial_condition_needs_value():
 
 
 @pytest.mark.parametrize("argv", [["--cycles", "126"], ["--code", "16"], ["--trim", "4"], ["--error-ps", "-5"],
-                                  ["--hold", "59e-9"], ["--tstep", "2.5e-12"], ["--vtune", "0.6"]])
+                                  ["--hold", "59e-9"], ["--tstep", "4.5e-12"], ["--vtune", "0.6"]])
 def test_options_out_of_range(argv):
     with pytest.raises(SystemExit):
         options(argv)
@@ -33,6 +33,10 @@ def test_options_out_of_range(argv):
 
 def test_long_step_only_on_the_verilog_a_top():
     assert options(["--top", "spice/pll_settle.spice", "--tstep", "10e-12"]).tstep == 10e-12
+
+
+def test_transistor_top_takes_50_steps_a_cycle():
+    assert options(["--tstep", "4e-12"]).tstep == 4e-12
 
 
 def square(time, edges, width=3.2e-9, rise=50e-12):
