@@ -68,3 +68,36 @@ CPU seconds, this change 756        824        780
 The runs of this change are development runs on a shared machine (tt under ``signoff sim``, slow and fast
 by hand on the CI run's headers and netlist), so their CPU seconds carry the load of the other jobs. The transistor
 time simulated falls from 266.5 to 198.0 ns.
+
+Two holds that outweigh the ten cycles
+--------------------------------------
+
+In the CI run the testbench took 891 to 1000 CPU seconds a corner. Each of its two runs holds the
+oscillator for 62 ns before the release, so about two thirds of the 198.0 ns simulated are hold, and
+the ten cycles (64 ns) cannot be shortened without changing the row. The testbench now holds for
+60 ns, the least hold that the testbenches accept, and runs both runs at a 3 ps step, as
+the lock bench does (the lock bench notes compare the steps).
+
+A first run at 4 ps and tt took 955 CPU seconds (free run 300, closed run 655) with correction_pct
+70.1 %, no cheaper than at 2 ps. Above about 2.7 ps the step is set by the truncation-error control,
+not by the maximum step, so a longer limit gives hardly fewer points and more iterations at each.
+
+The runs below are development runs of ``signoff sim`` on the extracted core at a 3 ps step with a
+60 ns hold, on a shared machine with a load average of 12 to 14 on 8 cores. count_error is 0 and the
+start error 150.00 ps at every corner.
+
+============================ ========== ========== ==========
+Figure                       tt         slow       fast
+============================ ========== ========== ==========
+correction_pct, CI run       69.6 %     65.6 %     68.9 %
+correction_pct, this change  70.6 %     65.3 %     69.1 %
+power_mw, this change        24.68      24.10      26.56
+freq_error_start_ppm         -51.8      -16.1      -44.8
+CPU seconds, CI run          989        1000       891
+CPU seconds, this change     827        740        819
+of which the free run        317        277        283
+============================ ========== ========== ==========
+
+The 500 CPU seconds aimed at are not reached. The free run and the closed run's hold, 60 ns each,
+still take about two thirds of every run, and only a correction of the preset inside one run would
+remove one of them.

@@ -103,3 +103,54 @@ ends with lock_error_ps at 17.87 ps over its last ten cycles (72 cycles), and th
 over the last ten of any run shorter than 66 cycles, because the tail toward the static offset is slow.
 The configuration keeps 110 ps and 56 cycles, where the figure is set by the static phase offset, which
 the model does not have.
+
+Lock run too long for the CI
+----------------------------
+
+In the CI run the lock bench took 2351 CPU seconds, 367 in the free run and 1984 in a closed run of
+424.7 ns at a 2 ps step, and it set the end of the whole run. The closed run repeats the hold from
+t = 0, because it starts from the preset that the free run corrects, so two holds of 62 ns stood in
+the 492.4 ns simulated.
+
+A longer step buys less than its ratio. At 2 ps the step is held by the maximum step, while at 3 and
+4 ps the truncation-error control holds it near 2.7 ps on average, and each point takes more iterations
+at the longer limit. The free run of 67.6 ns took 33837 points at 2 ps, 25168 at 3 ps and 24706 at 4 ps.
+The free and closed runs keep one step, so the trapezoidal frequency error at the step is taken out
+with the preset. Runs of the CI run's configuration (110 ps, 56 cycles, 62 ns hold) with only the step
+changed gave the following.
+
+===== ========= ========== ========= ========== =========== =============
+Step  Free run  Closed run Last ten  Last error Start error Start
+      (CPU s)   (CPU s)    (ps)      (ps)       (ps)        frequency
+                                                            (ppm)
+===== ========= ========== ========= ========== =========== =============
+2 ps  367       1984       14.87     -13.63     110.00      not recorded
+3 ps  243       1684       15.34     -13.63     110.00      -51.2
+4 ps  284       2000       16.54     -14.51     110.06      -21.9
+===== ========= ========== ========= ========== =========== =============
+
+The 2 ps row is the CI run. The others are development runs by hand on the extracted core and header
+of a ``signoff sim`` run at tt, on a shared machine with a load average of 9 to 14 on 8 cores, so their
+CPU seconds carry the load of other jobs. At 4 ps the slow tail moves by about 1.7 ps and the run costs
+as much as at 2 ps, so the bench takes 3 ps.
+
+The number of cycles is set by the undershoot. In the 3 ps run the error crosses zero between the 14th
+and 15th cycle, reaches -20.61 ps at the 27th and returns slowly toward the static offset (-17.17 ps at
+cycle 40, -13.63 ps at 56). The largest error over the last ten cycles of a run of N cycles is
+therefore 20.02 ps at N = 40, 18.80 ps at 44 and 17.48 ps at 48, and a run shorter than 41 cycles
+fails lock_typical. The bench now runs 44 cycles after a hold of 60 ns at 3 ps, which simulates
+about 412 ns in place of 492.4 ns.
+
+A development run of ``signoff sim`` on the lock bench at tt (extracted layout) read start_error_ps
+109.99, lock_error_ps 18.65 and a last error of -15.91 ps, with freq_error_start_ppm -51.9 and no
+agreement, as before, because the error is still outside the 11 ps band. It took 1517 CPU seconds
+(free run 271, closed run 1247) under a load average of 12 to 14 on 8 cores. The run of 56 cycles at
+3 ps took 1927 CPU seconds under the same kind of load, so the change takes about a fifth off, short
+of the 1100 CPU seconds aimed at.
+
+Not fixed here. The closed run's own hold, 60 ns of about 346, is the largest part left that bears
+on no figure. Removing it needs the preset corrected inside one run, for example by a charge step on
+the filter nodes late in the hold, with the divider's timing taken from a shorter free run. The
+start frequency error of -52 ppm comes from the preset correction, which takes Kvco from the tank
+testbench's lumped-load points (145.8 MHz/V against about 164 with real loads), so the correction of
+about 400 ppm at 3 ps overshoots by about a tenth.
