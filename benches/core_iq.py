@@ -11,7 +11,8 @@ from bohquadsampler import measure, spice, tank
 from bohquadsampler.spice import SpiceError
 
 F_TARGET = 5.0e9
-COUPLINGS = {"kplus": 0.01, "kminus": -0.01}
+COUPLINGS = {"kzero": 0.0, "kplus": 0.01, "kminus": -0.01}
+ROW_COUPLINGS = ("kplus", "kminus")
 STEPS_PER_CYCLE = 200
 DRIFT_LIMIT_DEG = 0.1
 
@@ -49,7 +50,9 @@ def figures(points, drifts):
     if sorted(points) != sorted(COUPLINGS) or sorted(drifts) != sorted(COUPLINGS):
         raise CoreBenchError(f"runs {sorted(points)} and drifts {sorted(drifts)}, expected {sorted(COUPLINGS)}")
     errors = {name: measure.quadrature_error_deg(point.iq_deg) for name, point in points.items()}
-    worst, _ = measure.worst(errors)
+    worst, _ = measure.worst({name: errors[name] for name in ROW_COUPLINGS})
+    # the response to the coil coupling: how far either sign of k moves the error from its k = 0 reading
+    response, _ = measure.worst({name: errors[name] - errors["kzero"] for name in ROW_COUPLINGS})
     drift, where = measure.worst(drifts)
     if abs(drift) > DRIFT_LIMIT_DEG:
         raise CoreBenchError(f"the I/Q phase of the {where} run moves {drift:+.3f} deg across the window, "
@@ -60,8 +63,10 @@ def figures(points, drifts):
         "vtune_v": round(nominal.vtune, 4),
         "f_ghz": round(nominal.f_hz / 1e9, 5),
         "amplitude_v": round(nominal.amplitude_v, 4),
+        "iq_kzero_deg": round(errors["kzero"], 4),
         "iq_kplus_deg": round(errors["kplus"], 4),
         "iq_kminus_deg": round(errors["kminus"], 4),
+        "k_response_deg": round(abs(response), 4),
         "iq_drift_deg": round(abs(drift), 4),
         "phase_error_deg": round(abs(worst), 4),
     }
@@ -90,7 +95,7 @@ def cpu_seconds():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="I/Q phase at the tank nodes of the core alone, k = +0.01 and -0.01")
+    parser = argparse.ArgumentParser(description="I/Q phase at the tank nodes of the core alone, k = 0, +0.01 and -0.01")
     parser.add_argument("--corner", default="tt", help="corner by hand (signoff sets its own)")
     parser.add_argument("--code", type=int, help="bank code, skipping the search")
     parser.add_argument("--vtune", type=float, help="Vtune in volts, skipping the search")

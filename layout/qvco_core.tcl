@@ -147,10 +147,11 @@ proc tap {x1 x2 y} {
 set X_OUT -62.0
 set ROW_X -58.0
 set ROW_END -6.2
-set X_A_STRAP -5.0
-set X_B_STRAP -4.0
-set N_STRAP -3.0
-set P_STRAP -2.0
+set X_A_STRAP -5.6
+set X_B_STRAP -4.8
+set SHIELD -4.0
+set N_STRAP -3.2
+set P_STRAP -2.4
 set VSS_RAIL -61.2
 set SLOT 1.2
 set STRAP_NETS {tail s_p s_n p n}
@@ -198,10 +199,12 @@ set y 0.0
 set HALF_BOTTOM $y
 tap_row [expr {$y + 0.5}]
 
-# coupling pairs: M5 (gate X_A, drain s_p) and M6 (gate X_B, drain s_n) share the tail as source, in two rows
-# of 50 two-finger units, AB BA ... in the first and BA AB ... in the second, so the pair is common-centroid
-set W_CPL 6.0
+# coupling pairs: M5 (gate X_A, drain s_p) and M6 (gate X_B, drain s_n) share the tail as source. Each device
+# is 16 units of four fingers, each unit its own diffusion island and so its own instance in the extraction,
+# in two rows of 16 islands, ABBA ... in the first and BAAB ... in the second, so the pair is common-centroid
+set W_CPL 9.375
 set L_CPL 0.13
+set UNIT_GAP 0.8
 set coupling_rows {}
 foreach first {A B} {
     set gy [expr {$y + 2.0}]
@@ -209,20 +212,19 @@ foreach first {A B} {
     set gates [gate_rows $dy {X_A X_B}]
     set buses [bus_rows [expr {$dy + $W_CPL}] {tail s_p s_n}]
     set second [expr {$first eq "A" ? "B" : "A"}]
-    set gate_list {}
-    set strip_list {tail}
-    for {set unit 0} {$unit < 50} {incr unit} {
+    set x $ROW_X
+    for {set unit 0} {$unit < 16} {incr unit} {
         set kind [expr {($unit % 4 == 0 || $unit % 4 == 3) ? $first : $second}]
-        lappend gate_list X_$kind X_$kind
-        lappend strip_list [expr {$kind eq "A" ? "s_p" : "s_n"}] tail
+        set drain [expr {$kind eq "A" ? "s_p" : "s_n"}]
+        set x [island n $x $dy $W_CPL $L_CPL [lrepeat 4 X_$kind] [list tail $drain tail $drain tail] $buses $gates]
+        set x [expr {$x + $UNIT_GAP}]
     }
-    set right [island n $ROW_X $dy $W_CPL $L_CPL $gate_list $strip_list $buses $gates]
     gate_bus [dict get $gates X_A] [expr {$ROW_X - 0.1}] [expr {$X_A_STRAP + 0.2}]
     gate_bus [dict get $gates X_B] [expr {$ROW_X - 0.1}] [expr {$X_B_STRAP + 0.2}]
     stack $X_A_STRAP [dict get $gates X_A] 1 3
     stack $X_B_STRAP [dict get $gates X_B] 1 3
     foreach net {tail s_p s_n} {
-        strip_bus [dict get $buses $net] [expr {$ROW_X - 0.1}] [expr {$right + 0.1}]
+        strip_bus [dict get $buses $net] [expr {$ROW_X - 0.1}] [expr {$ROW_END - 0.3}]
         strap_to_bus $net [dict get $buses $net]
     }
     lappend coupling_rows $gates $buses
@@ -232,23 +234,22 @@ foreach first {A B} {
 }
 
 # switch pair: M1 (drain p, gate n, source s_p) and M2 (drain n, gate p, source s_n), 40 fingers each
-# in islands of four, ABBA over twenty islands
+# as four units of ten, a diffusion island each, ABBA ABBA
 set W_SW 3.0
 set L_SW 0.13
 set dy [expr {$y + 2.0}]
 set sw_gates [gate_rows $dy {n p}]
 set sw_buses [bus_rows [expr {$dy + $W_SW}] {s_p s_n p n}]
 set x $ROW_X
-for {set k 0} {$k < 20} {incr k} {
+for {set k 0} {$k < 8} {incr k} {
     set kind [expr {($k % 4 == 0 || $k % 4 == 3) ? "A" : "B"}]
     if {$kind eq "A"} {
-        set x [island n $x $dy $W_SW $L_SW {n n n n} {s_p p s_p p s_p} $sw_buses $sw_gates]
+        set x [island n $x $dy $W_SW $L_SW [lrepeat 10 n] [concat [lrepeat 5 s_p p] s_p] $sw_buses $sw_gates]
     } else {
-        set x [island n $x $dy $W_SW $L_SW {p p p p} {s_n n s_n n s_n} $sw_buses $sw_gates]
+        set x [island n $x $dy $W_SW $L_SW [lrepeat 10 p] [concat [lrepeat 5 s_n n] s_n] $sw_buses $sw_gates]
     }
-    set x [expr {$x + 0.4}]
+    set x [expr {$x + $UNIT_GAP}]
 }
-set sw_right [expr {$x - 0.4}]
 gate_bus [dict get $sw_gates n] [expr {$ROW_X - 0.1}] [expr {$N_STRAP + 0.2}]
 gate_bus [dict get $sw_gates p] [expr {$ROW_X - 0.1}] [expr {$P_STRAP + 0.2}]
 stack $N_STRAP [dict get $sw_gates n] 1 3
@@ -256,7 +257,7 @@ stack $P_STRAP [dict get $sw_gates p] 1 3
 strap_to_gate n [dict get $sw_gates n]
 strap_to_gate p [dict get $sw_gates p]
 foreach net {s_p s_n} {
-    strip_bus [dict get $sw_buses $net] [expr {$ROW_X - 0.1}] [expr {$sw_right + 0.1}]
+    strip_bus [dict get $sw_buses $net] [expr {$ROW_X - 0.1}] [expr {$ROW_END - 0.3}]
     strap_to_bus $net [dict get $sw_buses $net]
 }
 strip_bus [dict get $sw_buses n] [expr {$ROW_X - 0.1}] [expr {$N_STRAP + 0.25}]
@@ -271,6 +272,25 @@ lassign $coupling_rows c1_gates c1_buses c2_gates c2_buses
 strap tail $HALF_BOTTOM [expr {[dict get $c2_buses tail] + 0.25}]
 strap s_p [expr {[dict get $c1_buses s_p] - 0.25}] [expr {[dict get $sw_buses s_p] + 0.25}]
 strap s_n [expr {[dict get $c1_buses s_n] - 0.25}] [expr {[dict get $sw_buses s_n] + 0.25}]
+
+# neutralising MIMs over the coupling rows, X_A to s_n over the first and X_B to s_p over the second: each
+# cancels most of a coupling device's gate-drain capacitance, through which the other tank drives this tank's
+# source node. The lower plate drops to the gate bus, the upper plate to the source bus, at columns that the
+# p and n straps leave free in the coupling rows
+set NEUT_X -20.0
+set NEUT_GATE_X -17.8
+set NEUT_SOURCE_X -16.6
+foreach {gates buses gate source} [list $c1_gates $c1_buses X_A s_n $c2_gates $c2_buses X_B s_p] {
+    set base [expr {[dict get $gates X_A] + 3.4}]
+    place cap_neut $NEUT_X $base
+    set yg [dict get $gates $gate]
+    set ys [dict get $buses $source]
+    stack $NEUT_GATE_X $yg 1 5
+    rect metal5 [expr {$NEUT_GATE_X - 0.5}] [expr {$yg - 0.2}] [expr {$NEUT_GATE_X + 0.5}] [expr {$base - 0.5}]
+    stack $NEUT_SOURCE_X $ys 2 5
+    topvia $NEUT_SOURCE_X $ys
+    rect metal6 [expr {$NEUT_SOURCE_X - 1.0}] [expr {$base + 1.0}] [expr {$NEUT_SOURCE_X + 1.0}] [expr {$ys + 1.0}]
+}
 
 # tank buses in metal5 above the switch rows, fed by the p and n straps
 set y [expr {[dict get $sw_buses n] + 0.25}]
@@ -478,6 +498,9 @@ foreach row {0 1} {
     foreach x [list $VSS_RAIL [expr {-$VSS_RAIL}]] { stack $x [dict get $buses vss] 1 2 }
     gate_bus [dict get $gates nbias] [expr {$tail_x - 0.1}] [expr {-$tail_x + 0.1}]
     lappend tail_buses [dict get $buses tail]
+    if {$row == 0} {
+        set TAIL_VSS [dict get $buses vss]
+    }
     lappend tail_gates [dict get $gates nbias]
     set NBIAS_Y [dict get $gates nbias]
     set y [expr {$NBIAS_Y - 0.15 - 0.8}]
@@ -497,25 +520,37 @@ foreach x [strap_columns tail] {
 }
 
 # coupling-gate crossing below the tanks: each coupling gate takes the other tank's node, i_n and i_p
-# swapping sides on the way to Q, so one pair crosses in metal2 and the other in metal4
-set cross_low -2.2
-foreach x [list $X_A_STRAP $X_B_STRAP $N_STRAP $P_STRAP] {
-    both metal3 [expr {$x - 0.25}] $cross_low [expr {$x + 0.25}] [expr {$CROSS_LOW + 0.25}]
-}
+# swapping sides on the way to Q. The I tank's lines cross in metal4 above the Q tank's in metal2, neither
+# over the other, and each column stops at its own line, so that only four crossing points face the other tank
 foreach {y from to layer} [list \
-        -0.8 $X_A_STRAP [expr {-$P_STRAP}] metal2 \
-        -1.6 $X_B_STRAP [expr {-$N_STRAP}] metal2 \
-        -0.8 $N_STRAP [expr {-$X_A_STRAP}] metal4 \
-        -1.6 $P_STRAP [expr {-$X_B_STRAP}] metal4] {
-    rect $layer [expr {min($from, $to) - 0.2}] [expr {$y - 0.2}] [expr {max($from, $to) + 0.2}] [expr {$y + 0.2}]
-    if {$layer eq "metal2"} {
-        stack $from $y 2 3
-        stack $to $y 2 3
-    } else {
-        stack $from $y 3 4
-        stack $to $y 3 4
+        -0.5 $N_STRAP [expr {-$X_A_STRAP}] metal4 \
+        -1.1 $P_STRAP [expr {-$X_B_STRAP}] metal4 \
+        -1.8 $X_A_STRAP [expr {-$P_STRAP}] metal2 \
+        -2.4 $X_B_STRAP [expr {-$N_STRAP}] metal2] {
+    rect $layer [expr {min($from, $to) - 0.15}] [expr {$y - 0.15}] [expr {max($from, $to) + 0.15}] [expr {$y + 0.15}]
+    foreach x [list $from $to] {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$CROSS_LOW + 0.25}]
+        if {$layer eq "metal2"} {
+            stack $x $y 2 3
+        } else {
+            stack $x $y 3 4
+        }
     }
 }
+
+# grounded metal3 shield in each half between the coupling-gate columns and the tank's own columns, from the
+# upper tail row's vss bus to the top of the coupling rows
+set shield_top [expr {[dict get $c2_gates X_A] + 0.5}]
+both metal3 [expr {$SHIELD - 0.25}] [expr {$TAIL_VSS - 0.25}] [expr {$SHIELD + 0.25}] $shield_top
+stack $SHIELD $TAIL_VSS 2 3
+stack [expr {-$SHIELD}] $TAIL_VSS 2 3
+
+# the two n sheets face each other across the centre: a grounded TopMetal1 strip between them, on a metal5
+# spine from the same vss bus, clear of the centre tap's piece
+rect metal5 -0.5 [expr {$TAIL_VSS - 0.25}] 0.5 [expr {$CAP_LOW + 1.5}]
+stack 0.0 $TAIL_VSS 2 5
+rect metal6 -1.0 $CAP_LOW 1.0 [expr {$CAP_TOP - 5.7}]
+topvia 0.0 [expr {$CAP_LOW + 1.0}]
 
 # both rows of the tail gate joined at the left
 set x [expr {$tail_x - 0.8}]

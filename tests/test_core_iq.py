@@ -14,11 +14,12 @@ spec.loader.exec_module(core_iq)
 CoreBenchError = core_iq.CoreBenchError
 
 
-def points(kplus_deg, kminus_deg):
-    return {"kplus": Point(9, 0.6774, 5.001e9, 0.566, kplus_deg), "kminus": Point(9, 0.6774, 5.0e9, 0.57, kminus_deg)}
+def points(kplus_deg, kminus_deg, kzero_deg=90.0):
+    return {"kzero": Point(9, 0.6774, 5.0e9, 0.568, kzero_deg), "kplus": Point(9, 0.6774, 5.001e9, 0.566, kplus_deg),
+            "kminus": Point(9, 0.6774, 5.0e9, 0.57, kminus_deg)}
 
 
-QUIET = {"kplus": 0.02, "kminus": -0.01}
+QUIET = {"kzero": 0.0, "kplus": 0.02, "kminus": -0.01}
 
 
 def test_known_figures():
@@ -28,6 +29,16 @@ def test_known_figures():
     assert values["phase_error_deg"] == pytest.approx(2.0)
     assert (values["code"], values["vtune_v"], values["f_ghz"], values["amplitude_v"]) == (9, 0.6774, 5.001, 0.566)
     assert values["iq_drift_deg"] == pytest.approx(0.02)
+    assert values["iq_kzero_deg"] == pytest.approx(0.0)
+    assert values["k_response_deg"] == pytest.approx(2.0)
+
+
+def test_k_response_from_the_k_zero_run():
+    values = core_iq.figures(points(90.9, 89.5, kzero_deg=90.3), QUIET)
+    assert values["iq_kzero_deg"] == pytest.approx(0.3)
+    assert values["k_response_deg"] == pytest.approx(0.8)
+    # an offset larger than the response is still the row's figure
+    assert values["phase_error_deg"] == pytest.approx(0.9)
 
 
 def test_worst_in_both_orders():
@@ -43,6 +54,7 @@ def test_q_leading_fails():
 
 @pytest.mark.parametrize("runs, drifts", [
     ({"kplus": Point(9, 0.6774, 5e9, 0.566, 90.2)}, QUIET),
+    ({name: point for name, point in points(90.2, 90.1).items() if name != "kzero"}, QUIET),
     (points(90.2, 90.1), {"kplus": 0.01}),
     (points(90.2, float("nan")), QUIET),
     (points(90.2, 90.1), {"kplus": 0.01, "kminus": float("nan")}),
@@ -54,7 +66,7 @@ def test_missing_or_garbled_run_fails(runs, drifts):
 
 def test_unsettled_run_fails():
     with pytest.raises(CoreBenchError, match="kminus run moves -0.300 deg"):
-        core_iq.figures(points(90.2, 90.1), {"kplus": 0.02, "kminus": -0.3})
+        core_iq.figures(points(90.2, 90.1), {"kzero": 0.01, "kplus": 0.02, "kminus": -0.3})
 
 
 def waves(lag_start, lag_stop, frequency=5e9, start=7e-9, stop=10e-9, step=1e-12):
