@@ -285,9 +285,10 @@ The QVCO core is the one drawn block (``layout/qvco_core.tcl``, a Magic
 script). The I tank is drawn once and placed twice, the Q copy mirrored about
 the centre line, so that the tanks differ only where the coupling-gate wires
 cross below them. In each tank, from the bottom, lie the coupling pair in two
-rows of 100 fingers with the tail as their shared source (AB BA ... in one row
-and BA AB ... in the other, so the pair is common-centroid), the switch pair
-in twenty 4-finger islands in ABBA order, the metal5 tank buses, the bank
+rows of 16 diffusion islands with the tail as their shared source (ABBA ... in
+one row and BAAB ... in the other, so the pair is common-centroid), two
+neutralising MIM capacitors over the coupling rows, the switch pair in eight
+10-finger islands in ABBA ABBA order, the metal5 tank buses, the bank
 switches and the varactors, the bias rails and resistors, and three rows of
 MIM capacitors under two TopMetal1 sheets, one for each tank node, where the
 coils and the divider and buffer inputs connect. The tail (240 fingers) runs
@@ -297,33 +298,59 @@ the kit's KLayout PCells (``layout/kit_cells.py``); transistors and wiring are
 drawn by the script. The layout is in ``doc/plots/qvco_core_layout.png``
 (drawn by ``make layout-plot``).
 
+Each coupling device is 16 units of 37.5u/0.13u (four fingers of 9.375 um)
+and each switch four units of 30u/0.13u (ten fingers of 3 um), every unit its
+own diffusion island and its own instance in the schematic. The kit's MOS
+mismatch draws one gate-length and one width error for each instance and
+scales the threshold and mobility errors with the instance's area, so the
+length error of a device of N units falls as one over the square root of N,
+while the threshold and mobility errors are as before. The tail is two
+instances, one for each of its two rows. The coupling-gate columns at the
+centre are shielded from the tank's own columns by a grounded metal3 line,
+the crossing lines of the two tanks do not overlap, and a grounded TopMetal1
+strip lies between the two n sheets. Each coupling gate also drives the
+opposite source node of its pair through a 6u x 6.6u MIM (about 60 fF), which
+cancels most of the coupling device's gate-drain feedthrough. Without these
+the units raised the core's response to the coil coupling (see
+``doc/failures/core_iq.rst``), because the kit's model adds its outer fringe
+capacitance once an instance.
+
 The benches simulate the core's own extraction (``layout/extract.tcl``,
-capacitance only), in which ``layout/merge_fingers.py`` merges the 972
-fingers that Magic extracts into the schematic's 33 transistors. Figures
-from ``signoff run signoff/qvco_core.toml`` (extracted layout):
+capacitance only), in which ``layout/merge_fingers.py`` merges the 828
+fingers that Magic extracts into 106 transistors, one for each diffusion
+island, as the schematic's instances are. The fingers' places come from
+Magic's .ext file. Figures from ``signoff run signoff/qvco_core.toml
+--only drc,lvs,pex`` (extracted layout, development run) and from the core
+bench (development runs):
 
 =============================================== =============================
 Figure                                          Value
 =============================================== =============================
-Outline (um)                                    170.1 x 208.2
-Area (um2)                                      35426
-Layout against schematic                        88 devices and 14 ports match
-Wiring capacitance (fF)                         2030
-Wiring on each tank node (fF)                   about 178, 55 of it to the
+Outline (um)                                    170.1 x 215.0
+Area (um2)                                      36575
+Layout against schematic                        165 devices and 14 ports match
+Wiring capacitance (fF)                         2060
+Wiring on each tank node (fF)                   about 180, 57 of it to the
                                                 other node of the same tank
-Core I/Q error alone, k = +/-0.01 (deg)         0.69 / 0.91 / 0.31 at tt /
-                                                slow / fast (core bench)
+Core I/Q error alone, k = +/-0.01 (deg)         0.38 / 0.33 / 0.42 at tt /
+                                                slow / fast (core bench; fast
+                                                with the coil at 0.98 nH)
+Core response to k = +/-0.01 (deg)              0.22 / 0.14 / 0.28
 =============================================== =============================
 
 The core bench (``benches/core_iq.py``) holds 5.000 GHz with the core, its
 coils and 48.4 fF on each tank node for the divider and buffer inputs (from
 ``tank.load_capacitance`` on the schematics at tt), and reads the departure
-from quadrature for k = +0.01 and -0.01 in one run. The tail bias is a
+from quadrature for k = 0, +0.01 and -0.01 in one run. Its row takes the
+worse of the two signs of k, and it prints the response to k as the larger
+move from the k = 0 reading. The tail bias is a
 2u/0.5u diode fed with the bias block's current at the corner (49.84, 56.32
 and 48.32 uA, operating point of the schematics) and vvar is 0.899 VDD. The
 planted layout fault of the core's configuration widens the Q tank's metal5
 p bus to 0.3 um under its n bus; in the CI run the faults check read 4.15 to
-5.17 deg from the core bench at the three corners.
+5.17 deg from the core bench at the three corners. On the core with matched
+units the patch still applies, and a patched copy read 5.49 deg at tt (core
+bench, development run, extracted layout).
 
 Schematic to extracted layout at tt:
 
@@ -392,6 +419,35 @@ drawn) are recorded in ``doc/failures/core_iq.rst`` and ``iqbuf.rst``, and
 the row is open in ``signoff/pending``.
 The error without mismatch grew from 0.08 deg on the schematic to 1.05 deg
 on the extracted core at tt (see the drawn core's table above).
+
+The figures above are from the CI run of the core with one instance for each
+device. With the pairs drawn as matched units and the neutralising
+capacitors, development runs of the iq bench at tt (12 mismatch samples,
+extracted core, the coil still at 1.0448 nH) read:
+
+=================================== ============== ============================
+Figure (iq bench, tt, 12 samples)   Value          Matching assumption
+=================================== ============== ============================
+Worst of 12 mismatch samples        2.53 deg       one draw for each unit
+                                                   instance (as drawn)
+Median of 12 mismatch samples       0.68 deg       one draw for each unit
+                                                   instance (as drawn)
+Worst of 12, each pair device as    ONE_WORST deg  one draw for each pair
+one instance                                       device (the kit's most
+                                                   pessimistic reading)
+Median of 12, each pair device as   ONE_MEDIAN deg one draw for each pair
+one instance                                       device
+Phase error, k = 0, no mismatch     0.23 deg
+CPU seconds, one sample             248 - 327      530 for the first sample
+=================================== ============== ============================
+
+The reading with one instance for each pair device is a development run on
+a scratch copy of the extracted netlist in which the units of each device
+were merged back into one instance. Sample 4 still misses the row. Its
+offset is 0.99 deg, and the tank mismatch of the sample raises its response
+to k to 1.54 deg, where the core bench reads 0.22 deg without mismatch
+(``doc/failures/core_iq.rst``). The slow and fast corners were not run on the
+whole loop with the units.
 
 Dividers
 --------
@@ -600,6 +656,14 @@ logic          73                            no corners
 flow           315                           no corners, one core
 core           75        66        74        the core's own configuration
 ============== ========= ========= ========= ===============================
+
+The figures above are from the core with one instance for each device. With
+the pairs drawn as matched units the extracted core holds 106 transistors in
+place of 33. In development runs on a machine shared with other runs, one
+sample of the iq bench took 248 to 327 CPU seconds (530 for the first) and the
+core bench, which now also runs k = 0, took 187, 158 and 160 at tt, slow and
+fast, so the iq bench's 36 samples in CI are likely to cost about twice as
+much CPU as before.
 
 The whole ``.ci/run`` of this work took about 91 minutes on 8 cores, over
 the 80 minutes that the project allows itself. Sign-off starts the runs in

@@ -147,3 +147,121 @@ coupling current, and on the drawn core the extra delay outweighs the smaller
 capacitance error. The pair is left as it is. Meeting the row needs a smaller
 capacitance error without a slower coupling path, and no sizing read here
 does both. The range bench was not run on this copy.
+
+Attempt 4: the pairs as matched units
+-------------------------------------
+
+The kit draws one gate-length error for each device instance, so the
+coupling devices were drawn as 16 units of 37.5u/0.13u (four 9.375 um
+fingers, a diffusion island each, ABBA in one row and BAAB in the other) and
+the switches as four units of 30u/0.13u (ten 3 um fingers an island, ABBA
+ABBA). The schematic holds one instance a unit, and the finger merge keeps one
+transistor a diffusion island. The coupling-gate columns of the inner column
+got a grounded metal3 shield between them and the tank's own columns, the
+crossing lines were moved so that no metal2 line of one tank lies under a
+metal4 line of the other, and a grounded TopMetal1 strip was put between the
+two n sheets at the centre. These cut the extracted capacitance from i_n to
+q_n from 3.41 to 0.16 fF and from i_p to q_n from 1.58 to 0.08 fF. DRC, LVS
+and extraction passed.
+
+The core's response to the coil coupling grew instead of falling. The core
+bench read 0.12, -0.84 and +1.08 degrees for k = 0, +0.01 and -0.01 at code 4
+and 0.5308 V (development run, extracted layout, tt), a response of 0.96
+degrees, where the drawn core with one instance a device had read about 0.5.
+The band also fell by about five codes. The wiring was not the cause: with
+every wiring capacitor removed the same netlist still read 0.59 degrees at
+code 4. The cause is the kit's model. Its outer fringe capacitance (cfrw of
+2e-16 divided by ng) comes once an instance, 0.2 fF a micrometre of finger
+width on each side of the gate, so 16 units of 9.375 um fingers add about
+30 fF from each coupling gate to its drain, which is the source node of the
+other tank's switch pair. Runs of the schematic core bench at code 15 and
+0.4 V with the 1.0448 nH coil (development runs, tt) show it:
+
+=====================================================  ==========  ==========
+Coupling devices (schematic, code 15, 0.4 V, tt)       f (GHz)     k response (deg)
+=====================================================  ==========  ==========
+One instance a device, 600u ng = 100                   5.139       0.68
+16 units of 37.5u, ng = 4                              5.045       1.09
+16 units of 37.5u, ng = 6                              5.080       1.06
+16 units of 37.5u, ng = 8                              5.099       1.08
+One instance, 600u ng = 96                             5.139       0.67
+The same with 20 fF from each gate to its drain        5.101       0.99
+The same with 20 fF to the drain and 20 fF to the      5.076       1.04
+source
+Switches as 4 units, coupling devices as one           5.127       0.65
+=====================================================  ==========  ==========
+
+The response follows the capacitance from a coupling gate to its drain, about
+0.016 degrees a femtofarad. More units or wider fingers a unit add to it.
+
+Neutralising capacitors
+-----------------------
+
+A capacitor from each coupling gate to the opposite source node (q_p to si_n,
+q_n to si_p, i_n to sq_n and i_p to sq_p) cancels the gate-drain
+feedthrough. Added to the schematic with units (code 15, 0.4 V, tt), 30 fF
+brought the response from 1.05 to 0.74 degrees and 60 fF to 0.37. Added to
+the extracted units core, 60 fF gave 0.15 degrees at code 2 and 80 fF gave
+0.47 with the other sign. The core now has four drawn MIM capacitors of
+6u x 6.6u (about 60 fF) over the coupling rows. With them the core bench
+reads, on the extracted layout:
+
+=========  =====  ========  =========  =========  =========  ================
+Corner     Code   Vtune     k = 0      k = +0.01  k = -0.01  k response (deg)
+=========  =====  ========  =========  =========  =========  ================
+tt         2      0.6318    +0.161     +0.378     -0.055     0.22
+slow       4      0.5678    +0.182     +0.041     +0.325     0.14
+fast       5      0.5986    +0.137     +0.418     -0.144     0.28
+=========  =====  ========  =========  =========  =========  ================
+
+The fast run used a scratch copy of the coil at 0.98 nH, because with the
+committed 1.0448 nH coil no code held 5.000 GHz inside 0.30 to 0.70 VDD (code
+0 reached 4.986 GHz). The response is over-neutralised at tt and fast and
+under-neutralised at slow, and is within 0.3 degrees at every corner.
+
+Attempt 5: units with neutralising capacitors on the whole loop
+---------------------------------------------------------------
+
+The iq bench ran on the whole loop with the extracted core of attempt 4 and
+the neutralising capacitors, 12 mismatch samples at tt (development run,
+``signoff sim signoff/bohquadsampler.toml iq --corner tt --samples 12``,
+extracted core, every other block from its schematic). The matching
+assumption is the kit's: one length and width draw for each unit instance,
+threshold and mobility scaled with each unit's area.
+
+=========  ============  ============  ==============
+Sample     k = +0.01     k = -0.01     Error (deg)
+=========  ============  ============  ==============
+1          +0.58         -0.04         0.58
+2          -0.71         +0.10         0.71
+3          -0.42         +1.49         1.49
+4          -0.55         +2.53         2.53
+5          +0.80         +0.81         0.81
+6          +0.25         -0.05         0.25
+7          +0.30         +0.64         0.64
+8          -0.52         +1.17         1.17
+9          -0.19         -0.26         0.26
+10         +0.39         +0.35         0.39
+11         -0.30         +0.43         0.43
+12         +1.04         +0.23         1.04
+Worst                                  2.53
+Median                                 0.68
+=========  ============  ============  ==============
+
+The median fell from 2.37 to 0.68 degrees and the worst from 4.75 to 2.53, so
+the row is still missed at tt, by sample 4. The offset (mean of the two signs
+of k) has an rms of 0.50 degrees over the 12 samples (mean +0.34), against
+about 1.9 for the drawn core, but the response to k, half the difference
+between the two signs, ranges from -1.54 to +0.41 degrees between samples
+(mean -0.28), where the core bench reads +0.22 without mismatch. The samples' tank mismatch
+changes the core's sensitivity to the coil coupling, so that the
+neutralisation tuned without mismatch leaves up to 1.5 degrees in a sample.
+A sample took 248 to 327 CPU seconds (530 for the first, which also runs the
+checks without mismatch), against 118 to 142 in CI before, on a machine
+shared by other runs. The k = 0 run without mismatch read 0.23 degrees, and
+code 0 at 0.80 VDD ran at 5.099 GHz, so the band fell and needs the coil
+re-centred. The slow and fast corners were not run on the whole loop.
+
+The planted fault that widens the Q tank's metal5 p bus still applies to the
+layout script, and on a patched copy the core bench read 5.49 degrees at tt
+(k = 0: 5.34), so the row still catches it.
