@@ -432,10 +432,10 @@ Worst of 12 mismatch samples        2.53 deg       one draw for each unit
                                                    instance (as drawn)
 Median of 12 mismatch samples       0.68 deg       one draw for each unit
                                                    instance (as drawn)
-Worst of 12, each pair device as    ONE_WORST deg  one draw for each pair
+Worst of 12, each pair device as    3.77 deg       one draw for each pair
 one instance                                       device (the kit's most
                                                    pessimistic reading)
-Median of 12, each pair device as   ONE_MEDIAN deg one draw for each pair
+Median of 12, each pair device as   1.78 deg       one draw for each pair
 one instance                                       device
 Phase error, k = 0, no mismatch     0.23 deg
 CPU seconds, one sample             248 - 327      530 for the first sample
@@ -443,7 +443,10 @@ CPU seconds, one sample             248 - 327      530 for the first sample
 
 The reading with one instance for each pair device is a development run on
 a scratch copy of the extracted netlist in which the units of each device
-were merged back into one instance. Sample 4 still misses the row. Its
+were merged back into one instance (same seeds, 134 to 284 CPU seconds a
+sample). It held 5.000 GHz at codes 5 and 6 rather than 1 and 2, because the
+model's outer fringe then comes once a device. Sample 4 of the units still
+misses the row. Its
 offset is 0.99 deg, and the tank mismatch of the sample raises its response
 to k to 1.54 deg, where the core bench reads 0.22 deg without mismatch
 (``doc/failures/core_iq.rst``). The slow and fast corners were not run on the

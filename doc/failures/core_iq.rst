@@ -258,9 +258,21 @@ changes the core's sensitivity to the coil coupling, so that the
 neutralisation tuned without mismatch leaves up to 1.5 degrees in a sample.
 A sample took 248 to 327 CPU seconds (530 for the first, which also runs the
 checks without mismatch), against 118 to 142 in CI before, on a machine
-shared by other runs. The k = 0 run without mismatch read 0.23 degrees, and
-code 0 at 0.80 VDD ran at 5.099 GHz, so the band fell and needs the coil
-re-centred. The slow and fast corners were not run on the whole loop.
+shared by other runs. The k = 0 run without mismatch read 0.23 degrees. The slow and fast corners
+were not run on the whole loop.
+
+For the kit's most pessimistic reading the same 12 samples were run on a
+scratch copy of the extracted netlist with the units of each device merged
+back into one instance (development run). They read 1.91, 0.75, 2.99, 2.63,
+2.99, 0.68, 1.66, 0.61, 2.39, 3.77, 1.11 and 0.71 degrees, a worst of 3.77
+and a median of 1.78, at 134 to 284 CPU seconds a sample.
+
+The band fell with the units and the capacitors. The qvco bench at tt
+(development run, extracted core, coil at 1.0448 nH) read 4.671 to 5.080 GHz,
+so range_low has 229 MHz of margin and range_high misses by 20 MHz, with a
+band ratio of 1.088 (1.095 before), a code overlap of 68.0 %, a largest bank
+step of 25.2 MHz, Kvco of 145 to 172 MHz/V at 0.30 to 0.70 VDD and a core
+current of 12.56 mA. A smaller coil re-centres the band.
 
 The planted fault that widens the Q tank's metal5 p bus still applies to the
 layout script, and on a patched copy the core bench read 5.49 degrees at tt
