@@ -338,6 +338,12 @@ Core I/Q error alone, k = +/-0.01 (deg)         0.38 / 0.33 / 0.42 at tt /
 Core response to k = +/-0.01 (deg)              0.22 / 0.14 / 0.28
 =============================================== =============================
 
+The units and the neutralising capacitors add capacitance to the tank nodes.
+With the coil still at 1.0448 nH the qvco bench at tt reads a band of 4.671
+to 5.080 GHz (development run, extracted layout), so range_high is missed by
+20 MHz until the coil is re-centred, and the core bench held 5.000 GHz at fast
+only with the coil of a scratch copy set to 0.98 nH.
+
 The core bench (``benches/core_iq.py``) holds 5.000 GHz with the core, its
 coils and 48.4 fF on each tank node for the divider and buffer inputs (from
 ``tank.load_capacitance`` on the schematics at tt), and reads the departure
