@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -26,19 +27,26 @@ def extracted_setting(corner):
     return replace(setting, netlist=netlist, kind="extracted")
 
 
+def corner_rows(corner):
+    setting = extracted_setting(corner)
+    rows = []
+    for loads in LOADS:
+        code, vtune = tank.hold(setting, F_TARGET, loads=loads, name=f"hold_{loads}")
+        gain = tank.kvco(setting, code, [vtune], loads="lumped", name=f"kvco_{loads}")[0]
+        rows.append(f"{corner},{loads},{code},{vtune:.4f},{gain / 1e6:.1f}")
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start points of the hold search at each corner")
     parser.add_argument("--corner", choices=CORNERS, help="one corner, printed and not written")
     args = parser.parse_args(argv)
 
-    rows = []
-    for corner in [args.corner] if args.corner else CORNERS:
-        setting = extracted_setting(corner)
-        for loads in LOADS:
-            code, vtune = tank.hold(setting, F_TARGET, loads=loads, name=f"hold_{loads}")
-            gain = tank.kvco(setting, code, [vtune], loads="lumped", name=f"kvco_{loads}")[0]
-            rows.append(f"{corner},{loads},{code},{vtune:.4f},{gain / 1e6:.1f}")
-            print(rows[-1], flush=True)
+    corners = [args.corner] if args.corner else list(CORNERS)
+    # the corners share nothing, so each runs its own single-threaded ngspice chain
+    with ProcessPoolExecutor(max_workers=len(corners)) as pool:
+        rows = [row for found in pool.map(corner_rows, corners) for row in found]
+    print("\n".join(rows), flush=True)
     if args.corner:
         return 0
 

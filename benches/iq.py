@@ -17,6 +17,9 @@ K_IQ = 0.01
 STEPS_LEAST = 200
 # 200 steps a cycle up to 0.5 % above the target, since the real loads leave the run about 0.1 % above it
 F_STEP = 1.005 * F_TARGET
+# the pair's own frequency, read with every real load, within 0.2 % of the target; the lumped-load hold that
+# it replaces holds 2 MHz on lumped loads, which sit several MHz from the real ones
+IQ_HOLD_TOLERANCE = 10e6
 # the divider chain is driven by an ideal sine and only counted, so its run needs no more than 50 steps a cycle
 DIVIDER_STEPS = 50
 RUN_STOP = 10e-9
@@ -179,18 +182,44 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def quadrature(setting, args, nominal):
-    if args.code is not None and args.vtune is not None:
-        code, vtune = args.code, args.vtune
-    else:
-        code, vtune = tank.hold(setting, F_TARGET, loads="lumped", start=tank.start_point(setting, "lumped"))
-
-    runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
-    if nominal:
-        runs += NOMINAL_RUNS
+def run_pair(setting, code, vtune, runs):
     step = 1.0 / (STEPS_LEAST * F_STEP)
     deck = "\n".join(circuit(setting, code, vtune) + [""] + control(runs, step)) + "\n"
     spice.run(setting, deck, "iq")
+    start = RUN_STOP - WINDOW
+    f_hz = frequency(setting, "kpos", start, RUN_STOP)
+    if 1.0 / (f_hz * step) < STEPS_LEAST:
+        raise IqBenchError(f"{f_hz / 1e9:.4f} GHz gives fewer than {STEPS_LEAST} steps a cycle")
+    return f_hz
+
+
+def quadrature(setting, args, nominal):
+    runs = [("kpos", 1, -KICK_AMPS, RUN_STOP), ("kneg", -1, -KICK_AMPS, RUN_STOP)]
+    if nominal:
+        runs += NOMINAL_RUNS
+
+    # The pair runs first at the corner's real-load start point, since its own frequency, with every real
+    # load, is the one that must sit at the target. Only a sample whose mismatch moves it further than
+    # IQ_HOLD_TOLERANCE pays for the hold search and a second pair run.
+    point = tank.start_point(setting, "real")
+    if args.code is not None and args.vtune is not None:
+        code, vtune = args.code, args.vtune
+        f_hz = run_pair(setting, code, vtune, runs)
+    else:
+        f_hz = None
+        if point is not None:
+            code, vtune = point[0], point[1]
+            try:
+                f_hz = run_pair(setting, code, vtune, runs)
+            except IqBenchError as error:
+                print(f"start point code {code}, {vtune:.4f} V: {error}; holding the target", file=sys.stderr)
+            if f_hz is not None and abs(f_hz - F_TARGET) > IQ_HOLD_TOLERANCE:
+                print(f"start point code {code}, {vtune:.4f} V runs at {f_hz / 1e9:.5f} GHz; holding the target",
+                      file=sys.stderr)
+                f_hz = None
+        if f_hz is None:
+            code, vtune = tank.hold(setting, F_TARGET, loads="lumped", start=tank.start_point(setting, "lumped"))
+            f_hz = run_pair(setting, code, vtune, runs)
 
     start, middle = RUN_STOP - WINDOW, RUN_STOP - WINDOW / 2
     phases = {}
@@ -204,9 +233,6 @@ def quadrature(setting, args, nominal):
     errors = {name: measure.quadrature_error_deg(value) for name, value in phases.items()}
     worst, _ = measure.worst({name: errors[name] for name in ("kpos", "kneg")})
     worst = abs(worst)
-    f_hz = frequency(setting, "kpos", start, RUN_STOP)
-    if 1.0 / (f_hz * step) < STEPS_LEAST:
-        raise IqBenchError(f"{f_hz / 1e9:.4f} GHz gives fewer than {STEPS_LEAST} steps a cycle")
 
     print(f"code = {code}")
     print(f"vtune_v = {vtune:.4f}")
