@@ -432,7 +432,7 @@ capacitors, development runs of the iq bench at tt (12 mismatch samples,
 extracted core, the coil still at 1.0448 nH) read:
 
 =================================== ============== ============================
-Figure (iq bench, tt, 12 samples)   Value          Matching assumption
+Figure (iq bench, tt)               Value          Matching assumption
 =================================== ============== ============================
 Worst of 12 mismatch samples        2.53 deg       one draw for each unit
                                                    instance (as drawn)
@@ -443,8 +443,12 @@ one instance                                       device (the kit's most
                                                    pessimistic reading)
 Median of 12, each pair device as   1.78 deg       one draw for each pair
 one instance                                       device
-Phase error, k = 0, no mismatch     0.23 deg
-CPU seconds, one sample             248 - 327      530 for the first sample
+Phase error, worse sign of k, no    0.51 deg       k = +0.01: -0.06,
+mismatch                                           k = -0.01: +0.51
+Phase error, k = 0, no mismatch     0.22 deg
+CPU seconds, one sample             248 - 327      530 for the first sample,
+                                                   327 for the run without
+                                                   mismatch alone
 =================================== ============== ============================
 
 The reading with one instance for each pair device is a development run on
@@ -452,10 +456,9 @@ a scratch copy of the extracted netlist in which the units of each device
 were merged back into one instance (same seeds, 134 to 284 CPU seconds a
 sample). It held 5.000 GHz at codes 5 and 6 rather than 1 and 2, because the
 model's outer fringe then comes once a device. Sample 4 of the units still
-misses the row. Its
-offset is 0.99 deg, and the tank mismatch of the sample raises its response
-to k to 1.54 deg, where the core bench reads 0.22 deg without mismatch
-(``doc/failures/core_iq.rst``). The slow and fast corners were not run on the
+misses the row. Its offset is 0.99 deg, and the tank mismatch of the sample
+raises its response to k to 1.54 deg, where the core bench reads 0.22 deg
+without mismatch (``doc/failures/core_iq.rst``). The slow and fast corners were not run on the
 whole loop with the units.
 
 Dividers

@@ -258,8 +258,10 @@ changes the core's sensitivity to the coil coupling, so that the
 neutralisation tuned without mismatch leaves up to 1.5 degrees in a sample.
 A sample took 248 to 327 CPU seconds (530 for the first, which also runs the
 checks without mismatch), against 118 to 142 in CI before, on a machine
-shared by other runs. The k = 0 run without mismatch read 0.23 degrees. The slow and fast corners
-were not run on the whole loop.
+shared by other runs. Without mismatch the iq bench read -0.06, +0.51 and +0.22 degrees for
+k = +0.01, -0.01 and 0 (development run, ``--samples 0``, 327 CPU seconds),
+where the drawn core had read -1.05, +0.99 and 0.04. The slow and fast
+corners were not run on the whole loop.
 
 For the kit's most pessimistic reading the same 12 samples were run on a
 scratch copy of the extracted netlist with the units of each device merged
