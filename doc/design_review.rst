@@ -288,3 +288,87 @@ Review of the first transistor loop
        1.28 V or less from gate to bulk in development runs at tt, slow and
        fast. The gates on the tank nodes (switch and coupling pairs, divider
        and buffer inputs) reach 1.80 V against vss at fast, which is open.
+
+Review of the built loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The model bench took Kvco from lumped-load tank points, whose error
+       (up to 13 % at fast) exceeds the margins of the bandwidth rows.
+     - high
+     - Not yet taken. The model, pump and noise benches are to take Kvco
+       with real loads, as the settle and lock benches do.
+     - Open as ``tank_kvco_lumped``.
+   * - B2
+     - The random part of the I/Q error was one gate-length draw for each
+       merged pair device, and the coupling-gate wiring raised the core's
+       response to coil coupling to 1.05 / 1.39 / 0.12 degrees (tt / slow /
+       fast).
+     - high
+     - Each switch is drawn as four units and each coupling device as 16,
+       every unit its own diffusion island and its own instance in the
+       schematic, kept through LVS and the finger merge. The coupling-gate
+       columns are shielded by grounded metal3 and TopMetal1, and a MIM from
+       each coupling gate to the opposite source node cancels the gate-drain
+       capacitance that the units add. The datasheet states the matching
+       assumption and gives the reading with each pair device as one
+       instance.
+     - iq bench (``iq_phase_error``, 12 samples at each corner), the core
+       bench's ``k_response_deg`` at k = 0 and +-0.01 at every corner, and the
+       datasheet's two readings. The row is still open in ``signoff/pending``.
+   * - B3
+     - Settling was read against zero while the transistor loop settles to
+       its static phase offset, so the offset decides ``lock_agreement``.
+     - medium
+     - Not yet taken. Settling is to be read against the pump bench's static
+       offset for both runs.
+     - Open as ``lock_agreement``.
+   * - B4
+     - The logic bench's plant table was the typical corner's schematic
+       tuning table, and the slow and fast lock codes were never exercised.
+     - medium
+     - Not yet taken.
+     - Open as ``review_logic_plant_corners``.
+   * - B5
+     - Three lifetime re-searches left the loop open for good.
+     - medium
+     - Not yet taken.
+     - Open as ``review_search_retries``.
+   * - B6
+     - The lock run started about 35 minutes into CI and set its end.
+     - medium
+     - The locked rows stand longest bench first, so the lock run starts at
+       once, and the lock bench is cheaper (B8).
+     - The CI run's wall time and CPU table in the datasheet.
+   * - B7
+     - ``make lock`` stopped on a fresh clone, because it simulated the
+       schematic core with the extracted core's hold start point.
+     - high
+     - ``make lock`` and ``make qvco`` run their benches through ``signoff
+       sim`` on the sign-off configuration's netlists, and ``make lock`` draws
+       its plot from that run. A hold start that errors or misses hands over
+       to the whole search.
+     - ``make lock`` on a fresh clone with an empty HOME (datasheet), and
+       ``tests/test_tank.py`` (a start at 5.5441 GHz, an unsettled start and
+       a start that stays off the target, each of which must fall back).
+   * - B8
+     - On a second machine the lock bench, then the noise bench, ran past
+       their time-outs and CI ran to 112 to 127 minutes.
+     - high
+     - Lock and cycles benches at a 3 ps step with a 60 ns hold, the lock
+       bench over 44 cycles. The noise bench runs one kick transient with
+       the start-up drift fitted and eight ``.noise`` bias points. The model
+       bench runs one ngspice process at a time, with KLU in the tank
+       points. The iq bench holds the target only where a sample's own pair
+       run is over 10 MHz from it. Every bench's ``minutes`` is at least
+       twice its CPU time in the CI run.
+     - The CI run's wall time and the CPU table in the datasheet.
