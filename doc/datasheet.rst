@@ -339,10 +339,10 @@ compare the kit's isolbox and neither netlist can hold one. Figures from
 =============================================== =============================
 Figure                                          Value
 =============================================== =============================
-Outline (um)                                    MERGED_OUTLINE
-Area (um2)                                      MERGED_AREA
-Layout against schematic                        MERGED_LVS
-Wiring capacitance (fF)                         MERGED_WIRING, and 268 of the
+Outline (um)                                    170.1 x 219.6
+Area (um2)                                      37359
+Layout against schematic                        165 devices and 14 ports match
+Wiring capacitance (fF)                         2077, and 268 of the
                                                 isolated wells' junctions
 Wiring on each tank node (fF)                   about 180, 57 of it to the
                                                 other node of the same tank

@@ -279,3 +279,21 @@ current of 12.56 mA. A smaller coil re-centres the band.
 The planted fault that widens the Q tank's metal5 p bus still applies to the
 layout script, and on a patched copy the core bench read 5.49 degrees at tt
 (k = 0: 5.34), so the row still catches it.
+
+Attempt 6: units with the varactor wells and the coil re-centred
+----------------------------------------------------------------
+
+The core of attempt 5 was merged with the varactor sections in isolated
+p-wells, and the coil was re-centred from 1.0448 to 0.9667 nH, so that code 9
+holds 5.000 GHz at tt where code 2 had held it. At that point the core bench
+(development runs, extracted layout, no mismatch) reads a response to
+k = +/-0.01 of 0.99, 1.25 and 0.04 degrees at tt, slow and fast, against
+0.22, 0.14 and 0.28 at code 2 and 4 with the longer coil. The neutralising
+capacitors were sized for the tank of the longer coil, where the bank's
+MIM is mostly off; with more bank capacitance switched in, the coupling
+path's phase against the tank moves, and the cancellation no longer holds.
+The 0.5-degree target for the response is therefore met only with the
+longer coil, which misses range_high by 20 MHz. The iq bench at tt on this
+core read 0.82 and 1.99 degrees on samples 1 and 2 (development run, one
+draw for each unit instance). Sizing the neutralising capacitors at the
+re-centred lock codes, or trimming them with the bank code, was not tried.
