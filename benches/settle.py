@@ -9,7 +9,7 @@ from bohquadsampler import lockrun, spice
 
 def main(argv=None):
     command = lockrun.parser("phase step on the settling top, Verilog-A oscillator and divide-by-32 fitted at the corner")
-    command.set_defaults(top="spice/pll_settle.spice", cycles=60, tstep=10e-12)
+    command.set_defaults(top="spice/pll_settle.spice", cycles=80, tstep=10e-12)
     args = lockrun.check(command, command.parse_args(argv))
     setting = spice.setting_from_environment("loop/settle", corner=args.corner, workdir=args.workdir)
     top = lockrun.ROOT / args.top

@@ -50,3 +50,14 @@ at a guessed swing, and read 135.8 MHz/V at code 5 and 0.6354 V, while the Veril
 is fitted to tank points with real loads. The settle bench's model now takes Kvco with real loads, as the
 lock bench's does: 149.0 MHz/V and 13.0% at fast, and 164.5 MHz/V and 6.6% at tt (development runs of
 ``signoff sim``, extracted layout).
+
+Error outside the band at slow with the matched-unit core
+---------------------------------------------------------
+
+With the core of matched units, the varactor wells and the coil at 0.9667 nH, the settle bench at slow
+ended its 60 reference cycles at -15.1 ps, just outside the 15 ps band of the 150 ps step, so no
+settling time was read and settle_agreement was not measured (first CI run of that core, stopped after
+it). The loop's tail toward its static phase offset is slow, and the run ended before the error was
+inside the band. The bench now runs 80 cycles: 8.8 % at slow (lock_error_ps 13.00), 2.4 % at tt
+(11.51 ps) and 9.5 % at fast (8.31 ps), and the planted PFD fault still reads 24.52 ps at tt
+(development runs of ``signoff sim``, extracted layout, 190 to 224 CPU seconds).
