@@ -41,29 +41,29 @@ are not met are listed with their reasons and attempts in
 ============================ ========== ============ ============ ============ =========
 Row                          Limit      tt           slow         fast         Source
 ============================ ========== ============ ============ ============ =========
-range_low (GHz)              <= 4.90    4.814        4.850        4.758        extracted
-range_high (GHz)             >= 5.10    5.271        5.353        5.152        extracted
-code_overlap (%)             >= 25      66.5         62.2         70.5         extracted
-bank_step (MHz)              <= 40      28.9         32.4         24.0         extracted
-iq_phase_error (deg)         <= 2.0     4.75         4.56         3.74         extracted
-ref_spur (dBc)               <= -40     -97.11       -90.49       -92.82       extracted
-ref_spur_mismatch (dBc)      <= -40     -88.44                                 extracted
-ref_spur_stretch (dBc)       <= -45     -97.11       -90.49       -92.82       extracted
-bandwidth_low (MHz)          >= 3       3.49         3.15         3.34         model
-bandwidth_high (MHz)         <= 6       5.03         5.77         4.34         model
-phase_margin (deg)           >= 50      60.8         61.2         58.8         model
+range_low (GHz)              <= 4.90    4.833        4.864        4.786        extracted
+range_high (GHz)             >= 5.10    5.255        5.326        5.152        extracted
+code_overlap (%)             >= 25      67.8         63.6         71.5         extracted
+bank_step (MHz)              <= 40      26.2         29.2         22.0         extracted
+iq_phase_error (deg)         <= 2.0     3.76         3.43         2.11         extracted
+ref_spur (dBc)               <= -40     -109.83      -95.69       -96.05       extracted
+ref_spur_mismatch (dBc)      <= -40     -92.83                                 extracted
+ref_spur_stretch (dBc)       <= -45     -109.83      -95.69       -96.05       extracted
+bandwidth_low (MHz)          >= 3       3.06         3.19         3.02         model
+bandwidth_high (MHz)         <= 6       4.78         4.69         4.01         model
+phase_margin (deg)           >= 50      57.5         57.8         56.2         model
 ramp_lock                    0          0            0            0            model
-drift_settling (ps)          <= 5       0.18         1.08         0.01         model
-jitter (ps)                  <= 1.5     0.164        0.234        0.119        model
-jitter_stretch (ps)          <= 1.0     0.164        0.234        0.119        model
-settle_start (ps)            >= 100     149.98       149.98       149.97       extracted
-settle_lock (ps)             <= 20      15.92        15.96        13.58        extracted
-settle_agreement (%)         <= 20      6.6          10.5         13.0         extracted
+drift_settling (ps)          <= 5       0.15         0.98         0.01         model
+jitter (ps)                  <= 1.5     0.155        0.219        0.116        model
+jitter_stretch (ps)          <= 1.0     0.155        0.219        0.116        model
+settle_start (ps)            >= 100     149.99       149.98       149.98       extracted
+settle_lock (ps)             <= 20      11.51        13.00        8.31         extracted
+settle_agreement (%)         <= 20      2.4          8.8          9.5          extracted
 cycles_count                 0          0            0            0            extracted
-cycles_correction (%)        >= 10      69.6         65.6         68.9         extracted
-power (mW)                   <= 35      24.68                                  extracted
-lock_start (ps)              >= 100     110.00                                 extracted
-lock_typical (ps)            <= 20      14.87                                  extracted
+cycles_correction (%)        >= 10      63.0         58.9         60.7         extracted
+power (mW)                   <= 35      24.71                                  extracted
+lock_start (ps)              >= 100     109.99                                 extracted
+lock_typical (ps)            <= 20      18.96                                  extracted
 lock_agreement (%)           <= 20      none                                   extracted
 logic_failures               0          0                                      RTL
 logic_cases                  >= 6       29                                     RTL
@@ -71,11 +71,13 @@ logic_reset                  0          0                                      R
 flow_routing                 0          0                                      routed block
 flow_setup (ns)              >= 0       1.526                                  routed block
 flow_hold (ns)               >= 0       0.101                                  routed block
-core_iq_error (deg)          <= 2.0     0.69         0.91         0.31         extracted
+core_iq_error (deg)          <= 2.0     1.16         1.45         0.18         extracted
 ============================ ========== ============ ============ ============ =========
 
 The worst of the iq and pump mismatch samples is given; the iq samples'
-medians are 2.37, 2.53 and 1.78 deg. The stretch rows (jitter at most 1.0 ps,
+medians are 2.06, 2.56 and 0.90 deg, with one draw for each unit instance.
+bandwidth_low keeps 0.6 % to 6 % of margin (3.06, 3.19 and 3.02 MHz), because
+the re-centred coil lowered Kvco at the window's edges. The stretch rows (jitter at most 1.0 ps,
 spur at most -45 dBc) are met with wide margin, so no binding row was traded
 for them. The flow rows are the worst of the slow and fast Liberty corners,
 on the routed block with a 5% derate.
@@ -108,41 +110,42 @@ Loop dynamics
 -------------
 
 From the phase-domain model with every parameter measured on the extracted
-core and the other blocks' schematics at the corner's process and supply at
--40, 27 and 125 C (model bench, CI run). Each
+core with matched units and the other blocks' schematics at the corner's
+process and supply at -40, 27 and 125 C (model bench, CI run, one ngspice
+process at a time). Each
 code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
 -40 to 125 C, at five Vtune points.
 
 ============================================ ============ ============ ============
 Figure                                       tt           slow         fast
 ============================================ ============ ============ ============
-Closed-loop -3 dB bandwidth (MHz)            3.49 to 5.03 3.15 to 5.77 3.34 to 4.34
-Open-loop crossover (MHz)                    2.22 to 3.29 2.21 to 3.72 2.15 to 2.81
-Least phase margin (deg)                     60.8         61.2         58.8
-Kvco mean at -40, 27, 125 C (MHz/V)          180.5, 157.3 199.6, 181.2 153.6, 143.0
-                                             142.7        157.9        125.9
-Largest over smallest Kvco, window           1.37         1.50         1.55
+Closed-loop -3 dB bandwidth (MHz)            3.06 to 4.78 3.19 to 4.69 3.02 to 4.01
+Open-loop crossover (MHz)                    1.91 to 2.93 2.07 to 3.00 1.90 to 2.50
+Least phase margin (deg)                     57.5         57.8         56.2
+Kvco mean at -40, 27, 125 C (MHz/V)          170.4, 148.4 191.9, 172.2 141.9, 132.1
+                                             132.6        148.5        115.1
+Largest over smallest Kvco, window           1.31         1.26         1.48
 Lock drops in the -40 to 125 C ramp          0            0            0
-Peak phase error after a drift step (ps)     274.6        314.9        239.8
-Phase error 2 us after a drift step (ps)     0.18         1.08         0.01
+Peak phase error after a drift step (ps)     285.0        323.6        236.0
+Phase error 2 us after a drift step (ps)     0.15         0.98         0.01
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               779          828          776
+CPU seconds of the model bench               825          878          806
 ============================================ ============ ============ ============
 
-The ramp needed no drift step at any corner. Vtune stayed between 0.51 and
-0.68 VDD at tt, 0.35 and 0.47 VDD at slow and 0.50 and 0.66 VDD at fast. The
-drift figures come from one-code steps forced each way at the comparator trip
-points. Kvco varies up to 1.55 times over the window at fast and 125 C, over
-the 1.4 that the review of the first loop aimed for, with the bandwidth
-still inside its rows. The model is described in ``doc/model.rst``.
+The ramp needed no drift step at any corner. The drift figures come from
+one-code steps forced each way at the comparator trip points. Kvco varies up
+to 1.48 times over the window at fast and 125 C (model bench, lumped-load
+points), over the 1.4 that the review of the first loop aimed for, with the
+bandwidth still inside its rows; the qvco bench, with real loads, reads 1.034
+to 1.177 at the corners' own temperatures. The model is described in ``doc/model.rst``.
 
 Closed loop
 -----------
 
 Every closed-loop run starts from a settled oscillator: the divider is held
-in reset and the reference parked at VDD/2 for 62 ns after the oscillator
-starts. A free run at the run's own time step gives the oscillator frequency,
+in reset and the reference parked at VDD/2 for 60 ns (lock and cycles
+benches) or 62 ns (settle bench) after the oscillator starts. A free run at the run's own time step gives the oscillator frequency,
 which corrects the Vtune preset, and runs on past the release to give the
 divide-by-2's phase, the first div_clk edge and the reference buffer's delay.
 The closed run then stops just before its release, measures the divide-by-2
@@ -153,27 +156,36 @@ times.
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (extracted layout, CI)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.98     149.98     149.97     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         149.99     149.98     149.98     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  15.92      15.96      13.58      settle bench
-Settling time, model against run    6.6 %      10.5 %     13.0 %     settle bench and model
+Largest error, last 10 cycles (ps)  11.51      13.00      8.31       settle bench, 80 cycles
+Settling time, model against run    2.4 %      8.8 %      9.5 %      settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    69.6 %     65.6 %     68.9 %     cycles bench
-Supply power in lock (mW)           24.68      24.10      26.56      cycles bench, whole analog top
+Phase error removed in 10 cycles    63.0 %     58.9 %     60.7 %     cycles bench
+Supply power in lock (mW)           24.71      24.13      26.59      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
-(``benches/lock.py @benches/lock_tt.args``), 56 reference cycles from a
-start error of 110 ps. In the CI run (extracted layout) it read a start error
-of 110.00 ps and a largest error of 14.87 ps over the last ten cycles, in
-2351 CPU seconds. The error is still -13.2 ps at the last comparison,
-outside 10 % of the step, so no settling time and no agreement with the
-model is read from the run. The settle bench, with the Verilog-A oscillator
-and dividers, reads its settling time at every corner. Three attempts on the
-agreement row are recorded in ``doc/failures/lock_bench.rst``. The lock
-transient in ``doc/plots/lock.png`` is drawn by ``benches/plot_lock.py`` from
-this CI run's lock.raw.
+(``benches/lock.py @benches/lock_tt.args``), 44 reference cycles at a 3 ps
+step from a start error of 110 ps, after a 60 ns hold. In the CI run
+(extracted layout) it read a start error of 109.99 ps and a largest error of
+18.96 ps over the last ten cycles, in 1409 CPU seconds. The error is
+still -14.86 ps at the last comparison, outside 10 % of the step, so no
+settling time and no agreement with the model is read from the run. The
+settle bench, with the Verilog-A oscillator and dividers, reads its settling
+time at every corner over 80 reference cycles. Three attempts on the
+agreement row are recorded in ``doc/failures/lock_bench.rst``, with the step
+comparison behind the 3 ps step (2, 3 and 4 ps over the same run: 14.87,
+15.34 and 16.54 ps over the last ten cycles).
+
+``make lock`` was run once on a fresh clone with an empty HOME (commit
+51da582, the core of this page). It built the netlists, the Verilog-A models
+and the core's layout and extraction, ran the lock bench through ``signoff
+sim`` and drew ``doc/plots/lock.png`` from that run's lock.raw: start error
+109.99 ps, 18.96 ps over the last ten cycles, 1269 CPU seconds. The command
+exits with status 1, because the run prints no ``agreement_pct`` and
+lock_agreement stays on the pending list.
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -187,7 +199,7 @@ transient, so these figures are estimates from the noise bench
 (``benches/noise.py``, CI run) on the extracted core and the other blocks'
 schematics. The oscillator's noise is its ISF,
 from 20 charge kicks on the tank nodes in one transient, applied to
-``.noise`` sources at 16 bias points around the cycle. The other blocks'
+``.noise`` sources at 8 bias points around the cycle. The other blocks'
 ``.noise`` reaches the output through the loop's transfer functions. The
 method is in ``doc/noise.rst``, and the phase noise by source at tt is in
 ``doc/plots/phase_noise.png``, drawn from a schematic run before the core was
@@ -196,21 +208,23 @@ drawn.
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.164    0.234    0.119
-Oscillator phase noise at 1 MHz,         -119.5   -118.4   -120.2
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.155    0.219    0.116
+Oscillator phase noise at 1 MHz,         -119.0   -119.4   -120.0
 paper's equation (6) (dBc/Hz)
-Same, specification's form (dBc/Hz)      -122.5   -121.4   -123.2
-Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.254    0.237    0.263
+Same, specification's form (dBc/Hz)      -122.0   -122.5   -123.0
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.241    0.230    0.246
 Loop bandwidth at the lock point (MHz)   3.67     3.73     3.69
 Share of the PFD and pump                58 %     59 %     56 %
 Share of the dividers                    16 %     20 %     14 %
 Share of R1                              13 %     11 %     15 %
 Share of the reference buffer            5 %      6 %      4 %
 Share of the oscillator                  7 %      4 %      11 %
-CPU seconds of the noise bench           853      846      842
+CPU seconds of the noise bench           390      377      379
 ======================================== ======== ======== ========
 
-The measured Gamma_rms is about 1.5 times the ideal four-tank value, because
+The loop bandwidth and the shares are from the CI run of the core with one
+instance for each device and were not read again. The measured Gamma_rms is
+about 1.4 times the ideal four-tank value, because
 the ISF is close to zero for the quarter cycle in which a tank node is at its
 minimum and the switch on that node is in triode. The specification's form of
 the phase-noise expression reads 3 dB below the paper's equation (6), as the
@@ -224,68 +238,68 @@ node. The upper section's gate is fed from vdd and the lower section's from
 0.65 VDD, so that their C-V transitions tile the Vtune window. Each upper
 section sits in an isolated p-well with its bulk on vtune, so that its gate,
 which swings about vdd, sees vdd less vtune across the oxide. Figures from
-the qvco bench (``benches/qvco.sp``) on the extracted core (coil 1.0448 nH),
-with both divide-by-2 cells, the divide-by-16, both I/Q buffers into their
-serializer loads and the wire loads between the blocks, which are
-schematics.
+the qvco bench (``benches/qvco.sp``) on the extracted core with matched
+units (coil 0.9667 nH), with both divide-by-2 cells, the divide-by-16, both
+I/Q buffers into their serializer loads and the wire loads between the
+blocks, which are schematics. They are from development runs of ``signoff
+sim`` on the netlists of the CI run and were read again in it.
 
 ====================================== ============= ============= =============
 Figure                                 tt            slow          fast
 ====================================== ============= ============= =============
-Band, Vtune 0.30 to 0.70 VDD (GHz)     4.830 - 5.249 4.872 - 5.332 4.769 - 5.130
-Least code overlap (%)                 66.6          62.1          70.7
-Largest bank step (MHz)                28.9          32.4          24.0
-Code 0 at 0.80 VDD (GHz)               5.288         5.368         5.171
-Kvco at 0.30 to 0.70 VDD (MHz/V)       156 to 169    145 to 175    147 to 164
-Largest over smallest Kvco             1.088         1.204         1.116
-Supply pushing at 0.50 VDD (MHz/V)     -220          -222          -212
-Core current (mA)                      12.54         13.41         12.67
-Single-ended amplitude (V pk)          0.505 - 0.559 0.509 - 0.579 0.520 - 0.566
-Wall seconds of the qvco run in CI     418           422           419
+Band, Vtune 0.30 to 0.70 VDD (GHz)     4.833 - 5.255 4.864 - 5.326 4.786 - 5.152
+Least code overlap (%)                 67.8          63.6          71.5
+Largest bank step (MHz)                26.2          29.2          22.0
+Code 0 at 0.80 VDD (GHz)               5.273         5.342         5.171
+Lock code at 5.000 GHz                 9             11            5
+Kvco at 0.30 to 0.70 VDD (MHz/V)       142 to 158    137 to 161    144 to 149
+Largest over smallest Kvco             1.114         1.177         1.034
+Supply pushing at 0.50 VDD (MHz/V)     -172          -175          -177
+Core current (mA)                      12.60         13.47         12.75
+Single-ended amplitude (V pk)          0.486 - 0.548 0.487 - 0.567 0.503 - 0.553
+Wall seconds of the qvco run           about 440     about 440     about 440
 ====================================== ============= ============= =============
 
-The band keeps 1.03% of margin at the low end at slow and 1.02% at the high
-end at fast, the 1% that the range's design review asked for, since the
-bank's plates were lengthened by 12% and the coil set to 1.0448 nH. A 22%
-longer bank gave 1.37% at both ends but cut bandwidth_low at fast to 2.87 MHz
-(``doc/failures/qvco_core.rst``). The frequencies read about 0.1%
-low because the tail bias line is still settling when the periods are timed.
-vvar and the varactor taps are referred to the supply, and the pushing in the
-table is stated rather than removed. The tuning curves at tt are in
-``doc/plots/tuning.png``, drawn from the CI run's qvco bench (extracted
-layout).
+The band keeps 0.73% of margin at the low end at slow and 1.03% at the high
+end at fast. The matched units and the neutralising capacitors added fixed
+capacitance to the tanks, so the band's ratio fell, and the ratio of the
+fast corner's top to the slow corner's bottom is now 1.0592, where 1% at both
+ends needs 1.0618. The coil was re-centred once, from 1.0448 to 0.9667 nH;
+0.9695 nH would give 0.87% at both ends. Both range rows are met at every
+corner. The frequencies read about 0.1% low because the tail bias line is
+still settling when the periods are timed. vvar and the varactor taps are
+referred to the supply, and the pushing in the table is stated rather than
+removed. The tuning curves at tt are in ``doc/plots/tuning.png``.
 
 The largest terminal voltages of the tank-connected devices of both tanks
 over every point of the qvco bench are given beside the gate rating of sg13_lv
-devices (1.65 V) and their drain-source breakdown (at least 2.0 V) in the kit's
-process specification, section 2.1. They are from development runs of
-``signoff sim`` on the core with its isolated upper varactor sections
-(extracted layout, coil 1.0448 nH), before the coil is re-centred for it.
-Every nmos has its bulk on vss except the upper varactor sections, whose bulk
-is vtune.
+devices (VGS of 1.65 V) and their drain-source breakdown (at least 2.0 V) in
+the kit's process specification, section 2.1, from the same runs. Every nmos
+has its bulk on vss except the upper varactor sections, whose bulk is vtune.
 
 ================== ================== ================== ================== ==================
 Device             Gate to drain (V)  Gate to source (V) Drain to source    Gate to bulk (V)
                                                          (V)
                    tt / slow / fast   tt / slow / fast   tt / slow / fast   tt / slow / fast
 ================== ================== ================== ================== ==================
-Switch pair        0.99 / 1.03 / 0.99 1.08 / 1.14 / 1.09 1.08 / 1.12 / 1.09 1.73 / 1.69 / 1.80
-Coupling pair      1.12 / 1.15 / 1.12 1.12 / 1.15 / 1.12 0.39 / 0.37 / 0.41 1.73 / 1.69 / 1.80
-Bank switch        1.34 / 1.28 / 1.39                    0.75 / 0.80 / 0.73 1.23 / 1.17 / 1.29
+Switch pair        1.00 / 1.05 / 1.01 1.09 / 1.15 / 1.09 1.08 / 1.12 / 1.08 1.73 / 1.68 / 1.80
+Coupling pair      1.10 / 1.13 / 1.10 1.10 / 1.14 / 1.11 0.36 / 0.35 / 0.38 1.73 / 1.68 / 1.80
+Bank switch        1.33 / 1.28 / 1.39                    0.75 / 0.81 / 0.74 1.23 / 1.17 / 1.29
 Varactor, upper    to channel                                               1.22 / 1.20 / 1.26
                    1.22 / 1.20 / 1.26
-Varactor, lower    to channel                                               1.24 / 1.21 / 1.28
-                   0.81 / 0.80 / 0.82
-Divider input      1.32 / 1.37 / 1.31 1.37 / 1.42 / 1.35                    1.73 / 1.69 / 1.80
-I/Q buffer input   1.24 / 1.28 / 1.22 1.36 / 1.42 / 1.33                    1.73 / 1.69 / 1.80
+Varactor, lower    to channel                                               1.23 / 1.22 / 1.28
+                   0.80 / 0.80 / 0.82
+Divider input      1.32 / 1.36 / 1.31 1.36 / 1.42 / 1.35                    1.73 / 1.68 / 1.80
+I/Q buffer input   1.23 / 1.27 / 1.21 1.36 / 1.41 / 1.33                    1.73 / 1.68 / 1.80
 ================== ================== ================== ================== ==================
 
-Every varactor section now holds its gate within 1.28 V of its bulk. The
-gates of the switch and coupling pairs and of the divider and buffer inputs
-sit on the tank nodes, which reach 1.80 V against vss at fast, over the
-rating. Their channels are inverted while their gates are that high, and the
-oxide then sees the gate-to-source and gate-to-drain voltages, at most
-1.42 V, but this is analysis and not a rated figure, and it is open.
+Every varactor section holds its gate within 1.28 V of its bulk, and every
+gate-to-source and gate-to-drain voltage is at or under 1.42 V, inside the
+rated VGS. The gates of the switch and coupling pairs and of the divider and
+buffer inputs sit on the tank nodes, which reach 1.80 V against vss at fast.
+Their channels are inverted while their gates are that high, so the oxide
+sees the gate-to-channel voltage, but no gate-to-bulk figure is rated, and
+the item is open in ``signoff/pending`` (``review_tank_gate_bulk``).
 
 Drawn core
 ----------
@@ -346,17 +360,27 @@ Wiring capacitance (fF)                         2077, and 268 of the
                                                 isolated wells' junctions
 Wiring on each tank node (fF)                   about 180, 57 of it to the
                                                 other node of the same tank
-Core I/Q error alone, k = +/-0.01 (deg)         0.38 / 0.33 / 0.42 at tt /
-                                                slow / fast (core bench; fast
-                                                with the coil at 0.98 nH)
-Core response to k = +/-0.01 (deg)              0.22 / 0.14 / 0.28
+Core I/Q error alone, k = +/-0.01 (deg)         1.16 / 1.45 / 0.18 at tt / slow /
+                                                fast (core bench, CI)
+Core response to k = +/-0.01 (deg)              0.99 / 1.25 / 0.04 (core bench, CI)
 =============================================== =============================
 
 The units and the neutralising capacitors add capacitance to the tank nodes.
-With the coil still at 1.0448 nH the qvco bench at tt reads a band of 4.671
-to 5.080 GHz (development run, extracted layout), so range_high is missed by
-20 MHz until the coil is re-centred, and the core bench held 5.000 GHz at fast
-only with the coil of a scratch copy set to 0.98 nH.
+With the coil still at 1.0448 nH the qvco bench at tt read a band of 4.671
+to 5.080 GHz (development run, extracted layout), so the coil was re-centred
+to 0.9667 nH. There the core bench's response to the coil coupling rose from
+0.22 / 0.14 / 0.28 deg (codes 2, 4 and 5 with the 1.0448 nH coil, the fast
+one with 0.98 nH) to the figure in the table, because the neutralising
+capacitors were sized where little of the bank is on (``doc/failures/core_iq.rst``,
+attempt 6). The paper's figure for the coil coupling, 2 arctan k
+(section IV, equation (13)), is 1.15 deg at k = 0.01, whatever the coupling
+strength; the schematic core reads about 0.05 deg at tt, the drawn core
+before the units 1.05 / 1.39 / 0.12, and the drawn core with units the table's
+figure. The difference tracks the coupling path's delay at each corner, and
+removing the extracted wiring's source-node capacitors or moving the tank
+nodes' capacitance to other nets onto vss cut it (``doc/failures/core_iq.rst``,
+split of the I/Q error); which of the source nodes, the gate lines or the
+devices' speed sets the rest was not separated in runs.
 
 The core bench (``benches/core_iq.py``) holds 5.000 GHz with the core, its
 coils and 48.4 fF on each tank node for the divider and buffer inputs (from
@@ -367,10 +391,9 @@ move from the k = 0 reading. The tail bias is a
 2u/0.5u diode fed with the bias block's current at the corner (49.84, 56.32
 and 48.32 uA, operating point of the schematics) and vvar is 0.899 VDD. The
 planted layout fault of the core's configuration widens the Q tank's metal5
-p bus to 0.3 um under its n bus; in the CI run the faults check read 4.15 to
-5.17 deg from the core bench at the three corners. On the core with matched
-units the patch still applies, and a patched copy read 5.49 deg at tt (core
-bench, development run, extracted layout).
+p bus to 0.3 um under its n bus. On the core with matched units and the
+re-centred coil the faults check of the CI run read 4.64 to 6.49 deg from the
+core bench at the three corners, where the product reads at most 1.45.
 
 Schematic to extracted layout at tt:
 
@@ -425,32 +448,35 @@ bench design failures, "Phase still moving at the end of the run").
 =================================== ========== ========== ========== =============================
 Figure                              tt         slow       fast       Run (extracted layout)
 =================================== ========== ========== ========== =============================
-Phase error, worse sign of k        1.05 deg                         iq bench, no mismatch,
-                                                                     development run
-Phase error, k = 0                  0.04 deg   0.03 deg   0.08 deg   iq bench, no mismatch, CI
-Settled phase after a Q-ahead start 89.11 deg  88.78 deg  89.89 deg  iq bench, no mismatch, CI
-Worst of 12 mismatch samples        4.75 deg   4.56 deg   3.74 deg   iq bench, samples, CI
-Median of 12 mismatch samples       2.37 deg   2.53 deg   1.78 deg   iq bench, samples, CI
-CPU seconds, first sample with the  277        271        256
+Phase error, k = +0.01, first       -0.82 deg  -1.54 deg  +0.36 deg  iq bench, sample 1, CI
+sample
+Phase error, k = -0.01, first       +0.30 deg  +0.68 deg  -0.64 deg  iq bench, sample 1, CI
+sample
+Phase error, k = 0, no mismatch     0.24 deg   0.25 deg   0.20 deg   iq bench, no mismatch, CI
+Settled phase after a Q-ahead start 88.79 deg  88.47 deg  90.01 deg  iq bench, no mismatch, CI
+Worst of 12 mismatch samples        3.76 deg   3.43 deg   2.11 deg   iq bench, samples, CI
+Median of 12 mismatch samples       2.06 deg   2.56 deg   0.90 deg   iq bench, samples, CI
+CPU seconds, first sample with the  240        219        388
 runs without mismatch
-CPU seconds, one sample             118 - 142  103 - 125  108 - 129
+CPU seconds, one sample             96 - 250   88 - 103   106 - 281
 =================================== ========== ========== ========== =============================
 
-The phase error under mismatch misses the specification's 2 degrees. It is
-a random offset of about 1.9 deg (one sigma, tt), set by the 2 nm
-gate-length draw of the coupling devices, whose gate capacitance detunes the
-tanks against each other, plus the core's response to the coil coupling,
-which the extracted wiring raises. Three attempts (a longer I/Q buffer input
-pair, a coupling pair of 200u/0.39u on the schematic and the same pair
-drawn) are recorded in ``doc/failures/core_iq.rst`` and ``iqbuf.rst``, and
-the row is open in ``signoff/pending``.
-The error without mismatch grew from 0.08 deg on the schematic to 1.05 deg
-on the extracted core at tt (see the drawn core's table above).
+The mismatch figures take one length and width draw for each unit instance
+(16 units a coupling device and four a switch, each its own diffusion island
+in the layout and its own instance in the schematic and the extraction), with
+threshold and mobility scaled by each unit's area, as the kit draws them. A
+sample runs its pair first at the corner's real-load start point and holds
+the target only where its own frequency is over 10 MHz from 5.000 GHz (two
+samples at tt and one at fast did, at about 250 CPU seconds). The row is
+still missed. The random part fell with the units (the medians were 2.37,
+2.53 and 1.78 deg with one instance a device), but with the re-centred coil
+the core's response to the coil coupling is 0.99 / 1.25 / 0.04 deg again
+(core bench), and the worst samples add it to their offset. The row is open
+in ``signoff/pending`` with six attempts.
 
-The figures above are from the CI run of the core with one instance for each
-device. With the pairs drawn as matched units and the neutralising
-capacitors, development runs of the iq bench at tt (12 mismatch samples,
-extracted core, the coil still at 1.0448 nH) read:
+Before the coil was re-centred, with the pairs drawn as matched units and the
+neutralising capacitors, development runs of the iq bench at tt (12 mismatch
+samples, extracted core, the coil still at 1.0448 nH) read:
 
 =================================== ============== ============================
 Figure (iq bench, tt)               Value          Matching assumption
@@ -648,97 +674,76 @@ Fault                             Slip                               Row that fa
 ================================= ================================== ================ =============================
 drift_direction                   the drift tracker steps the bank   logic_failures   40 failed checks (logic bench)
                                   up on comp_hi and down on comp_lo
-r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.827, 2.785 and 2.414 MHz at
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.494, 2.818 and 2.220 MHz at
                                   the same 16 kohm, so Icp R1 no                      tt, slow and fast (model bench)
                                   longer tracks
-pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      25.48, 33.89 and 22.80 ps at
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.52, 33.04 and 22.03 ps at
                                   set nodes, so the reset loses its                   tt, slow and fast (settle bench)
                                   delay and a dead zone opens
-wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.15 to 5.17 deg (core bench)
+wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.64 to 6.49 deg (core bench)
                                   wide under its n bus
 ================================= ================================== ================ =============================
 
 CPU time
 --------
 
-CPU seconds of one run of each bench, from the CI run of the extracted
-layout (the qvco deck prints none, so its wall time is given). The sign-off
-run of CI takes the sum over corners and samples, spread over every core,
-and the CPU seconds of the same bench grow by up to a half when all eight
-cores are busy. In CI the iq bench runs only its mismatch samples, and the
-first sample of each corner also runs the k = 0, opposite-start and divider
-checks on the corner's models without mismatch.
+CPU seconds of one run of each bench, from the CI run of the extracted core
+with matched units (the qvco deck prints none, so its wall time is given).
+Sign-off runs every bench, corner and sample as a run of its own, side by
+side on every core, and each bench runs one ngspice process at a time. The
+CPU seconds of the same run grow by up to a half when all eight cores are
+busy, so each bench's ``minutes`` is at least twice its CPU time here. In CI
+the iq bench runs only its mismatch samples, and the first sample of each
+corner also runs the k = 0, opposite-start and divider checks on the
+corner's models without mismatch.
 
-============== ========= ========= ========= ===============================
-Bench          tt        slow      fast      Note
-============== ========= ========= ========= ===============================
-qvco           438       424       433       wall seconds, 52 points in one
-                                             process
-iq             277       271       256       first sample; 103 to 142 for
-                                             each other sample, 36 samples
-pump           187       197       183       plus 226 to 310 a sample, 10
-                                             samples at tt
-model          779       828       776       three ngspice processes side by
-                                             side; one at a time since, see
-                                             below
-noise          853       846       842
-settle         313       320       317
-cycles         989       1000      891
-lock           2351                          56 cycles, hold, free run and
-                                             closed run
-logic          73                            no corners
-flow           315                           no corners, one core
-core           75        66        74        the core's own configuration
-============== ========= ========= ========= ===============================
+============== ========= ========= ========= ======= ===========================
+Bench          tt        slow      fast      minutes Note
+============== ========= ========= ========= ======= ===========================
+qvco           about 440 about 440 about 440 25      wall seconds, 52 points in
+                                                     one process
+iq             240       219       388       25      first sample; 88 to 281 for
+                                                     each other sample, 36
+                                                     samples
+pump           223       232       215       25      plus 219 to 261 a sample,
+                                                     10 samples at tt
+model          825       878       806       35      one ngspice process at a
+                                                     time
+noise          390       377       379       30
+settle         234       241       246       25      80 cycles
+cycles         688       655       791       50
+lock           1409                          75      44 cycles at a 3 ps step,
+                                                     hold, free run and closed
+                                                     run
+logic          52                            15      no corners
+flow           308                           15      no corners, one core
+core           143       135       145       15      the core's own
+                                                     configuration
+============== ========= ========= ========= ======= ===========================
 
-The figures above are from the core with one instance for each device. With
-the pairs drawn as matched units the extracted core holds 106 transistors in
-place of 33. In development runs on a machine shared with other runs, one
-sample of the iq bench took 248 to 327 CPU seconds (530 for the first) and the
-core bench, which now also runs k = 0, took 187, 158 and 160 at tt, slow and
-fast, so the iq bench's 36 samples in CI are likely to cost about twice as
-much CPU as before.
+The whole ``.ci/run`` of this work took 69.3 minutes (4158 s) on 8 cores, against
+about 91 minutes for the run before (the core with one instance a device, a
+lock bench of 2351 CPU seconds and a model bench of three ngspice processes
+side by side). The benches of the specification took 16390 CPU seconds
+in all besides the qvco deck's three runs of about 440 wall seconds, and the
+planted faults 2905 more (sign-off's spec group 2683 s and faults group
+1434 s of wall time), and the core's own configuration 943. The lock run starts at once,
+since its rows stand first, and ends about 30 minutes in; the planted faults
+rerun their rows after the whole specification group, and the model bench's
+reruns for the resistor fault (about 850 CPU seconds at each corner) set the
+end of the run.
 
-The whole ``.ci/run`` of this work took about 91 minutes on 8 cores, over
-the 80 minutes that the project allows itself. Sign-off starts the runs in
-the order of the specification's rows, so the lock run, the longest, starts
-about 35 minutes in, and the planted faults rerun their rows after the whole
-specification group (861 seconds, set by the model and settle benches at
-fast). The hold start points, the parallel model bench and the pre-run
-folded into the free run cut the CPU of the benches ahead of the lock run,
-but the lock bench itself (2351 CPU seconds) is still the tail.
-
-The model bench now runs one ngspice process at a time, with the KLU solver
-in its tank points.
-
-After that CI run, the iq bench takes 201 steps a cycle in place of 210 and
-its divider check 50 steps a cycle of its sine input in place of 120, and a
-mismatch sample of the pump bench aims its hold search with one lumped
-point, which saves one tank run with real loads. The runs of the iq bench
-cannot be shortened while its phase is still moving (see I/Q phase), and
-the pump bench's three runs cannot be shortened or merged without moving
-its figures (charge pump design failures, "Cheaper runs of the pump
-bench"). Development runs at tt with two samples (signoff sim, extracted
-layout), each run beside the bench as it was before on the same busy
-machine, read the CPU seconds below.
-
-========================================== ========== ==========
-Run                                        Before     After
-========================================== ========== ==========
-iq, sample 1 with the runs without         287        252
-mismatch
-iq, sample 2                               122        127
-pump, tt                                   257        222
-pump, sample 1                             252        272
-pump, sample 2                             251        214
-========================================== ========== ==========
-
-The same work differs by 10 % or more between runs on a loaded machine (the
-pump's tt run is unchanged but for its DC sweeps), so only the iq bench's
-first sample shows its saving clearly. The iq figures agree with the runs
-before to 0.0002 deg. A pump sample now holds 5.000 GHz at another point
-inside the hold's 2 MHz, which moved the spur of sample 2 from -98.58 to
--99.41 dBc and that of sample 1 by 0.03 dB.
+The lock bench was cut from 2351 to 1409 CPU seconds by a 3 ps step (the
+solver's own error control holds the step above 2.7 ps, so 4 ps costs as
+much as 2 ps), a 60 ns hold and 44 cycles, the fewest that keep the largest
+error of the last ten cycles under 20 ps. The noise bench runs one kick
+transient instead of two, with the oscillator's start-up drift fitted from
+its own zero crossings, and eight ``.noise`` bias points. The model bench
+runs its three temperatures one after another with KLU in its tank points.
+An iq sample holds the target only where its own pair run misses it by over
+10 MHz. The units of the core raised the cost of every run that holds it:
+an iq sample that holds the target costs about 250 CPU seconds, one that
+does not about 100.
 
 Change table
 ------------
@@ -759,7 +764,7 @@ Device stack       Msw 800/0.35, Mcpt 400/0.35,     Msw 120/0.13, Mcpt 600/0.13,
                                                                                      phase error; s_c = 5 brings it to
                                                                                      about 2 arctan k
 Current            16 mA                            12.5 mA                          power allocation of 14.4 mW
-Tank               2 x 1.2 nH, Q about 6            1.0448 nH differential,          coil outside the drawn block,
+Tank               2 x 1.2 nH, Q about 6            0.9667 nH differential,          coil outside the drawn block,
                                                     Q 10 to 12 (pi model)            Q from the corner's coil_q; the
                                                                                      inductance centres the band
 Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would

@@ -284,10 +284,12 @@ Review of the first transistor loop
      - qvco bench (``*_max_v`` and ``pushing_mhz_per_v``) at every corner, for
        every tank-connected device of both tanks. The upper varactor sections
        are drawn in isolated p-wells with their bulk on vtune (fourth attempt
-       of ``review_varactor_gate_bulk``), and every varactor section holds
-       1.28 V or less from gate to bulk in development runs at tt, slow and
-       fast. The gates on the tank nodes (switch and coupling pairs, divider
-       and buffer inputs) reach 1.80 V against vss at fast, which is open.
+       of ``review_varactor_gate_bulk``, now closed), and every varactor
+       section holds 1.28 V or less from gate to bulk at tt, slow and fast on
+       the core with matched units, with every gate-to-source and
+       gate-to-drain voltage at or under 1.42 V. The gates on the tank nodes
+       (switch and coupling pairs, divider and buffer inputs) reach 1.80 V
+       against vss at fast, which is open as ``review_tank_gate_bulk``.
 
 Review of the built loop
 ------------------------

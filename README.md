@@ -37,29 +37,29 @@ the four planted faults in `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 4.90 | 4.814 | 4.850 | 4.758 | extracted layout |
-| range_high (GHz) | >= 5.10 | 5.271 | 5.353 | 5.152 | extracted layout |
-| code_overlap (%) | >= 25 | 66.5 | 62.2 | 70.5 | extracted layout |
-| bank_step (MHz) | <= 40 | 28.9 | 32.4 | 24.0 | extracted layout |
-| iq_phase_error (deg) | <= 2.0 | 4.75 | 4.56 | 3.74 | extracted layout |
-| ref_spur (dBc) | <= -40 | -97.11 | -90.49 | -92.82 | extracted layout |
-| ref_spur_mismatch (dBc) | <= -40 | -88.44 |  |  | extracted layout |
-| ref_spur_stretch (dBc) | <= -45 | -97.11 | -90.49 | -92.82 | extracted layout |
-| bandwidth_low (MHz) | >= 3 | 3.49 | 3.15 | 3.34 | model |
-| bandwidth_high (MHz) | <= 6 | 5.03 | 5.77 | 4.34 | model |
-| phase_margin (deg) | >= 50 | 60.8 | 61.2 | 58.8 | model |
+| range_low (GHz) | <= 4.90 | 4.833 | 4.864 | 4.786 | extracted layout |
+| range_high (GHz) | >= 5.10 | 5.255 | 5.326 | 5.152 | extracted layout |
+| code_overlap (%) | >= 25 | 67.8 | 63.6 | 71.5 | extracted layout |
+| bank_step (MHz) | <= 40 | 26.2 | 29.2 | 22.0 | extracted layout |
+| iq_phase_error (deg) | <= 2.0 | 3.76 | 3.43 | 2.11 | extracted layout |
+| ref_spur (dBc) | <= -40 | -109.83 | -95.69 | -96.05 | extracted layout |
+| ref_spur_mismatch (dBc) | <= -40 | -92.83 |  |  | extracted layout |
+| ref_spur_stretch (dBc) | <= -45 | -109.83 | -95.69 | -96.05 | extracted layout |
+| bandwidth_low (MHz) | >= 3 | 3.06 | 3.19 | 3.02 | model |
+| bandwidth_high (MHz) | <= 6 | 4.78 | 4.69 | 4.01 | model |
+| phase_margin (deg) | >= 50 | 57.5 | 57.8 | 56.2 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
-| drift_settling (ps) | <= 5 | 0.18 | 1.08 | 0.01 | model |
-| jitter (ps) | <= 1.5 | 0.164 | 0.234 | 0.119 | model |
-| jitter_stretch (ps) | <= 1.0 | 0.164 | 0.234 | 0.119 | model |
-| settle_start (ps) | >= 100 | 149.98 | 149.98 | 149.97 | extracted layout |
-| settle_lock (ps) | <= 20 | 15.92 | 15.96 | 13.58 | extracted layout |
-| settle_agreement (%) | <= 20 | 6.6 | 10.5 | 13.0 | extracted layout |
+| drift_settling (ps) | <= 5 | 0.15 | 0.98 | 0.01 | model |
+| jitter (ps) | <= 1.5 | 0.155 | 0.219 | 0.116 | model |
+| jitter_stretch (ps) | <= 1.0 | 0.155 | 0.219 | 0.116 | model |
+| settle_start (ps) | >= 100 | 149.99 | 149.98 | 149.98 | extracted layout |
+| settle_lock (ps) | <= 20 | 11.51 | 13.00 | 8.31 | extracted layout |
+| settle_agreement (%) | <= 20 | 2.4 | 8.8 | 9.5 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
-| cycles_correction (%) | >= 10 | 69.6 | 65.6 | 68.9 | extracted layout |
-| power (mW) | <= 35 | 24.68 |  |  | extracted layout |
-| lock_start (ps) | >= 100 | 110.00 |  |  | extracted layout |
-| lock_typical (ps) | <= 20 | 14.87 |  |  | extracted layout |
+| cycles_correction (%) | >= 10 | 63.0 | 58.9 | 60.7 | extracted layout |
+| power (mW) | <= 35 | 24.71 |  |  | extracted layout |
+| lock_start (ps) | >= 100 | 109.99 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 18.96 |  |  | extracted layout |
 | lock_agreement (%) | <= 20 | none |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
 | logic_cases | >= 6 | 29 |  |  | RTL |
@@ -67,7 +67,7 @@ the four planted faults in `doc/datasheet.rst`.
 | flow_routing | 0 | 0 |  |  | routed block |
 | flow_setup (ns) | >= 0 | 1.526 |  |  | routed block |
 | flow_hold (ns) | >= 0 | 0.101 |  |  | routed block |
-| core_iq_error (deg) | <= 2.0 | 0.69 | 0.91 | 0.31 | extracted layout |
+| core_iq_error (deg) | <= 2.0 | 1.16 | 1.45 | 0.18 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
 oscillator paper are in `doc/datasheet.rst`; the tuning curves, the lock
