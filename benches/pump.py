@@ -112,12 +112,8 @@ def aimed_start(setting):
         return start
     code, vtune, volts_per_hz = start
 
-    # a lumped run leaves its amplitude to the next one, and tank.kvco's figure depends on it, so the memory is
-    # put back as it was
-    kept = dict(tank._amplitude_memo)
-    point = tank.points(setting, [lumped[:2]], loads="lumped", name="tank_aim")[0]
-    tank._amplitude_memo.clear()
-    tank._amplitude_memo.update(kept)
+    # tank.kvco's figure depends on the swing that the last lumped run left, so this run leaves none
+    point = tank.points(setting, [lumped[:2]], loads="lumped", name="tank_aim", remember=False)[0]
 
     vtune -= (point.f_hz - F_TARGET) * volts_per_hz
     vtune = min(max(vtune, tank.WINDOW_LOW * setting.vdd), tank.WINDOW_HIGH * setting.vdd)

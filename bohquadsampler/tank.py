@@ -315,7 +315,7 @@ def load_capacitance(setting, amplitude, temp=None, name="tank_loads"):
 
 
 def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=100, name="tank_points",
-           capacitance=None, standin=None, couplings=None):
+           capacitance=None, standin=None, couplings=None, remember=True):
     setting = spice.at_temperature(setting, temp)
     pairs = [(int(code), float(vtune)) for code, vtune in pairs]
     if not pairs:
@@ -342,7 +342,9 @@ def points(setting, pairs, temp=None, k_iq=0.01, loads="real", steps_per_cycle=1
     first = _amplitude_memo.get(key, AMPLITUDE_GUESS)
     amplitudes = [first] + [None] * (len(pairs) - 1)
     result = _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit, amplitudes, couplings=couplings)
-    _amplitude_memo[key] = result[-1].amplitude_v
+    # a side run that must not move the next lumped run's starting swing passes remember=False
+    if remember:
+        _amplitude_memo[key] = result[-1].amplitude_v
     used = [first] + [point.amplitude_v for point in result[:-1]]
     again = [index for index, point in enumerate(result)
              if max(abs(np.polyval(side, point.amplitude_v) - np.polyval(side, used[index])) for side in fit)

@@ -19,9 +19,10 @@ TABLE = {"real": (9, 0.6505, 1 / 155.9e6), "lumped": (9, 0.6442, 1 / 161.8e6)}
 def lumped_run(monkeypatch):
     calls = []
 
-    def points(setting, pairs, loads, name):
+    def points(setting, pairs, loads, name, remember=True):
         calls.append((list(pairs), loads))
-        tank._amplitude_memo["left by the run"] = 0.61
+        if remember:
+            tank._amplitude_memo["left by the run"] = 0.61
         return [Point(pairs[0][0], pairs[0][1], lumped_run.f_hz, 0.61, 90.0)]
 
     monkeypatch.setattr(pump_bench.tank, "start_point", lambda setting, loads: TABLE[loads])

@@ -310,3 +310,14 @@ def test_start_point_refuses_a_garbled_row(setting, tmp_path):
     table.write_text("corner,loads,code,vtune_v,kvco_mhz_per_v\ntt,real,9,0.6169,0\n")
     with pytest.raises(TankError, match="cannot read"):
         tank.start_point(setting, "real", table)
+
+
+def test_lumped_points_remember_their_swing_unless_told(setting, monkeypatch):
+    monkeypatch.setattr(tank, "_amplitude_memo", {})
+    monkeypatch.setattr(tank, "_capacitance_fit", lambda setting, name: ([0.0, 50e-15], [0.0, 50e-15]))
+    monkeypatch.setattr(tank, "_run_points", lambda setting, pairs, *args, **kwargs:
+                        [Point(code, vtune, 5.0e9, 0.61, 90.0) for code, vtune in pairs])
+    tank.points(setting, [(9, 0.6)], loads="lumped", remember=False)
+    assert tank._amplitude_memo == {}
+    tank.points(setting, [(9, 0.6)], loads="lumped")
+    assert list(tank._amplitude_memo.values()) == [0.61]
