@@ -201,12 +201,12 @@ def quadrature(setting, args, nominal):
     # The pair runs first at the corner's real-load start point, since its own frequency, with every real
     # load, is the one that must sit at the target. Only a sample whose mismatch moves it further than
     # IQ_HOLD_TOLERANCE pays for the hold search and a second pair run.
-    point = tank.start_point(setting, "real")
     if args.code is not None and args.vtune is not None:
         code, vtune = args.code, args.vtune
         f_hz = run_pair(setting, code, vtune, runs)
     else:
         f_hz = None
+        point = tank.start_point(setting, "real")
         if point is not None:
             code, vtune = point[0], point[1]
             try:
