@@ -28,8 +28,6 @@ REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
 
-STEPS_PER_CYCLE = 100
-
 
 class ModelBenchError(Exception):
     pass
@@ -62,7 +60,7 @@ def bank_at_middle(setting, temp, vmid, known):
     while above - below > 1:
         code = (below + above) // 2
         known[code] = tank.points(setting, [(code, vmid)], temp=temp, loads="lumped",
-                                  steps_per_cycle=STEPS_PER_CYCLE, name=f"model_bank_{label(temp)}_{code}")[0].f_hz
+                                  name=f"model_bank_{label(temp)}_{code}")[0].f_hz
         if known[code] >= F_TARGET:
             below = code
         else:
@@ -74,7 +72,7 @@ def add_codes(setting, temp, vmid, known, codes, name):
     missing = sorted(code for code in codes if code not in known and 0 <= code <= 15)
     if missing:
         found = tank.points(setting, [(code, vmid) for code in missing], temp=temp, loads="lumped",
-                            steps_per_cycle=STEPS_PER_CYCLE, name=f"{name}_{label(temp)}")
+                            name=f"{name}_{label(temp)}")
         known.update({point.code: point.f_hz for point in found})
 
 
@@ -91,7 +89,7 @@ def measure_tank(setting, vtunes, vmid):
         reference[temp] = bank_at_middle(setting, temp, vmid, bank[temp])
         add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3), "model_bank_near")
         pairs = [(reference[temp], v + side * step) for v in vtunes for side in (-1, 1)]
-        found = tank.points(setting, pairs, temp=temp, loads="lumped", steps_per_cycle=STEPS_PER_CYCLE,
+        found = tank.points(setting, pairs, temp=temp, loads="lumped",
                             name=f"model_kvco_{label(temp)}")
         lower, upper = np.array([p.f_hz for p in found[::2]]), np.array([p.f_hz for p in found[1::2]])
         curves[temp] = (0.5 * (lower + upper), (upper - lower) / (2 * step))
