@@ -20,12 +20,12 @@ DRIFT_LIMIT_DEG = 0.1
 # the schematic of every block at tt, at the 0.563 V amplitude of code 9 and 0.6785 V with the real loads
 LOAD_CAPACITANCE = 48.4e-15
 
-# the bias block with the core and its loads (operating point, schematic of every block) runs these currents in
-# its 2u/0.5u nbias_vco diode at each corner, and holds vvar at 0.899 VDD under the core's ladder at tt
+# the bias block (operating point of its schematic, the nbias_vco line loaded only by gates) runs these currents
+# in its 8u/0.5u nbias_vco diode at each corner, and holds vvar at 0.899 VDD under the core's ladder at tt
 STANDIN = {
-    "tt": tank.Standin(nbias_a=49.84e-6, vvar_fraction=0.899),
-    "slow": tank.Standin(nbias_a=56.32e-6, vvar_fraction=0.899),
-    "fast": tank.Standin(nbias_a=48.32e-6, vvar_fraction=0.899),
+    "tt": tank.Standin(nbias_a=234.5e-6, vvar_fraction=0.899),
+    "slow": tank.Standin(nbias_a=282.8e-6, vvar_fraction=0.899),
+    "fast": tank.Standin(nbias_a=214.1e-6, vvar_fraction=0.899),
 }
 
 

@@ -41,8 +41,9 @@ class TankError(SpiceError):
 class Standin:
     nbias_a: float
     vvar_fraction: float
-    diode_w: str = "2u"
+    diode_w: str = "8u"
     diode_l: str = "0.5u"
+    diode_fingers: int = 4
 
 
 @dataclass
@@ -108,7 +109,7 @@ def standin_bias(standin):
         "* supply and bias stand-in, a diode sized as the bias block's nbias_vco diode and a source for vvar",
         "vsupply vdd 0 {vdd}",
         f"inbias vdd nbias_vco {standin.nbias_a:.6g}",
-        f"xnbias_diode nbias_vco nbias_vco 0 0 sg13_lv_nmos w={standin.diode_w} l={standin.diode_l} ng=1 m=1",
+        f"xnbias_diode nbias_vco nbias_vco 0 0 sg13_lv_nmos w={standin.diode_w} l={standin.diode_l} ng={standin.diode_fingers} m=1",
         f"vvar_source vvar 0 {{{standin.vvar_fraction:.6g}*vdd}}",
     ]
 

@@ -5,7 +5,7 @@ import pytest
 from bohquadsampler import tank
 from bohquadsampler.tank import Point, TankError
 
-STANDIN = tank.Standin(nbias_a=49.84e-6, vvar_fraction=0.899)
+STANDIN = tank.Standin(nbias_a=234.5e-6, vvar_fraction=0.899)
 
 
 def deck(setting, couplings=(0.01, -0.01), capacitance=48.4e-15):
@@ -18,8 +18,8 @@ def test_fixed_deck_has_the_stand_in_and_no_blocks(setting):
     text = deck(setting)
     for node in ("i_p", "i_n", "q_p", "q_n"):
         assert f" {node} 0 4.840000e-14\n" in text
-    assert "inbias vdd nbias_vco 4.984e-05\n" in text
-    assert "xnbias_diode nbias_vco nbias_vco 0 0 sg13_lv_nmos w=2u l=0.5u " in text
+    assert "inbias vdd nbias_vco 0.0002345\n" in text
+    assert "xnbias_diode nbias_vco nbias_vco 0 0 sg13_lv_nmos w=8u l=0.5u ng=4 " in text
     assert "vvar_source vvar 0 {0.899*vdd}\n" in text
     assert "xw_qvco " in text
     for block in ("xbias ", "xdiv2_i ", "xdiv16 ", "xbuf_i ", "xserin_q ", "xpump_diode "):

@@ -25,13 +25,13 @@ C {lab_pin.sym} 500 -200 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 540 -170 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 540 -200 0 0 {name=l8 lab=vss}
 T {enable inverter} 560 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -200 0 0 {name=MN1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -200 0 0 {name=MN1 l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -230 0 0 {name=l9 lab=vng}
 C {lab_pin.sym} 820 -200 0 0 {name=l10 lab=vng}
 C {lab_pin.sym} 860 -170 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 860 -200 0 0 {name=l12 lab=vss}
-T {core diode, 10 uA} 880 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -200 0 0 {name=MN2 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {core diode, 10 uA; 8u/4u, since the core's threshold mismatch set most of the tail current's spread} 880 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -200 0 0 {name=MN2 l=4u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -230 0 0 {name=l13 lab=vpg}
 C {lab_pin.sym} 1140 -200 0 0 {name=l14 lab=vng}
 C {lab_pin.sym} 1180 -170 0 0 {name=l15 lab=ns}
@@ -41,13 +41,13 @@ C {sg13g2_pr/rppd.sym} 1480 -200 0 0 {name=RS w=1e-6 l=36.5u model=rppd body=vss
 C {lab_pin.sym} 1480 -230 0 0 {name=l17 lab=ns}
 C {lab_pin.sym} 1480 -170 0 0 {name=l18 lab=vss}
 T {sets 10 uA in the core} 1520 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 180 0 0 0 {name=l20 lab=vpg}
 C {lab_pin.sym} 220 30 0 0 {name=l21 lab=vng}
 C {lab_pin.sym} 220 0 0 0 {name=l22 lab=vdd}
 T {core mirror, 10 uA} 240 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=MP2 l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 500 0 0 0 {name=l24 lab=vpg}
 C {lab_pin.sym} 540 30 0 0 {name=l25 lab=vpg}
@@ -89,25 +89,25 @@ C {lab_pin.sym} 820 200 0 0 {name=l48 lab=en_b}
 C {lab_pin.sym} 860 230 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 860 200 0 0 {name=l50 lab=vss}
 T {pulls vng to vss when off} 880 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=MO1 l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 200 0 0 {name=MO1 l=4u w=8u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 170 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1140 200 0 0 {name=l52 lab=vpg}
 C {lab_pin.sym} 1180 230 0 0 {name=l53 lab=nbias_vco}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 lab=vdd}
-T {5 x core, 50 uA} 1200 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=ND1 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24 x core, 235 uA into the 8u diode for 14 mA in the tail: the core's response to the coil coupling steepens below that current} 1200 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=ND1 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l55 lab=nbias_vco}
 C {lab_pin.sym} 1460 200 0 0 {name=l56 lab=nbias_vco}
 C {lab_pin.sym} 1500 230 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1500 200 0 0 {name=l58 lab=vss}
-T {bias convention diode} 1520 240 0 0 0.15 0.15 {}
+T {tail's diode, four 2u fingers like the tail's, four times the convention diode's area for a quarter of its mismatch} 1520 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MZ1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l59 lab=nbias_vco}
 C {lab_pin.sym} 180 400 0 0 {name=l60 lab=en_b}
 C {lab_pin.sym} 220 430 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l62 lab=vss}
 T {pulls the line to vss when off} 240 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MO2 l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 400 0 0 {name=MO2 l=4u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 370 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 500 400 0 0 {name=l64 lab=vpg}
 C {lab_pin.sym} 540 430 0 0 {name=l65 lab=nbias_cml}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1140 400 0 0 {name=l72 lab=en_b}
 C {lab_pin.sym} 1180 430 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l74 lab=vss}
 T {pulls the line to vss when off} 1200 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=MO3 l=1u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 400 0 0 {name=MO3 l=4u w=8u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 1460 400 0 0 {name=l76 lab=vpg}
 C {lab_pin.sym} 1500 430 0 0 {name=l77 lab=nbias_comp}
@@ -173,7 +173,7 @@ C {sg13g2_pr/rppd.sym} 1160 800 0 0 {name=RR2 w=0.5e-6 l=97.2e-6 model=rppd body
 C {lab_pin.sym} 1160 770 0 0 {name=l101 lab=vref}
 C {lab_pin.sym} 1160 830 0 0 {name=l102 lab=foot}
 T {vref = vdd/4} 1200 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1480 800 0 0 {name=MT l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1480 800 0 0 {name=MT l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 770 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 1460 800 0 0 {name=l104 lab=vpg}
 C {lab_pin.sym} 1500 830 0 0 {name=l105 lab=vtp}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1460 1000 0 0 {name=l124 lab=a1}
 C {lab_pin.sym} 1500 1030 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 1500 1000 0 0 {name=l126 lab=vss}
 T {second stage, 5 uA} 1520 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MGL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MGL l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} 180 1200 0 0 {name=l128 lab=vpg}
 C {lab_pin.sym} 220 1230 0 0 {name=l129 lab=vgo}

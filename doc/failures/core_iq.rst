@@ -297,3 +297,40 @@ longer coil, which misses range_high by 20 MHz. The iq bench at tt on this
 core read 0.82 and 1.99 degrees on samples 1 and 2 (development run, one
 draw for each unit instance). Sizing the neutralising capacitors at the
 re-centred lock codes, or trimming them with the bank code, was not tried.
+
+Attempt 7: neutralisation sized at the lock codes
+-------------------------------------------------
+
+The neutralising capacitors of attempt 6 were re-sized with the coil at
+0.9667 nH, where the hold codes are 9, 11 and 6 at tt, slow and fast. The core
+bench ran on the extracted core at every corner with four MIM widths at a
+length of 6.6 um (development runs, ``signoff sim signoff/qvco_core.toml core``,
+no mismatch). The table gives the signed response, half of the k = -0.01
+reading minus the k = +0.01 reading, with the code the bench held.
+
+============  ================  ================  ================
+MIM           tt                slow              fast
+============  ================  ================  ================
+6u, 60 fF     +0.99 (code 9)    +1.25 (code 11)   -0.04 (code 6)
+9u, 90 fF     +0.35 (code 8)    +0.61 (code 10)   -0.53 (code 5)
+9.3u, 93 fF   +0.26 (code 8)    +0.52 (code 10)   -0.46 (code 4)
+9.5u, 95 fF   +0.20 (code 8)    +0.75 (code 9)    -0.50 (code 4)
+12u, 120 fF   -0.32 (code 7)    +0.24 (code 8)    -0.88 (code 3)
+============  ================  ================  ================
+
+The response falls by about 0.02 deg a femtofarad at every corner, but slow
+and fast stay about 1.0 deg apart, so no single size brings all three under
+0.5 deg. The spread is not the bank code alone. At tt, held at fast's point
+(code 4, 0.5673 V) the 93 fF core reads +0.06 deg, and at slow's point (code
+10, 0.6606 V) +0.32 deg, against -0.46 and +0.52 deg at those corners. The
+corner's devices therefore set about 0.5 deg of the difference at fast and
+0.2 deg at slow, and the split between bank and varactor moves the response
+by about 0.25 deg at one corner (95 fF at slow held code 9 at 0.51 V and read
+0.75 deg, where 93 fF held code 10 at 0.66 V and read 0.52). The core keeps
+9.3u x 6.6u, about 93 fF, the size with the smallest worst corner, and the
+target of 0.5 deg is missed by 0.02 deg at slow.
+
+The larger capacitors lowered the band by about one code. The qvco bench
+(development runs, extracted layout, coil at 0.9667 nH) read 4.838 to 5.286
+GHz at slow and 4.764 to 5.122 GHz at fast, so the coil was re-centred to
+0.9587 nH, which balances the margins at 0.86 % at the two ends.
