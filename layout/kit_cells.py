@@ -20,7 +20,7 @@ CAPACITORS = {
     "cap_bit3": ("3.75u", "32.35u"),
     "cap_20": ("20u", "20u"),
     "cap_10": ("10u", "10u"),
-    "cap_neut": ("9.3u", "6.6u"),
+    "cap_neut": ("6u", "2.2u"),
 }
 
 layout = pya.Layout()

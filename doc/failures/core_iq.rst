@@ -334,3 +334,66 @@ The larger capacitors lowered the band by about one code. The qvco bench
 (development runs, extracted layout, coil at 0.9667 nH) read 4.838 to 5.286
 GHz at slow and 4.764 to 5.122 GHz at fast, so the coil was re-centred to
 0.9587 nH, which balances the margins at 0.86 % at the two ends.
+
+Attempt 8: the tail current and its spread
+------------------------------------------
+
+The 12 samples of attempt 7 at tt (iq bench, development run, extracted
+core with 93 fF and the 0.9587 nH coil, one draw for each unit instance) read
+a worst of 2.81 deg and a median of 1.41. Their offset, the mean of the two
+signs of k, stays within 0.8 deg, but their response to k ranges from 0.0 to
+2.6 deg. Sample 4, the worst, was run again with parts of the mismatch
+switched off (the kit's ``mm_ok = 0`` on the other devices, or its corner
+libraries without mismatch):
+
+==========================================  ==========  ==========
+Mismatch in (sample 4, tt)                  k = +0.01   k = -0.01
+==========================================  ==========  ==========
+Every device                                -2.30       +2.81
+MOS devices only                            -2.60       +3.66
+Capacitors only                             -0.66       +1.19
+Resistors only                              -0.70       +1.24
+The core's MOS devices only                 -1.50       +0.25
+Every MOS device outside the core           -2.94       +3.26
+The divide-by-2 cells only                  -0.59       +1.18
+The I/Q buffers only                        -0.39       +1.43
+The bias block only                         -2.76       +3.41
+==========================================  ==========  ==========
+
+The bias block's mismatch sets the large response. It moves the tail
+current, and the core's response to k is steep in the tail current. The
+core bench at tt with the bias stand-in's current scaled (93 fF,
+development runs) read a signed response of +2.13, +0.26, -0.23, -0.47,
+-0.82, -1.08 and -1.31 deg at 0.90, 1.00, 1.05, 1.10, 1.15, 1.20 and 1.30
+times the current, so the slope is about 0.2 deg a percent just below the
+design current and a fifth of that above 1.15 times. Moving vvar by 0.02
+VDD changed the response by 0.02 deg. An operating-point run of the bias
+block over 30 seeds put the tail current's spread at 4.98 % (one sigma),
+4.2 % of it from the threshold mismatch of the beta multiplier's 2u/1u
+devices and 2.5 % from the 2u/0.5u diode.
+
+The bias block's beta multiplier and its pmos mirrors were made 8u/4u
+(sixteen times the area at the same W/L), and the tail's diode four 2u
+fingers of 0.5u fed with 24 times the core current, about 235 uA at tt. The
+tail current rose from 11.96 to 14.07 mA at tt and its spread fell to
+1.71 % (operating points over 30 seeds). The longer devices also move the
+bias with temperature: the divider and buffer lines read 48.9, 59.2 and
+44.6 uA at tt, slow and fast, against 49.8, 56.3 and 48.3 before.
+
+At the higher current the response no longer changes sign between the
+corners, and the neutralisation was sized again (core bench, extracted
+layout, development runs, signed response in deg):
+
+============  ===============  ===============  ===============
+MIM           tt               slow             fast
+============  ===============  ===============  ===============
+6u x 2.2u     +0.05 (code 11)  +0.03 (code 12)  -0.13 (code 8)
+6u x 3.3u     +0.02 (code 10)  -0.14 (code 12)  -0.31 (code 8)
+4.5u x 6.6u   -0.28 (code 10)  -0.24 (code 11)  -0.47 (code 7)
+6u x 6.6u     -0.39 (code 9)   -0.50 (code 11)  -0.61 (code 6)
+7.5u x 6.6u   -0.70 (code 9)   -0.61 (code 10)  -0.86 (code 6)
+9.3u x 6.6u   -0.88 (code 8)   -0.75 (code 9)   -1.04 (code 5)
+============  ===============  ===============  ===============
+
+The core takes 6u x 2.2u, about 20 fF, and the core bench's response to k
+is then at most 0.13 deg at every corner.
