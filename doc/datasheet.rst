@@ -508,6 +508,63 @@ raises its response to k to 1.54 deg, where the core bench reads 0.22 deg
 without mismatch (``doc/failures/core_iq.rst``). The slow and fast corners were not run on the
 whole loop with the units.
 
+Switch and coupling lengths and units
+-------------------------------------
+
+Three choices of the switch and coupling pairs were drawn and run on the
+whole loop's benches, each with the bias block, the 6u x 6.6u neutralising
+MIM of the CI run before the bias block was resized. The present design ran
+with its 0.9667 nH coil and the 0.18 um copy with a coil set for its band,
+0.8354 nH; the 32-unit copy's coil was not re-centred. Every figure is from the extracted
+layout. The worst and median are of 12 mismatch samples at tt with one draw
+for each unit instance, as drawn; the phase noise is the oscillator's at
+1 MHz from the noise bench's ISF estimate (paper's equation (6)); the margins
+are the qvco bench's low end at slow and high end at fast; the response to k
+is the core bench's at tt.
+
+=============================== ============== ============== ===============
+Figure                          0.13 um,       0.18 um,       0.13 um,
+                                16 units       16 units       32 units
+=============================== ============== ============== ===============
+Coupling unit (W/L)             37.5u/0.13u    37.5u/0.18u    18.75u/0.13u
+Switch unit (W/L)               30u/0.13u      30u/0.18u      30u/0.13u
+Worst of 12 at tt (deg)         3.76           8.55           3.66
+Median of 12 at tt (deg)        2.06           5.92           1.32
+Core response to k at tt (deg)  0.99           4.73           0.81
+Phase noise at 1 MHz (dBc/Hz)   -119.0         -119.0         -119.1
+Margin, low end at slow (%)     0.73           0.73           1.85
+Margin, high end at fast (%)    1.03           0.63           -0.18
+Margin with the coil balanced   0.87           0.68           0.84
+(%)
+Core current at tt (mA)         12.60          12.58          12.66
+Transistors in the core         106            106            170
+CPU seconds, core bench at tt   143            139            185
+CPU seconds, one iq sample      96 - 250       99 - 298       397 - 578
+=============================== ============== ============== ===============
+
+The 0.13 um, 16-unit column is the CI run of that design; the others are
+development runs of the same benches on drawn copies of the core (the
+32-unit copy in four rows of coupling units, its iq samples run beside other
+runs on the same cores, so their CPU seconds are inflated). The balanced
+margin is the margin at both ends for the coil that equalises them, from the
+same qvco runs with frequency scaled as one over the square root of the
+coil. The switch units of the 32-unit copy were not changed.
+
+The longer devices slow the coupling path, and the core's response to the
+coil coupling rose from 0.99 to 4.73 deg, so the 0.18 um choice's worst
+sample is more than twice the present one's. Thirty-two coupling units cut
+the median from 2.06 to 1.32 deg, since the kit draws one length error for
+each instance, but the worst sample moved only from 3.76 to 3.66 deg, because
+the worst samples are set by their response to k and not by their offset
+(``doc/failures/core_iq.rst``, attempt 8), and the 64 more transistors cost
+30 % more CPU in the core bench and two to three times more in an iq
+sample. The core keeps 0.13 um and 16 units. The I and Q units are not
+interleaved: the kit's mismatch draws no gradient across the die, so
+interleaving would remove no error that the benches model, and it would run
+each tank's nets across the other tank. The error of the worst samples was
+then taken at its cause, the bias block's mismatch and the neutralisation
+(attempt 8), whose figures stand in the tables above.
+
 Dividers
 --------
 

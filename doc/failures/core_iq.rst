@@ -374,9 +374,13 @@ devices and 2.5 % from the 2u/0.5u diode.
 
 The bias block's beta multiplier and its pmos mirrors were made 8u/4u
 (sixteen times the area at the same W/L), and the tail's diode four 2u
-fingers of 0.5u fed with 24 times the core current, about 235 uA at tt. The
-tail current rose from 11.96 to 14.07 mA at tt and its spread fell to
-1.71 % (operating points over 30 seeds). The longer devices also move the
+fingers of 0.5u fed with 24 times the core current, about 235 uA at tt. In
+operating points of the bias block driving a replica of the tail at a drain
+voltage equal to its gate voltage, the tail current rose from 11.96 to
+14.07 mA at tt and its spread fell to 1.71 % (30 seeds). In the qvco bench
+(development runs, extracted layout) the core current rose from 12.60 to
+14.26 mA at tt, 13.47 to 16.22 mA at slow and 12.75 to 13.62 mA at fast,
+with the 93 fF capacitors below and the 0.9587 nH coil. The longer devices also move the
 bias with temperature: the divider and buffer lines read 48.9, 59.2 and
 44.6 uA at tt, slow and fast, against 49.8, 56.3 and 48.3 before.
 
@@ -395,5 +399,11 @@ MIM           tt               slow             fast
 9.3u x 6.6u   -0.88 (code 8)   -0.75 (code 9)   -1.04 (code 5)
 ============  ===============  ===============  ===============
 
-The core takes 6u x 2.2u, about 20 fF, and the core bench's response to k
-is then at most 0.13 deg at every corner.
+The core takes 6u x 2.2u, about 20 fF. The smaller capacitors and the
+higher current raised the band, so the coil was re-centred from 0.9587 to
+0.9790 nH, where the qvco bench reads 4.825 to 5.244, 4.856 to 5.309 and
+4.778 to 5.146 GHz at tt, slow and fast, 0.90 % of margin at both ends, and
+a core current of 14.25, 16.20 and 13.61 mA (development runs, extracted
+layout). At the lock codes of that coil (9, 10 and 5) the core bench reads a
+response to k of 0.15, 0.15 and 0.24 deg at tt, slow and fast (development
+runs, extracted layout).
