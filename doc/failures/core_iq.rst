@@ -380,7 +380,7 @@ voltage equal to its gate voltage, the tail current rose from 11.96 to
 14.07 mA at tt and its spread fell to 1.71 % (30 seeds). In the qvco bench
 (development runs, extracted layout) the core current rose from 12.60 to
 14.26 mA at tt, 13.47 to 16.22 mA at slow and 12.75 to 13.62 mA at fast,
-with the 93 fF capacitors below and the 0.9587 nH coil. The longer devices also move the
+with the 20 fF capacitors chosen below and the 0.9587 nH coil. The longer devices also move the
 bias with temperature: the divider and buffer lines read 48.9, 59.2 and
 44.6 uA at tt, slow and fast, against 49.8, 56.3 and 48.3 before.
 
