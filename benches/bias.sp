@@ -17,7 +17,7 @@ viref pd iref_cp 0
 xmpd pd pd vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 
 * replica mirrors copy each line's current at vds = vgs
-xpv dv nbias_vco vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xpv dv nbias_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 ev dv 0 nbias_vco 0 1
 xpc dc nbias_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 ec dc 0 nbias_cml 0 1
@@ -73,6 +73,6 @@ meas tran end_i_nbias_comp find icomp_t at=1.5u
 meas tran end_iref_cp find i(viref) at=1.5u
 meas tran end_vmid find v(vmid) at=1.5u
 meas tran end_vvar find v(vvar) at=1.5u
-meas tran t_start when ivco_t=25u rise=1
+meas tran t_start when ivco_t=100u rise=1
 .endc
 .end

@@ -634,10 +634,25 @@ Bias, comparators and output buffers
 Figure                                     Value (tt)        Testbench (schematic)
 ========================================== ================= =====================
 vvar under the varactor ladder             1.079 V           ``benches/bias.sp``
+Tail diode current (nbias_vco)             234.5 uA          ``benches/bias.sp``
+Divider and buffer line (nbias_cml)        48.9 uA           ``benches/bias.sp``
+Tail diode at 100 uA after a 1 us ramp     0.60 us           ``benches/bias.sp``
 comp_hi trip points, rising and falling    0.706, 0.693 VDD  model bench
 comp_lo trip points, falling and rising    0.306, 0.294 VDD  model bench
 I/Q buffer supply current                  2.35 mA           ``benches/iqbuf.sp``
 ========================================== ================= =====================
+
+The columns are from a run of ``benches/bias.sp`` by hand at tt. The bias
+block is a beta multiplier of 8u/4u devices whose pmos mirrors feed each
+line, and the tail's diode is four 2u fingers of 0.5u at 24 times the core
+current, so that it copies the tail's length and finger width. The core's
+response to the coil coupling is steep in the tail current (about 0.2 deg a
+percent just below it, core bench at tt), so the devices that set that
+current were made large: in operating points over 30 mismatch seeds at tt,
+with a replica of the tail, the tail current's spread is 1.71 % (one
+sigma), where the block with 2u/1u multiplier devices and a 2u/0.5u diode
+read 4.98 % (``doc/failures/core_iq.rst``, attempt 8). The bias block is not
+drawn, and those runs take one mismatch draw for each schematic instance.
 
 Control logic
 -------------

@@ -321,12 +321,15 @@ Review of the built loop
        schematic, kept through LVS and the finger merge. The coupling-gate
        columns are shielded by grounded metal3 and TopMetal1, and a MIM from
        each coupling gate to the opposite source node cancels the gate-drain
-       capacitance that the units add. The datasheet states the matching
-       assumption and gives the reading with each pair device as one
-       instance.
+       capacitance that the units add; it is sized at the lock codes, about
+       20 fF. The bias block's beta multiplier, its mirrors and the tail's
+       diode are larger, which cuts the tail current's mismatch, to which
+       the response to coil coupling is steep. The datasheet states the
+       matching assumption, gives the reading with each pair device as one
+       instance, and holds the study of the pairs' lengths and units.
      - iq bench (``iq_phase_error``, 12 samples at each corner), the core
        bench's ``k_response_deg`` at k = 0 and +-0.01 at every corner, and the
-       datasheet's two readings. The row is still open in ``signoff/pending``.
+       datasheet's two readings.
    * - B3
      - Settling was read against zero while the transistor loop settles to
        its static phase offset, so the offset decides ``lock_agreement``.
