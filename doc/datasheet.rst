@@ -647,7 +647,8 @@ block is a beta multiplier of 8u/4u devices whose pmos mirrors feed each
 line, and the tail's diode is four 2u fingers of 0.5u at 24 times the core
 current, so that it copies the tail's length and finger width. The core's
 response to the coil coupling is steep in the tail current (about 0.2 deg a
-percent just below it, core bench at tt), so the devices that set that
+percent just below it, core bench at tt with the earlier bias block and
+93 fF of neutralisation), so the devices that set that
 current were made large: in operating points over 30 mismatch seeds at tt,
 with a replica of the tail, the tail current's spread is 1.71 % (one
 sigma), where the block with 2u/1u multiplier devices and a 2u/0.5u diode
