@@ -20,7 +20,7 @@ CAPACITORS = {
     "cap_bit3": ("3.75u", "32.35u"),
     "cap_20": ("20u", "20u"),
     "cap_10": ("10u", "10u"),
-    "cap_neut": ("6u", "2.2u"),
+    "cap_neut": ("5.1u", "2.6u"),
 }
 
 layout = pya.Layout()
