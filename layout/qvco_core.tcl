@@ -453,7 +453,7 @@ set cap_rows {
 }
 foreach {net line} $BANK_LINES {
     set bit [string index $net 1]
-    set length [dict get {0 4.75 1 8.31 2 16.33 3 32.35} $bit]
+    set length [dict get {0 4.97 1 8.73 2 17.15 3 33.97} $bit]
     dict lappend cap_rows C $net cap_bit$bit [expr {$line - 1.875}] $length
 }
 set y [expr {$res_top + 1.0}]
