@@ -1,5 +1,5 @@
 * center-tapped coils of the I and Q tanks
-.subckt coil_pair i_p i_n q_p q_n ctap l_diff=0.9790n k_ct=0.5 c_end=50f k_iq=0.01
+.subckt coil_pair i_p i_n q_p q_n ctap l_diff=0.9741n k_ct=0.5 c_end=50f k_iq=0.01
 
 * the halves of one coil couple by k_ct, so each half is smaller than l_diff/2
 .param l_half={l_diff/(2*(1+k_ct))}
