@@ -465,3 +465,41 @@ signoff/qvco_core.toml core``, no mismatch) reads a core I/Q error of 0.93,
 1.11 and 0.17 degrees at tt, slow and fast, against 0.69, 0.91 and 0.31 for
 the drawn core in CI, inside the row's 2.0 degrees (88, 77 and 75 CPU
 seconds).
+
+Neutralising MIM under the TopMetal1 width rule
+-----------------------------------------------
+
+The neutralising MIM was first resized to 6u x 2.2u for about 20 fF. The
+sign-off DRC of the core then failed TM1.a (TopMetal1 at least 1.64 um wide)
+at all four capacitors, because the kit's MIM PCell draws its TopMetal1 plate
+0.47 um inside the MIM on each side, 1.26 um wide at a 2.2 um plate. The
+capacitors were drawn as 5.1u x 2.6u, the same area, whose TopMetal1 is
+1.66 um wide. DRC and LVS pass, and the core bench's response to k moved by
+at most 0.003 deg (development runs at tt, slow and fast).
+
+Range margin, attempt 4: longer bank plates
+-------------------------------------------
+
+With the bias block's higher tail current and the 20 fF neutralising MIM,
+and the coil re-centred to 0.9790 nH, the qvco bench (development runs,
+extracted layout) read 4.825 to 5.244, 4.856 to 5.309 and 4.778 to 5.146
+GHz at tt, slow and fast, so the ratio of the fast corner's top to the slow
+corner's bottom was 1.0597, where 1 % at both ends needs 1.0618. Every bank
+plate was lengthened by 5 % (bits 1 to 3 to 8.73, 17.15 and 33.97 um, bit 0
+to 4.97 um, half of bit 1 plus 0.6 um), which took the ratio to 1.0639 at
+the same coil. The coil was then re-centred to 0.9741 nH:
+
+================================= ============= ============= =============
+Figure                            tt            slow          fast
+================================= ============= ============= =============
+Band, Vtune 0.30 to 0.70 VDD      4.816 - 5.254 4.846 - 5.319 4.772 - 5.156
+(GHz)
+Margin at the band's ends (%)                   1.10 (low)    1.10 (high)
+Largest bank step (MHz)           27.8          30.5          23.5
+Least code overlap (%)            64.8          59.6          69.2
+Lock code at 5.000 GHz            8             10            5
+Core current (mA)                 14.25         16.20         13.61
+================================= ============= ============= =============
+
+The figures are from development runs of the qvco bench on the extracted
+core (``signoff sim``, no mismatch).
