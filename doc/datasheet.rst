@@ -334,8 +334,8 @@ instances, one for each of its two rows. The coupling-gate columns at the
 centre are shielded from the tank's own columns by a grounded metal3 line,
 the crossing lines of the two tanks do not overlap, and a grounded TopMetal1
 strip lies between the two n sheets. Each coupling gate also drives the
-opposite source node of its pair through a 6u x 6.6u MIM (about 60 fF), which
-cancels most of the coupling device's gate-drain feedthrough. Without these
+opposite source node of its pair through a 5.1u x 2.6u MIM (about 20 fF),
+which cancels part of the coupling device's gate-drain feedthrough. Without these
 the units raised the core's response to the coil coupling (see
 ``doc/failures/core_iq.rst``), because the kit's model adds its outer fringe
 capacitance once an instance.
@@ -365,31 +365,44 @@ Core I/Q error alone, k = +/-0.01 (deg)         1.16 / 1.45 / 0.18 at tt / slow 
 Core response to k = +/-0.01 (deg)              0.99 / 1.25 / 0.04 (core bench, CI)
 =============================================== =============================
 
-The units and the neutralising capacitors add capacitance to the tank nodes.
-With the coil still at 1.0448 nH the qvco bench at tt read a band of 4.671
-to 5.080 GHz (development run, extracted layout), so the coil was re-centred
-to 0.9667 nH. There the core bench's response to the coil coupling rose from
-0.22 / 0.14 / 0.28 deg (codes 2, 4 and 5 with the 1.0448 nH coil, the fast
-one with 0.98 nH) to the figure in the table, because the neutralising
-capacitors were sized where little of the bank is on (``doc/failures/core_iq.rst``,
-attempt 6). The paper's figure for the coil coupling, 2 arctan k
-(section IV, equation (13)), is 1.15 deg at k = 0.01, whatever the coupling
-strength; the schematic core reads about 0.05 deg at tt, the drawn core
-before the units 1.05 / 1.39 / 0.12, and the drawn core with units the table's
-figure. The difference tracks the coupling path's delay at each corner, and
-removing the extracted wiring's source-node capacitors or moving the tank
-nodes' capacitance to other nets onto vss cut it (``doc/failures/core_iq.rst``,
-split of the I/Q error); which of the source nodes, the gate lines or the
-devices' speed sets the rest was not separated in runs.
+The paper's figure for the coil coupling, 2 arctan k (section IV, equation
+(13)), is 1.15 deg at k = 0.01, whatever the coupling strength. The
+schematic core read about 0.05 deg at tt with the 1.214 nH coil, the drawn
+core before the units 1.05 / 1.39 / 0.12 deg at tt / slow / fast, and the
+drawn core as it is now 0.13 / 0.13 / 0.32 deg (core bench, development runs,
+extracted layout). The neutralising capacitors were sized at the lock codes
+of the final coil with the bias block's present tail current
+(``doc/failures/core_iq.rst``, attempt 8). The share of the wiring was read
+by editing scratch copies of the extraction before the core bench
+(development runs, no mismatch, response to k in deg):
+
+=============================================== ======== ======== ========
+Extraction                                      tt       slow     fast
+=============================================== ======== ======== ========
+As drawn                                        0.13     0.13     0.32
+Source nodes' wiring (598 fF in all) removed    0.18     0.18     0.31
+Wiring between the two tanks' nets (24.9 fF)    0.15     0.15     0.35
+moved to vss at both ends
+Both                                            0.18     0.18     0.31
+=============================================== ======== ======== ========
+
+With the shields and the neutralising capacitors, the wiring moves the
+response by at most 0.05 deg, and neither the source nodes nor the gate
+lines set it. What remains follows the devices' speed at the corner: the
+fast corner reads more than twice the others in every variant. Removing the
+source nodes' wiring moves the lock code up by one, because it takes 598 fF
+off the tanks' source side, and the response then rises slightly, since the
+neutralising capacitors were sized with that wiring in place.
 
 The core bench (``benches/core_iq.py``) holds 5.000 GHz with the core, its
 coils and 48.4 fF on each tank node for the divider and buffer inputs (from
 ``tank.load_capacitance`` on the schematics at tt), and reads the departure
 from quadrature for k = 0, +0.01 and -0.01 in one run. Its row takes the
 worse of the two signs of k, and it prints the response to k as the larger
-move from the k = 0 reading. The tail bias is a
-2u/0.5u diode fed with the bias block's current at the corner (49.84, 56.32
-and 48.32 uA, operating point of the schematics) and vvar is 0.899 VDD. The
+move from the k = 0 reading. The tail bias is an 8u/0.5u diode of four
+fingers, as the bias block draws it, fed with the bias block's current at the
+corner (234.5, 282.8 and 214.1 uA at tt, slow and fast, operating points of
+the bias block's schematic), and vvar is 0.899 VDD. The
 planted layout fault of the core's configuration widens the Q tank's metal5
 p bus to 0.3 um under its n bus. On the core with matched units and the
 re-centred coil the faults check of the CI run read 4.64 to 6.49 deg from the
