@@ -477,49 +477,43 @@ CPU seconds, one sample             96 - 250   88 - 103   106 - 281
 The mismatch figures take one length and width draw for each unit instance
 (16 units a coupling device and four a switch, each its own diffusion island
 in the layout and its own instance in the schematic and the extraction), with
-threshold and mobility scaled by each unit's area, as the kit draws them. A
-sample runs its pair first at the corner's real-load start point and holds
-the target only where its own frequency is over 10 MHz from 5.000 GHz (two
-samples at tt and one at fast did, at about 250 CPU seconds). The row is
-still missed. The random part fell with the units (the medians were 2.37,
-2.53 and 1.78 deg with one instance a device), but with the re-centred coil
-the core's response to the coil coupling is 0.99 / 1.25 / 0.04 deg again
-(core bench), and the worst samples add it to their offset. The row is open
-in ``signoff/pending`` with six attempts.
+threshold and mobility scaled by each unit's area, as the kit draws them. The
+kit draws one gate-length error for each instance, whatever its width, so
+the figure depends on how many units are drawn. A sample runs its pair first
+at the corner's real-load start point and holds the target only where its
+own frequency is over 10 MHz from 5.000 GHz. The row is met at every corner.
+The worst samples were set by their response to the coil coupling, which
+the bias block's mismatch of the tail current raised, and by the
+neutralisation's size at the lock codes (``doc/failures/core_iq.rst``,
+attempts 7 and 8).
 
-Before the coil was re-centred, with the pairs drawn as matched units and the
-neutralising capacitors, development runs of the iq bench at tt (12 mismatch
-samples, extracted core, the coil still at 1.0448 nH) read:
+The same 12 samples at tt, read as drawn and with each pair device as one
+instance (development runs, extracted layout):
 
 =================================== ============== ============================
 Figure (iq bench, tt)               Value          Matching assumption
 =================================== ============== ============================
-Worst of 12 mismatch samples        2.53 deg       one draw for each unit
+Worst of 12 mismatch samples        1.86 deg       one draw for each unit
                                                    instance (as drawn)
-Median of 12 mismatch samples       0.68 deg       one draw for each unit
+Median of 12 mismatch samples       0.65 deg       one draw for each unit
                                                    instance (as drawn)
-Worst of 12, each pair device as    3.77 deg       one draw for each pair
+Worst of 12, each pair device as    3.08 deg       one draw for each pair
 one instance                                       device (the kit's most
                                                    pessimistic reading)
-Median of 12, each pair device as   1.78 deg       one draw for each pair
+Median of 12, each pair device as   1.32 deg       one draw for each pair
 one instance                                       device
-Phase error, worse sign of k, no    0.51 deg       k = +0.01: -0.06,
-mismatch                                           k = -0.01: +0.51
-Phase error, k = 0, no mismatch     0.22 deg
-CPU seconds, one sample             248 - 327      530 for the first sample,
-                                                   327 for the run without
-                                                   mismatch alone
+CPU seconds, one sample             87 - 226 as    191 - 307 with one instance
+                                    drawn          a device, six runs side by
+                                                   side
 =================================== ============== ============================
 
 The reading with one instance for each pair device is a development run on
-a scratch copy of the extracted netlist in which the units of each device
-were merged back into one instance (same seeds, 134 to 284 CPU seconds a
-sample). It held 5.000 GHz at codes 5 and 6 rather than 1 and 2, because the
-model's outer fringe then comes once a device. Sample 4 of the units still
-misses the row. Its offset is 0.99 deg, and the tank mismatch of the sample
-raises its response to k to 1.54 deg, where the core bench reads 0.22 deg
-without mismatch (``doc/failures/core_iq.rst``). The slow and fast corners were not run on the
-whole loop with the units.
+a scratch copy of the extracted netlist in which the units of each switch and
+coupling device were merged back into one instance (same seeds). It holds
+5.000 GHz at code 12 rather than 9, because the model's outer fringe then
+comes once a device. The as-drawn runs of the table are development runs of
+the same core as the one-instance run, and the slow and fast ones read a
+worst of 1.69 and 1.96 deg and medians of 0.63 and 0.77 deg.
 
 Switch and coupling lengths and units
 -------------------------------------
