@@ -407,3 +407,11 @@ a core current of 14.25, 16.20 and 13.61 mA (development runs, extracted
 layout). At the lock codes of that coil (9, 10 and 5) the core bench reads a
 response to k of 0.15, 0.15 and 0.24 deg at tt, slow and fast (development
 runs, extracted layout).
+
+The bank plates were then lengthened by 5 % for range margin and the coil
+set to 0.9741 nH (qvco_core design failures, "Range margin, attempt 4"). At
+its lock codes (9, 10 and 6) the core bench reads a response to k of 0.13,
+0.13 and 0.32 deg at tt, slow and fast, and the iq bench (development runs,
+12 samples, one draw for each unit instance) reads a worst of 1.86, 1.69 and
+1.96 deg and medians of 0.65, 0.63 and 0.77 deg, which meets the row at
+every corner. Sample 12 is the worst at each corner.
