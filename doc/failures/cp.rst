@@ -55,3 +55,18 @@ The pump bench's three transients of 50 ns at a 5 ps step take more than half of
 - Fewer cycles read the charge and the ripple at another point of the same settling, which moves both.
 
 The runs are kept as they were. A mismatch sample now saves one run with real loads in the hold search instead: one lumped point at the table's lumped start gives the shift that the sample's mismatch puts on the oscillator (the lumped and real decks hold the same devices ahead of the core, so they draw the same core mismatch), and the real start is moved by it. At tt the shift read by the lumped point agreed with the real one to 0.04 and 1.1 MHz on samples 1 and 2, inside the hold's 2 MHz. The DC sweeps of the pump currents take 61 points in place of 121, which leaves the mismatch and Icp unchanged at the printed digits.
+
+Least bandwidth at fast after the bank change
+---------------------------------------------
+
+After the bias block's change and the 5 % longer bank plates, the model bench
+at fast (development run, extracted layout, pump mirrors at 11 times the
+20 uA reference) read a least closed-loop bandwidth of 2.84 MHz against the
+3 MHz of bandwidth_low. At 125 C code 3 now holds 5.000 GHz at 0.32 VDD,
+near the window's lower edge, where the lumped-load Kvco is 89 MHz/V. At 13
+times the reference the same run read 2.91 MHz, and the greatest bandwidth
+at slow 4.97 MHz. The bandwidth scales with Icp, so the mirrors were set to
+14.5 times the reference (29 fingers), which places the least bandwidth (at
+fast) as far above 3 MHz as the greatest (at slow) is below 6 MHz: 3.22 and
+5.46 MHz, with a least phase margin of 55.4 deg (development runs of the
+model bench at fast and slow).
