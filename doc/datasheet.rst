@@ -103,8 +103,10 @@ The filter is R1 (rppd, 1 um by 61.9 um) in series with C1 (three cap_cmim
 plates of 66.6 um), and C2 (one 8.15 um plate) across both. The varactors'
 capacitance at the vtune port is part of C2, so the plate is small. The pump
 current is a V/R current on the same rppd as R1, so Icp R1 tracks over the
-resistor corners (3.54, 3.32 and 3.77 V at tt, slow and fast). The pump
-mirrors eleven times its 20 uA reference since the core was drawn.
+resistor corners. The pump mirrors 14.5 times its 20 uA reference, which
+places the least bandwidth (at fast and 125 C) as far above 3 MHz as the
+greatest (at slow) is below 6 MHz (pump design failures, "Least bandwidth at
+fast after the bank change").
 
 Loop dynamics
 -------------
@@ -239,7 +241,7 @@ node. The upper section's gate is fed from vdd and the lower section's from
 section sits in an isolated p-well with its bulk on vtune, so that its gate,
 which swings about vdd, sees vdd less vtune across the oxide. Figures from
 the qvco bench (``benches/qvco.sp``) on the extracted core with matched
-units (coil 0.9667 nH), with both divide-by-2 cells, the divide-by-16, both
+units (coil 0.9741 nH), with both divide-by-2 cells, the divide-by-16, both
 I/Q buffers into their serializer loads and the wire loads between the
 blocks, which are schematics. They are from development runs of ``signoff
 sim`` on the netlists of the CI run and were read again in it.
@@ -247,26 +249,27 @@ sim`` on the netlists of the CI run and were read again in it.
 ====================================== ============= ============= =============
 Figure                                 tt            slow          fast
 ====================================== ============= ============= =============
-Band, Vtune 0.30 to 0.70 VDD (GHz)     4.833 - 5.255 4.864 - 5.326 4.786 - 5.152
-Least code overlap (%)                 67.8          63.6          71.5
-Largest bank step (MHz)                26.2          29.2          22.0
-Code 0 at 0.80 VDD (GHz)               5.273         5.342         5.171
-Lock code at 5.000 GHz                 9             11            5
-Kvco at 0.30 to 0.70 VDD (MHz/V)       142 to 158    137 to 161    144 to 149
-Largest over smallest Kvco             1.114         1.177         1.034
-Supply pushing at 0.50 VDD (MHz/V)     -172          -175          -177
-Core current (mA)                      12.60         13.47         12.75
-Single-ended amplitude (V pk)          0.486 - 0.548 0.487 - 0.567 0.503 - 0.553
+Band, Vtune 0.30 to 0.70 VDD (GHz)     4.816 - 5.254 4.846 - 5.319 4.772 - 5.156
+Least code overlap (%)                 64.8          59.6          69.2
+Largest bank step (MHz)                27.8          30.5          23.5
+Code 0 at 0.80 VDD (GHz)               5.271         5.334         5.174
+Lock code at 5.000 GHz                 8             10            5
+Kvco at 0.30 to 0.70 VDD (MHz/V)       143 to 155    137 to 153    142 to 148
+Largest over smallest Kvco             1.083         1.116         1.041
+Supply pushing at 0.50 VDD (MHz/V)     -155          -171          -181
+Core current (mA)                      14.25         16.20         13.61
+Single-ended amplitude (V pk)          0.536 - 0.592 0.568 - 0.643 0.528 - 0.575
 Wall seconds of the qvco run           about 440     about 440     about 440
 ====================================== ============= ============= =============
 
-The band keeps 0.73% of margin at the low end at slow and 1.03% at the high
-end at fast. The matched units and the neutralising capacitors added fixed
-capacitance to the tanks, so the band's ratio fell, and the ratio of the
-fast corner's top to the slow corner's bottom is now 1.0592, where 1% at both
-ends needs 1.0618. The coil was re-centred once, from 1.0448 to 0.9667 nH;
-0.9695 nH would give 0.87% at both ends. Both range rows are met at every
-corner. The frequencies read about 0.1% low because the tail bias line is
+The band keeps 1.10% of margin at the low end at slow and at the high end at
+fast. The bank plates were lengthened by 5% to widen the band's ratio, since
+the ratio of the fast corner's top to the slow corner's bottom had fallen to
+1.0597 with the matched units and the neutralising capacitors, where 1% at
+both ends needs 1.0618; it is now 1.0640, and the coil was re-centred to
+0.9741 nH (qvco_core design failures, "Range margin, attempt 4"). The core
+current rose with the bias block's redesign (``doc/failures/bias.rst``). The
+frequencies read about 0.1% low because the tail bias line is
 still settling when the periods are timed. vvar and the varactor taps are
 referred to the supply, and the pushing in the table is stated rather than
 removed. The tuning curves at tt are in ``doc/plots/tuning.png``.
@@ -282,21 +285,21 @@ Device             Gate to drain (V)  Gate to source (V) Drain to source    Gate
                                                          (V)
                    tt / slow / fast   tt / slow / fast   tt / slow / fast   tt / slow / fast
 ================== ================== ================== ================== ==================
-Switch pair        1.00 / 1.05 / 1.01 1.09 / 1.15 / 1.09 1.08 / 1.12 / 1.08 1.73 / 1.68 / 1.80
-Coupling pair      1.10 / 1.13 / 1.10 1.10 / 1.14 / 1.11 0.36 / 0.35 / 0.38 1.73 / 1.68 / 1.80
-Bank switch        1.33 / 1.28 / 1.39                    0.75 / 0.81 / 0.74 1.23 / 1.17 / 1.29
-Varactor, upper    to channel                                               1.22 / 1.20 / 1.26
-                   1.22 / 1.20 / 1.26
-Varactor, lower    to channel                                               1.23 / 1.22 / 1.28
-                   0.80 / 0.80 / 0.82
-Divider input      1.32 / 1.36 / 1.31 1.36 / 1.42 / 1.35                    1.73 / 1.68 / 1.80
-I/Q buffer input   1.23 / 1.27 / 1.21 1.36 / 1.41 / 1.33                    1.73 / 1.68 / 1.80
+Switch pair        1.08 / 1.19 / 1.04 1.17 / 1.28 / 1.13 1.15 / 1.25 / 1.12 1.78 / 1.76 / 1.82
+Coupling pair      1.18 / 1.27 / 1.15 1.18 / 1.28 / 1.15 0.41 / 0.41 / 0.41 1.78 / 1.76 / 1.82
+Bank switch        1.34 / 1.29 / 1.40                    0.83 / 0.93 / 0.78 1.23 / 1.17 / 1.29
+Varactor, upper    to channel                                               1.26 / 1.26 / 1.28
+                   1.26 / 1.26 / 1.28
+Varactor, lower    to channel                                               1.28 / 1.30 / 1.30
+                   0.84 / 0.87 / 0.84
+Divider input      1.37 / 1.45 / 1.32 1.41 / 1.50 / 1.36                    1.78 / 1.76 / 1.82
+I/Q buffer input   1.27 / 1.37 / 1.20 1.39 / 1.50 / 1.32                    1.78 / 1.76 / 1.82
 ================== ================== ================== ================== ==================
 
-Every varactor section holds its gate within 1.28 V of its bulk, and every
-gate-to-source and gate-to-drain voltage is at or under 1.42 V, inside the
+Every varactor section holds its gate within 1.30 V of its bulk, and every
+gate-to-source and gate-to-drain voltage is at or under 1.50 V, inside the
 rated VGS. The gates of the switch and coupling pairs and of the divider and
-buffer inputs sit on the tank nodes, which reach 1.80 V against vss at fast.
+buffer inputs sit on the tank nodes, which reach 1.82 V against vss at fast.
 Their channels are inverted while their gates are that high, so the oxide
 sees the gate-to-channel voltage, but no gate-to-bulk figure is rated, and
 the item is open in ``signoff/pending`` (``review_tank_gate_bulk``).
