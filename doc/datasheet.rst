@@ -840,14 +840,17 @@ built in 0.35 um CMOS at 2 V and 2 GHz.
 Item               Prototype of the paper           bohquadsampler                   Reason
 ================== ================================ ================================ ==================================
 Process and supply 0.35 um CMOS, measured at 1.3 V  SG13G2 sg13_lv, 1.2 V            the product's process and supply
-Frequency          1.91 to 2.27 GHz                 4.83 to 5.25 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
+Frequency          1.91 to 2.27 GHz                 4.82 to 5.25 GHz at tt           5.000 GHz for a 10 Gb/s half-rate
                                                                                      serializer
 Device stack       Msw 800/0.35, Mcpt 400/0.35,     Msw 120/0.13, Mcpt 600/0.13,     at s_c = 0.5 the coil coupling
                    tail 2000/1.0 (s_c = 0.5)        tail 480/0.5 (s_c = 5)           of k = 0.01 gave 7 degrees of
                                                                                      phase error; s_c = 5 brings it to
                                                                                      about 2 arctan k
-Current            16 mA                            12.5 mA                          power allocation of 14.4 mW
-Tank               2 x 1.2 nH, Q about 6            0.9667 nH differential,          coil outside the drawn block,
+Current            16 mA                            14.2 mA                          17.1 mW against 14.4 mW first
+                                                                                     allocated; the core's response to
+                                                                                     coil coupling is less steep in
+                                                                                     the tail current there
+Tank               2 x 1.2 nH, Q about 6            0.9741 nH differential,          coil outside the drawn block,
                                                     Q 10 to 12 (pi model)            Q from the corner's coil_q; the
                                                                                      inductance centres the band
 Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank and   a 10% continuous range would
@@ -855,6 +858,6 @@ Tuning             accumulation MOS varactor        binary 4-bit cap_cmim bank a
                                                     varactor sections biased from    150 to 250 MHz/V; two sections
                                                     vdd and 0.65 VDD                 keep Kvco within 1.2 times over
                                                                                      the window
-Tuning rate        continuous only                  29 MHz a code, about 160 MHz/V   bank search sets the code, the
+Tuning rate        continuous only                  28 MHz a code, about 150 MHz/V   bank search sets the code, the
                                                     over the window                  loop holds Vtune
 ================== ================================ ================================ ==================================
