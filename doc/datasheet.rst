@@ -41,29 +41,29 @@ are not met are listed with their reasons and attempts in
 ============================ ========== ============ ============ ============ =========
 Row                          Limit      tt           slow         fast         Source
 ============================ ========== ============ ============ ============ =========
-range_low (GHz)              <= 4.90    4.833        4.864        4.786        extracted
-range_high (GHz)             >= 5.10    5.255        5.326        5.152        extracted
-code_overlap (%)             >= 25      67.8         63.6         71.5         extracted
-bank_step (MHz)              <= 40      26.2         29.2         22.0         extracted
-iq_phase_error (deg)         <= 2.0     3.76         3.43         2.11         extracted
-ref_spur (dBc)               <= -40     -109.83      -95.69       -96.05       extracted
-ref_spur_mismatch (dBc)      <= -40     -92.83                                 extracted
-ref_spur_stretch (dBc)       <= -45     -109.83      -95.69       -96.05       extracted
-bandwidth_low (MHz)          >= 3       3.06         3.19         3.02         model
-bandwidth_high (MHz)         <= 6       4.78         4.69         4.01         model
-phase_margin (deg)           >= 50      57.5         57.8         56.2         model
+range_low (GHz)              <= 4.90    4.816        4.846        4.772        extracted
+range_high (GHz)             >= 5.10    5.254        5.319        5.156        extracted
+code_overlap (%)             >= 25      64.8         59.6         69.2         extracted
+bank_step (MHz)              <= 40      27.8         30.5         23.5         extracted
+iq_phase_error (deg)         <= 2.0     1.86         1.69         1.96         extracted
+ref_spur (dBc)               <= -40     -91.15       -90.94       -92.24       extracted
+ref_spur_mismatch (dBc)      <= -40     -84.58                                 extracted
+ref_spur_stretch (dBc)       <= -45     -91.15       -90.94       -92.24       extracted
+bandwidth_low (MHz)          >= 3       4.16         4.23         3.22         model
+bandwidth_high (MHz)         <= 6       5.40         5.46         5.16         model
+phase_margin (deg)           >= 50      56.2         55.7         55.4         model
 ramp_lock                    0          0            0            0            model
-drift_settling (ps)          <= 5       0.15         0.98         0.01         model
-jitter (ps)                  <= 1.5     0.155        0.219        0.116        model
-jitter_stretch (ps)          <= 1.0     0.155        0.219        0.116        model
-settle_start (ps)            >= 100     149.99       149.98       149.98       extracted
-settle_lock (ps)             <= 20      11.51        13.00        8.31         extracted
-settle_agreement (%)         <= 20      2.4          8.8          9.5          extracted
+drift_settling (ps)          <= 5       0.19         0.98         0.02         model
+jitter (ps)                  <= 1.5     0.168        0.252        0.117        model
+jitter_stretch (ps)          <= 1.0     0.168        0.252        0.117        model
+settle_start (ps)            >= 100     149.98       150.01       150.00       extracted
+settle_lock (ps)             <= 20      8.78         9.47         4.75         extracted
+settle_agreement (%)         <= 20      2.6          0.9          17.0         extracted
 cycles_count                 0          0            0            0            extracted
-cycles_correction (%)        >= 10      63.0         58.9         60.7         extracted
-power (mW)                   <= 35      24.71                                  extracted
-lock_start (ps)              >= 100     109.99                                 extracted
-lock_typical (ps)            <= 20      18.96                                  extracted
+cycles_correction (%)        >= 10      71.0         70.7         80.5         extracted
+power (mW)                   <= 35      27.20                                  extracted
+lock_start (ps)              >= 100     109.97                                 extracted
+lock_typical (ps)            <= 20      17.33                                  extracted
 lock_agreement (%)           <= 20      none                                   extracted
 logic_failures               0          0                                      RTL
 logic_cases                  >= 6       29                                     RTL
@@ -71,13 +71,13 @@ logic_reset                  0          0                                      R
 flow_routing                 0          0                                      routed block
 flow_setup (ns)              >= 0       1.526                                  routed block
 flow_hold (ns)               >= 0       0.101                                  routed block
-core_iq_error (deg)          <= 2.0     1.16         1.45         0.18         extracted
+core_iq_error (deg)          <= 2.0     0.25         0.27         0.43         extracted
 ============================ ========== ============ ============ ============ =========
 
 The worst of the iq and pump mismatch samples is given; the iq samples'
-medians are 2.06, 2.56 and 0.90 deg, with one draw for each unit instance.
-bandwidth_low keeps 0.6 % to 6 % of margin (3.06, 3.19 and 3.02 MHz), because
-the re-centred coil lowered Kvco at the window's edges. The stretch rows (jitter at most 1.0 ps,
+medians are 0.65, 0.63 and 0.77 deg, with one draw for each unit instance.
+bandwidth_low keeps 7 % of margin at fast and bandwidth_high 9 % at slow,
+since the pump current was set between the two. The stretch rows (jitter at most 1.0 ps,
 spur at most -45 dBc) are met with wide margin, so no binding row was traded
 for them. The flow rows are the worst of the slow and fast Liberty corners,
 on the routed block with a 5% derate.
@@ -88,15 +88,15 @@ Loop
 ================================= ============ ============ ============ ================================
 Figure                            tt           slow         fast         Run (extracted layout)
 ================================= ============ ============ ============ ================================
-Lock code, Vtune at 5.000 GHz     9, 0.651 V   11, 0.636 V  5, 0.635 V   ``tank.hold``, real tank loads
+Lock code, Vtune at 5.000 GHz     9, 0.704 V   10, 0.588 V  5, 0.582 V   ``tank.hold``, real tank loads
                                                                          (settle bench)
-Kvco at the lock point (MHz/V)    145.8        158.9        135.8        pump bench, lumped loads
-Icp at 0.5 VDD, trim code 2 (uA)  221.1        188.2        261.3        model bench
+Kvco at the lock point (MHz/V)    153.6        177.4        135.0        pump bench, lumped loads
+Icp at 0.5 VDD, trim code 2 (uA)  291.2        247.8        344.3        model bench
 R1, C1 (filter)                   16.0 kohm,   17.6 kohm,   14.4 kohm,   model bench, AC fit of lpf
                                   20.0 pF      22.0 pF      18.0 pF
 C on vtune besides the varactors  0.171 pF     0.180 pF     0.161 pF     model bench
-Varactors at the vtune port (pF)  0.62 to 1.24 0.58 to 1.13 0.76 to 1.38 model bench, AC at the
-                                                                         operating point
+Capacitance at the vtune port     1.08 to 1.57 0.93 to 1.41 1.20 to 1.69 model bench, AC at the
+(pF)                                                                     operating point, 27 C
 ================================= ============ ============ ============ ================================
 
 The filter is R1 (rppd, 1 um by 61.9 um) in series with C1 (three cap_cmim
@@ -121,26 +121,28 @@ code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
 ============================================ ============ ============ ============
 Figure                                       tt           slow         fast
 ============================================ ============ ============ ============
-Closed-loop -3 dB bandwidth (MHz)            3.06 to 4.78 3.19 to 4.69 3.02 to 4.01
-Open-loop crossover (MHz)                    1.91 to 2.93 2.07 to 3.00 1.90 to 2.50
-Least phase margin (deg)                     57.5         57.8         56.2
-Kvco mean at -40, 27, 125 C (MHz/V)          170.4, 148.4 191.9, 172.2 141.9, 132.1
-                                             132.6        148.5        115.1
-Largest over smallest Kvco, window           1.31         1.26         1.48
+Closed-loop -3 dB bandwidth (MHz)            4.16 to 5.40 4.23 to 5.46 3.22 to 5.16
+Open-loop crossover (MHz)                    2.57 to 3.29 2.66 to 3.32 1.99 to 3.17
+Least phase margin (deg)                     56.2         55.7         55.4
+Kvco mean at -40, 27, 125 C (MHz/V)          153.0, 145.6 161.4, 164.9 142.5, 129.5
+                                             126.7        142.6        110.8
+Largest over smallest Kvco, window           1.40         1.23         1.50
 Lock drops in the -40 to 125 C ramp          0            0            0
-Peak phase error after a drift step (ps)     285.0        323.6        236.0
-Phase error 2 us after a drift step (ps)     0.15         0.98         0.01
+Drift steps in the ramp                      0            1            0
+Peak phase error after a drift step (ps)     244.8        284.4        209.9
+Phase error 2 us after a drift step (ps)     0.19         0.98         0.02
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               825          878          806
+CPU seconds of the model bench               786          781          760
 ============================================ ============ ============ ============
 
-The ramp needed no drift step at any corner. The drift figures come from
-one-code steps forced each way at the comparator trip points. Kvco varies up
-to 1.48 times over the window at fast and 125 C (model bench, lumped-load
-points), over the 1.4 that the review of the first loop aimed for, with the
-bandwidth still inside its rows; the qvco bench, with real loads, reads 1.034
-to 1.177 at the corners' own temperatures. The model is described in ``doc/model.rst``.
+The drift figures come from one-code steps forced each way at the
+comparator trip points. Kvco varies up to 1.50 times over the window at fast
+and 125 C (model bench, lumped-load points), over the 1.4 that the review of
+the first loop aimed for, with the bandwidth still inside its rows; the qvco
+bench, with real loads, reads 1.041 to 1.116 at the corners' own
+temperatures. The least bandwidth is at fast and 125 C, where code 3 holds
+5.000 GHz at 0.32 VDD and the lumped-load Kvco is 88.8 MHz/V. The model is described in ``doc/model.rst``.
 
 Closed loop
 -----------
@@ -158,36 +160,49 @@ times.
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (extracted layout, CI)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.99     149.98     149.98     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         149.98     150.01     150.00     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  11.51      13.00      8.31       settle bench, 80 cycles
-Settling time, model against run    2.4 %      8.8 %      9.5 %      settle bench and model
+Largest error, last 10 cycles (ps)  8.78       9.47       4.75       settle bench, 80 cycles
+Settling time, model against run    2.6 %      0.9 %      17.0 %     settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    63.0 %     58.9 %     60.7 %     cycles bench
-Supply power in lock (mW)           24.71      24.13      26.59      cycles bench, whole analog top
+Phase error removed in 10 cycles    71.0 %     70.7 %     80.5 %     cycles bench
+Supply power in lock (mW)           27.20      28.05      27.76      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 44 reference cycles at a 3 ps
 step from a start error of 110 ps, after a 60 ns hold. In the CI run
-(extracted layout) it read a start error of 109.99 ps and a largest error of
-18.96 ps over the last ten cycles, in 1409 CPU seconds. The error is
-still -14.86 ps at the last comparison, outside 10 % of the step, so no
+(extracted layout) it read a start error of 109.97 ps and a largest error of
+17.33 ps over the last ten cycles, in 1658 CPU seconds (free run 249, closed
+run 1409). The error is still -13.55 ps at the last comparison, outside 10 % of the step, so no
 settling time and no agreement with the model is read from the run. The
 settle bench, with the Verilog-A oscillator and dividers, reads its settling
 time at every corner over 80 reference cycles. Three attempts on the
 agreement row are recorded in ``doc/failures/lock_bench.rst``, with the step
 comparison behind the 3 ps step (2, 3 and 4 ps over the same run: 14.87,
-15.34 and 16.54 ps over the last ten cycles).
+15.34 and 16.54 ps over the last ten cycles). The lock transient in
+``doc/plots/lock.png`` is drawn from the CI run's lock.raw by
+``benches/plot_lock.py``.
+
+The lock bench took 1658 CPU seconds in this CI run, over the 25 CPU
+minutes that the review of the built loop asked for (it took 1409 in the CI
+run before the bias block, the bank and the pump were changed). The error
+now undershoots to -22.5 ps at the 25th comparison and returns slowly, so
+fewer cycles cannot keep lock_typical: from the same run's lock.raw, the
+largest error over the last ten comparisons would be 19.80 ps at 40 cycles
+and 18.54 ps at 42, which saves at most about 130 CPU seconds, and the
+bench refuses a hold under 60 ns, which the oscillator needs to settle. The
+item is open in ``signoff/pending`` (``review_lock_bench_cpu``).
 
 ``make lock`` was run once on a fresh clone with an empty HOME (commit
-51da582, the core of this page). It built the netlists, the Verilog-A models
-and the core's layout and extraction, ran the lock bench through ``signoff
-sim`` and drew ``doc/plots/lock.png`` from that run's lock.raw: start error
-109.99 ps, 18.96 ps over the last ten cycles, 1269 CPU seconds. The command
-exits with status 1, because the run prints no ``agreement_pct`` and
-lock_agreement stays on the pending list.
+51da582, before the bias block, the neutralisation, the bank plates and the
+pump were changed). It built the netlists, the Verilog-A models and the
+core's layout and extraction, ran the lock bench through ``signoff sim`` and
+drew the lock plot from that run's lock.raw: start error 109.99 ps, 18.96 ps
+over the last ten cycles, 1269 CPU seconds. The command exits with status 1,
+because the run prints no ``agreement_pct`` and lock_agreement stays on the
+pending list. It was not run again on the final commit.
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -210,22 +225,24 @@ drawn.
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.155    0.219    0.116
-Oscillator phase noise at 1 MHz,         -119.0   -119.4   -120.0
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.168    0.252    0.117
+Oscillator phase noise at 1 MHz,         -121.1   -120.5   -121.3
 paper's equation (6) (dBc/Hz)
-Same, specification's form (dBc/Hz)      -122.0   -122.5   -123.0
-Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.241    0.230    0.246
-Loop bandwidth at the lock point (MHz)   3.67     3.73     3.69
-Share of the PFD and pump                58 %     59 %     56 %
-Share of the dividers                    16 %     20 %     14 %
-Share of R1                              13 %     11 %     15 %
-Share of the reference buffer            5 %      6 %      4 %
-Share of the oscillator                  7 %      4 %      11 %
-CPU seconds of the noise bench           390      377      379
+Same, specification's form (dBc/Hz)      -124.1   -123.5   -124.3
+Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.239    0.228    0.246
+Loop bandwidth at the lock point (MHz)   5.06     5.38     4.79
+Share of the PFD and pump                60 %     59 %     56 %
+Share of the dividers                    20 %     23 %     20 %
+Share of R1                              10 %     8 %      12 %
+Share of the reference buffer            6 %      7 %      6 %
+Share of the oscillator                  4 %      2 %      7 %
+CPU seconds of the noise bench           313      319      315
 ======================================== ======== ======== ========
 
-The loop bandwidth and the shares are from the CI run of the core with one
-instance for each device and were not read again. The measured Gamma_rms is
+The oscillator's phase noise at 1 MHz is 0.5 to 2.1 dB lower than in the CI
+run before the bias block's change (-119.0, -119.4 and -120.0 dBc/Hz), with
+the higher tail current and tank amplitude (0.563 V at tt in this run). The
+measured Gamma_rms is
 about 1.4 times the ideal four-tank value, because
 the ISF is close to zero for the quarter cycle in which a tank node is at its
 minimum and the switch on that node is in triode. The specification's form of
@@ -356,16 +373,16 @@ compare the kit's isolbox and neither netlist can hold one. Figures from
 =============================================== =============================
 Figure                                          Value
 =============================================== =============================
-Outline (um)                                    170.1 x 219.6
-Area (um2)                                      37359
+Outline (um)                                    170.1 x 221.2
+Area (um2)                                      37634
 Layout against schematic                        165 devices and 14 ports match
-Wiring capacitance (fF)                         2077, and 268 of the
+Wiring capacitance (fF)                         2076, and 268 of the
                                                 isolated wells' junctions
-Wiring on each tank node (fF)                   about 180, 57 of it to the
+Wiring on each tank node (fF)                   about 185, 58 of it to the
                                                 other node of the same tank
-Core I/Q error alone, k = +/-0.01 (deg)         1.16 / 1.45 / 0.18 at tt / slow /
+Core I/Q error alone, k = +/-0.01 (deg)         0.25 / 0.27 / 0.43 at tt / slow /
                                                 fast (core bench, CI)
-Core response to k = +/-0.01 (deg)              0.99 / 1.25 / 0.04 (core bench, CI)
+Core response to k = +/-0.01 (deg)              0.13 / 0.13 / 0.32 (core bench, CI)
 =============================================== =============================
 
 The paper's figure for the coil coupling, 2 arctan k (section IV, equation
@@ -408,8 +425,8 @@ corner (234.5, 282.8 and 214.1 uA at tt, slow and fast, operating points of
 the bias block's schematic), and vvar is 0.899 VDD. The
 planted layout fault of the core's configuration widens the Q tank's metal5
 p bus to 0.3 um under its n bus. On the core with matched units and the
-re-centred coil the faults check of the CI run read 4.64 to 6.49 deg from the
-core bench at the three corners, where the product reads at most 1.45.
+re-centred coil the faults check of the CI run read 4.20 to 4.36 deg from the
+core bench at the three corners, where the product reads at most 0.43.
 
 Schematic to extracted layout at tt:
 
@@ -464,17 +481,17 @@ bench design failures, "Phase still moving at the end of the run").
 =================================== ========== ========== ========== =============================
 Figure                              tt         slow       fast       Run (extracted layout)
 =================================== ========== ========== ========== =============================
-Phase error, k = +0.01, first       -0.82 deg  -1.54 deg  +0.36 deg  iq bench, sample 1, CI
+Phase error, k = +0.01, first       -0.45 deg  -0.54 deg  -0.43 deg  iq bench, sample 1, CI
 sample
-Phase error, k = -0.01, first       +0.30 deg  +0.68 deg  -0.64 deg  iq bench, sample 1, CI
+Phase error, k = -0.01, first       +0.07 deg  -0.21 deg  +0.15 deg  iq bench, sample 1, CI
 sample
-Phase error, k = 0, no mismatch     0.24 deg   0.25 deg   0.20 deg   iq bench, no mismatch, CI
-Settled phase after a Q-ahead start 88.79 deg  88.47 deg  90.01 deg  iq bench, no mismatch, CI
-Worst of 12 mismatch samples        3.76 deg   3.43 deg   2.11 deg   iq bench, samples, CI
-Median of 12 mismatch samples       2.06 deg   2.56 deg   0.90 deg   iq bench, samples, CI
-CPU seconds, first sample with the  240        219        388
+Phase error, k = 0, no mismatch     0.20 deg   0.20 deg   0.19 deg   iq bench, no mismatch, CI
+Settled phase after a Q-ahead start 89.98 deg  90.03 deg  90.02 deg  iq bench, no mismatch, CI
+Worst of 12 mismatch samples        1.86 deg   1.69 deg   1.96 deg   iq bench, samples, CI
+Median of 12 mismatch samples       0.65 deg   0.63 deg   0.77 deg   iq bench, samples, CI
+CPU seconds, first sample with the  232        245        249
 runs without mismatch
-CPU seconds, one sample             96 - 250   88 - 103   106 - 281
+CPU seconds, one sample             89 - 107   95 - 117   105 - 262
 =================================== ========== ========== ========== =============================
 
 The mismatch figures take one length and width draw for each unit instance
@@ -585,7 +602,7 @@ amplitude (iq bench, first sample of each corner in CI, extracted layout).
 =================================== ========== ========== ==========
 Figure                              tt         slow       fast
 =================================== ========== ========== ==========
-Input frequency (GHz)               5.824      5.908      5.695
+Input frequency (GHz)               5.800      5.866      5.695
 Divide ratio                        32.000     32.000     32.000
 =================================== ========== ========== ==========
 
@@ -603,18 +620,20 @@ div_clk edge minus the ref_clk edge at the PFD inputs at that point.
 ============================================= ========== ========== ==========
 Figure                                        tt         slow       fast
 ============================================= ========== ========== ==========
-Worst UP/DN mismatch, 0.30 to 0.70 VDD        -0.89 %    -1.23 %    +0.84 %
-Pump current at the lock point (uA)           221.1      186.1      264.2
-Charge a cycle, aligned edges                 +0.57 fC   +0.10 fC   -0.07 fC
-Static phase offset                           -2.17 ps   -0.46 ps   +0.22 ps
-Vtune ripple at 156.25 MHz                    29.9 uV    58.8 uV    52.6 uV
-Reference spur                                -97.1 dBc  -90.5 dBc  -92.8 dBc
-CPU seconds of the pump bench                 187        197        183
+UP/DN mismatch at the lock point              -0.88 %    -1.47 %    +0.85 %
+Pump current at the lock point (uA)           291.3      245.1      347.9
+Charge a cycle, aligned edges                 +0.29 fC   -0.08 fC   -0.47 fC
+Static phase offset                           -0.90 ps   +0.31 ps   +1.09 ps
+Vtune ripple at 156.25 MHz                    56.4 uV    50.0 uV    56.5 uV
+Reference spur                                -91.2 dBc  -90.9 dBc  -92.2 dBc
+CPU seconds of the pump bench                 204        198        186
 ============================================= ========== ========== ==========
 
 The columns are from the CI run (pump bench, extracted layout). Over ten
-mismatch samples at tt the spur was -88.44 dBc at worst and the static phase
-offset reached -23.2 ps (226 to 310 CPU seconds a sample). The pump's mismatch
+mismatch samples at tt the spur was -84.58 dBc at worst and the static phase
+offset reached -23.2 ps (197 to 227 CPU seconds a sample). The worst UP/DN
+mismatch over 0.30 to 0.70 VDD, from the model bench's DC sweeps, is 0.88,
+1.01 and 0.81 % at tt, slow and fast at 27 C, and 1.47 % at slow and 125 C. The pump's mismatch
 at 0.20 and 0.80 VDD was 4.9 % and -6.2 % at slow before the pump current
 was raised to 220 uA, so its compliance is stated as 0.30 to 0.70 VDD, with
 the window comparators inside it.
@@ -763,7 +782,7 @@ r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_l
 pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.52, 33.04 and 22.03 ps at
                                   set nodes, so the reset loses its                   tt, slow and fast (settle bench)
                                   delay and a dead zone opens
-wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.64 to 6.49 deg (core bench)
+wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.20 to 4.36 deg (core bench)
                                   wide under its n bus
 ================================= ================================== ================ =============================
 

@@ -376,4 +376,6 @@ Review of the built loop
        points. The iq bench holds the target only where a sample's own pair
        run is over 10 MHz from it. Every bench's ``minutes`` is at least
        twice its CPU time in the CI run.
-     - The CI run's wall time and the CPU table in the datasheet.
+     - The CI run's wall time and the CPU table in the datasheet. The lock
+       bench took 1658 CPU seconds in the last CI run, over the 25 minutes
+       asked for, and is open as ``review_lock_bench_cpu``.

@@ -37,29 +37,29 @@ the four planted faults in `doc/datasheet.rst`.
 
 | Row | Limit | tt | slow | fast | Source |
 |---|---|---|---|---|---|
-| range_low (GHz) | <= 4.90 | 4.833 | 4.864 | 4.786 | extracted layout |
-| range_high (GHz) | >= 5.10 | 5.255 | 5.326 | 5.152 | extracted layout |
-| code_overlap (%) | >= 25 | 67.8 | 63.6 | 71.5 | extracted layout |
-| bank_step (MHz) | <= 40 | 26.2 | 29.2 | 22.0 | extracted layout |
-| iq_phase_error (deg) | <= 2.0 | 3.76 | 3.43 | 2.11 | extracted layout |
-| ref_spur (dBc) | <= -40 | -109.83 | -95.69 | -96.05 | extracted layout |
-| ref_spur_mismatch (dBc) | <= -40 | -92.83 |  |  | extracted layout |
-| ref_spur_stretch (dBc) | <= -45 | -109.83 | -95.69 | -96.05 | extracted layout |
-| bandwidth_low (MHz) | >= 3 | 3.06 | 3.19 | 3.02 | model |
-| bandwidth_high (MHz) | <= 6 | 4.78 | 4.69 | 4.01 | model |
-| phase_margin (deg) | >= 50 | 57.5 | 57.8 | 56.2 | model |
+| range_low (GHz) | <= 4.90 | 4.816 | 4.846 | 4.772 | extracted layout |
+| range_high (GHz) | >= 5.10 | 5.254 | 5.319 | 5.156 | extracted layout |
+| code_overlap (%) | >= 25 | 64.8 | 59.6 | 69.2 | extracted layout |
+| bank_step (MHz) | <= 40 | 27.8 | 30.5 | 23.5 | extracted layout |
+| iq_phase_error (deg) | <= 2.0 | 1.86 | 1.69 | 1.96 | extracted layout |
+| ref_spur (dBc) | <= -40 | -91.15 | -90.94 | -92.24 | extracted layout |
+| ref_spur_mismatch (dBc) | <= -40 | -84.58 |  |  | extracted layout |
+| ref_spur_stretch (dBc) | <= -45 | -91.15 | -90.94 | -92.24 | extracted layout |
+| bandwidth_low (MHz) | >= 3 | 4.16 | 4.23 | 3.22 | model |
+| bandwidth_high (MHz) | <= 6 | 5.40 | 5.46 | 5.16 | model |
+| phase_margin (deg) | >= 50 | 56.2 | 55.7 | 55.4 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
-| drift_settling (ps) | <= 5 | 0.15 | 0.98 | 0.01 | model |
-| jitter (ps) | <= 1.5 | 0.155 | 0.219 | 0.116 | model |
-| jitter_stretch (ps) | <= 1.0 | 0.155 | 0.219 | 0.116 | model |
-| settle_start (ps) | >= 100 | 149.99 | 149.98 | 149.98 | extracted layout |
-| settle_lock (ps) | <= 20 | 11.51 | 13.00 | 8.31 | extracted layout |
-| settle_agreement (%) | <= 20 | 2.4 | 8.8 | 9.5 | extracted layout |
+| drift_settling (ps) | <= 5 | 0.19 | 0.98 | 0.02 | model |
+| jitter (ps) | <= 1.5 | 0.168 | 0.252 | 0.117 | model |
+| jitter_stretch (ps) | <= 1.0 | 0.168 | 0.252 | 0.117 | model |
+| settle_start (ps) | >= 100 | 149.98 | 150.01 | 150.00 | extracted layout |
+| settle_lock (ps) | <= 20 | 8.78 | 9.47 | 4.75 | extracted layout |
+| settle_agreement (%) | <= 20 | 2.6 | 0.9 | 17.0 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
-| cycles_correction (%) | >= 10 | 63.0 | 58.9 | 60.7 | extracted layout |
-| power (mW) | <= 35 | 24.71 |  |  | extracted layout |
-| lock_start (ps) | >= 100 | 109.99 |  |  | extracted layout |
-| lock_typical (ps) | <= 20 | 18.96 |  |  | extracted layout |
+| cycles_correction (%) | >= 10 | 71.0 | 70.7 | 80.5 | extracted layout |
+| power (mW) | <= 35 | 27.20 |  |  | extracted layout |
+| lock_start (ps) | >= 100 | 109.97 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 17.33 |  |  | extracted layout |
 | lock_agreement (%) | <= 20 | none |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
 | logic_cases | >= 6 | 29 |  |  | RTL |
@@ -67,7 +67,7 @@ the four planted faults in `doc/datasheet.rst`.
 | flow_routing | 0 | 0 |  |  | routed block |
 | flow_setup (ns) | >= 0 | 1.526 |  |  | routed block |
 | flow_hold (ns) | >= 0 | 0.101 |  |  | routed block |
-| core_iq_error (deg) | <= 2.0 | 1.16 | 1.45 | 0.18 | extracted layout |
+| core_iq_error (deg) | <= 2.0 | 0.25 | 0.27 | 0.43 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
 oscillator paper are in `doc/datasheet.rst`; the tuning curves, the lock
