@@ -776,15 +776,19 @@ Fault                             Slip                               Row that fa
 ================================= ================================== ================ =============================
 drift_direction                   the drift tracker steps the bank   logic_failures   40 failed checks (logic bench)
                                   up on comp_hi and down on comp_lo
-r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    2.494, 2.818 and 2.220 MHz at
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    3.310, 3.744 and 2.343 MHz at
                                   the same 16 kohm, so Icp R1 no                      tt, slow and fast (model bench)
                                   longer tracks
-pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.52, 33.04 and 22.03 ps at
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      23.57, 31.64 and 20.98 ps at
                                   set nodes, so the reset loses its                   tt, slow and fast (settle bench)
                                   delay and a dead zone opens
 wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.20 to 4.36 deg (core bench)
                                   wide under its n bus
 ================================= ================================== ================ =============================
+
+With the pump at 290 uA the resistor fault fails bandwidth_low at fast only,
+where the product reads 3.22 MHz; a fault is caught when its row fails at
+any corner.
 
 CPU time
 --------
@@ -802,40 +806,41 @@ corner's models without mismatch.
 ============== ========= ========= ========= ======= ===========================
 Bench          tt        slow      fast      minutes Note
 ============== ========= ========= ========= ======= ===========================
-qvco           about 440 about 440 about 440 25      wall seconds, 52 points in
+qvco           447       445       460       25      wall seconds, 52 points in
                                                      one process
-iq             240       219       388       25      first sample; 88 to 281 for
+iq             232       245       249       25      first sample; 89 to 262 for
                                                      each other sample, 36
                                                      samples
-pump           223       232       215       25      plus 219 to 261 a sample,
+pump           204       198       186       25      plus 197 to 227 a sample,
                                                      10 samples at tt
-model          825       878       806       35      one ngspice process at a
+model          786       781       760       35      one ngspice process at a
                                                      time
-noise          390       377       379       30
-settle         234       241       246       25      80 cycles
-cycles         688       655       791       50
-lock           1409                          75      44 cycles at a 3 ps step,
+noise          313       319       315       30
+settle         233       235       226       25      80 cycles
+cycles         779       621       768       50
+lock           1658                          75      44 cycles at a 3 ps step,
                                                      hold, free run and closed
                                                      run
-logic          52                            15      no corners
-flow           308                           15      no corners, one core
-core           143       135       145       15      the core's own
+logic          54                            15      no corners
+flow           334                           15      no corners, one core
+core           136       136       140       15      the core's own
                                                      configuration
 ============== ========= ========= ========= ======= ===========================
 
-The whole ``.ci/run`` of this work took 69.3 minutes (4158 s) on 8 cores, against
-about 91 minutes for the run before (the core with one instance a device, a
-lock bench of 2351 CPU seconds and a model bench of three ngspice processes
-side by side). The benches of the specification took 16390 CPU seconds
-in all besides the qvco deck's three runs of about 440 wall seconds, and the
-planted faults 2905 more (sign-off's spec group 2683 s and faults group
-1434 s of wall time), and the core's own configuration 943. The lock run starts at once,
-since its rows stand first, and ends about 30 minutes in; the planted faults
-rerun their rows after the whole specification group, and the model bench's
-reruns for the resistor fault (about 850 CPU seconds at each corner) set the
-end of the run.
+The whole ``.ci/run`` of this work took 70.1 minutes (4205 s) on 8 cores,
+from a clean clone of commit 5830834 with an empty HOME. The benches of the
+specification took 15254 CPU seconds in all besides the qvco deck's three
+runs of about 450 wall seconds, and the planted faults 3417 more (sign-off's
+spec group 2534 s and faults group 1641 s of wall time), and the core's own
+configuration 799. The lock run starts at once, since its rows stand first,
+and ends about 31 minutes in; the planted faults rerun their rows after the
+whole specification group, and the model bench's reruns for the resistor
+fault (728 to 926 CPU seconds a corner) set the end of the run. The lock
+bench took 1658 CPU seconds, over the 25 CPU minutes asked for (see Closed
+loop).
 
-The lock bench was cut from 2351 to 1409 CPU seconds by a 3 ps step (the
+In the CI run before this one, the lock bench was cut from 2351 to 1409 CPU
+seconds by a 3 ps step (the
 solver's own error control holds the step above 2.7 ps, so 4 ps costs as
 much as 2 ps), a 60 ns hold and 44 cycles, the fewest that keep the largest
 error of the last ten cycles under 20 ps. The noise bench runs one kick
