@@ -167,7 +167,7 @@ Second review
        fast corner.
      - medium
      - One trim code for every bank code, set once as a calibration. The
-       nominal code is 2 (220 uA since the core was drawn).
+       nominal code is 2 (290 uA since the bias block and bank were changed).
      - ``benches/cp.sp`` at tt, the logic bench case ``registers`` (the trim
        held through a search), and the model bench's bandwidth rows with one
        trim code.

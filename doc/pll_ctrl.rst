@@ -105,7 +105,7 @@ Address Name       Access Bits                                              Rese
 ``cp_trim`` is one calibration register for every bank code. Every locked
 code runs at 5.000 GHz with the same total tank capacitance, so the
 oscillator gain in lock does not change with the code, and a trim that
-followed the code would add an error. The nominal trim is 2 (220 uA). A
+followed the code would add an error. The nominal trim is 2 (290 uA). A
 restart drops lock, clears the retry count and ``search_fail``, and runs the
 bank search again. ``track_en`` low blocks drift steps. The STATUS register
 can only be read while the logic clock runs, so the ``ref_lost`` pin is the
