@@ -630,7 +630,8 @@ CPU seconds of the pump bench                 204        198        186
 ============================================= ========== ========== ==========
 
 The columns are from the CI run (pump bench, extracted layout). Over ten
-mismatch samples at tt the spur was -84.58 dBc at worst and the static phase
+mismatch samples at tt (one draw for each schematic instance of the blocks
+around the pump, and for each unit instance of the core) the spur was -84.58 dBc at worst and the static phase
 offset reached -23.2 ps (197 to 227 CPU seconds a sample). The worst UP/DN
 mismatch over 0.30 to 0.70 VDD, from the model bench's DC sweeps, is 0.88,
 1.01 and 0.81 % at tt, slow and fast at 27 C, and 1.47 % at slow and 125 C. The pump's mismatch

@@ -100,7 +100,7 @@ C {lab_pin.sym} 1500 170 0 0 {name=l55 lab=nbias_vco}
 C {lab_pin.sym} 1460 200 0 0 {name=l56 lab=nbias_vco}
 C {lab_pin.sym} 1500 230 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1500 200 0 0 {name=l58 lab=vss}
-T {tail's diode, four 2u fingers like the tail's, four times the convention diode's area for a quarter of its mismatch} 1520 240 0 0 0.15 0.15 {}
+T {tail's diode, four 2u fingers like the tail's, four times the convention diode's area for half its threshold mismatch} 1520 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MZ1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l59 lab=nbias_vco}
 C {lab_pin.sym} 180 400 0 0 {name=l60 lab=en_b}

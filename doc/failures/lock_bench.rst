@@ -179,3 +179,17 @@ the filter nodes late in the hold, with the divider's timing taken from a shorte
 start frequency error of -52 ppm comes from the preset correction, which takes Kvco from the tank
 testbench's lumped-load points (145.8 MHz/V against about 164 with real loads), so the correction of
 about 400 ppm at 3 ps overshoots by about a tenth.
+
+CPU time over its aim after the pump change
+-------------------------------------------
+
+In the CI run of the core with the resized bias block, the longer bank plates
+and the pump at 290 uA, the lock bench took 1658 CPU seconds (free run 249,
+closed run 1409) against the 1409 of the CI run before and the 1500 aimed at.
+The higher pump current deepens the undershoot to -22.5 ps at the 25th
+comparison, and the error returns slowly toward the static offset (-13.55 ps
+at the last). Read from the same run's lock.raw, the largest error over the
+last ten comparisons would be 19.80 ps at 40 cycles and 18.54 ps at 42, so
+cutting cycles saves at most about 130 CPU seconds before lock_typical is at
+risk, and the bench refuses a hold under 60 ns. Not fixed; open in
+``signoff/pending`` as ``review_lock_bench_cpu``.
