@@ -11,11 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = [ROOT / "tests/logic/plant.sv", ROOT / "tests/logic/tb_pll_ctrl.sv"]
-TABLE = ROOT / "tests/cases/plant_tuning.mem"
+CORNERS = ("tt", "slow", "fast")
+TABLES = {corner: ROOT / f"tests/cases/plant_tuning_{corner}.mem" for corner in CORNERS}
 TOP = "pll_ctrl"
 CASES = [
     "cold_m40", "cold_27", "cold_125", "drift", "ref_lost", "hold_search",
-    "hold_lock", "no_solution", "dead_pump", "ref_en", "registers", "reset",
+    "hold_lock", "hold_lock_spaced", "no_solution", "dead_pump", "ref_en", "registers", "reset",
 ]
 # the pulse check's threshold at the fast and slow Liberty corners: the delay line's rising delay from the kit's
 # tables (0.36, 0.80 ns), and that delay less the falling delay to the check's D pin on the routed block of the
@@ -50,6 +51,17 @@ def parse_unknown(text):
     if len(values) != 1:
         raise BenchError(f"reset case: {len(values)} unknown_outputs lines")
     return values[0]
+
+
+def worst(known, value):
+    return value if known is None else max(known, value)
+
+
+def report_case(text, corner, label, passed, checks, failed):
+    for line in text.splitlines():
+        if line.startswith(("check failed", "figure:")):
+            print(f"  {corner} {label}: {line}")
+    print(f"case {corner} {label}: {'pass' if passed else 'fail'} ({checks} checks, {failed} failed)")
 
 
 def lint_messages(text, returncode):
@@ -119,8 +131,9 @@ def main():
     for tool in ("iverilog", "vvp", "verilator", "yosys"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    if not TABLE.is_file():
-        raise BenchError(f"no plant table {TABLE}")
+    for table in TABLES.values():
+        if not table.is_file():
+            raise BenchError(f"no plant table {table}")
 
     failures = 0
 
@@ -149,45 +162,55 @@ def main():
                           *map(str, BENCH), *map(str, RTL)], workdir / f"iverilog{suffix}.log", workdir)
         if code != 0:
             raise BenchError(f"iverilog exited {code}, see {workdir / f'iverilog{suffix}.log'}")
-    runs = [("", name) for name in CASES] + [(s, name) for s in images if s for name in LINE_CASES]
-    unknown = None
-    cases = 0
-    for suffix, name in runs:
-        label = name + suffix
-        code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={TABLE}"],
-                         workdir / f"case_{label}.log", workdir)
-        if code != 0:
-            raise BenchError(f"case {label}: vvp exited {code}")
-        passed, checks, failed = parse_case(text, name)
-        for line in text.splitlines():
-            if line.startswith(("check failed", "figure:")):
-                print(f"  {label}: {line}")
-        print(f"case {label}: {'pass' if passed else 'fail'} ({checks} checks, {failed} failed)")
-        failures += failed
-        cases += 1
-        if name == "reset":
-            unknown = parse_unknown(text)
-
-    # reset case again on the synthesised netlist, where unknowns can differ from the RTL
     if errors == 0:
         code, text = run(["iverilog", "-g2012", "-DGATE_LEVEL", "-o", "gates.vvp", "-s", "tb_pll_ctrl",
                           *map(str, BENCH), "gates.v", str(kit_cells(workdir))],
                          workdir / "iverilog_gates.log", workdir)
         if code != 0:
             raise BenchError(f"iverilog exited {code} on the netlist, see {workdir / 'iverilog_gates.log'}")
-        code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={TABLE}"],
-                         workdir / "case_reset_gates.log", workdir)
-        if code != 0:
-            raise BenchError(f"case reset on the netlist: vvp exited {code}")
-        passed, checks, failed = parse_case(text, "reset")
-        for line in text.splitlines():
-            if line.startswith("check failed"):
-                print(f"  reset_gates: {line}")
-        print(f"case reset_gates: {'pass' if passed else 'fail'} ({checks} checks, {failed} failed)")
-        failures += failed
-        cases += 1
-        unknown = max(unknown, parse_unknown(text))
 
+    # every case against the plant table of each corner
+    runs = [("", name) for name in CASES] + [(s, name) for s in images if s for name in LINE_CASES]
+    unknown = None
+    cases = 0
+    misses = []
+    for corner, table in TABLES.items():
+        print(f"table {corner}: {table.relative_to(ROOT)}")
+        table_failures = 0
+        for suffix, name in runs:
+            label = name + suffix
+            code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={table}"],
+                             workdir / f"case_{corner}_{label}.log", workdir)
+            if code != 0:
+                raise BenchError(f"case {label} on the {corner} table: vvp exited {code}")
+            passed, checks, failed = parse_case(text, name)
+            report_case(text, corner, label, passed, checks, failed)
+            table_failures += failed
+            cases += 1
+            if not passed:
+                misses.append(f"{label} ({corner})")
+            if name == "reset":
+                unknown = worst(unknown, parse_unknown(text))
+
+        # reset case again on the synthesised netlist, where unknowns can differ from the RTL
+        if errors == 0:
+            code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={table}"],
+                             workdir / f"case_{corner}_reset_gates.log", workdir)
+            if code != 0:
+                raise BenchError(f"case reset on the netlist and the {corner} table: vvp exited {code}")
+            passed, checks, failed = parse_case(text, "reset")
+            report_case(text, corner, "reset_gates", passed, checks, failed)
+            table_failures += failed
+            cases += 1
+            if not passed:
+                misses.append(f"reset_gates ({corner})")
+            unknown = worst(unknown, parse_unknown(text))
+        print(f"failures_{corner} = {table_failures}")
+        failures += table_failures
+
+    for miss in misses:
+        print(f"miss: case {miss} failed")
+    print(f"misses = {len(misses)}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     print(f"failures = {failures}")
     print(f"cases = {cases}")

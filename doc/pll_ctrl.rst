@@ -21,8 +21,8 @@ File                             Contents
 ================================ ==============================================
 
 A Yosys ``synth`` of the RTL (generic gates, not mapped to the kit) gives
-1050 cells, of which 177 are flip-flops and 4 are kit delay cells (logic
-bench, ``synth_cells``).
+1119 cells, of which 184 are flip-flops and 4 are kit delay cells (logic
+bench, ``synth_cells``, in the run given under Testbench).
 
 Ports
 -----
@@ -48,7 +48,8 @@ vco_en         out   1     oscillator enable, releases the divide-by-16 reset
 cp_en          out   1     pump enable
 preset         out   1     parks Vtune at vmid
 locked         out   1     lock declared
-search_fail    out   1     search failed, or a fourth count timeout after loop closure
+search_fail    out   1     search failed, or a fourth count timeout in lock without held
+                           lock between them
 ref_lost       out   1     no reference since reset, or the watchdog has fired
 ============== ===== ===== ==========================================================
 
@@ -56,6 +57,25 @@ Every output comes straight from a flip-flop. The reference buffer's enable
 is a chip pin (``ref_en`` on the analog top) and never an output of pll_ctrl,
 because a reference buffer held off by the logic would stop the clock that
 must turn it on.
+
+Parameters
+----------
+
+============= ======= ==============================================================
+Parameter     Default Meaning
+============= ======= ==============================================================
+BIAS_WAIT     64      logic cycles from ``bias_en`` to ``vco_en``
+OSC_WAIT      64      logic cycles from ``vco_en`` to the first trial
+SETTLE        16      logic cycles of settling for each trial code
+SEARCH_LEN    512     logic cycles of a search window (1024 reference cycles)
+LOCK_LEN      128     logic cycles of a lock window's gate (256 reference cycles)
+TIMEOUT       64      logic cycles from a gate's fall to a count timeout
+HOLDOFF       157     logic cycles of hold-off after a drift step (2.01 us)
+RETRIES       3       searches after count timeouts in lock before ``search_fail``
+GOOD_WINDOWS  4       good windows in a row that declare lock
+LOCK_WINDOWS  8       windows without lock before a new search
+HELD_WINDOWS  58      windows of held lock that clear the retry count (100.2 us)
+============= ======= ==============================================================
 
 Clocks and resets
 -----------------
@@ -209,9 +229,26 @@ edges pass the same synchroniser, so the count is exact to one.
 Every window has a timeout of 64 logic cycles from the gate's fall. A
 timeout during the search sets ``search_fail`` and stops. A timeout in
 ACQUIRE or LOCKED drops lock, opens the loop (``cp_en`` low, ``preset``
-high) and searches again, at most three times. A fourth timeout sets
-``search_fail`` and stops. The retry count is cleared only by reset and by a
-restart, so an intermittent ``div_clk`` cannot keep the loop searching.
+high), adds one to the retry count and searches again. A timeout with the
+retry count at three sets ``search_fail`` and stops instead.
+
+``div_clk`` can return in the middle of the first window after such a
+timeout, and a trial counted short would send the successive approximation
+into the wrong half of the bank. The first window of that search is
+therefore a probe at the current code whose count is discarded, and the
+trials start with the next window. A timeout of the probe sets
+``search_fail`` as in any search.
+
+The retry count is cleared by reset, by a restart, and when lock has held
+for 58 lock windows in a row (HELD_WINDOWS). In lock a window takes 135
+logic cycles (1.728 us), the 128-cycle gate and the handshake, so the count
+clears 100.2 us after lock is declared. That is well over the 59 us that a
+drop-out costs from the loss of ``div_clk`` to the next lock (hold_lock_spaced
+case under Testbench). A ``div_clk``
+that drops out again within 100 us of each lock is therefore counted as one
+fault, and the loop stops at its fourth drop-out rather than spend more than
+a third of its time searching. Drop-outs that are each followed by 100 us of
+held lock are recovered every time, and the retry count reads at most 1.
 
 Reference loss
 --------------
@@ -261,59 +298,95 @@ Testbench
 
 The self-checking testbench (``tests/logic/``) runs in Icarus against a
 plant model. The plant turns the bank code and Vtune into a ``div_clk``
-frequency from a tuning table (three points a code at 0.30, 0.50 and
-0.70 VDD, quadratic inside and linear outside the window), shifted by an
-assumed -100 ppm/K about 27 C and by an offset that the cases set. It
-contains a tri-state PFD with a 168 ps reset delay, a pump with the measured
-trim currents into R1 = 15.5 kohm and 14.4 pF (C1, C2 and the vtune port),
-a preset to vmid with a time constant of 50 ns, and comparators with the
-measured trip points. The reference reaching pll_ctrl is gated by the
-``ref_en`` pin. The table is ``tests/cases/plant_tuning.mem``, generated by
-``tests/cases/plant_table.py`` and naming its source in its first lines.
+frequency from the tuning table of one corner (three points a code at 0.30,
+0.50 and 0.70 of that corner's VDD, quadratic inside and linear outside the
+window). The table's last two words hold the corner's VDD and temperature.
+The frequency is shifted by an assumed -100 ppm/K about the table's
+temperature and by an offset that the cases set. The plant contains a
+tri-state PFD with a 168 ps reset delay, a pump with the trim currents of
+``benches/cp.sp`` into R1 = 15.5 kohm and 14.4 pF (C1, C2 and the vtune
+port), a preset to vmid (0.5 VDD) with a time constant of 50 ns, and
+comparators that trip at the model bench's fractions of VDD at tt (0.706 and
+0.693 VDD for ``comp_hi``, 0.294 and 0.306 VDD for ``comp_lo``). These loop
+figures are the schematic's at tt and are used with every table. The
+reference reaching pll_ctrl is gated by the ``ref_en`` pin.
 
-The table is generated from the tuning table of the qvco bench at tt
-(``signoff sim signoff/bohquadsampler.toml qvco --corner tt``, schematic).
-Without one, the generator builds it from the datasheet figures at tt. The
-drift, dead-pump, cold-start and reference-loss cases are run again with the
-delay line at its fast and slow corner delays (0.36 and 0.80 ns).
+There is one table for each corner, ``tests/cases/plant_tuning_tt.mem``,
+``plant_tuning_slow.mem`` and ``plant_tuning_fast.mem``. Each is generated
+by ``tests/cases/plant_table.py`` from the qvco bench's ``tuning.txt`` of
+that corner and names its source and corner in its first lines. The present
+tables come from the CI run of commit 5830834 (``.ci/run`` on a clean clone,
+``signoff run signoff/bohquadsampler.toml``, extracted layout of the core),
+and the generator takes the corner's VDD and temperature from the project's
+corner list. It was run from the root of that clone as follows.
 
-The results below are from ``signoff sim signoff/bohquadsampler.toml logic``
-(RTL simulation against the plant, whose oscillator figures are from the
-schematic), 21 cases in 46.9 CPU seconds.
+.. code-block:: sh
 
-==================== ============================================================ ========
-Case                 Result                                                       Checks
-==================== ============================================================ ========
-cold_m40             lock at 55.5 us, code 10                                     7 pass
-cold_27              lock at 57.2 us, code 8                                      7 pass
-cold_125             lock at 55.5 us, code 7                                      7 pass
-drift                from code 8 two quick steps down and two up, each pair 2.022 70 pass
-                     us apart, then one code at a time to 0 and on to 15,
-                     drift_limit at both ends, lock held throughout
-ref_lost             ref_lost 0.30 us after the reference stopped (comp_lo had    19 pass
-                     tripped), loop parked for 20 us, released 0.04 us after the
-                     return, new search and lock at code 6 after the plant moved
-                     two codes, no drift step before it
-hold_search          search_fail 6.83 us after div_clk stopped mid-window, loop   6 pass
-                     open
-hold_lock            lock dropped four times, three searches, then search_fail    20 pass
-no_solution          search_fail at code 15 with every code high, and at code 0   9 pass
-                     with every code low after a restart
-dead_pump            output 18.0 MHz off, 24 of 24 windows pass the count, lock   5 pass
-                     never declared, three searches in 150 us
-ref_en               nothing runs while ref_en is low, lock 57.1 us after it      6 pass
-                     rises
-registers            trim written and read back on logic_clk, held through a      19 pass
-                     search
-reset                no unknown output bit with every input unknown in reset, nor 3 pass
-                     through the start-up that follows
-\*_delay_0p36        cold_27, drift, ref_lost and dead_pump with the delay line   101 pass
-                     at 0.36 ns, same results
-\*_delay_0p80        the same four cases with the delay line at 0.80 ns, same     101 pass
-                     results
-reset_gates          the reset case on the synthesised netlist, 80 us from        2 pass
-                     release
-==================== ============================================================ ========
+   python3 tests/cases/plant_table.py build/signoff/bohquadsampler/spec/qvco/slow/tuning.txt \
+       --corner slow --run "qvco bench of signoff run signoff/bohquadsampler.toml in the CI run (.ci/run) of commit 5830834, extracted layout of the core" \
+       --out tests/cases/plant_tuning_slow.mem
+
+The bench runs every case against each of the three tables. Every case runs
+at the table's own temperature (tt 27 C, slow 125 C, fast -40 C), except the
+cold-start cases, which set -40, 27 and 125 C. The drift, dead-pump,
+cold_27 and reference-loss cases are run again with the delay line at 0.27,
+0.36, 0.62 and 0.80 ns, the corner delays of the pulse check. The dead-pump
+case solves its leak target again each time the loop closes, for the code
+that the search has just chosen, so the output stays 18 MHz off whichever
+code is in use. The figures ``failures``, ``cases`` and ``unknown_outputs``
+are the sum over the three tables (the worst for ``unknown_outputs``), and
+``failures_tt``, ``failures_slow`` and ``failures_fast`` are the failed
+checks of each. A failed case is printed on a line of its own starting with
+``miss:`` and is counted in ``misses``, and its failed checks count in
+``failures``.
+
+The results below are from a development run of ``signoff sim
+signoff/bohquadsampler.toml logic`` (RTL simulation against the plant tables
+of the CI run above), 90 cases in 205.3 CPU seconds, with no failed check and
+no miss.
+
+================= ======================================================== ========== ========== ==========
+Case              Result                                                   tt         slow       fast
+================= ======================================================== ========== ========== ==========
+cold_m40          lock at 57.2 us, codes 10, 13 and 5                      7 pass     7 pass     7 pass
+cold_27           lock at 55.5 or 57.2 us, codes 8, 12 and 4               7 pass     7 pass     7 pass
+cold_125          lock at 57.2 us, codes 6, 10 and 1                       7 pass     7 pass     7 pass
+drift             from the lock code two quick steps down and two up,      70 pass    74 pass    64 pass
+                  each pair 2.022 us apart, then one code at a time to 0
+                  and on to 15, drift_limit at both ends, lock held
+                  throughout
+ref_lost          ref_lost 0.30 us (fast 0.25 us) after the reference      19 pass    19 pass    19 pass
+                  stopped, loop parked for 20 us, released 0.04 us after
+                  the return, new search and lock two codes lower, no
+                  drift step before it
+hold_search       search_fail 6.83 us after div_clk stopped mid-window,    6 pass     6 pass     6 pass
+                  loop open, stays stopped after div_clk returns
+hold_lock         div_clk dropped 2 us after every lock, four drops, three 20 pass    20 pass    20 pass
+                  searches, then search_fail
+hold_lock_spaced  four drop-outs, each after the retry count has cleared,  47 pass    47 pass    47 pass
+                  lock again 58.7 us after each, ends locked
+no_solution       search_fail at code 15 with every code high, and at      9 pass     9 pass     9 pass
+                  code 0 with every code low after a restart
+dead_pump         output 18.0 MHz off, 24 of 24 windows pass the count,    5 pass     5 pass     5 pass
+                  lock never declared, three searches in 150 us, each at
+                  the table's lock code
+ref_en            nothing runs while ref_en is low, lock 55.4 to 57.1 us   6 pass     6 pass     6 pass
+                  after it rises
+registers         trim written and read back on logic_clk, held through a  19 pass    19 pass    19 pass
+                  search
+reset             no unknown output bit with every input unknown in reset, 3 pass     3 pass     3 pass
+                  nor through the start-up that follows
+\*_delay_0p27     cold_27, drift, ref_lost and dead_pump with the delay    101 pass   105 pass   95 pass
+                  line at 0.27 ns, same results
+\*_delay_0p36     the same four cases at 0.36 ns, same results             101 pass   105 pass   95 pass
+\*_delay_0p62     the same four cases at 0.62 ns, same results             101 pass   105 pass   95 pass
+\*_delay_0p80     the same four cases at 0.80 ns, same results             101 pass   105 pass   95 pass
+reset_gates       the reset case on the synthesised netlist, 80 us from    2 pass     2 pass     2 pass
+                  release
+================= ======================================================== ========== ========== ==========
+
+The lock codes at each table's own temperature are 8 (tt), 10 (slow) and 5
+(fast), the qvco bench's codes nearest 5.000 GHz at 0.50 VDD.
 
 The bench also runs ``verilator --lint-only -Wall`` (no message) and the
 Yosys synthesis above (no error, no problem found by ``check``). The

@@ -10,7 +10,9 @@ module pll_ctrl #(
     parameter int HOLDOFF      = 157,
     parameter int RETRIES      = 3,
     parameter int GOOD_WINDOWS = 4,
-    parameter int LOCK_WINDOWS = 8
+    parameter int LOCK_WINDOWS = 8,
+    // 100 us of held lock, well over the 59 us that a drop-out and its search take, clears the retry count
+    parameter int HELD_WINDOWS = 58
 ) (
     input  logic       ref_clk,
     input  logic       div_clk,
@@ -39,6 +41,8 @@ module pll_ctrl #(
 
     localparam logic [11:0] SEARCH_TARGET = 12'(2 * SEARCH_LEN);
     localparam logic [11:0] LOCK_TARGET   = 12'(2 * LOCK_LEN);
+    localparam int          HELD_BITS     = $clog2(HELD_WINDOWS);
+    localparam logic [2:0]  STEP_PROBE    = 3'd6;
 
     localparam logic [3:0] ADDR_CONTROL    = 4'h0;
     localparam logic [3:0] ADDR_TRIM       = 4'h1;
@@ -203,11 +207,13 @@ module pll_ctrl #(
     logic        window_good;
     logic [3:0]  trial;
     logic [3:0]  pair_low;
+    logic [HELD_BITS-1:0] held;
 
     // requests to the register side
     logic        search_request;
     logic        fail_request;
     logic        retry_request;
+    logic        retry_clear;
     logic        step_down;
     logic        step_up;
     logic        limit_request;
@@ -221,7 +227,8 @@ module pll_ctrl #(
             3'd2:    trial = sar | 4'b0010;
             3'd3:    trial = sar | 4'b0001;
             3'd4:    trial = pair_low;
-            default: trial = pair_low + 4'd1;
+            3'd5:    trial = pair_low + 4'd1;
+            default: trial = bank;
         endcase
     end
 
@@ -265,9 +272,11 @@ module pll_ctrl #(
             windows        <= '0;
             good_run       <= '0;
             holdoff        <= '0;
+            held           <= '0;
             search_request <= 1'b0;
             fail_request   <= 1'b0;
             retry_request  <= 1'b0;
+            retry_clear    <= 1'b0;
             step_down      <= 1'b0;
             step_up        <= 1'b0;
             limit_request  <= 1'b0;
@@ -277,6 +286,7 @@ module pll_ctrl #(
             search_request <= 1'b0;
             fail_request   <= 1'b0;
             retry_request  <= 1'b0;
+            retry_clear    <= 1'b0;
             step_down      <= 1'b0;
             step_up        <= 1'b0;
             limit_request  <= 1'b0;
@@ -338,7 +348,10 @@ module pll_ctrl #(
                             fail_request <= 1'b1;
                             state        <= S_FAIL;
                         end else if (count_done) begin
-                            if (step < 3'd4) begin
+                            if (step == STEP_PROBE) begin
+                                step  <= '0;
+                                state <= S_TRIAL;
+                            end else if (step < 3'd4) begin
                                 if (count >= SEARCH_TARGET)
                                     sar <= trial;
                                 step  <= step + 3'd1;
@@ -361,6 +374,7 @@ module pll_ctrl #(
                         cp_en    <= 1'b1;
                         windows  <= '0;
                         good_run <= '0;
+                        held     <= '0;
                         state    <= S_ACQUIRE;
                     end
 
@@ -381,8 +395,10 @@ module pll_ctrl #(
                                 fail_request <= 1'b1;
                                 state        <= S_FAIL;
                             end else begin
+                                // div_clk can return in the middle of the first window, so that window is
+                                // a probe whose count is discarded, and the search starts at the next one
                                 retry_request  <= 1'b1;
-                                step           <= '0;
+                                step           <= STEP_PROBE;
                                 sar            <= '0;
                                 search_request <= 1'b1;
                                 state          <= S_TRIAL;
@@ -392,7 +408,12 @@ module pll_ctrl #(
                                 locked   <= 1'b0;
                                 windows  <= '0;
                                 good_run <= '0;
+                                held     <= '0;
                                 state    <= S_ACQUIRE;
+                            end else if (held == HELD_BITS'(HELD_WINDOWS - 1)) begin
+                                retry_clear <= 1'b1;
+                            end else begin
+                                held <= held + 1'b1;
                             end
                         end else if (count_done) begin
                             windows <= windows + 4'd1;
@@ -452,7 +473,7 @@ module pll_ctrl #(
                 bias_en <= 1'b1;
             if (state == S_OSC)
                 vco_en <= 1'b1;
-            if (restart)
+            if (restart || retry_clear)
                 retries <= '0;
             if (search_request) begin
                 search_fail <= 1'b0;

@@ -61,12 +61,38 @@ reads 0.00 MHz.
 Dead-pump case on the extracted core's tuning table
 ---------------------------------------------------
 
-The plant table of the logic testbench (``tests/cases/plant_tuning.mem``) is
-generated from the qvco bench's tuning table at tt. Generated from the
-extracted core's table (coil 1.0594 nH), three cases failed, ``dead_pump`` and
-its two delay variants: the output read -2.06 to 18.00 MHz off instead of
-staying between 17 and 19 MHz. The case solves the leak target for the bank
-in use when the loop closes, and with the new table a later search moved the
-bank, which the check does not allow for. The committed table is still the
-schematic's, on which all 21 cases pass; the case is to be made to solve its
-leak target again after each search before the table is renewed.
+Generated from an earlier extracted core's tt table (coil 1.0594 nH), three
+cases failed, ``dead_pump`` and its two delay variants. The output read -2.06
+to 18.00 MHz off instead of staying between 17 and 19 MHz. The case solved its
+leak target once, for the code in use when the loop first closed, and a later
+search moved the bank, so the old target left the output a bank step away from
+18 MHz. The case now solves the target again each time the loop closes, for
+the code that the search has just chosen. On the three tables of the CI run of
+commit 5830834 no search in the case moves the bank (codes 8, 10 and 5), and
+the case passes on each of them with every delay.
+
+Re-search on a returning div_clk
+--------------------------------
+
+With the slow table, ``hold_lock`` failed (2 of 11 checks) on the RTL as it
+stood. The case stops ``div_clk`` 2 us after each lock and lets it return 2 us
+after the loop opens, which falls inside the first search window. That window
+counted 779 instead of about 1035, so the successive approximation cleared the
+top bit, ended on codes 7 and 8 (both above 5 GHz at slow, where the lock code
+is 10) and set ``search_fail`` after the first drop-out. At tt and fast the
+short count did no harm, because a cleared top bit still reaches their lock
+codes (8 through the pair of 7 and 8, and 5). The first window of a search
+after a count timeout in lock is now a probe at the current code whose count
+is discarded, and ``hold_lock`` passes on all three tables.
+
+Loop left open by drop-outs far apart
+-------------------------------------
+
+The retry count was cleared only by reset and by a restart. The new
+``hold_lock_spaced`` case, four ``div_clk`` drop-outs each after more than 100
+us of held lock, failed on that RTL at tt and fast (10 of 44 checks) and at
+slow (3 of 14, after the failure above). At tt and fast the fourth drop-out
+set ``search_fail`` and left the loop open with the pump off. The count is now
+cleared after 58 lock windows of held lock (100.2 us), and the case ends
+locked on all three tables, while ``hold_lock`` still stops at its fourth
+drop-out.

@@ -16,41 +16,50 @@ module plant (
 );
 
     // loop figures of the datasheet at tt (schematic)
-    localparam real VDD        = 1.2;
-    localparam real VMID       = 0.6;
     localparam real R1         = 15.5e3;
     localparam real C_TOTAL    = 14.4e-12;
     localparam real TAU_PRESET = 50e-9;
     localparam real RESET_NS   = 0.168;
     localparam real START_NS   = 100.0;
 
-    // comparator trip points from benches/vtcomp.sp
-    localparam real HI_RISE = 0.847;
-    localparam real HI_FALL = 0.832;
-    localparam real LO_FALL = 0.353;
-    localparam real LO_RISE = 0.367;
+    // comparator trip points of the model bench at tt, taken as fractions of VDD at every corner
+    localparam real HI_RISE = 0.706;
+    localparam real HI_FALL = 0.693;
+    localparam real LO_FALL = 0.294;
+    localparam real LO_RISE = 0.306;
 
-    // bench controls, with an assumed temperature coefficient of -100 ppm/K
-    real    temp_c       = 27.0;
+    // bench controls, with an assumed temperature coefficient of -100 ppm/K about the table's temperature
+    real    temp_c;
     real    coefficient  = -100e-6;
     real    offset_hz    = 0.0;
     real    pump_gain    = 1.0;
-    real    leak_target  = 0.6;
+    real    leak_target;
     real    tau_leak     = 1e-6;
     bit     leaking      = 1'b0;
     bit     div_hold     = 1'b0;
 
-    logic [23:0] table_khz [0:47];
+    // tuning table of one corner, with that corner's supply and temperature in its last two words
+    logic [23:0] table_khz [0:49];
     string       table_path;
+    real         vdd;
+    real         vmid;
+    real         table_temp_c;
+    real         vtune;
 
     initial begin
         if (!$value$plusargs("table=%s", table_path))
-            table_path = "tests/cases/plant_tuning.mem";
+            table_path = "tests/cases/plant_tuning_tt.mem";
         $readmemh(table_path, table_khz);
-        if (^table_khz[47] === 1'bx) begin
+        if (^table_khz[49] === 1'bx) begin
             $display("plant: no tuning table in %s", table_path);
             $fatal(1);
         end
+        vdd = table_khz[48] / 1000.0;
+        vmid = vdd / 2.0;
+        table_temp_c = $signed(table_khz[49]);
+        temp_c = table_temp_c;
+        vtune = vmid;
+        leak_target = vmid;
     end
 
     function automatic real table_f(input int code, input real vtune);
@@ -62,7 +71,7 @@ module plant (
         f_low  = table_khz[3 * code] * 1e3;
         f_mid  = table_khz[3 * code + 1] * 1e3;
         f_high = table_khz[3 * code + 2] * 1e3;
-        u = (vtune / VDD - 0.5) / 0.2;
+        u = (vtune / vdd - 0.5) / 0.2;
         if (u < -1.0) begin
             slope = (f_high - f_low) / 2.0 - (f_high - 2.0 * f_mid + f_low);
             return f_low + slope * (u + 1.0);
@@ -74,7 +83,7 @@ module plant (
     endfunction
 
     function automatic real frequency(input int code, input real vtune);
-        return table_f(code, vtune) * (1.0 + coefficient * (temp_c - 27.0)) + offset_hz;
+        return table_f(code, vtune) * (1.0 + coefficient * (temp_c - table_temp_c)) + offset_hz;
     endfunction
 
     function automatic real kvco(input int code, input real vtune);
@@ -91,7 +100,6 @@ module plant (
     endfunction
 
     // filter state, integrated exactly between events
-    real     vtune = VMID;
     real     shift_s = 0.0;
     realtime marked = 0;
     logic    up_held = 1'b0;
@@ -105,7 +113,7 @@ module plant (
         dt = ($realtime - marked) * 1e-9;
         marked = $realtime;
         if (preset_held === 1'b1) begin
-            vtune = VMID + (vtune - VMID) * $exp(-dt / TAU_PRESET);
+            vtune = vmid + (vtune - vmid) * $exp(-dt / TAU_PRESET);
         end else if (cp_en_held === 1'b1 && pump_gain > 0.0) begin
             charge = pump_gain * pump_current(cp_trim) * ((up_held ? 1.0 : 0.0) - (dn_held ? 1.0 : 0.0)) * dt;
             vtune = vtune + charge / C_TOTAL;
@@ -115,8 +123,8 @@ module plant (
         end
         if (vtune < 0.0)
             vtune = 0.0;
-        if (vtune > VDD)
-            vtune = VDD;
+        if (vtune > vdd)
+            vtune = vdd;
 
         // the proportional path saturates at the rails
         if (shift_s > 1e-9)
@@ -140,13 +148,13 @@ module plant (
         forever begin
             #5;
             advance();
-            if (vtune > HI_RISE)
+            if (vtune > HI_RISE * vdd)
                 comp_hi = 1'b1;
-            else if (vtune < HI_FALL)
+            else if (vtune < HI_FALL * vdd)
                 comp_hi = 1'b0;
-            if (vtune < LO_FALL)
+            if (vtune < LO_FALL * vdd)
                 comp_lo = 1'b1;
-            else if (vtune > LO_RISE)
+            else if (vtune > LO_RISE * vdd)
                 comp_lo = 1'b0;
         end
     end

@@ -7,6 +7,9 @@ module tb_pll_ctrl;
     localparam real COUNT_HZ   = 5.0e9 / 1024.0;
     localparam real LOGIC_NS   = 12.8;
 
+    // held lock that clears the retry count, 58 lock windows of 135 logic cycles each
+    localparam real HELD_NS = 58 * 135 * LOGIC_NS;
+
     // reference source, the ref_en pin and a bench switch for a lost reference
     logic ref_source = 1'b0;
     logic ref_en     = 1'b1;
@@ -180,8 +183,8 @@ module tb_pll_ctrl;
         data = reg_rdata;
     endtask
 
-    task automatic start(input real temp_c);
-        plant.temp_c = temp_c;
+    // the plant starts at its table's own temperature
+    task automatic start;
         #1;
         rst_n = 1'b0;
         #100;
@@ -203,13 +206,13 @@ module tb_pll_ctrl;
         real error;
         best = 1e12;
         for (int c = 0; c < 16; c++) begin
-            error = plant.frequency(c, 0.6) - F_TARGET;
+            error = plant.frequency(c, plant.vmid) - F_TARGET;
             if (error < 0)
                 error = -error;
             if (error < best)
                 best = error;
         end
-        error = plant.frequency(code, 0.6) - F_TARGET;
+        error = plant.frequency(code, plant.vmid) - F_TARGET;
         if (error < 0)
             error = -error;
         return error <= best + COUNT_HZ;
@@ -222,7 +225,7 @@ module tb_pll_ctrl;
         best = 1e12;
         code = 0;
         for (int c = 0; c < 16; c++) begin
-            error = plant.frequency(c, 0.6) - F_TARGET;
+            error = plant.frequency(c, plant.vmid) - F_TARGET;
             if (error < 0)
                 error = -error;
             if (error < best) begin
@@ -233,6 +236,10 @@ module tb_pll_ctrl;
         return code;
     endfunction
 
+    function automatic bit inside_window();
+        return plant.vtune > 0.3 * plant.vdd && plant.vtune < 0.7 * plant.vdd;
+    endfunction
+
     task automatic expect_lock(input real limit_us, input string what);
         bit ok;
         wait_lock(limit_us, ok);
@@ -240,8 +247,7 @@ module tb_pll_ctrl;
         if (ok) begin
             check(near_code(bank), $sformatf("%s: code %0d holds 5.000 GHz nearest", what, bank));
             check(!search_fail, {what, ": search_fail low"});
-            check(plant.vtune > 0.36 && plant.vtune < 0.84,
-                  $sformatf("%s: Vtune %0.3f V inside the window", what, plant.vtune));
+            check(inside_window(), $sformatf("%s: Vtune %0.3f V inside the window", what, plant.vtune));
         end
     endtask
 
@@ -249,7 +255,8 @@ module tb_pll_ctrl;
     task automatic case_cold(input real temp_c);
         bit      ok;
         int      code;
-        start(temp_c);
+        start();
+        plant.temp_c = temp_c;
         wait_lock(300.0, ok);
         check(ok, "lock declared");
         if (ok) begin
@@ -261,7 +268,7 @@ module tb_pll_ctrl;
             check(cp_en && !preset, "loop closed");
             #20000;
             check(locked && bank == code, "lock and code hold for 20 us");
-            check(plant.vtune > 0.36 && plant.vtune < 0.84, "Vtune inside the window");
+            check(inside_window(), "Vtune inside the window");
         end
     endtask
 
@@ -348,7 +355,7 @@ module tb_pll_ctrl;
     endtask
 
     task automatic case_drift;
-        start(27.0);
+        start();
         expect_lock(300.0, "start");
         if (!locked)
             return;
@@ -378,7 +385,7 @@ module tb_pll_ctrl;
         realtime    stopped;
         realtime    restored;
         logic [7:0] value;
-        start(27.0);
+        start();
         expect_lock(300.0, "start");
         if (!locked)
             return;
@@ -407,12 +414,12 @@ module tb_pll_ctrl;
                 seen_low = 1'b1;
             if (seen_lost && (locked !== 1'b0 || cp_en !== 1'b0 || preset !== 1'b1 || ref_lost !== 1'b1))
                 parked = 1'b0;
-            if (i > 40 && (plant.vtune < 0.55 || plant.vtune > 0.65))
+            if (i > 40 && (plant.vtune < plant.vmid - 0.05 || plant.vtune > plant.vmid + 0.05))
                 leaked = 1'b1;
 
             // the die warms by two codes while the reference is away
             if (i == 100)
-                plant.offset_hz = F_TARGET - plant.frequency(code - 2, 0.6) + plant.offset_hz;
+                plant.offset_hz = F_TARGET - plant.frequency(code - 2, plant.vmid) + plant.offset_hz;
         end
         $display("figure: ref_lost %0.3f us after the reference stopped, comp_lo tripped %0d", lost_us, seen_low);
         check(seen_lost && lost_us < 1.0, $sformatf("ref_lost within 1 us (%0.3f us)", lost_us));
@@ -441,7 +448,7 @@ module tb_pll_ctrl;
     task automatic case_hold_search;
         realtime held;
         bit      ok;
-        start(27.0);
+        start();
         wait (vco_en === 1'b1);
         #20000;
 `ifndef GATE_LEVEL
@@ -468,7 +475,7 @@ module tb_pll_ctrl;
         int      drops;
         realtime held;
         bit      ok;
-        start(27.0);
+        start();
         expect_lock(300.0, "start");
         researches = 0;
         drops = 0;
@@ -501,11 +508,50 @@ module tb_pll_ctrl;
 `endif
     endtask
 
+    // drop-outs far apart, each after the retry count has cleared, never stop the loop
+    task automatic case_hold_lock_spaced;
+        int         drops;
+        realtime    held;
+        realtime    relock;
+        logic [7:0] status;
+        start();
+        expect_lock(300.0, "start");
+        drops = 0;
+        for (int round = 0; round < 4 && locked; round++) begin
+            #(last_lock + HELD_NS - 5000.0 - $realtime);
+            reg_read(4'h2, status);
+            check(status[5:4] == 2'(round > 0), $sformatf("retry count %0d just before the clearing", status[5:4]));
+            #(last_lock + HELD_NS + 2000.0 - $realtime);
+            reg_read(4'h2, status);
+            check(status[5:4] == 2'd0, $sformatf("retry count clear after held lock (%0d)", status[5:4]));
+            check(locked === 1'b1, "lock held until the drop-out");
+
+            plant.div_hold = 1'b1;
+            held = $realtime;
+            while (locked === 1'b1 && $realtime < held + 10000.0)
+                #10;
+            check(locked === 1'b0, "lock dropped with div_clk held");
+            drops++;
+            #100;
+            check(!cp_en && preset, "loop opened");
+            #2000;
+            plant.div_hold = 1'b0;
+            expect_lock(300.0, $sformatf("drop-out %0d", drops));
+            relock = ($realtime - held) / 1000.0;
+            reg_read(4'h2, status);
+            check(status[5:4] == 2'd1, $sformatf("one retry counted after drop-out %0d (%0d)", drops, status[5:4]));
+        end
+        #5000;
+        $display("figure: %0d drop-outs spaced by held lock, lock again %0.2f us after the last", drops, relock);
+        check(drops == 4, $sformatf("four drop-outs (%0d)", drops));
+        check(locked === 1'b1 && !search_fail && cp_en && !preset, "locked with the loop closed after the fourth");
+    endtask
+
     task automatic case_no_solution;
         bit         ok;
         logic [7:0] value;
         plant.offset_hz = 400e6;
-        start(27.0);
+        start();
         while (search_fail !== 1'b1 && $realtime < 200000.0)
             #100;
         check(search_fail === 1'b1, "search_fail with every code above 5 GHz");
@@ -533,7 +579,7 @@ module tb_pll_ctrl;
         real low;
         real high;
         low = 0.0;
-        high = 1.2;
+        high = plant.vdd;
         for (int i = 0; i < 40; i++) begin
             vtune = (low + high) / 2.0;
             if (plant.frequency(code, vtune) < f_hz)
@@ -572,24 +618,38 @@ module tb_pll_ctrl;
         end
 `endif
 
+    // the leak target follows every search, so the output stays 18 MHz off at whichever code was picked
+    string leak_codes = "";
+
+    task automatic leak_after_search;
+        real vtune;
+        forever begin
+            wait (cp_en === 1'b1);
+            solve_vtune(bank, F_TARGET + 18e6, vtune);
+            plant.leak_target = vtune;
+            plant.leaking = 1'b1;
+            leak_codes = {leak_codes, leak_codes == "" ? "" : " ", $sformatf("%0d", bank)};
+            wait (cp_en === 1'b0);
+        end
+    endtask
+
     task automatic case_dead_pump;
-        real     vtune;
         int      searches_before;
         realtime closed;
         plant.pump_gain = 0.0;
         plant.tau_leak = 0.2e-6;
-        start(27.0);
+        fork
+            leak_after_search();
+        join_none
+        start();
         wait (cp_en === 1'b1);
         closed = $realtime;
         searches_before = searches;
-        solve_vtune(bank, F_TARGET + 18e6, vtune);
-        plant.leak_target = vtune;
-        plant.leaking = 1'b1;
         while ($realtime < closed + 150000.0 && locked !== 1'b1)
             #100;
-        $display("figure: error %0.2f to %0.2f MHz, count passed %0d of %0d windows (run of %0d), %0d searches",
+        $display("figure: error %0.2f to %0.2f MHz, count passed %0d of %0d windows (run of %0d), %0d searches, codes %s",
                  error_low / 1e6, error_high / 1e6, count_passes, count_windows, count_run_most,
-                 searches - searches_before);
+                 searches - searches_before, leak_codes);
         check(error_low > 17e6 && error_high < 19e6, "output 18 MHz off while the loop is closed");
         check(count_run_most >= 4, "the count alone passes four windows in a row");
         check(lock_events == 0, "lock never declared with the pump dead and the output 18 MHz off");
@@ -600,7 +660,7 @@ module tb_pll_ctrl;
         int edges;
         bit ok;
         ref_en = 1'b0;
-        start(27.0);
+        start();
         edges = logic_edges;
         #5000;
         check(logic_edges == edges, "no logic clock with ref_en low");
@@ -617,7 +677,7 @@ module tb_pll_ctrl;
         logic [7:0] value;
         bit         ok;
         int         code;
-        start(27.0);
+        start();
         #1000;
         reg_read(4'h1, value);
         check(value == 8'h02 && cp_trim == 2'd2, "trim resets to 2");
@@ -724,6 +784,8 @@ module tb_pll_ctrl;
             case_hold_search();
         else if (case_name == "hold_lock")
             case_hold_lock();
+        else if (case_name == "hold_lock_spaced")
+            case_hold_lock_spaced();
         else if (case_name == "no_solution")
             case_no_solution();
         else if (case_name == "dead_pump")
