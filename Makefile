@@ -8,7 +8,7 @@ CELLS := qvco_core div2_cml div16_tspc refbuf pfd cp lpf bias vtcomp iqbuf
 NETLISTS := $(patsubst %,build/netlists/%.spice,$(filter $(basename $(notdir $(wildcard xschem/*.sch))),$(CELLS)))
 VA_MODELS := $(patsubst va/%.va,build/va/%.osdi,$(wildcard va/*.va))
 
-.PHONY: all setup netlists va layout layout-plot hold-start flow test check lock clean run qvco bench
+.PHONY: all setup netlists va layout layout-plot hold-start pump-balance flow test check lock clean run qvco bench
 
 all: netlists va layout
 
@@ -77,6 +77,14 @@ check: test
 # start points of the hold search at each corner (benches/hold_start.csv), renewed after a change to the tank
 hold-start: setup all
 	$(PYTHON) benches/hold_start.py
+
+# the pump's balance at each corner (benches/pump_balance.csv) from the pump bench without mismatch samples; the
+# bench prints its figures before it compares them with the table, so a stale table still gives the new one
+BALANCE_RUN := build/signoff-dev/pump-balance
+pump-balance: setup all
+	-signoff sim signoff/bohquadsampler.toml pump --corner tt,slow,fast --samples 0 -j 3 --out $(BALANCE_RUN)
+	$(PYTHON) benches/pump_balance.py $(BALANCE_RUN)/spec/pump/tt $(BALANCE_RUN)/spec/pump/slow \
+	  $(BALANCE_RUN)/spec/pump/fast --source "make pump-balance (signoff sim, extracted layout of the core)"
 
 # the stock OpenROAD flow of pll_ctrl, timed at the slow and fast Liberty corners
 flow: setup

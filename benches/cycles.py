@@ -4,28 +4,30 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bohquadsampler import lockrun, measure, spice
+from bohquadsampler import lockrun, measure, spice, tank
+from model import parameters
 
 
 def main(argv=None):
     command = lockrun.parser("ten reference cycles on transistors, started in lock with a phase error")
-    command.set_defaults(cycles=10, free_run=True, tstep=3e-12, hold=60e-9)
-    command.add_argument("--no-free-run", dest="free_run", action="store_false",
+    command.set_defaults(cycles=10, correct_preset=True, tstep=3e-12, hold=60e-9)
+    command.add_argument("--no-correct-preset", dest="correct_preset", action="store_false",
                          help="keep the preset found at the corner")
     args = lockrun.check(command, command.parse_args(argv))
     setting = spice.setting_from_environment("loop/cycles", corner=args.corner, workdir=args.workdir)
     top = lockrun.ROOT / args.top
 
     code, vtune, source = lockrun.hold_point(args, setting)
-    kvco = None
-    if args.free_run:
-        from bohquadsampler import tank
+    fix = None
+    if args.correct_preset:
         kvco = tank.kvco(setting, code, [vtune])[0]
+        loop = parameters.measure(setting, code, vtune, kvco=kvco)
+        fix = lockrun.Correction(kvco, loop.c1, loop.c2)
     print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V"
-          + (f", Kvco {kvco / 1e6:.1f} MHz/V" if kvco else ""))
+          + (f", Kvco {fix.kvco / 1e6:.1f} MHz/V" if fix else ""))
 
     plan = {"top": top, "code": code, "vtune": vtune, "osdi": lockrun.verilog_a(setting, top)}
-    plan, start, pre_seconds = lockrun.settled_start(args, setting, plan, kvco)
+    plan, start, _ = lockrun.settled_start(args, setting, plan, fix)
     tank_nodes = ("xpll.tank_ip", "xpll.tank_in")
     result = lockrun.closed_run(args, setting, plan, "cycles", start, extra=tank_nodes)
     print(lockrun.start_line(result))
@@ -49,7 +51,7 @@ def main(argv=None):
     print(f"start_error_ps = {result.start_error_ps:.2f}")
     print(f"count_error = {count_error}")
     print(f"power_mw = {result.power_mw:.2f}")
-    print(f"cpu_s = {pre_seconds + result.seconds:.0f}")
+    print(f"cpu_s = {lockrun.cpu_seconds():.0f}")
 
     # a miscount moves div_clk by whole oscillator cycles, so the share corrected would not be the loop's
     if count_error:

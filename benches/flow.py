@@ -20,6 +20,7 @@ SECTIONS = ("setup", "hold", "register_input_setup", "register_output_setup",
 ROUTE_KEY = "detailedroute__route__drc_errors"
 CELL_KEY = "finish__design__instance__count__stdcell"
 AREA_KEY = "finish__design__instance__area__stdcell"
+POWER_KEY = "finish__power__total"
 WORST_LINE = re.compile(r"^worst slack (?:max |min )?(\S+)\s*$")
 SLACK_LINE = re.compile(r"^\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*$")
 
@@ -163,6 +164,8 @@ def main():
     report = read(logs / "6_report.json")
     cells = int(metric(report, CELL_KEY, "final metrics"))
     area = metric(report, AREA_KEY, "final metrics")
+    # the flow's own power report, at its default switching activity and not at the logic's workload
+    power = metric(report, POWER_KEY, "final metrics")
 
     # each corner alone
     corners = {}
@@ -188,6 +191,7 @@ def main():
               f"{min(values['register_input_hold'], values['register_output_hold']):.4f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

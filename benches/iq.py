@@ -44,7 +44,7 @@ def circuit(setting, code, vtune):
         f"iq phase at {setting.corner}, bank code {code}, vtune {vtune:.4f} V",
         *spice.includes(setting),
         f".param {bits} vtune_v={vtune:.6f} k_sign=1 kick=0",
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         *tank.bias(),
         "",
@@ -109,7 +109,7 @@ def divider_circuit(setting, f_in, amplitude, r_source):
     return [
         f"divider chain at {f_in / 1e9:.4f} GHz, {setting.corner}",
         *spice.includes(setting),
-        ".options method=trap",
+        ".options method=trap klu",
         "",
         "* supply and bias",
         "vsupply vdd 0 {vdd}",

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import resource
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +27,8 @@ DRIFT_READ = 2e-6
 REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
+# the bank's lumped points give ratios of frequency, which 50 steps a cycle read as 100 do to 0.01 %
+STEPS = 50
 
 
 class ModelBenchError(Exception):
@@ -59,7 +61,7 @@ def bank_at_middle(setting, temp, vmid, known):
             above = min(above, code)
     while above - below > 1:
         code = (below + above) // 2
-        known[code] = tank.points(setting, [(code, vmid)], temp=temp, loads="lumped",
+        known[code] = tank.points(setting, [(code, vmid)], temp=temp, loads="lumped", steps_per_cycle=STEPS,
                                   name=f"model_bank_{label(temp)}_{code}")[0].f_hz
         if known[code] >= F_TARGET:
             below = code
@@ -72,25 +74,25 @@ def add_codes(setting, temp, vmid, known, codes, name):
     missing = sorted(code for code in codes if code not in known and 0 <= code <= 15)
     if missing:
         found = tank.points(setting, [(code, vmid) for code in missing], temp=temp, loads="lumped",
-                            name=f"{name}_{label(temp)}")
+                            steps_per_cycle=STEPS, name=f"{name}_{label(temp)}")
         known.update({point.code: point.f_hz for point in found})
 
 
 def measure_tank(setting, vtunes, vmid):
-    # in lock Kvco follows vtune and not the code, so only the code nearest the target at vmid
-    # is run at five points, and the other codes take its curve scaled by their ratio at vmid
+    # In lock Kvco follows vtune and not the code, so only the code nearest the target at vmid is run at five
+    # points, with real loads, and the other codes take its curve scaled by their ratio at vmid. The bank's
+    # ratios and the code search take lumped loads, whose offset from the real ones cancels in a ratio.
     step = tank.KVCO_STEP
     reference, bank, curves, cvar = {}, {}, {}, {}
 
     # Each lumped-load point takes its load from the amplitude of the point run before it at the same
-    # temperature, so the order of the runs below is kept: another order moves single Kvco points by up to 3%.
+    # temperature, so the order of the runs below is kept.
     for temp in TEMPS:
         bank[temp] = {}
         reference[temp] = bank_at_middle(setting, temp, vmid, bank[temp])
         add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3), "model_bank_near")
         pairs = [(reference[temp], v + side * step) for v in vtunes for side in (-1, 1)]
-        found = tank.points(setting, pairs, temp=temp, loads="lumped",
-                            name=f"model_kvco_{label(temp)}")
+        found = tank.points(setting, pairs, temp=temp, loads="real", name=f"model_kvco_{label(temp)}")
         lower, upper = np.array([p.f_hz for p in found[::2]]), np.array([p.f_hz for p in found[1::2]])
         curves[temp] = (0.5 * (lower + upper), (upper - lower) / (2 * step))
         if np.any(curves[temp][1] <= 0):
@@ -124,6 +126,7 @@ class Measured:
     f: dict
     kvco: dict
     cvar: dict
+    pump_gain: float
 
 
 def measure_all(setting):
@@ -138,7 +141,29 @@ def measure_all(setting):
 
     # oscillator
     codes, reference, f, kvco, cvar = measure_tank(setting, vtunes, 0.5 * vdd)
-    return Measured(vtunes, pumps, filters, thresholds, codes, reference, f, kvco, cvar)
+    return Measured(vtunes, pumps, filters, thresholds, codes, reference, f, kvco, cvar,
+                    parameters.balance(setting).gain)
+
+
+def reread(setting, found):
+    # The surface scales one code's curve by the bank ratio, so the lock points that set the least and greatest
+    # bandwidth and the least margin take Kvco from real-load points of their own code, vtune and temperature.
+    deciding = {min(range(len(found)), key=lambda index: found[index].bandwidth_hz),
+                max(range(len(found)), key=lambda index: found[index].bandwidth_hz),
+                min(range(len(found)), key=lambda index: found[index].margin_deg)}
+    print("deciding lock points, Kvco from the surface and from real loads at the point")
+    print("temp_c  code  vtune_vdd  kvco_surface  kvco_point  bw_surface  bw_point  pm_surface  pm_point")
+    found = list(found)
+    for index in sorted(deciding):
+        item = found[index]
+        gain = tank.kvco(setting, item.code, [item.vtune], temp=item.temp,
+                         name=f"model_point_{label(item.temp)}_{item.code}")[0]
+        again = cases.case(item.temp, item.code, item.vtune, replace(item.loop, kvco=gain))
+        print(f"{item.temp:6.0f}  {item.code:4d}  {item.vtune / setting.vdd:9.3f}  {item.loop.kvco / 1e6:12.1f}  "
+              f"{gain / 1e6:10.1f}  {item.bandwidth_hz / 1e6:10.3f}  {again.bandwidth_hz / 1e6:8.3f}  "
+              f"{item.margin_deg:10.1f}  {again.margin_deg:8.1f}")
+        found[index] = again
+    return found
 
 
 def judge(setting, measured):
@@ -175,7 +200,10 @@ def judge(setting, measured):
     surface = Surface(TEMPS, codes, vtunes, np.array([[f[t, c] for c in codes] for t in TEMPS]),
                       np.array([[kvco[t, c] for c in codes] for t in TEMPS]),
                       np.array([cvar[t] for t in TEMPS]), window)
-    blocks = control.Blocks(np.array(TEMPS), vtunes, np.array([pumps[t].icp for t in TEMPS]),
+    # the pump's charge in its short pulses follows its charge slope, which the pump bench reads at the corner's
+    # lock point, and not its dc current; that one ratio is taken at every temperature and vtune
+    say("pump_gain", measured.pump_gain)
+    blocks = control.Blocks(np.array(TEMPS), vtunes, measured.pump_gain * np.array([pumps[t].icp for t in TEMPS]),
                             np.array([filters[t].r1 for t in TEMPS]), np.array([filters[t].c1 for t in TEMPS]),
                             np.array([filters[t].c2 for t in TEMPS]))
     comparators = control.Comparators(thresholds.hi_rise, thresholds.hi_fall, thresholds.lo_fall, thresholds.lo_rise)
@@ -189,6 +217,7 @@ def judge(setting, measured):
               f"{item.loop.c2 * 1e12:5.3f}  {item.crossover_hz / 1e6:13.3f}  {item.bandwidth_hz / 1e6:6.3f}  "
               f"{item.margin_deg:6.1f}")
     say("lock_cases", len(found))
+    found = reread(setting, found)
     gains = [item.loop.kvco for item in found]
     say("kvco_lock_min_mhz_v", min(gains) / 1e6)
     say("kvco_lock_max_mhz_v", max(gains) / 1e6)

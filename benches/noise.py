@@ -47,9 +47,8 @@ REF_CYCLES = 2
 REF_TAIL = 1.5e-9
 EDGE_STEP = 2e-12
 
+SPECTRUM = "phase_noise.txt"
 SOURCES = ("vco", "refbuf", "pfd_pump", "dividers", "r1")
-LABELS = {"vco": "oscillator", "refbuf": "reference buffer", "pfd_pump": "PFD and pump",
-          "dividers": "dividers", "r1": "filter R1"}
 
 
 # .noise needs an input source with an AC value; this one drives nothing, so no output depends on it
@@ -146,7 +145,7 @@ def kick_deck(setting, code, vtune, period, step):
              f".ic v(i_p)={{vdd+{tank.AMPLITUDE_GUESS}/coil_q}} v(i_n)={{vdd-{tank.AMPLITUDE_GUESS}/coil_q}}",
              ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
              ".ic v(xdiv2_q.qm_p)={vdd} v(xdiv2_q.qm_n)={vdd-0.4}",
-             ".options method=trap",
+             ".options method=trap klu",
              "",
              ".control",
              "set num_threads=1",
@@ -414,26 +413,13 @@ def integrated(setting, name):
     return float(np.sqrt(trapezoid(rows[0], f)))
 
 
-def plot(path, setting, f, ssb, free_running, total_ps):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
-    for source in SOURCES:
-        axes.semilogx(f, noise.dbc(ssb[source]), label=LABELS[source])
-    axes.semilogx(f, noise.dbc(free_running), color="grey", linestyle="--", label="oscillator, loop open")
-    axes.semilogx(f, noise.dbc(sum(ssb.values())), "k", linewidth=2, label="total")
-    axes.set_xlabel("offset from 5.000 GHz (Hz)")
-    axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_xlim(F_LOW, F_HIGH)
-    axes.set_ylim(-170, -50)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8, loc="lower left")
-    axes.set_title(f"benches/noise.py at {setting.corner}, {setting.kind}: estimate from ISF and .noise\n"
-                   f"{total_ps:.3f} ps rms from 10 kHz to 40 MHz", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path, pil_kwargs={"optimize": True})
+def write_spectrum(setting, f, ssb, free_running, total_ps):
+    # benches/plot_noise.py draws the datasheet's plot from this file of a sign-off run
+    columns = ["offset_hz", *SOURCES, "open_loop", "total"]
+    table = np.column_stack([f, *(ssb[source] for source in SOURCES), free_running, sum(ssb.values())])
+    header = (f"phase noise by source, single sideband in 1/Hz, {setting.corner}, {setting.kind}, "
+              f"jitter {total_ps:.4f} ps\n" + " ".join(columns))
+    np.savetxt(setting.workdir / SPECTRUM, table, fmt="%.6e", header=header)
 
 
 def clear_raw(setting):
@@ -444,8 +430,7 @@ def clear_raw(setting):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="integrated jitter estimated from the ISF and .noise")
-    parser.add_argument("--plot", help="PNG of phase noise by source")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
 
     clock = Clock()
     setting = spice.setting_from_environment("noise")
@@ -571,7 +556,7 @@ def main(argv=None):
     pump_density = noise.gated_density(f_current, np.maximum(both[0] - off[0], 1e-300), t_on * F_REF, F_REF, f)
     filter_density = noise.log_interpolate(f_current, off[0], f)
 
-    loop = parameters.measure(setting, code, vtune)
+    loop = parameters.measure(setting, code, vtune, pump_gain=parameters.balance(setting).gain)
     clock.stage("loop")
     say("kvco_mhz_v", loop.kvco / 1e6)
     say("icp_ua", loop.icp * 1e6)
@@ -601,8 +586,7 @@ def main(argv=None):
     say("cpu_s", clock.seconds(), 4)
     say("jitter_ps", total * 1e12)
 
-    if args.plot:
-        plot(args.plot, setting, f, ssb, vco_ssb, total * 1e12)
+    write_spectrum(setting, f, ssb, vco_ssb, total * 1e12)
 
 
 if __name__ == "__main__":

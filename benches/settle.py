@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from bohquadsampler import lockrun, spice
+from model import agreement, parameters
 
 
 def main(argv=None):
@@ -23,14 +24,14 @@ def main(argv=None):
           f"{divider_seconds:.1f} CPU seconds")
 
     # the outputs take no part in the loop, so their swing is off and the step follows the loop's edges
-    parameters = {"f_vco": fit.f_center, "kvco": fit.kvco, "v_center": vtune, "c_vtune": fit.c_vtune,
-                  "div_delay": delay, "div_sharpness": lockrun.sharpness(edge_time, fit.f_center), "out_swing": 0}
+    behaviour = {"f_vco": fit.f_center, "kvco": fit.kvco, "v_center": vtune, "c_vtune": fit.c_vtune,
+                 "div_delay": delay, "div_sharpness": lockrun.sharpness(edge_time, fit.f_center), "out_swing": 0}
 
     # the model is linear in Vtune, so this preset holds the target exactly
     preset = vtune + (args.f_target - fit.f_center) / fit.kvco
-    plan = {"top": top, "code": code, "vtune": preset, "parameters": parameters, "theta_f0": fit.f_center,
+    plan = {"top": top, "code": code, "vtune": preset, "parameters": behaviour, "theta_f0": fit.f_center,
             "osdi": lockrun.verilog_a(setting, top)}
-    plan, start, pre_seconds = lockrun.settled_start(args, setting, plan)
+    plan, start, _ = lockrun.settled_start(args, setting, plan)
     result = lockrun.closed_run(args, setting, plan, "settle", start)
     print(f"settling run: {len(result.errors)} comparisons, Vtune {result.vtune_close:.4f} V at the first and "
           f"{result.vtune_final:.4f} V at the last, {result.seconds:.1f} CPU seconds")
@@ -40,23 +41,15 @@ def main(argv=None):
     print(f"lock_error_ps = {result.lock_error_ps:.2f}")
     sys.stdout.flush()
 
-    # a run whose error has not settled into the band by its end still gives its other figures
-    try:
-        loop, model, model_settling, run_settling, agreement = lockrun.agreement(setting, code, vtune, result,
-                                                                                 loads="real")
-    except lockrun.NoAgreement as error:
-        print(f"no agreement_pct: {error}")
-        print(f"cpu_s = {divider_seconds + pre_seconds + result.seconds:.0f}")
-        return 0
-    print(f"model at code {code}, {vtune:.4f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.1f} uA, "
-          f"R1 {loop.r1 / 1e3:.2f} kohm, C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF")
-    if args.plot:
+    # the model is taken at the hold point with the fitted oscillator's gain, and the pump's gain and the loop's
+    # equilibrium come from the pump bench at the corner, so nothing is taken from this run
+    balance = parameters.balance(setting)
+    loop = parameters.measure(setting, code, vtune, kvco=fit.kvco, pump_gain=balance.gain)
+    found = agreement.run(loop, balance.offset, result.times, result.errors, code, vtune)
+    if args.plot and found is not None:
         lockrun.plot(lockrun.ROOT / args.plot, f"{top.name}, {setting.corner}, Verilog-A oscillator and dividers, "
-                     f"{setting.kind} elsewhere", result, model)
-    print(f"settling_model_ns = {model_settling * 1e9:.2f}")
-    print(f"settling_run_ns = {run_settling * 1e9:.2f}")
-    print(f"agreement_pct = {agreement:.1f}")
-    print(f"cpu_s = {divider_seconds + pre_seconds + result.seconds:.0f}")
+                     f"{setting.kind} elsewhere", result, (found.model_times, found.model_errors))
+    print(f"cpu_s = {lockrun.cpu_seconds():.0f}")
     return 0
 
 

@@ -1,5 +1,6 @@
 import argparse
 import re
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +28,12 @@ ALIGN_NEAR = 0.45e-9
 FREE_REF = 0.75
 STOP_TAIL = 0.5e-9
 MAX_TRANSISTOR_STEP = 4e-12
+TIMING_HOLD = 20e-9
+CORRECT_LEAD = 16e-9
+CORRECT_WINDOW = 12e-9
+CORRECT_CYCLES = 50
+INJECT_RAMP = 0.1e-9
+INJECT_FLAT = 0.8e-9
 
 
 class LockBenchError(Exception):
@@ -47,6 +54,8 @@ class Result:
     frequency: float = 0.0
     vtune_release: float = 0.0
     placement_ps: float = 0.0
+    hold_frequency: float = 0.0
+    preset_step: float = 0.0
 
     @property
     def start_error_ps(self):
@@ -70,8 +79,9 @@ def parser(description="closed-loop run in ngspice from a settled oscillator"):
     parser.add_argument("--tstep", type=float, default=2e-12)
     parser.add_argument("--hold", type=float, default=62e-9,
                         help="time from the oscillator's start to the divider's release, at least 60 ns")
-    parser.add_argument("--free-run", action="store_true",
-                        help="set the preset Vtune from a free-running run at the same step first")
+    parser.add_argument("--correct-preset", action="store_true",
+                        help="move the preset Vtune to the target frequency before the release, inside the closed "
+                             "run on the analog top and from a free run at the same step on other tops")
     parser.add_argument("--corner", default="tt", help="corner of a run by hand")
     parser.add_argument("--workdir", help="run folder (default build/runs/loop/BENCH, or $SIGNOFF_DIR)")
     parser.add_argument("--plot", help="PNG of Vtune and the PFD error")
@@ -152,12 +162,17 @@ def deck(args, setting, plan, name, ref_first, stop, run=("run",)):
              "rref ref_source ref_in 50",
              "cref ref_in vss 0.3p", ""]
     lines += [f"v{pin} {pin} 0 {{{level}*vdd}}" for pin, level in levels.items()]
+    if plan.get("correct"):
+        idle = "pwl(0 0 1e-12 0 2e-12 0 3e-12 0 4e-12 0)"
+        lines += ["", "* charge steps on the filter's two nodes, set inside the run to correct the preset",
+                  f"iinj_zero 0 xpll.xlpf.zero {idle}", f"iinj_vtune 0 vtune {idle}"]
 
     # The pump is enabled from the start, because its bias takes over 25 ns to settle after cp_en. It delivers
     # no charge while the divider is held in reset and the reference rests, since the pfd is then idle.
     lines += [f"vvco_en vco_en 0 pwl(0 0 {args.hold:.6e} 0 {args.hold + REF_EDGE:.6e} {{vdd}})", "",
               "xload_i vdd_load vss i_p i_n serin_load", "xload_q vdd_load vss q_p q_n serin_load", "",
-              _initial_conditions(args, plan["vtune"]), ".options method=trap",
+              # klu moved the free run's first div_clk edge at tt by 0.01 ps and took 9 % less CPU time
+              _initial_conditions(args, plan["vtune"]), ".options method=trap klu",
               f".tran {args.tstep:.4e} {stop:.6e} 0 {args.tstep:.4e}", "",
               ".control", *(f"pre_osdi {path}" for path in plan.get("osdi", [])),
               "set num_threads=1", "save " + " ".join(saves), *run,
@@ -330,7 +345,36 @@ def count_error(counts):
     return int(np.max(np.abs(counts - RATIO)))
 
 
-def placement(args, setting, start):
+def correction(args, plan):
+    # The frequency late in the hold gives the preset's error, and a charge step on each filter node moves both
+    # to the corrected preset at once, so that no current flows through R1 afterwards. The window and the step
+    # end ahead of the divide-by-2 edges that the placement reads.
+    fix = plan["correct"]
+    at = args.hold - CORRECT_LEAD
+    begin = at - CORRECT_WINDOW
+    tank = "v(xpll.tank_ip)=v(xpll.tank_in)"
+    rise, flat = at + INJECT_RAMP, at + INJECT_RAMP + INJECT_FLAT
+    span = INJECT_RAMP + INJECT_FLAT
+    lines = [f"stop when time = {at:.9e}", "run",
+             "let hold_first = -1", "let hold_last = -1",
+             f"meas tran hold_first when {tank} rise=1 from={begin:.9e}",
+             f"meas tran hold_last when {tank} rise={CORRECT_CYCLES + 1} from={begin:.9e}",
+             f"if hold_first < 0 | hold_last < 0 | hold_last > {at:.9e}",
+             "echo \"error: the tank did not give its cycles before the preset correction\"", "quit 1", "end",
+             f"let hold_f = {CORRECT_CYCLES} / (hold_last - hold_first)",
+             f"let hold_step = ({args.f_target:.9e} - hold_f) / {fix.kvco:.9e}",
+             f"let zero_current = hold_step * {fix.c1:.6e} / {span:.4e}",
+             f"let vtune_current = hold_step * {fix.c2:.6e} / {span:.4e}",
+             *_vector("zero_wave", [0, 0, f"{at:.9e}", 0, f"{rise:.9e}", "zero_current", f"{flat:.9e}",
+                                    "zero_current", f"{flat + INJECT_RAMP:.9e}", 0]),
+             *_vector("vtune_wave", [0, 0, f"{at:.9e}", 0, f"{rise:.9e}", "vtune_current", f"{flat:.9e}",
+                                     "vtune_current", f"{flat + INJECT_RAMP:.9e}", 0]),
+             "alter @iinj_zero[pwl] = zero_wave", "alter @iinj_vtune[pwl] = vtune_wave",
+             "echo \"hold_frequency_hz = $&hold_f\"", "echo \"preset_step_v = $&hold_step\""]
+    return lines
+
+
+def placement(args, setting, start, go="run"):
     # The release is moved to the free run's phase against the divide-by-2 output, so the divider counts alike.
     # Its first edge then follows the same divide-by-2 edge, whose distance scales with the oscillator period,
     # and the delay of the divide-by-16 stages, which does not.
@@ -339,7 +383,7 @@ def placement(args, setting, start):
     begin = start.stop - ALIGN_WINDOW
     edge = f"v({DIVIDE_BY_2[0]})=v({DIVIDE_BY_2[1]})"
     lead = args.error_ps * 1e-12 + start.ref_delay + REF_EDGE / 2
-    lines = [f"stop when time = {start.stop:.9e}", "run",
+    lines = [f"stop when time = {start.stop:.9e}", go,
              "let near_edge = -1", "let first_edge = -1", "let last_edge = -1",
              f"meas tran near_edge when {edge} rise=1 from={start.stop - ALIGN_NEAR:.9e}",
              f"meas tran first_edge when {edge} rise=1 from={begin:.9e}",
@@ -381,6 +425,8 @@ def closed_run(args, setting, plan, name, start, extra=()):
     if start.stop:
         nodes = tuple(dict.fromkeys(nodes + frequency_nodes(plan) + DIVIDE_BY_2))
         run = placement(args, setting, start)
+        if plan.get("correct"):
+            run = correction(args, plan) + placement(args, setting, start, go="resume")
     stop = start.first_div + ALIGN_NEAR + args.cycles * REF_PERIOD + STOP_TAIL
     plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in nodes)])
     seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop, run), name)
@@ -402,9 +448,14 @@ def closed_run(args, setting, plan, name, start, extra=()):
     locked = (time >= times[0]) & (time <= times[-1])
     span = time[locked][-1] - time[locked][0]
     power = -np.trapezoid(waves["supply"][locked], time[locked]) / span * setting.vdd
-    return Result(times[0], times, errors, mean_vtune(time, waves["vtune"], times[0]),
-                  float(np.interp(times[-1], time, waves["vtune"])), power * 1e3, seconds, time, waves,
-                  frequency, vtune, missed * 1e12)
+    result = Result(times[0], times, errors, mean_vtune(time, waves["vtune"], times[0]),
+                    float(np.interp(times[-1], time, waves["vtune"])), power * 1e3, seconds, time, waves,
+                    frequency, vtune, missed * 1e12)
+    if plan.get("correct"):
+        values = spice.figures(spice.log_text(setting, name))
+        result.hold_frequency = spice.figure(values, "hold_frequency_hz", f"{name}.log")
+        result.preset_step = spice.figure(values, "preset_step_v", f"{name}.log")
+    return result
 
 
 def mean_vtune(time, vtune, close):
@@ -422,6 +473,9 @@ def start_line(result):
             f"{result.seconds:.1f} CPU seconds")
     if result.placement_ps:
         line += f", first div_clk edge {result.placement_ps:+.3f} ps from its placement"
+    if result.hold_frequency:
+        line += (f", preset moved by {result.preset_step * 1e3:+.2f} mV from {result.hold_frequency / 1e9:.6f} GHz "
+                 "late in the hold")
     return line
 
 
@@ -461,32 +515,48 @@ def hold_point(args, setting):
     return int(code), float(vtune), "tank.hold"
 
 
-def settled_start(args, setting, plan, kvco=None):
-    # Trap integration reads the tank slow by a step-dependent amount, so a preset is corrected from a free run
-    # at the run's own step and not from a deck at another step.
-    if args.free_run and (kvco is None or kvco <= 0):
-        raise LockBenchError("a free run needs the oscillator gain at the preset")
+@dataclass
+class Correction:
+    kvco: float
+    c1: float
+    c2: float
+
+
+def shifted(start, delta):
+    for name in ("first_div", "release", "d2_near", "d2_trigger", "stop"):
+        setattr(start, name, getattr(start, name) + delta)
+    return start
+
+
+def settled_start(args, setting, plan, fix=None):
+    # Trap integration reads the tank slow by a step-dependent amount, so a preset is corrected from a run at the
+    # run's own step and not from a deck at another step.
+    if args.correct_preset and (fix is None or fix.kvco <= 0):
+        raise LockBenchError("a preset correction needs the oscillator gain at the preset")
     if aligned(plan["top"]):
-        # the free run also gives the first divider edge and the reference buffer's delay, so no pre-run is needed
-        start = prerun(args, setting, plan, "free" if args.free_run else "prerun", align_run=True)
-        print(f"{'free run' if args.free_run else 'pre-run'}: {start.frequency / 1e9:.6f} GHz and Vtune "
-              f"{start.vtune:.4f} V at the release with the preset at {plan['vtune']:.4f} V, first div_clk edge at "
-              f"{start.first_div * 1e9:.4f} ns, ref_in to ref_clk delay {start.ref_delay * 1e12:.1f} ps, "
-              f"{start.seconds:.1f} CPU seconds")
-        if args.free_run:
-            shifted = plan["vtune"] + (args.f_target - start.frequency) / kvco
-            print(f"preset moved to {shifted:.4f} V")
-            plan = dict(plan, vtune=shifted)
+        if args.correct_preset:
+            # The divider's timing after its release and the reference buffer's delay do not depend on the hold,
+            # so a short run gives them, and the closed run corrects its own preset late in its hold.
+            timing = argparse.Namespace(**{**vars(args), "hold": TIMING_HOLD})
+            start = shifted(prerun(timing, setting, plan, "timing", align_run=True), args.hold - TIMING_HOLD)
+            print(f"timing run: {TIMING_HOLD * 1e9:.0f} ns hold, first div_clk edge "
+                  f"{(start.first_div - args.hold) * 1e9:.4f} ns after the release, ref_in to ref_clk delay "
+                  f"{start.ref_delay * 1e12:.1f} ps, {start.seconds:.1f} CPU seconds")
+            return dict(plan, correct=fix), start, start.seconds
+        start = prerun(args, setting, plan, "prerun", align_run=True)
+        print(f"pre-run: {start.frequency / 1e9:.6f} GHz and Vtune {start.vtune:.4f} V at the release with the "
+              f"preset at {plan['vtune']:.4f} V, first div_clk edge at {start.first_div * 1e9:.4f} ns, ref_in to "
+              f"ref_clk delay {start.ref_delay * 1e12:.1f} ps, {start.seconds:.1f} CPU seconds")
         return plan, start, start.seconds
 
     seconds = 0.0
-    if args.free_run:
+    if args.correct_preset:
         free = prerun(args, setting, plan, "free", timing=False)
         seconds = free.seconds
-        shifted = plan["vtune"] + (args.f_target - free.frequency) / kvco
+        shifted_vtune = plan["vtune"] + (args.f_target - free.frequency) / fix.kvco
         print(f"free run: {free.frequency / 1e9:.6f} GHz with the preset at {plan['vtune']:.4f} V (Vtune "
-              f"{free.vtune:.4f} V at the release), preset moved to {shifted:.4f} V, {seconds:.1f} CPU seconds")
-        plan = dict(plan, vtune=shifted)
+              f"{free.vtune:.4f} V at the release), preset moved to {shifted_vtune:.4f} V, {seconds:.1f} CPU seconds")
+        plan = dict(plan, vtune=shifted_vtune)
     start = prerun(args, setting, plan)
     print(f"pre-run: {start.frequency / 1e9:.6f} GHz and Vtune {start.vtune:.4f} V at the release, first div_clk "
           f"edge at {start.first_div * 1e9:.4f} ns, ref_in to ref_clk delay {start.ref_delay * 1e12:.1f} ps, "
@@ -494,27 +564,10 @@ def settled_start(args, setting, plan, kvco=None):
     return plan, start, seconds + start.seconds
 
 
-class NoAgreement(LockBenchError):
-    pass
-
-
-def agreement(setting, code, vtune, result, loads="lumped"):
-    from model import parameters, timedomain
-    from model.loop import LoopError
-    if not hasattr(parameters, "measure"):
-        raise LockBenchError("model.parameters has no measure(), so no agreement can be read")
-    loop = parameters.measure(setting, code, vtune, loads=loads)
-    step = float(result.errors[0])
-    model_times, model_errors = timedomain.phase_step(loop, step, len(result.errors))
-    try:
-        model_settling = timedomain.settling_time(model_times, model_errors, step)
-        run_settling = timedomain.settling_time(result.times - result.times[0], result.errors, step)
-    except LoopError as error:
-        raise NoAgreement(f"no settling time: {error}") from None
-    if run_settling <= 0:
-        raise NoAgreement("the run never left the settling band")
-    return loop, (model_times, model_errors), model_settling, run_settling, \
-        abs(model_settling - run_settling) / run_settling * 100
+def cpu_seconds():
+    # the whole bench: this process and every ngspice run it started
+    usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def run_bench(main, name):
@@ -578,7 +631,7 @@ def divider_deck(args, setting, fit, name, stop):
              "vrelease release 0 pwl(0 0 2n 0 2.1n {vdd})",
              "xdrv_rst rst_b release vdd vss sg13g2_buf_1", "",
              ".ic v(xdiv2_i.qm_p)={vdd} v(xdiv2_i.qm_n)={vdd-0.4}",
-             ".options method=trap",
+             ".options method=trap klu",
              f".tran {FIT_STEP:.4e} {stop:.6e} 0 {FIT_STEP:.4e}",
              ".control"]
     if not spice._loaded_elsewhere(setting, "qvco_behav"):

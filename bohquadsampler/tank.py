@@ -501,11 +501,11 @@ def start_point(setting, loads, table=None):
     return found
 
 
-def kvco(setting, code, vtunes, temp=None, loads="lumped", name="tank_kvco"):
+def kvco(setting, code, vtunes, temp=None, loads="real", name="tank_kvco", steps_per_cycle=100):
     pairs = []
     for vtune in vtunes:
         pairs += [(code, vtune - KVCO_STEP), (code, vtune + KVCO_STEP)]
-    result = points(setting, pairs, temp=temp, loads=loads, name=name)
+    result = points(setting, pairs, temp=temp, loads=loads, name=name, steps_per_cycle=steps_per_cycle)
     gains = [(upper.f_hz - lower.f_hz) / (2 * KVCO_STEP) for lower, upper in zip(result[::2], result[1::2])]
     for vtune, gain in zip(vtunes, gains):
         if gain <= 0:

@@ -168,9 +168,9 @@ that node is in triode and absorbs the kick, and its other lobes are correspondi
 current noise is the largest share of the jitter at every corner.
 
 ``doc/plots/phase_noise.png`` shows the phase noise by source at tt, with the oscillator's own phase noise
-with the loop open for comparison. It is made by ``python3 benches/noise.py --plot doc/plots/phase_noise.png``
-at tt by hand, which prints the same figures. That run gave 0.182 ps, with code 9 at 0.684 V and a bandwidth
-of 4.20 MHz, on netlists that had changed since the tt run of the table.
+with the loop open for comparison. Every run of the noise bench writes its spectra by source to
+``phase_noise.txt`` in its run folder, and ``benches/plot_noise.py`` draws the plot from that file of the
+CI run at tt (extracted layout of the core).
 
 Limits of the estimate
 ----------------------

@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -9,9 +10,10 @@ from .loop import Loop
 
 # pll_ctrl's nominal trim code
 TRIM = (0, 1)
+BALANCE_TABLE = Path(__file__).resolve().parents[1] / "benches/pump_balance.csv"
 
 
-class ParameterError(Exception):
+class ParameterError(ValueError):
     pass
 
 
@@ -222,8 +224,46 @@ def comparators(setting, temp=None):
     return Thresholds(*found), seconds
 
 
-def measure(setting, code, vtune, temp=None, loads="lumped"):
+@dataclass(frozen=True)
+class Balance:
+    code: int
+    vtune: float
+    icp: float
+    slope: float
+    offset: float
+
+    @property
+    def gain(self):
+        return self.slope / self.icp
+
+
+def balance(setting, table=None):
+    """The pump bench's balance at the corner's lock point, from its generated table."""
+    table = Path(table) if table is not None else BALANCE_TABLE
+    try:
+        lines = table.read_text().splitlines()
+    except OSError as error:
+        raise ParameterError(f"{table}: {error.strerror}") from None
+    rows = [line.split(",") for line in lines if line.strip() and not line.startswith("#")]
+    if not rows or rows[0][0] != "corner":
+        raise ParameterError(f"{table} has no header row")
+    for number, row in enumerate(rows[1:], 2):
+        if row[0] != setting.corner:
+            continue
+        try:
+            code, vtune, icp, slope, offset = int(row[1]), *(float(value) for value in row[2:])
+        except ValueError:
+            raise ParameterError(f"{table}: cannot read {','.join(row)!r}") from None
+        if icp <= 0 or slope <= 0:
+            raise ParameterError(f"{table}: the {setting.corner} row holds a current that is not positive")
+        return Balance(code, vtune, icp * 1e-6, slope * 1e-6, offset * 1e-12)
+    raise ParameterError(f"{table} has no row for the corner {setting.corner}")
+
+
+def measure(setting, code, vtune, temp=None, loads="real", kvco=None, pump_gain=1.0):
+    # pump_gain scales the dc current to the charge slope that the pump delivers in its short pulses
     pump, lpf, _ = pump_and_filter(setting, [vtune], temp)
-    kvco = tank.kvco(setting, code, [vtune], temp=temp, loads=loads, name="model_measure")[0]
+    if kvco is None:
+        kvco = tank.kvco(setting, code, [vtune], temp=temp, loads=loads, name="model_measure")[0]
     cvar = tank.vtune_capacitance(setting, code, [vtune], temp=temp, name="model_measure_cvtune")[0]
-    return Loop(kvco, float(pump.icp[0]), lpf.r1, lpf.c1, lpf.c2 + cvar)
+    return Loop(kvco, float(pump.icp[0]) * pump_gain, lpf.r1, lpf.c1, lpf.c2 + cvar)

@@ -27,12 +27,13 @@ class Filter:
         return v1, v2, average
 
 
-def pump_charge(icp, error, period):
+def pump_charge(icp, error, period, offset=0.0):
     # a tri-state PFD never holds the pump on for more than one period
-    return icp * max(-period, min(period, error))
+    # the pump delivers no net charge where the error equals the loop's static offset
+    return icp * max(-period, min(period, error - offset))
 
 
-def phase_step(loop, step_s, cycles):
+def phase_step(loop, step_s, cycles, offset_s=0.0):
     if not isinstance(loop, Loop):
         raise LoopError("phase_step needs a Loop")
     cycles = int(cycles)
@@ -40,6 +41,8 @@ def phase_step(loop, step_s, cycles):
         raise LoopError(f"phase_step needs at least two cycles, got {cycles}")
     if not np.isfinite(step_s) or step_s == 0:
         raise LoopError(f"phase step must be finite and non-zero, got {step_s!r}")
+    if not np.isfinite(offset_s):
+        raise LoopError(f"static offset must be finite, got {offset_s!r}")
 
     lpf = Filter(loop)
     period = lpf.period
@@ -50,12 +53,13 @@ def phase_step(loop, step_s, cycles):
     v1 = v2 = 0.0
     for k in range(cycles):
         errors[k] = error
-        v1, v2, average = lpf.advance(v1, v2, pump_charge(loop.icp, error, period))
+        v1, v2, average = lpf.advance(v1, v2, pump_charge(loop.icp, error, period, offset_s))
         error -= gain * average
     return np.arange(cycles) * period, errors
 
 
-def settling_time(times, errors, step_s, fraction=0.1):
+def settling_time(times, errors, step_s, fraction=0.1, equilibrium_s=0.0):
+    # the band is a fraction of the step from the equilibrium, and centred on it
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if times.ndim != 1 or times.shape != errors.shape or len(times) < 2:
@@ -64,16 +68,20 @@ def settling_time(times, errors, step_s, fraction=0.1):
         raise LoopError("times or errors hold a value that is not finite")
     if np.any(np.diff(times) <= 0):
         raise LoopError("times must rise")
-    if not np.isfinite(step_s) or step_s == 0:
-        raise LoopError(f"step must be finite and non-zero, got {step_s!r}")
+    if not np.isfinite(equilibrium_s):
+        raise LoopError(f"equilibrium must be finite, got {equilibrium_s!r}")
+    if not np.isfinite(step_s) or step_s == equilibrium_s:
+        raise LoopError(f"step must be finite and away from the equilibrium, got {step_s!r}")
 
-    band = fraction * abs(step_s)
+    band = fraction * abs(step_s - equilibrium_s)
+    errors = errors - equilibrium_s
     outside = np.flatnonzero(np.abs(errors) > band)
     if len(outside) == 0:
         return 0.0
     last = outside[-1]
     if last == len(errors) - 1:
-        raise LoopError(f"error still outside {band:.3g} s at the last sample, {errors[-1]:.3g} s")
+        raise LoopError(f"error still outside {band:.3g} s of {equilibrium_s:.3g} s at the last sample, "
+                        f"{errors[-1] + equilibrium_s:.3g} s")
 
     # interpolate where |error| enters the band
     e0, e1 = abs(errors[last]), abs(errors[last + 1])

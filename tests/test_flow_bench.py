@@ -101,6 +101,7 @@ def test_final_metrics():
     text = (CASES / "report.json").read_text()
     assert flow_bench.metric(text, flow_bench.CELL_KEY, "final") == 1446
     assert flow_bench.metric(text, flow_bench.AREA_KEY, "final") == 21829.0
+    assert flow_bench.metric(text, flow_bench.POWER_KEY, "final") == 0.000642242
 
 
 def test_missing_report_fails(tmp_path):

@@ -332,3 +332,26 @@ def test_mean_vtune_removes_the_ripple():
     assert lockrun.mean_vtune(time, vtune, 65e-9) == pytest.approx(0.6, abs=0.3e-3)
     with pytest.raises(LockBenchError, match="samples"):
         lockrun.mean_vtune(time[::50], vtune[::50], 65e-9)
+
+
+def test_correction_splits_the_charge_by_the_filter_nodes():
+    args = options(["--correct-preset", "--hold=60e-9"])
+    plan = {"correct": lockrun.Correction(150e6, 20e-12, 1.4e-12)}
+    text = "\n".join(lockrun.correction(args, plan))
+    assert text.startswith(f"stop when time = {60e-9 - lockrun.CORRECT_LEAD:.9e}\nrun\n")
+    assert "let zero_current = hold_step * 2.000000e-11 / 9.0000e-10" in text
+    assert "let vtune_current = hold_step * 1.400000e-12 / 9.0000e-10" in text
+    assert "alter @iinj_zero[pwl] = zero_wave" in text and "alter @iinj_vtune[pwl] = vtune_wave" in text
+
+    # the correction's window and charge step end before the placement reads the divide-by-2 edges
+    end = 60e-9 - lockrun.CORRECT_LEAD + lockrun.INJECT_RAMP * 2 + lockrun.INJECT_FLAT
+    assert end < 60e-9 - 2.5e-9 - lockrun.ALIGN_WINDOW
+
+
+def test_shifted_start_keeps_the_divider_timing():
+    start = lockrun.Start(23.4e-9, 260e-12, 5e9, 0.7, 90.0, release=20e-9, d2_near=19.6e-9, d2_period=0.4e-9,
+                          d2_trigger=20.3e-9, stop=19.5e-9)
+    moved = lockrun.shifted(start, 40e-9)
+    assert moved.first_div == pytest.approx(63.4e-9) and moved.release == pytest.approx(60e-9)
+    assert moved.stop - moved.d2_near == pytest.approx(-0.1e-9)
+    assert moved.ref_delay == 260e-12 and moved.d2_period == 0.4e-9

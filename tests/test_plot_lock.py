@@ -34,7 +34,7 @@ def lock_raw(folder, errors, start=30e-9, step=10e-12, width=3.2e-9, rise=50e-12
 
 
 def bench_args(path, cycles):
-    path.write_text(f"--top=spice/pll_analog.spice\n--cycles={cycles}\n--error-ps=110\n--free-run\n")
+    path.write_text(f"--top=spice/pll_analog.spice\n--cycles={cycles}\n--error-ps=110\n--correct-preset\n")
     return path
 
 

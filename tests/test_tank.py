@@ -196,7 +196,7 @@ def test_kvco_central_difference(setting, monkeypatch):
     calls = []
     monkeypatch.setattr(tank, "points", fake_band(calls, kvco=150e6))
     assert tank.kvco(setting, 4, [0.36, 0.6]) == pytest.approx([150e6, 150e6], rel=1e-9)
-    assert calls == [("lumped", [(4, 0.35), (4, 0.37), (4, 0.59), (4, 0.61)])]
+    assert calls == [("real", [(4, 0.35), (4, 0.37), (4, 0.59), (4, 0.61)])]
     monkeypatch.setattr(tank, "points", fake_band([], kvco=-150e6))
     with pytest.raises(TankError, match="not positive"):
         tank.kvco(setting, 4, [0.6])

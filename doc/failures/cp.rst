@@ -70,3 +70,33 @@ at slow 4.97 MHz. The bandwidth scales with Icp, so the mirrors were set to
 fast) as far above 3 MHz as the greatest (at slow) is below 6 MHz: 3.22 and
 5.46 MHz, with a least phase margin of 55.4 deg (development runs of the
 model bench at fast and slow).
+
+Static offset from a kit buffer in place of the divider
+-------------------------------------------------------
+
+The pump bench drove div_clk from a kit buffer (sg13g2_buf_2) fed by a 50 ohm pulse, so its static offset
+(-0.90 ps at tt in the CI run of the core's second cut) was not the loop's, whose error approached about
+-5 to -8 ps in every lock run. The bench now takes div_clk from the divide-by-2 and the divide-by-16, driven
+by a differential sine of 0.55 V peak on each side at 5.000 GHz (the tank's swing in lock), and moves the
+reference in place of the divided clock, so that the dividers' timing stays fixed between its runs. A short
+run with the reference at rest finds the first div_clk edge, and the first run places the reference there.
+The static offset reads -6.378, -7.542 and -2.828 ps at tt, slow and fast (development runs of the pump bench
+without mismatch samples, extracted layout). Each transient now takes about twice its former CPU time (73
+against 37 CPU seconds at tt), so a mismatch sample reads its spur at the second run, about a seventh of the
+first run's charge away from the balance.
+
+Charge slope above the dc current
+---------------------------------
+
+The pump delivers more charge for each picosecond of skew than its dc current gives. At the corners' lock
+points the charge slope reads 328.48, 278.99 and 436.02 uA against dc currents of 291.25, 245.10 and
+347.85 uA (tt, slow, fast, the same runs), 12.8, 13.8 and 25.3 % above. The reset pulses are about 250 ps
+long, and the UP current is still above its settled value at the end of the pulse, which is where a change
+of skew lengthens it. The phase-domain model took the dc current, so its loop gain was low by that much:
+on the CI run's lock transient at tt the model read a settling time 20.3 % from the run's with the dc
+current, and 2.6 % with the charge slope, both against the static offset of -6.378 ps.
+
+The model, noise, lock and settle benches now scale the pump's dc current by the ratio of the charge slope
+to the dc current at the corner, from ``benches/pump_balance.csv``. The pump bench writes the table's figures
+(``make pump-balance``) and fails while the table is not its own. The ratio is read at the corner's lock
+point and temperature only and taken at every Vtune and temperature of the model bench.
