@@ -34,8 +34,8 @@ def main(argv=None):
 
     # oscillator cycles between consecutive divider edges, from the first edge after the release
     time, waves = result.time, result.waves
-    tank = waves["xpll.tank_ip"] - waves["xpll.tank_in"]
-    edges, counts = measure.oscillator_cycles(time, tank, waves["div_clk"], setting.vdd / 2, 0.0,
+    tank_wave = waves["xpll.tank_ip"] - waves["xpll.tank_in"]
+    edges, counts = measure.oscillator_cycles(time, tank_wave, waves["div_clk"], setting.vdd / 2, 0.0,
                                               start=result.times[0] - lockrun.REF_PERIOD / 2,
                                               stop=result.times[-1] + lockrun.REF_PERIOD / 2)
     if len(counts) < args.cycles:

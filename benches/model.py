@@ -27,7 +27,7 @@ DRIFT_READ = 2e-6
 REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
-# the bank's lumped points give ratios of frequency, which 50 steps a cycle read as 100 do to 0.01 %
+# the bank's ratios and Kvco are differences of frequency, which 50 steps a cycle read within 2 % of 100
 STEPS = 50
 
 
@@ -78,11 +78,19 @@ def add_codes(setting, temp, vmid, known, codes, name):
         known.update({point.code: point.f_hz for point in found})
 
 
+def tuning_curve(vtunes, f_hz):
+    # Kvco is the slope of the quartic through the five points. Against pairs 10 mV either side it reads within
+    # 1 % inside the window and within 5 % at its ends (model bench, real loads, every corner), and the lock
+    # points that set the rows take their own pairs.
+    scale = 1.0 / np.ptp(vtunes)
+    coefficients = np.polyfit((vtunes - vtunes[0]) * scale, f_hz, len(vtunes) - 1)
+    return f_hz, np.polyval(np.polyder(coefficients), (vtunes - vtunes[0]) * scale) * scale
+
+
 def measure_tank(setting, vtunes, vmid):
     # In lock Kvco follows vtune and not the code, so only the code nearest the target at vmid is run at five
     # points, with real loads, and the other codes take its curve scaled by their ratio at vmid. The bank's
     # ratios and the code search take lumped loads, whose offset from the real ones cancels in a ratio.
-    step = tank.KVCO_STEP
     reference, bank, curves, cvar = {}, {}, {}, {}
 
     # Each lumped-load point takes its load from the amplitude of the point run before it at the same
@@ -91,10 +99,9 @@ def measure_tank(setting, vtunes, vmid):
         bank[temp] = {}
         reference[temp] = bank_at_middle(setting, temp, vmid, bank[temp])
         add_codes(setting, temp, vmid, bank[temp], range(reference[temp] - 2, reference[temp] + 3), "model_bank_near")
-        pairs = [(reference[temp], v + side * step) for v in vtunes for side in (-1, 1)]
-        found = tank.points(setting, pairs, temp=temp, loads="real", name=f"model_kvco_{label(temp)}")
-        lower, upper = np.array([p.f_hz for p in found[::2]]), np.array([p.f_hz for p in found[1::2]])
-        curves[temp] = (0.5 * (lower + upper), (upper - lower) / (2 * step))
+        found = tank.points(setting, [(reference[temp], v) for v in vtunes], temp=temp, loads="real",
+                            name=f"model_kvco_{label(temp)}")
+        curves[temp] = tuning_curve(vtunes, np.array([point.f_hz for point in found]))
         if np.any(curves[temp][1] <= 0):
             raise ModelBenchError(f"Kvco not positive at {temp} C: {curves[temp][1]}")
         cvar[temp] = np.asarray(tank.vtune_capacitance(setting, reference[temp], vtunes, temp=temp,
@@ -156,7 +163,7 @@ def reread(setting, found):
     found = list(found)
     for index in sorted(deciding):
         item = found[index]
-        gain = tank.kvco(setting, item.code, [item.vtune], temp=item.temp,
+        gain = tank.kvco(setting, item.code, [item.vtune], temp=item.temp, steps_per_cycle=STEPS,
                          name=f"model_point_{label(item.temp)}_{item.code}")[0]
         again = cases.case(item.temp, item.code, item.vtune, replace(item.loop, kvco=gain))
         print(f"{item.temp:6.0f}  {item.code:4d}  {item.vtune / setting.vdd:9.3f}  {item.loop.kvco / 1e6:12.1f}  "

@@ -84,7 +84,7 @@ def main(argv=None):
 
     # zero net charge, with div_clk from the dividers; a mismatch sample reads its spur at the second run, which
     # lands within about a seventh of the first run's charge of the balance
-    found = pump.balance(setting, code, vtune, currents, runs=2 if sampled else 3)
+    found = pump.balance(setting, code, vtune, currents, count=2 if sampled else 3)
     seconds += found.seconds
     final = found.runs[-1]
     ripple = component(final["time"], final["vtune"], F_REF, pump.MEASURED_CYCLES, final["stop"])

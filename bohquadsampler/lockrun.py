@@ -346,12 +346,15 @@ def count_error(counts):
 
 
 def correction(args, plan):
-    # The frequency late in the hold gives the preset's error, and a charge step on each filter node moves both
-    # to the corrected preset at once, so that no current flows through R1 afterwards. The window and the step
-    # end ahead of the divide-by-2 edges that the placement reads.
+    # The frequency late in the hold gives the Vtune that holds the target, and a charge step on each filter
+    # node takes both nodes to it at once. Vtune is still relaxing through R1 from the varactors' charge at
+    # the start, so the two nodes are set equal and nothing flows through R1 afterwards. The window and the
+    # step end ahead of the divide-by-2 edges that the placement reads.
     fix = plan["correct"]
     at = args.hold - CORRECT_LEAD
     begin = at - CORRECT_WINDOW
+    # the run stops at the first time point past its stop, so the voltages are read just before it
+    read = at - 20e-12
     tank = "v(xpll.tank_ip)=v(xpll.tank_in)"
     rise, flat = at + INJECT_RAMP, at + INJECT_RAMP + INJECT_FLAT
     span = INJECT_RAMP + INJECT_FLAT
@@ -359,18 +362,23 @@ def correction(args, plan):
              "let hold_first = -1", "let hold_last = -1",
              f"meas tran hold_first when {tank} rise=1 from={begin:.9e}",
              f"meas tran hold_last when {tank} rise={CORRECT_CYCLES + 1} from={begin:.9e}",
-             f"if hold_first < 0 | hold_last < 0 | hold_last > {at:.9e}",
+             f"if hold_first < 0 | hold_last < 0 | hold_last > {read:.9e}",
              "echo \"error: the tank did not give its cycles before the preset correction\"", "quit 1", "end",
+             f"meas tran hold_vtune avg v(vtune) from={begin:.9e} to={read:.9e}",
+             f"meas tran vtune_now avg v(vtune) from={read - 1e-9:.9e} to={read:.9e}",
+             f"meas tran zero_now find v(xpll.xlpf.zero) at={read:.9e}",
              f"let hold_f = {CORRECT_CYCLES} / (hold_last - hold_first)",
-             f"let hold_step = ({args.f_target:.9e} - hold_f) / {fix.kvco:.9e}",
-             f"let zero_current = hold_step * {fix.c1:.6e} / {span:.4e}",
-             f"let vtune_current = hold_step * {fix.c2:.6e} / {span:.4e}",
+             f"let hold_target = hold_vtune + ({args.f_target:.9e} - hold_f) / {fix.kvco:.9e}",
+             f"let zero_current = (hold_target - zero_now) * {fix.c1:.6e} / {span:.4e}",
+             f"let vtune_current = (hold_target - vtune_now) * {fix.c2:.6e} / {span:.4e}",
              *_vector("zero_wave", [0, 0, f"{at:.9e}", 0, f"{rise:.9e}", "zero_current", f"{flat:.9e}",
                                     "zero_current", f"{flat + INJECT_RAMP:.9e}", 0]),
              *_vector("vtune_wave", [0, 0, f"{at:.9e}", 0, f"{rise:.9e}", "vtune_current", f"{flat:.9e}",
                                      "vtune_current", f"{flat + INJECT_RAMP:.9e}", 0]),
              "alter @iinj_zero[pwl] = zero_wave", "alter @iinj_vtune[pwl] = vtune_wave",
-             "echo \"hold_frequency_hz = $&hold_f\"", "echo \"preset_step_v = $&hold_step\""]
+             "let preset_step = hold_target - hold_vtune",
+             "echo \"hold_frequency_hz = $&hold_f\"", "echo \"preset_step_v = $&preset_step\"",
+             "echo \"hold_vtune_v = $&hold_vtune\"", "echo \"preset_v = $&hold_target\""]
     return lines
 
 
@@ -426,6 +434,7 @@ def closed_run(args, setting, plan, name, start, extra=()):
         nodes = tuple(dict.fromkeys(nodes + frequency_nodes(plan) + DIVIDE_BY_2))
         run = placement(args, setting, start)
         if plan.get("correct"):
+            nodes += ("xpll.xlpf.zero",)
             run = correction(args, plan) + placement(args, setting, start, go="resume")
     stop = start.first_div + ALIGN_NEAR + args.cycles * REF_PERIOD + STOP_TAIL
     plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in nodes)])

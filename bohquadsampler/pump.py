@@ -245,15 +245,15 @@ class Balance:
     seconds: float
 
 
-def balance(setting, code, vtune, pump, runs=3):
+def balance(setting, code, vtune, pump, count=3):
     # zero net charge: one run, a step by the measured current, then a secant
     icp = pump.icp(vtune)
     divided, seconds = first_divided_edge(setting, code, vtune, pump.trip)
     ref_first = divided - REFBUF_DELAY - EDGE / 2
     skews, charges, runs = [], [], []
-    if runs not in (2, 3):
-        raise PumpError(f"the balance takes two or three runs, not {runs}")
-    for index in range(runs):
+    if count not in (2, 3):
+        raise PumpError(f"the balance takes two or three runs, not {count}")
+    for index in range(count):
         run = transient(setting, code, vtune, pump.trip, ref_first, f"pump_{index}")
         seconds += run["seconds"]
         if abs(run["bias"] - pump.bias) > 1e-4:

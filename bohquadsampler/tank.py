@@ -28,6 +28,7 @@ SPREAD_MARGIN = 5
 CURVE_REACH = 2e-3
 HOLD_TOLERANCE = 2e6
 KVCO_STEP = 0.01
+STEPS_LEAST = 50
 AC_FREQUENCY = 1e6
 NODES = ("i_p", "i_n", "q_p", "q_n")
 START_TABLE = Path(__file__).resolve().parents[1] / "benches/hold_start.csv"
@@ -255,7 +256,15 @@ def _run_points(setting, pairs, k_iq, loads, steps_per_cycle, name, fit=None, am
     step = 1.0 / (F_HIGHEST * steps_per_cycle)
     (setting.workdir / f"{name}.raw").unlink(missing_ok=True)
     deck = _tank_deck(setting, pairs, k_iq, loads, step, name, fit, amplitudes, **boundary)
-    spice.run(setting, deck, name)
+    try:
+        spice.run(setting, deck, name)
+    except SpiceError as error:
+        # At 50 steps a cycle one real-load point at fast and 125 C stopped in its first femtoseconds, and ran
+        # at 100. A deck that stops so is run once more at twice the steps, which only reads closer.
+        if "timestep too small" not in str(error).lower() or steps_per_cycle >= 2 * STEPS_LEAST:
+            raise
+        print(f"{name}: {error}; run again at {2 * steps_per_cycle} steps a cycle", file=sys.stderr, flush=True)
+        return _run_points(setting, pairs, k_iq, loads, 2 * steps_per_cycle, name, fit, amplitudes, **boundary)
     plots = spice.all_vectors(setting, name)
     if len(plots) != len(pairs):
         raise TankError(f"{name}.raw holds {len(plots)} runs, expected {len(pairs)}")

@@ -334,13 +334,14 @@ def test_mean_vtune_removes_the_ripple():
         lockrun.mean_vtune(time[::50], vtune[::50], 65e-9)
 
 
-def test_correction_splits_the_charge_by_the_filter_nodes():
+def test_correction_takes_both_filter_nodes_to_the_preset():
     args = options(["--correct-preset", "--hold=60e-9"])
     plan = {"correct": lockrun.Correction(150e6, 20e-12, 1.4e-12)}
     text = "\n".join(lockrun.correction(args, plan))
     assert text.startswith(f"stop when time = {60e-9 - lockrun.CORRECT_LEAD:.9e}\nrun\n")
-    assert "let zero_current = hold_step * 2.000000e-11 / 9.0000e-10" in text
-    assert "let vtune_current = hold_step * 1.400000e-12 / 9.0000e-10" in text
+    assert "let hold_target = hold_vtune + (5.000000000e+09 - hold_f) / 1.500000000e+08" in text
+    assert "let zero_current = (hold_target - zero_now) * 2.000000e-11 / 9.0000e-10" in text
+    assert "let vtune_current = (hold_target - vtune_now) * 1.400000e-12 / 9.0000e-10" in text
     assert "alter @iinj_zero[pwl] = zero_wave" in text and "alter @iinj_vtune[pwl] = vtune_wave" in text
 
     # the correction's window and charge step end before the placement reads the divide-by-2 edges

@@ -321,3 +321,32 @@ def test_lumped_points_remember_their_swing_unless_told(setting, monkeypatch):
     assert tank._amplitude_memo == {}
     tank.points(setting, [(9, 0.6)], loads="lumped")
     assert list(tank._amplitude_memo.values()) == [0.61]
+
+
+def test_points_run_again_at_twice_the_steps_after_a_stalled_start(setting, monkeypatch):
+    decks = []
+
+    def stalled(at, deck, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise spice.SpiceError(f"ngspice run {name} failed (Timestep too small); see {name}.err")
+        raise spice.SpiceError("second run stops the test")
+
+    monkeypatch.setattr(tank.spice, "run", stalled)
+    with pytest.raises(spice.SpiceError, match="second run"):
+        tank.points(setting, [(4, 0.6)], steps_per_cycle=50)
+    steps = [float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[1]) for deck in decks]
+    assert steps[0] == pytest.approx(2 * steps[1])
+
+
+def test_points_raise_other_failures_at_once(setting, monkeypatch):
+    decks = []
+
+    def failed(at, deck, name):
+        decks.append(deck)
+        raise spice.SpiceError(f"ngspice run {name} failed (singular matrix); see {name}.err")
+
+    monkeypatch.setattr(tank.spice, "run", failed)
+    with pytest.raises(spice.SpiceError, match="singular"):
+        tank.points(setting, [(4, 0.6)], steps_per_cycle=50)
+    assert len(decks) == 1

@@ -75,13 +75,13 @@ C {lab_pin.sym} 620 -170 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 580 -200 0 0 {name=l39 lab=ncas}
 C {lab_pin.sym} 620 -200 0 0 {name=l40 lab=vss}
 T {narrow long diode sets ncas near 0.5 V} 660 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=M11 l=1u w=116u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=M11 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 0 0 {name=l41 lab=sink}
 C {lab_pin.sym} 1120 -170 0 0 {name=l42 lab=vss}
 C {lab_pin.sym} 1080 -200 0 0 {name=l43 lab=nbias}
 C {lab_pin.sym} 1120 -200 0 0 {name=l44 lab=vss}
-T {dn sink, 14.5 times M7 for 290 uA, same finger width; sets the least bandwidth, at fast and 125 C, as far above 3 MHz as the greatest, at slow, is below 6 MHz} 1160 -220 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M12 l=0.5u w=116u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dn sink, 12 times M7 for 240 uA, same finger width; with the pulses' charge slope it sets the least bandwidth, at fast and 125 C, as far above 3 MHz as the greatest, at slow and fast, is below 6 MHz} 1160 -220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -200 0 0 {name=M12 l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=l45 lab=dn_node}
 C {lab_pin.sym} 1620 -170 0 0 {name=l46 lab=sink}
 C {lab_pin.sym} 1580 -200 0 0 {name=l47 lab=ncas}
@@ -123,13 +123,13 @@ C {lab_pin.sym} 620 230 0 0 {name=l70 lab=pcas}
 C {lab_pin.sym} 580 200 0 0 {name=l71 lab=pcas}
 C {lab_pin.sym} 620 200 0 0 {name=l72 lab=vdd}
 T {pcas diode} 660 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M19 l=1u w=348u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=M19 l=1u w=288u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1120 230 0 0 {name=l74 lab=source}
 C {lab_pin.sym} 1080 200 0 0 {name=l75 lab=pbias}
 C {lab_pin.sym} 1120 200 0 0 {name=l76 lab=vdd}
-T {up source, 14.5 times M15, same finger width} 1160 180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M20 l=0.5u w=348u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {up source, 12 times M15, same finger width} 1160 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M20 l=0.5u w=288u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l77 lab=source}
 C {lab_pin.sym} 1620 230 0 0 {name=l78 lab=up_node}
 C {lab_pin.sym} 1580 200 0 0 {name=l79 lab=pcas}
