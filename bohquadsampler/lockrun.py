@@ -121,7 +121,11 @@ def parameter_text(parameters):
 
 
 def _initial_conditions(args, vtune):
-    pairs = [("vtune", vtune), ("xpll.xlpf.zero", vtune)]
+    # With the reference parked at its mean level the reference buffer's input sits inside its Schmitt trigger's
+    # hysteresis, and the operating point leaves the trigger between its states. It resolved high in one run of
+    # two and pumped Vtune to the rail through the hold, so the trigger starts in the state that the
+    # reference's fall ahead of its first edge leaves it in.
+    pairs = [("vtune", vtune), ("xpll.xlpf.zero", vtune), ("xpll.xref.x2", 0.0)]
     for item in filter(None, (part.strip() for part in args.ic.split(","))):
         node, equals, value = item.partition("=")
         if not equals:

@@ -16,7 +16,7 @@ CASES = lockrun.ROOT / "tests/cases"
 def test_initial_conditions_map_ports_to_outer_nets():
     args = options(["--ic", "xpll.tank_ip=0.9, xpll.tank_in=1.1,xpll.vtune=0.55"])
     line = _initial_conditions(args, 0.6)
-    assert line == ".ic v(vtune)=0.55 v(xpll.xlpf.zero)=0.6 v(xpll.tank_ip)=0.9 v(xpll.tank_in)=1.1"
+    assert line == ".ic v(vtune)=0.55 v(xpll.xlpf.zero)=0.6 v(xpll.xref.x2)=0 v(xpll.tank_ip)=0.9 v(xpll.tank_in)=1.1"
 
 
 def test_initial_condition_needs_value():
