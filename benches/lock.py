@@ -23,7 +23,7 @@ def main(argv=None):
     if args.correct_preset or args.model:
         balance = parameters.balance(setting)
         kvco = tank.kvco(setting, code, [vtune])[0]
-        loop = parameters.measure(setting, code, vtune, kvco=kvco, pump_gain=balance.up_gain)
+        loop = parameters.measure(setting, code, vtune, kvco=kvco, pump_gain=balance.gain)
 
     plan = {"top": top, "code": code, "vtune": vtune, "osdi": lockrun.verilog_a(setting, top)}
     behavioural = "qvco_behav" in top.read_text()
@@ -48,8 +48,7 @@ def main(argv=None):
     if args.plot:
         lockrun.plot(lockrun.ROOT / args.plot, f"{top.name}, {setting.corner}, {kind}", result)
     if args.model:
-        agreement.run(loop, balance.offset, result.times, result.errors, code, vtune,
-                      icp_down=loop.icp * balance.down_ratio)
+        agreement.run(loop, balance.offset, result.times, result.errors, code, vtune)
     print(f"cpu_s = {lockrun.cpu_seconds():.0f}")
     return 0
 

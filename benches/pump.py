@@ -87,11 +87,6 @@ def main(argv=None):
     found = pump.balance(setting, code, vtune, currents, count=2 if sampled else 3)
     seconds += found.seconds
     final = found.runs[-1]
-
-    # the loop benches' model takes the charge slope of each side, where UP or DN is the longer pulse
-    if not sampled:
-        side = pump.sides(setting, code, vtune, currents, found)
-        seconds += side.seconds
     ripple = component(final["time"], final["vtune"], F_REF, pump.MEASURED_CYCLES, final["stop"])
     spur = spur_dbc(ripple, kvco, F_REF)
 
@@ -103,9 +98,6 @@ def main(argv=None):
     print(f"charge_per_cycle_fc = {found.at_equal_edges * 1e15:.4f}")
     print(f"charge_slope_ua = {found.slope * 1e6:.2f}")
     print(f"static_offset_ps = {found.static_offset * 1e12:.3f}")
-    if not sampled:
-        print(f"up_slope_ua = {side.up_slope * 1e6:.2f}")
-        print(f"down_slope_ua = {side.down_slope * 1e6:.2f}")
     print(f"residual_charge_fc = {found.charges[-1] * 1e15:.4f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
@@ -114,8 +106,7 @@ def main(argv=None):
     if args.code is None and not sampled:
         row = parameters.balance(setting)
         offset_gap = (found.static_offset - row.offset) * 1e12
-        slope_gap = max((found.slope / row.slope - 1) * 100, (side.up_slope / row.up_slope - 1) * 100,
-                        (side.down_slope / row.down_slope - 1) * 100, key=abs)
+        slope_gap = (found.slope / row.slope - 1) * 100
         print(f"table_offset_gap_ps = {offset_gap:.4f}")
         print(f"table_slope_gap_pct = {slope_gap:.4f}")
         if row.code != code or abs(offset_gap) > TABLE_OFFSET or abs(slope_gap) > TABLE_SLOPE:

@@ -44,9 +44,8 @@ def main(argv=None):
     # the model is taken at the hold point with the fitted oscillator's gain, and the pump's gain and the loop's
     # equilibrium come from the pump bench at the corner, so nothing is taken from this run
     balance = parameters.balance(setting)
-    loop = parameters.measure(setting, code, vtune, kvco=fit.kvco, pump_gain=balance.up_gain)
-    found = agreement.run(loop, balance.offset, result.times, result.errors, code, vtune,
-                          icp_down=loop.icp * balance.down_ratio)
+    loop = parameters.measure(setting, code, vtune, kvco=fit.kvco, pump_gain=balance.gain)
+    found = agreement.run(loop, balance.offset, result.times, result.errors, code, vtune)
     if args.plot and found is not None:
         lockrun.plot(lockrun.ROOT / args.plot, f"{top.name}, {setting.corner}, Verilog-A oscillator and dividers, "
                      f"{setting.kind} elsewhere", result, (found.model_times, found.model_errors))

@@ -15,8 +15,6 @@ MEASURED_CYCLES = 4
 MAX_STEP = 5e-12
 TRIM_CODE = 2
 LEAST_STEP = 5e-12
-# the undershoot after a step of 110 to 150 ps reaches about 25 ps past the balance
-SIDE_REACH = 25e-12
 SWEEP_STEP = 0.01
 FILTER_NODE = "zero"
 # single-ended peak of the tank in lock; tank points with real loads read 0.553 V at tt
@@ -245,7 +243,6 @@ class Balance:
     charges: list
     runs: list
     seconds: float
-    placements: list = None
 
 
 def balance(setting, code, vtune, pump, count=3):
@@ -253,7 +250,7 @@ def balance(setting, code, vtune, pump, count=3):
     icp = pump.icp(vtune)
     divided, seconds = first_divided_edge(setting, code, vtune, pump.trip)
     ref_first = divided - REFBUF_DELAY - EDGE / 2
-    skews, charges, runs, placements = [], [], [], []
+    skews, charges, runs = [], [], []
     if count not in (2, 3):
         raise PumpError(f"the balance takes two or three runs, not {count}")
     for index in range(count):
@@ -266,7 +263,6 @@ def balance(setting, code, vtune, pump, count=3):
         skews.append(skew)
         charges.append(charge)
         runs.append(run)
-        placements.append(ref_first)
 
         # the reference moves, so an earlier reference is a larger skew
         if index == 0:
@@ -279,31 +275,4 @@ def balance(setting, code, vtune, pump, count=3):
             ref_first -= target - skew
 
     static_offset, slope = zero_charge_skew(skews, charges)
-    return Balance(static_offset, slope, charge_at(skews, charges, 0.0), skews, charges, runs, seconds, placements)
-
-
-@dataclass
-class Sides:
-    up_slope: float
-    down_slope: float
-    seconds: float
-
-
-def sides(setting, code, vtune, pump, found, reach=SIDE_REACH):
-    """Charge slopes from the balance to a skew `reach` either side of it: UP pulses lengthened, then DN."""
-    # the reference moves, so a skew larger by d needs the reference earlier by d
-    nearest = min(range(len(found.skews)), key=lambda index: abs(found.charges[index]))
-    slopes, seconds = [], 0.0
-    for sign, name in ((1, "pump_up_side"), (-1, "pump_down_side")):
-        target = found.static_offset + sign * reach
-        run = transient(setting, code, vtune, pump.trip,
-                        found.placements[nearest] - (target - found.skews[nearest]), name)
-        seconds += run["seconds"]
-        skew, charge = steady(run, setting.vdd)
-        if sign * (skew - found.static_offset) < 0.5 * reach:
-            raise PumpError(f"{name} landed at {skew * 1e12:.2f} ps, short of {target * 1e12:.2f} ps")
-        slope = charge / (skew - found.static_offset)
-        if slope <= 0:
-            raise PumpError(f"{name}: charge {charge * 1e15:.3f} fC at {skew * 1e12:.2f} ps, of the wrong sign")
-        slopes.append(slope)
-    return Sides(slopes[0], slopes[1], seconds)
+    return Balance(static_offset, slope, charge_at(skews, charges, 0.0), skews, charges, runs, seconds)

@@ -17,7 +17,6 @@ class NoAgreement(LoopError):
 @dataclass
 class Agreement:
     loop: Loop
-    icp_down: float
     offset: float
     tail_mean: float
     band: float
@@ -35,18 +34,17 @@ class Agreement:
         return abs(self.tail_mean - self.offset) > self.band
 
 
-def compare(loop, offset, times, errors, icp_down=None):
+def compare(loop, offset, times, errors):
     """Model and run settling times after the run's own step, both read against the same equilibrium."""
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
     if len(errors) < TAIL + 2:
         raise NoAgreement(f"{len(errors)} comparisons are too few to compare")
     step = float(errors[0])
-    model_times, model_errors = timedomain.phase_step(loop, step, len(errors), offset, icp_down)
+    model_times, model_errors = timedomain.phase_step(loop, step, len(errors), offset)
     tail_mean = float(np.mean(errors[-TAIL:]))
     band = 0.1 * abs(step - offset)
-    result = Agreement(loop, loop.icp if icp_down is None else icp_down, offset, tail_mean, band, model_times,
-                       model_errors, 0.0, 0.0)
+    result = Agreement(loop, offset, tail_mean, band, model_times, model_errors, 0.0, 0.0)
     try:
         result.model_settling = timedomain.settling_time(model_times, model_errors, step, equilibrium_s=offset)
         result.run_settling = timedomain.settling_time(times - times[0], errors, step, equilibrium_s=offset)
@@ -67,9 +65,9 @@ def tail_line(offset, tail_mean, band):
 
 def report(found, code, vtune):
     loop = found.loop
-    print(f"model at code {code}, {vtune:.4f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.1f} uA "
-          f"(UP side) and {found.icp_down * 1e6:.1f} uA (DN side), R1 {loop.r1 / 1e3:.2f} kohm, "
-          f"C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF, static offset {found.offset * 1e12:+.2f} ps")
+    print(f"model at code {code}, {vtune:.4f} V: Kvco {loop.kvco / 1e6:.1f} MHz/V, Icp {loop.icp * 1e6:.1f} uA, "
+          f"R1 {loop.r1 / 1e3:.2f} kohm, C1 {loop.c1 * 1e12:.2f} pF, C2 {loop.c2 * 1e12:.3f} pF, "
+          f"static offset {found.offset * 1e12:+.2f} ps")
     print(tail_line(found.offset, found.tail_mean, found.band))
     print(f"static_offset_ps = {found.offset * 1e12:.3f}")
     print(f"tail_error_ps = {found.tail_mean * 1e12:.3f}")
@@ -78,11 +76,11 @@ def report(found, code, vtune):
     print(f"agreement_pct = {found.pct:.1f}")
 
 
-def run(loop, offset, times, errors, code, vtune, icp_down=None):
+def run(loop, offset, times, errors, code, vtune):
     """Print the agreement of the model with a run, or why there is none; a run short of the band still gives
     its other figures, so no agreement is not an error here."""
     try:
-        found = compare(loop, offset, times, errors, icp_down)
+        found = compare(loop, offset, times, errors)
     except NoAgreement as error:
         if error.found is not None:
             print(tail_line(offset, error.found.tail_mean, error.found.band))

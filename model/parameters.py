@@ -231,20 +231,10 @@ class Balance:
     icp: float
     slope: float
     offset: float
-    up_slope: float
-    down_slope: float
 
     @property
     def gain(self):
         return self.slope / self.icp
-
-    @property
-    def up_gain(self):
-        return self.up_slope / self.icp
-
-    @property
-    def down_ratio(self):
-        return self.down_slope / self.up_slope
 
 
 def balance(setting, table=None):
@@ -261,12 +251,12 @@ def balance(setting, table=None):
         if row[0] != setting.corner:
             continue
         try:
-            code, vtune, icp, slope, offset, up, down = int(row[1]), *(float(value) for value in row[2:])
+            code, vtune, icp, slope, offset = int(row[1]), *(float(value) for value in row[2:])
         except ValueError:
             raise ParameterError(f"{table}: cannot read {','.join(row)!r}") from None
-        if min(icp, slope, up, down) <= 0:
+        if icp <= 0 or slope <= 0:
             raise ParameterError(f"{table}: the {setting.corner} row holds a current that is not positive")
-        return Balance(code, vtune, icp * 1e-6, slope * 1e-6, offset * 1e-12, up * 1e-6, down * 1e-6)
+        return Balance(code, vtune, icp * 1e-6, slope * 1e-6, offset * 1e-12)
     raise ParameterError(f"{table} has no row for the corner {setting.corner}")
 
 

@@ -27,17 +27,13 @@ class Filter:
         return v1, v2, average
 
 
-def pump_charge(icp, error, period, offset=0.0, icp_down=None):
+def pump_charge(icp, error, period, offset=0.0):
     # a tri-state PFD never holds the pump on for more than one period
-    # the pump delivers no net charge where the error equals the loop's static offset, and its gain may differ
-    # where DN is the longer pulse
-    excess = max(-period, min(period, error - offset))
-    if excess < 0 and icp_down is not None:
-        return icp_down * excess
-    return icp * excess
+    # the pump delivers no net charge where the error equals the loop's static offset
+    return icp * max(-period, min(period, error - offset))
 
 
-def phase_step(loop, step_s, cycles, offset_s=0.0, icp_down=None):
+def phase_step(loop, step_s, cycles, offset_s=0.0):
     if not isinstance(loop, Loop):
         raise LoopError("phase_step needs a Loop")
     cycles = int(cycles)
@@ -47,8 +43,6 @@ def phase_step(loop, step_s, cycles, offset_s=0.0, icp_down=None):
         raise LoopError(f"phase step must be finite and non-zero, got {step_s!r}")
     if not np.isfinite(offset_s):
         raise LoopError(f"static offset must be finite, got {offset_s!r}")
-    if icp_down is not None and not (np.isfinite(icp_down) and icp_down > 0):
-        raise LoopError(f"the DN side's pump gain must be positive, got {icp_down!r}")
 
     lpf = Filter(loop)
     period = lpf.period
@@ -59,7 +53,7 @@ def phase_step(loop, step_s, cycles, offset_s=0.0, icp_down=None):
     v1 = v2 = 0.0
     for k in range(cycles):
         errors[k] = error
-        v1, v2, average = lpf.advance(v1, v2, pump_charge(loop.icp, error, period, offset_s, icp_down))
+        v1, v2, average = lpf.advance(v1, v2, pump_charge(loop.icp, error, period, offset_s))
         error -= gain * average
     return np.arange(cycles) * period, errors
 

@@ -100,3 +100,14 @@ The model, noise, lock and settle benches now scale the pump's dc current by the
 to the dc current at the corner, from ``benches/pump_balance.csv``. The pump bench writes the table's figures
 (``make pump-balance``) and fails while the table is not its own. The ratio is read at the corner's lock
 point and temperature only and taken at every Vtune and temperature of the model bench.
+
+Greatest bandwidth over 6 MHz with the charge slope
+---------------------------------------------------
+
+Once the model bench took Kvco from real loads and the pump's charge slope in place of its dc current, the
+pump at 14.5 times its reference gave a greatest bandwidth of 5.94, 6.28 and 6.28 MHz at tt, slow and fast
+and a least bandwidth of 3.95 MHz at tt and 4.07 MHz at fast (development runs of the model bench, extracted
+layout), over the 6 MHz of bandwidth_high. The mirrors now copy 12 times the 20 uA reference (24 fingers),
+about 240 uA at tt, and the same runs read 3.95 to 4.98, 3.99 to 5.36 and 3.49 to 5.80 MHz, with a least
+phase margin of 55.0 deg. The greatest bandwidth is now at fast and -40 C, so the mirrors cannot rise
+further.

@@ -124,3 +124,18 @@ the surface 1.5 MHz lower, that code holds the target at the lower edge of the w
 95 MHz/V, and bw_min_mhz falls from 3.34 to 2.66 MHz (the bench's judgement repeated on the printed tables
 of the development run). The margin of bandwidth_low at fast therefore rests on about 1 MHz of oscillator
 frequency, less than the error of the lumped loads. Not mended.
+
+Real-load Kvco at 50 steps a cycle
+----------------------------------
+
+The model bench's first real-load points ran at 50 steps a cycle to save CPU time. One deck of ten points at
+fast and 125 C stopped at its third point with "Timestep too small" 36 fs into the run, and pairs 10 mV
+either side of one Vtune read Kvco 2 % low at tt and 6.7 % high at fast against the same pairs at 100 steps
+(pump bench runs at the lock points, extracted layout), where two readings at 100 steps, 10 and 20 mV either
+side, agree within 0.5 %. The real-load points now run at 100 steps, and a deck that stops in that way runs
+once more at twice the steps. The bench then took 1176 to 1188 CPU seconds with pairs at five Vtunes and three
+temperatures. In the last CI run the faults group ran the resistor fault's model benches at tt and slow
+side by side and the one at fast after them, which set that group's 1641 s, so Kvco now comes from the slope of the
+quartic through one real-load point at each of the five Vtunes. Against the pairs it reads within 1 % inside
+the window and within 5 % at its ends, and the lock points that set the bandwidth and margin rows take pairs
+of their own. The bench took 756 to 769 CPU seconds (development runs at the three corners side by side).
