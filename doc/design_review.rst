@@ -307,11 +307,11 @@ Review of the built loop
      - The model bench took Kvco from lumped-load tank points, whose error
        (up to 13 % at fast) exceeds the margins of the bandwidth rows.
      - high
-     - ``tank.kvco`` takes real loads. The model bench runs its Kvco curve of
-       the code nearest the target with real loads at each of its
-       temperatures, and the lock points that set the least and greatest
-       bandwidth and the least margin take Kvco from real-load points of
-       their own code, Vtune and temperature. The pump, noise, cycles and
+     - ``tank.kvco`` takes real loads. The model bench runs five real-load
+       points of the code nearest the target at each of its temperatures and
+       takes Kvco from the slope of their quartic, and the lock points that
+       set the least and greatest bandwidth and the least margin take Kvco
+       from real-load pairs of their own code, Vtune and temperature. The pump, noise, cycles and
        lock benches take Kvco with real loads. The pump's dc current is
        scaled to its charge slope, which the pump bench reads (see B3).
      - bandwidth_low, bandwidth_high and phase_margin at every corner (model
@@ -395,12 +395,14 @@ Review of the built loop
        their time-outs and CI ran to 112 to 127 minutes.
      - high
      - Lock and cycles benches at a 3 ps step with a 60 ns hold, the lock
-       bench over 44 cycles. The noise bench runs one kick transient with
-       the start-up drift fitted and eight ``.noise`` bias points. The model
-       bench runs one ngspice process at a time, with KLU in the tank
-       points. The iq bench holds the target only where a sample's own pair
-       run is over 10 MHz from it. Every bench's ``minutes`` is at least
-       twice its CPU time in the CI run.
-     - The CI run's wall time and the CPU table in the datasheet. The lock
-       bench took 1658 CPU seconds in the last CI run, over the 25 minutes
-       asked for, and is open as ``review_lock_bench_cpu``.
+       bench over 42 cycles. Their free run is gone: a 20 ns timing run gives
+       the divider's timing, and the closed run corrects its own preset late
+       in its hold with a charge step on each filter node. KLU solves the
+       loop, pump, iq and noise decks. The noise bench runs one kick
+       transient with the start-up drift fitted and eight ``.noise`` bias
+       points. The model bench runs one ngspice process at a time. The iq
+       bench holds the target only where a sample's own pair run is over
+       10 MHz from it. Every bench's ``minutes`` is at least twice its CPU
+       time in the CI run.
+     - The CI run's wall time and the CPU table in the datasheet, with the
+       lock bench's CPU time against the 25 minutes asked for.

@@ -193,3 +193,31 @@ last ten comparisons would be 19.80 ps at 40 cycles and 18.54 ps at 42, so
 cutting cycles saves at most about 130 CPU seconds before lock_typical is at
 risk, and the bench refuses a hold under 60 ns. Not fixed; open in
 ``signoff/pending`` as ``review_lock_bench_cpu``.
+
+Free run replaced by a correction inside the closed run
+-------------------------------------------------------
+
+The free run simulated the oscillator's settling once more only to read the frequency at the preset and the
+divider's timing after its release. The divider's timing and the reference buffer's delay do not depend on
+the hold, so a timing run with a 20 ns hold now gives them (86 to 109 CPU seconds at tt against 249 for the
+free run), and the closed run corrects its own preset 16 ns before its release. It stops there, reads the
+tank frequency over the 12 ns before the stop, and sets one charge step on each filter node through two
+current sources whose waveforms it alters.
+
+The first version stepped both nodes by the same Vtune change. Vtune was then still relaxing through R1
+from the varactors' charge at the start (0.7235 V at 8 to 12 ns and 0.7070 V at 56 to 60 ns in the CI run's
+free run, a time constant of about 21 ns), so the release came 382 kHz (-76.3 ppm) below the target in a
+development run at tt. The step now takes both nodes to the Vtune that holds the target, from the window's
+mean Vtune and Kvco, so that no current flows through R1 afterwards. A development run of the cycles bench
+at fast then released 12.6 ppm below the target, with the first div_clk edge 0.38 ps from its placement.
+
+Reference buffer resolving high during the hold
+-----------------------------------------------
+
+A development run of the lock bench at tt with the pump at 12 times its reference stopped with "no div_clk
+edge in the reference period at 1.7039e-08 s". The reference rests at its mean level through the hold, which
+puts the reference buffer's input inside the hysteresis of its Schmitt trigger, and the operating point
+left the trigger between its two states. In the CI run of the core's second cut it resolved low at about
+15 ns, but in this run it resolved high at 17 ns, the PFD held UP on with no divided clock, and Vtune reached
+1.17 V before the release. The closed and timing runs now start the trigger's output low, the state that
+the reference's fall half a period before its first edge leaves it in.

@@ -61,3 +61,25 @@ it). The loop's tail toward its static phase offset is slow, and the run ended b
 inside the band. The bench now runs 80 cycles: 8.8 % at slow (lock_error_ps 13.00), 2.4 % at tt
 (11.51 ps) and 9.5 % at fast (8.31 ps), and the planted PFD fault still reads 24.52 ps at tt
 (development runs of ``signoff sim``, extracted layout, 190 to 224 CPU seconds).
+
+Agreement at slow against the loop's equilibrium
+------------------------------------------------
+
+The settle bench now reads both settling times against the pump bench's static offset at the corner
+(-7.05, -9.02 and -3.23 ps at tt, slow and fast), and the model takes the pump's charge slope at the
+balance. With the pump at 12 times its reference, development runs of ``signoff sim`` (extracted layout)
+read 12.5, 21.6 and 0.4 % at tt, slow and fast, where the same runs with the pump at 14.5 times read 7.7,
+13.8 and 3.1 %. The mean of the last five comparisons sits 2.9, 2.3 and 2.0 ps below the offset.
+
+The model descends faster than the run over the first ten cycles and undershoots deeper (-32.7 against
+-28.0 ps at tt, -33.8 against -27.7 ps at slow). The run's own Vtune, integrated through the Verilog-A
+oscillator's Kvco, gives back the run's errors within 3.5 ps, so the oscillator side agrees. The model's pump
+and filter driven by the run's own error sequence swing Vtune 22 % further than the run at its peak (77
+against 60 mV at tt), and a least-squares fit of the pump's gain to the run's Vtune gives 232 uA against a
+dc current of 241 uA and a charge slope of 274 uA. The pump bench read 264 and 265 uA 25 ps to either side
+of the balance, so the pump's gain falls with the size of the error, and a linear model with the
+small-signal slope, which the bandwidth rows need, settles later than the run after a step of 150 ps.
+
+Tried on the same runs' traces, with the model as the only change: the dc current (32.9, 47.2 and 31.2 %),
+the slopes 25 ps to either side (17.7, 25.4 and 8.5 %), and a pump whose extra gain saturates over 10 to
+80 ps (worse at every corner). None is taken, and the row stays open at slow in ``signoff/pending``.
