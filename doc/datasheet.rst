@@ -46,67 +46,90 @@ range_high (GHz)             >= 5.10    5.254        5.319        5.156        e
 code_overlap (%)             >= 25      64.8         59.6         69.2         extracted
 bank_step (MHz)              <= 40      27.8         30.5         23.5         extracted
 iq_phase_error (deg)         <= 2.0     1.86         1.69         1.96         extracted
-ref_spur (dBc)               <= -40     -91.15       -90.94       -92.24       extracted
-ref_spur_mismatch (dBc)      <= -40     -84.58                                 extracted
-ref_spur_stretch (dBc)       <= -45     -91.15       -90.94       -92.24       extracted
-bandwidth_low (MHz)          >= 3       4.16         4.23         3.22         model
-bandwidth_high (MHz)         <= 6       5.40         5.46         5.16         model
-phase_margin (deg)           >= 50      56.2         55.7         55.4         model
+ref_spur (dBc)               <= -40     -93.32       -94.75       -90.10       extracted
+ref_spur_mismatch (dBc)      <= -40     -77.13                                 extracted
+ref_spur_stretch (dBc)       <= -45     -93.32       -94.75       -90.10       extracted
+bandwidth_low (MHz)          >= 3       3.95         3.99         3.49         model
+bandwidth_high (MHz)         <= 6       4.98         5.36         5.80         model
+phase_margin (deg)           >= 50      56.0         55.0         55.2         model
 ramp_lock                    0          0            0            0            model
-drift_settling (ps)          <= 5       0.19         0.98         0.02         model
-jitter (ps)                  <= 1.5     0.168        0.252        0.117        model
-jitter_stretch (ps)          <= 1.0     0.168        0.252        0.117        model
-settle_start (ps)            >= 100     149.98       150.01       150.00       extracted
-settle_lock (ps)             <= 20      8.78         9.47         4.75         extracted
-settle_agreement (%)         <= 20      2.6          0.9          17.0         extracted
+drift_settling (ps)          <= 5       0.19         1.00         0.02         model
+jitter (ps)                  <= 1.5     0.159        0.223        0.114        model
+jitter_stretch (ps)          <= 1.0     0.159        0.223        0.114        model
+settle_start (ps)            >= 100     149.98       150.00       150.00       extracted
+settle_lock (ps)             <= 20      11.10        12.28        6.24         extracted
+settle_agreement (%)         <= 20      12.5         21.6         0.4          extracted
 cycles_count                 0          0            0            0            extracted
-cycles_correction (%)        >= 10      71.0         70.7         80.5         extracted
-power (mW)                   <= 35      27.20                                  extracted
-lock_start (ps)              >= 100     109.97                                 extracted
-lock_typical (ps)            <= 20      17.33                                  extracted
-lock_agreement (%)           <= 20      none                                   extracted
+cycles_correction (%)        >= 10      63.8         64.0         71.2         extracted
+power (mW)                   <= 35      27.14                                  extracted
+lock_start (ps)              >= 100     109.47                                 extracted
+lock_typical (ps)            <= 20      18.42                                  extracted
+lock_agreement (%)           <= 20      0.4                                    extracted
 logic_failures               0          0                                      RTL
-logic_cases                  >= 6       29                                     RTL
+logic_cases                  >= 6       90                                     RTL
 logic_reset                  0          0                                      RTL
 flow_routing                 0          0                                      routed block
-flow_setup (ns)              >= 0       1.526                                  routed block
-flow_hold (ns)               >= 0       0.101                                  routed block
+flow_setup (ns)              >= 0       2.426                                  routed block
+flow_hold (ns)               >= 0       0.114                                  routed block
 core_iq_error (deg)          <= 2.0     0.25         0.27         0.43         extracted
 ============================ ========== ============ ============ ============ =========
 
 The worst of the iq and pump mismatch samples is given; the iq samples'
 medians are 0.65, 0.63 and 0.77 deg, with one draw for each unit instance.
-bandwidth_low keeps 7 % of margin at fast and bandwidth_high 9 % at slow,
-since the pump current was set between the two. The stretch rows (jitter at most 1.0 ps,
-spur at most -45 dBc) are met with wide margin, so no binding row was traded
-for them. The flow rows are the worst of the slow and fast Liberty corners,
-on the routed block with a 5% derate.
+The model takes Kvco from real-load tank points and the pump's charge slope at
+its balance, so bandwidth_high keeps 3 % of margin at fast and -40 C and
+bandwidth_low 16 % at fast and 125 C. settle_agreement is not met at slow
+(21.6 %) and stands in ``signoff/pending`` with its analysis. The stretch rows
+(jitter at most 1.0 ps, spur at most -45 dBc) are met with wide margin, so no
+binding row was traded for them. The flow rows are the worst of the slow and
+fast Liberty corners, on the routed block with a 5% derate.
 
 Loop
 ----
 
 ================================= ============ ============ ============ ================================
-Figure                            tt           slow         fast         Run (extracted layout)
+Figure                            tt           slow         fast         Run (extracted layout, CI)
 ================================= ============ ============ ============ ================================
 Lock code, Vtune at 5.000 GHz     9, 0.704 V   10, 0.588 V  5, 0.582 V   ``tank.hold``, real tank loads
-                                                                         (settle bench)
-Kvco at the lock point (MHz/V)    153.6        177.4        135.0        pump bench, lumped loads
-Icp at 0.5 VDD, trim code 2 (uA)  291.2        247.8        344.3        model bench
+Kvco at the lock point (MHz/V)    147.6        151.2        145.9        pump bench, real loads
+Same, lumped loads (MHz/V)        153.6        177.4        135.0        pump bench, CI run of 5830834
+Pump dc current at the lock       241.2        203.0        288.0        pump bench
+point, trim code 2 (uA)
+Pump charge slope at the balance  274.4        232.9        363.8        pump bench
+(uA)
+Static phase offset (ps)          -7.05        -9.02        -3.23        pump bench
 R1, C1 (filter)                   16.0 kohm,   17.6 kohm,   14.4 kohm,   model bench, AC fit of lpf
                                   20.0 pF      22.0 pF      18.0 pF
-C on vtune besides the varactors  0.171 pF     0.180 pF     0.161 pF     model bench
-Capacitance at the vtune port     1.08 to 1.57 0.93 to 1.41 1.20 to 1.69 model bench, AC at the
-(pF)                                                                     operating point, 27 C
 ================================= ============ ============ ============ ================================
 
 The filter is R1 (rppd, 1 um by 61.9 um) in series with C1 (three cap_cmim
 plates of 66.6 um), and C2 (one 8.15 um plate) across both. The varactors'
 capacitance at the vtune port is part of C2, so the plate is small. The pump
 current is a V/R current on the same rppd as R1, so Icp R1 tracks over the
-resistor corners. The pump mirrors 14.5 times its 20 uA reference, which
-places the least bandwidth (at fast and 125 C) as far above 3 MHz as the
-greatest (at slow) is below 6 MHz (pump design failures, "Least bandwidth at
-fast after the bank change").
+resistor corners. The pump mirrors 12 times its 20 uA reference.
+
+The pump delivers more charge for each picosecond of skew than its dc current
+gives (12.8 to 26.3 % more), because its reset pulses end before the UP and DN
+currents settle. The pump bench places div_clk, taken from the divide-by-2 and
+divide-by-16, where the net charge is zero, and reads the charge slope and the
+static offset there. They stand in ``benches/pump_balance.csv``
+(``make pump-balance``), from which the model, noise, lock and settle benches
+scale the pump's dc current and take the loop's equilibrium. The pump bench
+fails when its figures leave the table's.
+
+With lumped loads Kvco was 4 % high at tt, 17 % high at slow and 7 % low at
+fast at the lock points. Over the model bench's surface the two differ most at
+fast: at code 5, the lock code at -40 C, and 0.30 to 0.70 VDD they read as
+follows (lumped: model bench of the CI run of commit 5830834; real: the slope of
+the quartic through five real-load points, model bench of this CI run).
+
+====== ==================================== ====================================
+Temp   Lumped loads (MHz/V)                 Real loads (MHz/V)
+====== ==================================== ====================================
+-40 C  127.2 147.7 149.1 147.7 140.8        141.0 146.3 144.8 141.3 140.5
+27 C   101.8 122.8 135.8 144.9 142.1        114.9 121.1 133.3 142.3 138.9
+125 C  82.6 104.5 117.5 123.8 123.4         90.6 103.1 114.9 122.0 120.6
+====== ==================================== ====================================
 
 Loop dynamics
 -------------
@@ -114,95 +137,100 @@ Loop dynamics
 From the phase-domain model with every parameter measured on the extracted
 core with matched units and the other blocks' schematics at the corner's
 process and supply at -40, 27 and 125 C (model bench, CI run, one ngspice
-process at a time). Each
-code that holds 5.000 GHz inside the Vtune window is judged every 5 C from
--40 to 125 C, at five Vtune points.
+process at a time). Each code that holds 5.000 GHz inside the Vtune window is
+judged every 5 C from -40 to 125 C, at five Vtune points. The code nearest
+the target at each temperature is run with real loads at the five points, and
+Kvco is the slope of the quartic through them; the other codes take that
+curve scaled by their lumped-load frequency ratio at mid window. The lock
+points that set the least and greatest bandwidth and the least margin then
+take Kvco from real-load pairs 10 mV either side of their own point, which
+moved the surface's figure by -2 to +9 % (fast, code 5 at -40 C: 145.9
+against 159.6 MHz/V). The pump's dc current is scaled by its charge slope over
+its dc current at the corner's lock point (1.138, 1.148 and 1.263).
 
 ============================================ ============ ============ ============
 Figure                                       tt           slow         fast
 ============================================ ============ ============ ============
-Closed-loop -3 dB bandwidth (MHz)            4.16 to 5.40 4.23 to 5.46 3.22 to 5.16
-Open-loop crossover (MHz)                    2.57 to 3.29 2.66 to 3.32 1.99 to 3.17
-Least phase margin (deg)                     56.2         55.7         55.4
-Kvco mean at -40, 27, 125 C (MHz/V)          153.0, 145.6 161.4, 164.9 142.5, 129.5
-                                             126.7        142.6        110.8
-Largest over smallest Kvco, window           1.40         1.23         1.50
+Closed-loop -3 dB bandwidth (MHz)            3.95 to 4.98 3.99 to 5.36 3.49 to 5.80
+Open-loop crossover (MHz)                    2.45 to 3.04 2.52 to 3.26 2.15 to 3.53
+Least phase margin (deg)                     56.0         55.0         55.2
+Kvco at the lock points (MHz/V)              125.9 to     135.2 to     92.8 to
+                                             161.4        190.5        159.6
 Lock drops in the -40 to 125 C ramp          0            0            0
 Drift steps in the ramp                      0            1            0
-Peak phase error after a drift step (ps)     244.8        284.4        209.9
-Phase error 2 us after a drift step (ps)     0.19         0.98         0.02
+Peak phase error after a drift step (ps)     253.1        293.3        200.3
+Phase error 2 us after a drift step (ps)     0.19         1.00         0.02
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               786          781          760
+CPU seconds of the model bench               831          851          842
 ============================================ ============ ============ ============
 
 The drift figures come from one-code steps forced each way at the
-comparator trip points. Kvco varies up to 1.50 times over the window at fast
-and 125 C (model bench, lumped-load points), over the 1.4 that the review of
-the first loop aimed for, with the bandwidth still inside its rows; the qvco
-bench, with real loads, reads 1.041 to 1.116 at the corners' own
-temperatures. The least bandwidth is at fast and 125 C, where code 3 holds
-5.000 GHz at 0.32 VDD and the lumped-load Kvco is 88.8 MHz/V. The model is described in ``doc/model.rst``.
+comparator trip points. The greatest bandwidth is at fast and -40 C and at
+slow near room temperature, and the least at fast and 125 C, where code 3
+holds 5.000 GHz at 0.31 VDD with a real-load Kvco of 96.7 MHz/V. The model is
+described in ``doc/model.rst``.
 
 Closed loop
 -----------
 
 Every closed-loop run starts from a settled oscillator: the divider is held
 in reset and the reference parked at VDD/2 for 60 ns (lock and cycles
-benches) or 62 ns (settle bench) after the oscillator starts. A free run at the run's own time step gives the oscillator frequency,
-which corrects the Vtune preset, and runs on past the release to give the
-divide-by-2's phase, the first div_clk edge and the reference buffer's delay.
-The closed run then stops just before its release, measures the divide-by-2
+benches) or 62 ns (settle bench) after the oscillator starts. On the
+transistor top a 20 ns timing run gives the divider's timing after its
+release and the reference buffer's delay. The closed run stops 16 ns before
+its release, reads the tank frequency over the 12 ns before, and sets a
+charge step on each filter node that takes both to the Vtune that holds the
+target. It then stops just before its release, measures the divide-by-2
 there, places the release and the first reference edge with ``alter`` and
-resumes, so the settling of the oscillator is simulated twice and not three
-times.
+resumes, so the oscillator's settling is simulated once.
+
+Settling is read as the last time the error leaves the 10 % band around the
+loop's equilibrium, the pump bench's static offset at the corner, for the
+run and for the model alike. Each run prints the mean of its last five
+comparisons beside that offset.
 
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (extracted layout, CI)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.98     150.01     150.00     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         149.98     150.00     150.00     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  8.78       9.47       4.75       settle bench, 80 cycles
-Settling time, model against run    2.6 %      0.9 %      17.0 %     settle bench and model
+Largest error, last 10 cycles (ps)  11.10      12.28      6.24       settle bench, 80 cycles
+Pump bench's static offset (ps)     -7.05      -9.02      -3.23      pump bench
+Mean of the last five errors (ps)   -9.92      -11.33     -5.23      settle bench
+Settling time, model and run (ns)   282.3,     271.4,     247.6,     settle bench and model
+                                    251.1      223.1      248.6
+Agreement                           12.5 %     21.6 %     0.4 %      settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
-Phase error removed in 10 cycles    71.0 %     70.7 %     80.5 %     cycles bench
-Supply power in lock (mW)           27.20      28.05      27.76      cycles bench, whole analog top
+Phase error removed in 10 cycles    63.8 %     64.0 %     71.2 %     cycles bench
+Start frequency error (ppm)         -9.7       -11.7      -17.0      cycles bench, after the correction
+Supply power in lock (mW)           27.14      28.00      27.69      cycles bench, whole analog top
 =================================== ========== ========== ========== =====================================
 
 The whole loop on transistors at tt is the lock bench
-(``benches/lock.py @benches/lock_tt.args``), 44 reference cycles at a 3 ps
+(``benches/lock.py @benches/lock_tt.args``), 54 reference cycles at a 3 ps
 step from a start error of 110 ps, after a 60 ns hold. In the CI run
-(extracted layout) it read a start error of 109.97 ps and a largest error of
-17.33 ps over the last ten cycles, in 1658 CPU seconds (free run 249, closed
-run 1409). The error is still -13.55 ps at the last comparison, outside 10 % of the step, so no
-settling time and no agreement with the model is read from the run. The
-settle bench, with the Verilog-A oscillator and dividers, reads its settling
-time at every corner over 80 reference cycles. Three attempts on the
-agreement row are recorded in ``doc/failures/lock_bench.rst``, with the step
-comparison behind the 3 ps step (2, 3 and 4 ps over the same run: 14.87,
-15.34 and 16.54 ps over the last ten cycles). The lock transient in
-``doc/plots/lock.png`` is drawn from the CI run's lock.raw by
+(extracted layout) it read a start error of 109.47 ps, a largest error of
+18.42 ps over the last ten cycles and a last error of -15.44 ps. Its last five
+comparisons average -16.03 ps against the pump bench's static offset of
+-7.05 ps, inside the 11.65 ps band. The run settles in 283.5 ns and the model
+in 282.4 ns, an agreement of 0.4 %. The preset correction moved Vtune by
+-8.75 mV from 5.001290 GHz, and the release came 9.7 ppm below the target. The
+lock transient in ``doc/plots/lock.png`` is drawn from the CI run's lock.raw by
 ``benches/plot_lock.py``.
 
-The lock bench took 1658 CPU seconds in this CI run, over the 25 CPU
-minutes that the review of the built loop asked for (it took 1409 in the CI
-run before the bias block, the bank and the pump were changed). The error
-now undershoots to -22.5 ps at the 25th comparison and returns slowly, so
-fewer cycles cannot keep lock_typical: from the same run's lock.raw, the
-largest error over the last ten comparisons would be 19.80 ps at 40 cycles
-and 18.54 ps at 42, which saves at most about 130 CPU seconds, and the
-bench refuses a hold under 60 ns, which the oscillator needs to settle. The
-item is open in ``signoff/pending`` (``review_lock_bench_cpu``).
+With the pump at 240 uA the error undershoots to -24.7 ps at the 29th
+comparison and returns slowly, so 54 cycles are needed to keep the largest
+error of the last ten under 20 ps. The bench took 1604 CPU seconds in CI
+(timing run 95, closed run 1415), over the 25 CPU minutes that the review of
+the built loop asked for, and the item stays in ``signoff/pending``
+(``review_lock_bench_cpu``). The settle bench's agreement at slow is not met
+(``doc/failures/settle.rst``).
 
-``make lock`` was run once on a fresh clone with an empty HOME (commit
+``make lock`` was last run on a fresh clone with an empty HOME on commit
 51da582, before the bias block, the neutralisation, the bank plates and the
-pump were changed). It built the netlists, the Verilog-A models and the
-core's layout and extraction, ran the lock bench through ``signoff sim`` and
-drew the lock plot from that run's lock.raw: start error 109.99 ps, 18.96 ps
-over the last ten cycles, 1269 CPU seconds. The command exits with status 1,
-because the run prints no ``agreement_pct`` and lock_agreement stays on the
-pending list. It was not run again on the final commit.
+pump were changed, and was not run again.
 
 The divide-by-16's reset now holds the precharge nodes of its stages 2 to 4
 low, because they floated in reset and gave a spurious first div_clk edge at
@@ -219,24 +247,25 @@ from 20 charge kicks on the tank nodes in one transient, applied to
 ``.noise`` sources at 8 bias points around the cycle. The other blocks'
 ``.noise`` reaches the output through the loop's transfer functions. The
 method is in ``doc/noise.rst``, and the phase noise by source at tt is in
-``doc/plots/phase_noise.png``, drawn from a schematic run before the core was
-drawn.
+``doc/plots/phase_noise.png``, drawn by ``benches/plot_noise.py`` from the
+spectra that the CI run's noise bench at tt wrote. The loop takes the pump's
+charge slope as its gain.
 
 ======================================== ======== ======== ========
 Figure                                   tt       slow     fast
 ======================================== ======== ======== ========
-Integrated jitter, 10 kHz to 40 MHz (ps) 0.168    0.252    0.117
+Integrated jitter, 10 kHz to 40 MHz (ps) 0.159    0.223    0.114
 Oscillator phase noise at 1 MHz,         -121.1   -120.5   -121.3
 paper's equation (6) (dBc/Hz)
 Same, specification's form (dBc/Hz)      -124.1   -123.5   -124.3
 Gamma_rms (1/(2 n^2) gives 0.177 as rms) 0.239    0.228    0.246
-Loop bandwidth at the lock point (MHz)   5.06     5.38     4.79
-Share of the PFD and pump                60 %     59 %     56 %
-Share of the dividers                    20 %     23 %     20 %
-Share of R1                              10 %     8 %      12 %
-Share of the reference buffer            6 %      7 %      6 %
-Share of the oscillator                  4 %      2 %      7 %
-CPU seconds of the noise bench           313      319      315
+Loop bandwidth at the lock point (MHz)   4.61     4.45     5.36
+Share of the PFD and pump                57 %     55 %     50 %
+Share of the dividers                    21 %     25 %     23 %
+Share of R1                              11 %     9 %      13 %
+Share of the reference buffer            6 %      8 %      6 %
+Share of the oscillator                  5 %      3 %      7 %
+CPU seconds of the noise bench           350      358      355
 ======================================== ======== ======== ========
 
 The oscillator's phase noise at 1 MHz is 0.5 to 2.1 dB lower than in the CI
@@ -613,31 +642,39 @@ Each of the pump's four switches (UP, DN and their dummies) is driven by an
 inverter of its own from one PFD output, so that both sides see the same
 number of stages and the same load. The pump bench (``benches/pump.py``)
 holds the bias, reference buffer, PFD, pump, filter and comparators on
-transistors, with the core's vtune port as a load, and places div_clk where
-the pump's net charge a cycle is zero. The static phase offset is the
-div_clk edge minus the ref_clk edge at the PFD inputs at that point.
+transistors, with the core's vtune port as a load and div_clk from the
+divide-by-2 and divide-by-16, driven by a 5.000 GHz sine of the tank's swing.
+It moves the reference until the pump's net charge a cycle is zero. The
+static phase offset is the div_clk edge minus the ref_clk edge at the PFD
+inputs at that point, and the charge slope is the change of charge with that
+skew there.
 
 ============================================= ========== ========== ==========
 Figure                                        tt         slow       fast
 ============================================= ========== ========== ==========
-UP/DN mismatch at the lock point              -0.88 %    -1.47 %    +0.85 %
-Pump current at the lock point (uA)           291.3      245.1      347.9
-Charge a cycle, aligned edges                 +0.29 fC   -0.08 fC   -0.47 fC
-Static phase offset                           -0.90 ps   +0.31 ps   +1.09 ps
-Vtune ripple at 156.25 MHz                    56.4 uV    50.0 uV    56.5 uV
-Reference spur                                -91.2 dBc  -90.9 dBc  -92.2 dBc
-CPU seconds of the pump bench                 204        198        186
+UP/DN mismatch at the lock point              -0.88 %    -1.29 %    +0.84 %
+Pump dc current at the lock point (uA)        241.2      203.0      288.0
+Charge slope at the balance (uA)              274.4      232.9      363.8
+Charge a cycle, aligned edges                 +1.93 fC   +2.10 fC   +1.18 fC
+Static phase offset                           -7.05 ps   -9.02 ps   -3.23 ps
+Vtune ripple at 156.25 MHz                    45.7 uV    37.8 uV    67.0 uV
+Reference spur                                -93.3 dBc  -94.8 dBc  -90.1 dBc
+CPU seconds of the pump bench                 335        319        309
 ============================================= ========== ========== ==========
 
 The columns are from the CI run (pump bench, extracted layout). Over ten
 mismatch samples at tt (one draw for each schematic instance of the blocks
-around the pump, and for each unit instance of the core) the spur was -84.58 dBc at worst and the static phase
-offset reached -23.2 ps (197 to 227 CPU seconds a sample). The worst UP/DN
-mismatch over 0.30 to 0.70 VDD, from the model bench's DC sweeps, is 0.88,
-1.01 and 0.81 % at tt, slow and fast at 27 C, and 1.47 % at slow and 125 C. The pump's mismatch
-at 0.20 and 0.80 VDD was 4.9 % and -6.2 % at slow before the pump current
-was raised to 220 uA, so its compliance is stated as 0.30 to 0.70 VDD, with
-the window comparators inside it.
+around the pump, and for each unit instance of the core) the spur was -77.13
+dBc at worst and the static phase offset reached -20.9 ps (260 to 270 CPU
+seconds a sample, each reading its spur at the second of its runs, within
+1.2 fC a cycle of the balance). With div_clk from a kit buffer, as before,
+the offset read -0.90, +0.31 and +1.09 ps with the pump at 290 uA, against the
+-5 to -8 ps that the lock runs approached; through the dividers it now reads
+-7.05 ps at tt, and the lock run's last five comparisons average -16.03 ps,
+still returning toward it (``doc/failures/cp.rst``). The pump's mismatch at 0.20 and 0.80 VDD was
+4.9 % and -6.2 % at slow before the pump current was raised to 220 uA, so its
+compliance is stated as 0.30 to 0.70 VDD, with the window comparators inside
+it.
 
 ========================================== ============ ============================
 Figure                                     Value (tt)   Testbench (schematic)
@@ -689,24 +726,37 @@ Control logic
 -------------
 
 pll_ctrl is described in ``doc/pll_ctrl.rst``. Its self-checking testbench
-runs the RTL in Icarus against a plant model built from the tt tuning table
-of the qvco bench on the schematic, before the core was drawn (see
-``doc/failures/pll_ctrl.rst`` for why it is not yet renewed).
+runs the RTL in Icarus against a plant model, once for each of three tuning
+tables: the qvco bench's tables of the extracted core at tt, slow and fast
+(CI run of commit 5830834), generated into ``tests/cases/`` by
+``tests/cases/plant_table.py``. Each table's cases run at its own supply and
+temperature, and the lock codes exercised there are 8, 10 and 5. The plant's
+pump current and filter are still those of the typical schematic (open in
+``signoff/pending`` as ``review_logic_plant_loop``).
 
 ============================================ ================ =========================
 Figure                                       Value            Run
 ============================================ ================ =========================
-Cases, failed checks, unknown outputs        29, 0, 0         logic bench
+Cases, failed checks, unknown outputs        90, 0, 0         logic bench, three tables
 Lint messages (Verilator -Wall)              0                logic bench
-Cells after Yosys synthesis (generic)        1050 (177 flops) logic bench
-Lock after reset (plant, tt table)           55.5 to 57.2 us  logic bench, RTL
+Cells after Yosys synthesis (generic)        1119 (184 flops) logic bench
+Lock after reset (plant)                     55.5 to 57.2 us  logic bench, RTL, three
+                                                              tables
 Drift hold-off                               2.02 us          logic bench, RTL
-ref_lost after the reference stops           0.30 us          logic bench, RTL
+ref_lost after the reference stops           0.25 to 0.30 us  logic bench, RTL
+Retry count cleared after held lock          58 windows,      logic bench, RTL
+                                             100.2 us
 UP/DN pulse check threshold, slow/typ/fast   0.80/0.52/0.36   kit Liberty tables of the
                                              ns               delay cells, not simulated
 Same, on the routed block, slow/fast         0.62/0.27 ns     flow bench's routed delays,
                                                               read by hand
 ============================================ ================ =========================
+
+A div_clk drop-out in lock starts a new search, and the retry count stops
+the searches only after four drop-outs that lock did not hold between: it
+clears after 58 lock windows of held lock. The case of four drop-outs spaced
+by held lock ends locked, and the case of an intermittent divider still stops
+with ``search_fail``.
 
 The pulse check is stricter than 1 ns at typical and fast, and lock windows
 that overlap the 2 us after a drift step are judged on the counts alone,
@@ -754,15 +804,18 @@ every clock                                   uncertainty 0.2 ns setup, 0.05 ns 
 ================================== ======== ======== ========
 Result (flow bench, CI)            slow     fast     worst
 ================================== ======== ======== ========
-setup slack (ns)                   1.526    4.965    1.526
-hold slack (ns)                    0.310    0.101    0.101
-register port setup slack (ns)     1.526    4.995    1.526
-register port hold slack (ns)      1.294    0.536    0.536
+setup slack (ns)                   2.426    5.036    2.426
+hold slack (ns)                    0.339    0.114    0.114
+register port setup slack (ns)     2.426    5.369    2.426
+register port hold slack (ns)      1.308    0.540    0.540
 ================================== ======== ======== ========
 
-The routed block has 0 route violations, 1450 standard cells and 21894 um2
-of cell area on a die of 256.66 um square, at 45% utilisation. The flow
-bench took 315 CPU seconds on one core in CI.
+The routed block has 0 route violations, 1514 standard cells and 22780 um2
+of cell area (CI run), on a die of about 260.4 um square at 45.5 %
+utilisation (development run of the flow bench). The flow's own power report
+gives 0.642 mW at its default switching activity, not at the logic's
+workload, beside the analog top's 27.14 mW in lock at tt (cycles bench). The
+flow bench took 281 CPU seconds on one core in CI.
 
 Planted faults
 --------------
@@ -775,21 +828,21 @@ product, fails. The product carries no switch for any of them.
 ================================= ================================== ================ =============================
 Fault                             Slip                               Row that fails   CI faults check, faulty copy
 ================================= ================================== ================ =============================
-drift_direction                   the drift tracker steps the bank   logic_failures   40 failed checks (logic bench)
+drift_direction                   the drift tracker steps the bank   logic_failures   145 failed checks (logic bench)
                                   up on comp_hi and down on comp_lo
-r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    3.310, 3.744 and 2.343 MHz at
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    3.178, 3.527 and 2.536 MHz at
                                   the same 16 kohm, so Icp R1 no                      tt, slow and fast (model bench)
                                   longer tracks
-pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      23.57, 31.64 and 20.98 ps at
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.35, 32.68 and 21.43 ps at
                                   set nodes, so the reset loses its                   tt, slow and fast (settle bench)
                                   delay and a dead zone opens
 wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.20 to 4.36 deg (core bench)
                                   wide under its n bus
 ================================= ================================== ================ =============================
 
-With the pump at 290 uA the resistor fault fails bandwidth_low at fast only,
-where the product reads 3.22 MHz; a fault is caught when its row fails at
-any corner.
+The resistor fault fails bandwidth_low at fast only, where the product
+reads 3.49 MHz; a fault is caught when its row fails at any corner. The drift
+fault fails 145 checks over the three plant tables.
 
 CPU time
 --------
@@ -807,51 +860,38 @@ corner's models without mismatch.
 ============== ========= ========= ========= ======= ===========================
 Bench          tt        slow      fast      minutes Note
 ============== ========= ========= ========= ======= ===========================
-qvco           447       445       460       25      wall seconds, 52 points in
+qvco           432       460       413       25      wall seconds, 52 points in
                                                      one process
-iq             232       245       249       25      first sample; 89 to 262 for
+iq             190       185       187       25      first sample; 74 to 196 for
                                                      each other sample, 36
                                                      samples
-pump           204       198       186       25      plus 197 to 227 a sample,
+pump           335       319       309       25      plus 260 to 270 a sample,
                                                      10 samples at tt
-model          786       781       760       35      one ngspice process at a
+model          831       851       842       35      one ngspice process at a
                                                      time
-noise          313       319       315       30
-settle         233       235       226       25      80 cycles
-cycles         779       621       768       50
-lock           1658                          75      44 cycles at a 3 ps step,
-                                                     hold, free run and closed
-                                                     run
-logic          54                            15      no corners
-flow           334                           15      no corners, one core
-core           136       136       140       15      the core's own
+noise          350       358       355       30
+settle         319       309       318       25      80 cycles
+cycles         675       574       672       50
+lock           1604                          75      54 cycles at a 3 ps step,
+                                                     timing run and closed run
+logic          157                           15      no corners, three plant
+                                                     tables
+flow           281                           15      no corners, one core
+core           144       140       140       15      the core's own
                                                      configuration
 ============== ========= ========= ========= ======= ===========================
 
-The whole ``.ci/run`` of this work took 70.1 minutes (4205 s) on 8 cores,
-from a clean clone of commit 5830834 with an empty HOME. The benches of the
-specification took 15254 CPU seconds in all besides the qvco deck's three
-runs of about 450 wall seconds, and the planted faults 3417 more (sign-off's
-spec group 2534 s and faults group 1641 s of wall time), and the core's own
-configuration 799. The lock run starts at once, since its rows stand first,
-and ends about 31 minutes in; the planted faults rerun their rows after the
-whole specification group, and the model bench's reruns for the resistor
-fault (728 to 926 CPU seconds a corner) set the end of the run. The lock
-bench took 1658 CPU seconds, over the 25 CPU minutes asked for (see Closed
-loop).
-
-In the CI run before this one, the lock bench was cut from 2351 to 1409 CPU
-seconds by a 3 ps step (the
-solver's own error control holds the step above 2.7 ps, so 4 ps costs as
-much as 2 ps), a 60 ns hold and 44 cycles, the fewest that keep the largest
-error of the last ten cycles under 20 ps. The noise bench runs one kick
-transient instead of two, with the oscillator's start-up drift fitted from
-its own zero crossings, and eight ``.noise`` bias points. The model bench
-runs its three temperatures one after another with KLU in its tank points.
-An iq sample holds the target only where its own pair run misses it by over
-10 MHz. The units of the core raised the cost of every run that holds it:
-an iq sample that holds the target costs about 250 CPU seconds, one that
-does not about 100.
+The whole ``.ci/run`` of this work took 66.2 minutes (3972 s) on 8 cores,
+from a clean clone of commit fa5390f with an empty HOME. The benches of the
+specification took 15514 CPU seconds in all besides the qvco deck's three
+runs of about 440 wall seconds, and the planted faults 3313 more (sign-off's
+spec group 2407 s and faults group 1516 s of wall time). The lock bench took
+1604 CPU seconds, over the 25 CPU minutes asked for (see Closed loop). Its
+free run is gone, and KLU now solves the loop, pump, iq and noise decks (a
+free run at tt read the same first div_clk edge to 0.01 ps in 9 % less CPU
+time). The pump bench's runs take div_clk through the dividers, which doubles
+the cost of each transient, and the model bench takes its real-load points at
+100 steps a cycle.
 
 Change table
 ------------

@@ -167,7 +167,8 @@ Second review
        fast corner.
      - medium
      - One trim code for every bank code, set once as a calibration. The
-       nominal code is 2 (290 uA since the bias block and bank were changed).
+       nominal code is 2 (240 uA at tt, 12 times the reference, since the model
+       took the pump's charge slope).
      - ``benches/cp.sp`` at tt, the logic bench case ``registers`` (the trim
        held through a search), and the model bench's bandwidth rows with one
        trim code.
@@ -236,10 +237,11 @@ Review of the first transistor loop
      - medium
      - For 62 ns after the oscillator starts, the divider is held in reset
        and the reference parked at VDD/2, so the PFD gives no pulse and the
-       pump no charge. A free run at the run's own step corrects the Vtune
-       preset (R9) and gives the divided period, the divider's phase and the
-       reference buffer's delay, from which the closed run places its first
-       reference edge at a stop just before the release. The pump stays
+       pump no charge. On the transistor top a short timing run gives the
+       divider's phase and the reference buffer's delay, the closed run
+       corrects its own Vtune preset (R9) late in the hold with a charge step
+       on each filter node, and places its first reference edge at a stop
+       just before the release. The pump stays
        enabled, because its bias needs over 25 ns after cp_en rises, and
        preset stays low, because vmid would pull Vtune away from the
        corner's lock point.
@@ -395,7 +397,7 @@ Review of the built loop
        their time-outs and CI ran to 112 to 127 minutes.
      - high
      - Lock and cycles benches at a 3 ps step with a 60 ns hold, the lock
-       bench over 42 cycles. Their free run is gone: a 20 ns timing run gives
+       bench over 54 cycles. Their free run is gone: a 20 ns timing run gives
        the divider's timing, and the closed run corrects its own preset late
        in its hold with a charge step on each filter node. KLU solves the
        loop, pump, iq and noise decks. The noise bench runs one kick

@@ -221,3 +221,14 @@ left the trigger between its two states. In the CI run of the core's second cut 
 15 ns, but in this run it resolved high at 17 ns, the PFD held UP on with no divided clock, and Vtune reached
 1.17 V before the release. The closed and timing runs now start the trigger's output low, the state that
 the reference's fall half a period before its first edge leaves it in.
+
+Agreement and cycles with the pump at 240 uA
+--------------------------------------------
+
+With settling read against the pump bench's static offset and the model on the pump's charge slope, the
+lock bench read 15.6 % at 42 cycles with the pump at 290 uA (development run, attempt 4 on lock_agreement).
+At 240 uA, which bandwidth_high needs, the same 42 cycles read a largest error of 23.80 ps over the last ten
+and no settling time, because the error undershoots to -24.7 ps at the 29th comparison and is still -19.7 ps
+at the 42nd (development run). The bench now runs 54 cycles: in the CI run of fa5390f it read 18.42 ps,
+settled in 283.5 ns against the model's 282.4 ns (0.4 %, attempt 5), with its last five comparisons at
+-16.03 ps against the offset of -7.05 ps, inside the 11.65 ps band, in 1604 CPU seconds.

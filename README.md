@@ -42,31 +42,31 @@ the four planted faults in `doc/datasheet.rst`.
 | code_overlap (%) | >= 25 | 64.8 | 59.6 | 69.2 | extracted layout |
 | bank_step (MHz) | <= 40 | 27.8 | 30.5 | 23.5 | extracted layout |
 | iq_phase_error (deg) | <= 2.0 | 1.86 | 1.69 | 1.96 | extracted layout |
-| ref_spur (dBc) | <= -40 | -91.15 | -90.94 | -92.24 | extracted layout |
-| ref_spur_mismatch (dBc) | <= -40 | -84.58 |  |  | extracted layout |
-| ref_spur_stretch (dBc) | <= -45 | -91.15 | -90.94 | -92.24 | extracted layout |
-| bandwidth_low (MHz) | >= 3 | 4.16 | 4.23 | 3.22 | model |
-| bandwidth_high (MHz) | <= 6 | 5.40 | 5.46 | 5.16 | model |
-| phase_margin (deg) | >= 50 | 56.2 | 55.7 | 55.4 | model |
+| ref_spur (dBc) | <= -40 | -93.32 | -94.75 | -90.10 | extracted layout |
+| ref_spur_mismatch (dBc) | <= -40 | -77.13 |  |  | extracted layout |
+| ref_spur_stretch (dBc) | <= -45 | -93.32 | -94.75 | -90.10 | extracted layout |
+| bandwidth_low (MHz) | >= 3 | 3.95 | 3.99 | 3.49 | model |
+| bandwidth_high (MHz) | <= 6 | 4.98 | 5.36 | 5.80 | model |
+| phase_margin (deg) | >= 50 | 56.0 | 55.0 | 55.2 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
-| drift_settling (ps) | <= 5 | 0.19 | 0.98 | 0.02 | model |
-| jitter (ps) | <= 1.5 | 0.168 | 0.252 | 0.117 | model |
-| jitter_stretch (ps) | <= 1.0 | 0.168 | 0.252 | 0.117 | model |
-| settle_start (ps) | >= 100 | 149.98 | 150.01 | 150.00 | extracted layout |
-| settle_lock (ps) | <= 20 | 8.78 | 9.47 | 4.75 | extracted layout |
-| settle_agreement (%) | <= 20 | 2.6 | 0.9 | 17.0 | extracted layout |
+| drift_settling (ps) | <= 5 | 0.19 | 1.00 | 0.02 | model |
+| jitter (ps) | <= 1.5 | 0.159 | 0.223 | 0.114 | model |
+| jitter_stretch (ps) | <= 1.0 | 0.159 | 0.223 | 0.114 | model |
+| settle_start (ps) | >= 100 | 149.98 | 150.00 | 150.00 | extracted layout |
+| settle_lock (ps) | <= 20 | 11.10 | 12.28 | 6.24 | extracted layout |
+| settle_agreement (%) | <= 20 | 12.5 | 21.6 | 0.4 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
-| cycles_correction (%) | >= 10 | 71.0 | 70.7 | 80.5 | extracted layout |
-| power (mW) | <= 35 | 27.20 |  |  | extracted layout |
-| lock_start (ps) | >= 100 | 109.97 |  |  | extracted layout |
-| lock_typical (ps) | <= 20 | 17.33 |  |  | extracted layout |
-| lock_agreement (%) | <= 20 | none |  |  | extracted layout |
+| cycles_correction (%) | >= 10 | 63.8 | 64.0 | 71.2 | extracted layout |
+| power (mW) | <= 35 | 27.14 |  |  | extracted layout |
+| lock_start (ps) | >= 100 | 109.47 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 18.42 |  |  | extracted layout |
+| lock_agreement (%) | <= 20 | 0.4 |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
-| logic_cases | >= 6 | 29 |  |  | RTL |
+| logic_cases | >= 6 | 90 |  |  | RTL |
 | logic_reset | 0 | 0 |  |  | RTL |
 | flow_routing | 0 | 0 |  |  | routed block |
-| flow_setup (ns) | >= 0 | 1.526 |  |  | routed block |
-| flow_hold (ns) | >= 0 | 0.101 |  |  | routed block |
+| flow_setup (ns) | >= 0 | 2.426 |  |  | routed block |
+| flow_hold (ns) | >= 0 | 0.114 |  |  | routed block |
 | core_iq_error (deg) | <= 2.0 | 0.25 | 0.27 | 0.43 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
