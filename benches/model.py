@@ -27,7 +27,8 @@ DRIFT_READ = 2e-6
 REF_LOST = 20e-6
 ACQUIRE_LIMIT = 100e-6
 TEMP_STEP = 5.0
-# the bank's ratios and Kvco are differences of frequency, which 50 steps a cycle read within 2 % of 100
+# The bank's lumped points and the deciding lock points' Kvco pairs run at 50 steps a cycle. Pairs at 50 read
+# Kvco 2 to 7 % off pairs at 100 at the lock points of tt and fast, so the deciding pairs carry that error.
 STEPS = 50
 
 

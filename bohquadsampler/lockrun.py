@@ -436,10 +436,11 @@ def closed_run(args, setting, plan, name, start, extra=()):
     run = ("run",)
     if start.stop:
         nodes = tuple(dict.fromkeys(nodes + frequency_nodes(plan) + DIVIDE_BY_2))
-        run = placement(args, setting, start)
         if plan.get("correct"):
             nodes += ("xpll.xlpf.zero",)
             run = correction(args, plan) + placement(args, setting, start, go="resume")
+        else:
+            run = placement(args, setting, start)
     stop = start.first_div + ALIGN_NEAR + args.cycles * REF_PERIOD + STOP_TAIL
     plan = dict(plan, saves=[*plan.get("saves", []), *(f"v({node})" for node in nodes)])
     seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop, run), name)

@@ -145,7 +145,10 @@ curve scaled by their lumped-load frequency ratio at mid window. The lock
 points that set the least and greatest bandwidth and the least margin then
 take Kvco from real-load pairs 10 mV either side of their own point, which
 moved the surface's figure by -2 to +9 % (fast, code 5 at -40 C: 145.9
-against 159.6 MHz/V). The pump's dc current is scaled by its charge slope over
+against 159.6 MHz/V). Those pairs ran at 50 steps a cycle, where pairs read
+Kvco 2 to 7 % off pairs at 100 (``doc/failures/model.rst``), so
+bandwidth_high's 3 % of margin at fast is within that error; this is open in
+``signoff/pending``. The pump's dc current is scaled by its charge slope over
 its dc current at the corner's lock point (1.138, 1.148 and 1.263).
 
 ============================================ ============ ============ ============

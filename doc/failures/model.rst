@@ -139,3 +139,7 @@ side by side and the one at fast after them, which set that group's 1641 s, so K
 quartic through one real-load point at each of the five Vtunes. Against the pairs it reads within 1 % inside
 the window and within 5 % at its ends, and the lock points that set the bandwidth and margin rows take pairs
 of their own. The bench took 756 to 769 CPU seconds (development runs at the three corners side by side).
+
+The deciding lock points' pairs and the bank's lumped points kept 50 steps a cycle in the CI run of
+fa5390f, so the pairs that set the bandwidth and margin rows carry the 2 to 7 % error above. They were not
+run again at 100 steps, and the item is open in ``signoff/pending``.
