@@ -78,7 +78,7 @@ def test_hand_header(by_hand, tmp_path):
     assert ".temp 27\n" in text
     assert ".param vdd=1.2\n" in text and ".param coil_q=11\n" in text
     assert ".option seed=1\n" in text
-    assert (setting.vdd, setting.temp, setting.parameters) == (1.2, 27.0, {"coil_q": 11})
+    assert (setting.vdd, setting.temp, setting.parameters) == (1.2, 27.0, {"coil_q": 11, "rate": 0})
     assert ".subckt qvco_core " in setting.netlist.read_text()
     assert (tmp_path / ".spiceinit").is_file()
 
