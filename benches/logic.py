@@ -13,10 +13,12 @@ RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCH = [ROOT / "tests/logic/plant.sv", ROOT / "tests/logic/tb_pll_ctrl.sv"]
 CORNERS = ("tt", "slow", "fast")
 TABLES = {corner: ROOT / f"tests/cases/plant_tuning_{corner}.mem" for corner in CORNERS}
+LOOPS = {corner: ROOT / f"tests/cases/plant_loop_{corner}.mem" for corner in CORNERS}
 TOP = "pll_ctrl"
 CASES = [
     "cold_m40", "cold_27", "cold_125", "drift", "ref_lost", "hold_search",
-    "hold_lock", "hold_lock_spaced", "no_solution", "dead_pump", "ref_en", "registers", "reset",
+    "hold_lock", "hold_lock_spaced", "no_solution", "dead_pump", "pump_recovery", "wrong_rate", "ref_en",
+    "registers", "reset",
 ]
 # the pulse check's threshold at the fast and slow Liberty corners: the delay line's rising delay from the kit's
 # tables (0.36, 0.80 ns), and that delay less the falling delay to the check's D pin on the routed block of the
@@ -131,7 +133,7 @@ def main():
     for tool in ("iverilog", "vvp", "verilator", "yosys"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    for table in TABLES.values():
+    for table in [*TABLES.values(), *LOOPS.values()]:
         if not table.is_file():
             raise BenchError(f"no plant table {table}")
 
@@ -175,11 +177,12 @@ def main():
     cases = 0
     misses = []
     for corner, table in TABLES.items():
-        print(f"table {corner}: {table.relative_to(ROOT)}")
+        loop = LOOPS[corner]
+        print(f"table {corner}: {table.relative_to(ROOT)}, {loop.relative_to(ROOT)}")
         table_failures = 0
         for suffix, name in runs:
             label = name + suffix
-            code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={table}"],
+            code, text = run(["vvp", "-n", f"tb{suffix}.vvp", f"+case={name}", f"+table={table}", f"+loop={loop}"],
                              workdir / f"case_{corner}_{label}.log", workdir)
             if code != 0:
                 raise BenchError(f"case {label} on the {corner} table: vvp exited {code}")
@@ -194,7 +197,7 @@ def main():
 
         # reset case again on the synthesised netlist, where unknowns can differ from the RTL
         if errors == 0:
-            code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={table}"],
+            code, text = run(["vvp", "-n", "gates.vvp", "+case=reset", f"+table={table}", f"+loop={loop}"],
                              workdir / f"case_{corner}_reset_gates.log", workdir)
             if code != 0:
                 raise BenchError(f"case reset on the netlist and the {corner} table: vvp exited {code}")

@@ -21,7 +21,7 @@ File                             Contents
 ================================ ==============================================
 
 A Yosys ``synth`` of the RTL (generic gates, not mapped to the kit) gives
-1119 cells, of which 184 are flip-flops and 4 are kit delay cells (logic
+1182 cells, of which 187 are flip-flops and 4 are kit delay cells (logic
 bench, ``synth_cells``, in the run given under Testbench).
 
 Ports
@@ -48,8 +48,9 @@ vco_en         out   1     oscillator enable, releases the divide-by-16 reset
 cp_en          out   1     pump enable
 preset         out   1     parks Vtune at vmid
 locked         out   1     lock declared
-search_fail    out   1     search failed, or a fourth count timeout in lock without held
-                           lock between them
+search_fail    out   1     the last search found no code, or a count timed out in the
+                           search, or a fourth count timeout in lock without held lock
+                           between them
 ref_lost       out   1     no reference since reset, or the watchdog has fired
 ============== ===== ===== ==========================================================
 
@@ -72,8 +73,10 @@ LOCK_LEN      128     logic cycles of a lock window's gate (256 reference cycles
 TIMEOUT       64      logic cycles from a gate's fall to a count timeout
 HOLDOFF       157     logic cycles of hold-off after a drift step (2.01 us)
 RETRIES       3       searches after count timeouts in lock before ``search_fail``
+CLOSURES      3       loop closures without lock in a row that set ``acquire_fail``
 GOOD_WINDOWS  4       good windows in a row that declare lock
-LOCK_WINDOWS  8       windows without lock before a new search
+LOCK_WINDOWS  8       windows without lock before a new search, and windows of
+                      pause before a failed search is tried again
 HELD_WINDOWS  58      windows of held lock that clear the retry count (100.2 us)
 ============= ======= ==============================================================
 
@@ -90,7 +93,7 @@ clock.
 Reset        Clock        Asserted by                         Clears
 ============ ============ =================================== ==========================================
 register     logic_clk    ``rst_n``                           registers, bank, bias_en, vco_en,
-                                                              search_fail, retry count
+                                                              search_fail, retry and closure counts
 core         logic_clk    ``rst_n`` or the watchdog           sequencer, locked, cp_en, preset (to 1),
                                                               lock windows, hold-off, count handshake
 div          div_clk      ``rst_n``                           counter and watchdog
@@ -120,16 +123,19 @@ Address Name       Access Bits                                              Rese
 0x4     COUNT_LOW  ro     last count [7:0]                                  0x00
 0x5     COUNT_HIGH ro     [3:0] last count [11:8]                           0x00
 0x6     STEPS      ro     drift steps since reset, wrapping                 0x00
+0x7     ACQUIRE    ro     [0] acquire_fail, [2:1] loop closures without     0x00
+                          lock since lock last held
 ======= ========== ====== ================================================= =======
 
 ``cp_trim`` is one calibration register for every bank code. Every locked
 code runs at 5.000 GHz with the same total tank capacitance, so the
 oscillator gain in lock does not change with the code, and a trim that
-followed the code would add an error. The nominal trim is 2 (290 uA). A
-restart drops lock, clears the retry count and ``search_fail``, and runs the
-bank search again. ``track_en`` low blocks drift steps. The STATUS register
-can only be read while the logic clock runs, so the ``ref_lost`` pin is the
-status during a loss of the reference.
+followed the code would add an error. The nominal trim is 2 (241.2 uA at tt
+in the pump bench of the CI run of commit fa5390f). A restart drops lock,
+clears the retry and closure counts, ``search_fail`` and ``acquire_fail``,
+and runs the bank search again. ``track_en`` low blocks drift steps. The
+STATUS register can only be read while the logic clock runs, so the
+``ref_lost`` pin is the status during a loss of the reference.
 
 Start-up sequence
 -----------------
@@ -146,7 +152,10 @@ State   Name         Action
 5       CLOSE        ``preset`` low, ``cp_en`` high
 6       ACQUIRE      lock windows until lock or eight windows
 7       LOCKED       lock windows and drift tracking
-8       FAIL         loop open, ``preset`` high, waits for a restart
+8       FAIL         loop open, ``preset`` high, waits for a restart (entered on
+                     a count timeout)
+9       PAUSE        loop open, ``preset`` high, eight lock windows, then a new
+                     search (entered when a search finds no code)
 ======= ============ ============================================================
 
 After a loss of the reference the core reset returns the sequencer to
@@ -164,8 +173,15 @@ count is at least the target. The two codes that bracket the target (that
 code and the next, or codes 14 and 15) are then counted again, and the
 nearer one is chosen. The search succeeds when the nearer code lies within
 half of the measured step between the two. Otherwise ``search_fail`` is set,
-the bank stops at the nearer code and the sequencer waits in FAIL with the
-loop open. A search takes six windows, about 41 us.
+the bank stops at the nearer code, and the sequencer waits in PAUSE with the
+loop open for eight lock windows (1024 logic cycles, 13.1 us) and then
+searches again. A search takes six windows, about 41 us.
+
+The search is repeated because the reference can come back at the right
+rate without a gap that the watchdog sees, for example after a rate change
+on the board, and no restart write then follows. ``search_fail`` stays set
+through the pause and the searches that follow, and it is cleared when a
+search closes the loop, by a restart or by reset.
 
 Codes whose preset frequencies differ by less than one count are equal to
 the search, so the chosen code can be the second nearest by up to 4.88 MHz.
@@ -179,6 +195,15 @@ the pulse check threshold was seen in it. Lock is declared after four good
 windows in a row, and dropped on any bad window, after which the sequencer
 acquires again with the loop closed. A bank search follows eight windows
 without lock.
+
+A loop closure that ends in a new search without lock is counted in the
+closure count. The third such closure in a row sets ``acquire_fail`` (ACQUIRE
+register), and the searches go on. A closure that locks does not clear the
+count, because a loop that locks briefly and drops again has not recovered.
+The count and ``acquire_fail`` are cleared with the retry count, once lock
+has held for 58 windows (HELD_WINDOWS), and by a restart or reset. A loop
+that cannot lock (a dead pump, a shorted filter, a phase check that never
+passes) therefore sets ``acquire_fail`` about 124 us after it first closes.
 
 The count alone cannot see a loop whose pump has failed with the output
 within 20 MHz of the target (0.92 counts a window at 18 MHz), so the pulse
@@ -227,7 +252,8 @@ synchroniser, and the held count is read once it has changed. Both gate
 edges pass the same synchroniser, so the count is exact to one.
 
 Every window has a timeout of 64 logic cycles from the gate's fall. A
-timeout during the search sets ``search_fail`` and stops. A timeout in
+timeout during the search sets ``search_fail`` and stops in FAIL, because
+``div_clk`` is missing and a search cannot succeed without it. A timeout in
 ACQUIRE or LOCKED drops lock, opens the loop (``cp_en`` low, ``preset``
 high), adds one to the retry count and searches again. A timeout with the
 retry count at three sets ``search_fail`` and stops instead.
@@ -303,13 +329,31 @@ frequency from the tuning table of one corner (three points a code at 0.30,
 window). The table's last two words hold the corner's VDD and temperature.
 The frequency is shifted by an assumed -100 ppm/K about the table's
 temperature and by an offset that the cases set. The plant contains a
-tri-state PFD with a 168 ps reset delay, a pump with the trim currents of
-``benches/cp.sp`` into R1 = 15.5 kohm and 14.4 pF (C1, C2 and the vtune
-port), a preset to vmid (0.5 VDD) with a time constant of 50 ns, and
-comparators that trip at the model bench's fractions of VDD at tt (0.706 and
-0.693 VDD for ``comp_hi``, 0.294 and 0.306 VDD for ``comp_lo``). These loop
-figures are the schematic's at tt and are used with every table. The
-reference reaching pll_ctrl is gated by the ``ref_en`` pin.
+tri-state PFD with a 168 ps reset delay, a pump into R1 in series with C1, a
+preset to vmid (0.5 VDD) with a time constant of 50 ns, and comparators that
+trip at the model bench's fractions of VDD at tt (0.706 and 0.693 VDD for
+``comp_hi``, 0.294 and 0.306 VDD for ``comp_lo``), polled every 20 ns. The
+reference reaching pll_ctrl is gated by the ``ref_en`` pin, and its period
+can be changed at an edge, without a gap.
+
+The pump and filter of each corner come from a second generated file,
+``tests/cases/plant_loop_CORNER.mem``, written by
+``tests/cases/plant_loop.py`` from the figures typed into it. They are the
+datasheet's loop figures of the CI run of commit fa5390f (extracted layout of
+the core): R1 and C1 from the model bench's fit of the filter, and the pump's
+dc current at the lock point with trim code 2 from the pump bench. The other
+trim codes keep the current ratios of ``benches/cp.sp`` at tt (168.7, 184.7,
+200.9 and 217.1 uA). C2 (a 0.1 pF plate) and the varactors' capacitance at
+the vtune port (0.4 to 1.3 pF) are left out, up to about 7 % of C1, because
+the plant has no second pole.
+
+======================= ========== ========== ==========
+Figure                  tt         slow       fast
+======================= ========== ========== ==========
+R1 (kohm)               16.0       17.6       14.4
+C1 (pF)                 20.0       22.0       18.0
+Pump, trim code 2 (uA)  241.2      203.0      288.0
+======================= ========== ========== ==========
 
 There is one table for each corner, ``tests/cases/plant_tuning_tt.mem``,
 ``plant_tuning_slow.mem`` and ``plant_tuning_fast.mem``. Each is generated
@@ -326,14 +370,18 @@ corner list. It was run from the root of that clone as follows.
        --corner slow --run "qvco bench of signoff run signoff/bohquadsampler.toml in the CI run (.ci/run) of commit 5830834, extracted layout of the core" \
        --out tests/cases/plant_tuning_slow.mem
 
-The bench runs every case against each of the three tables. Every case runs
+The bench runs every case against each of the three tables and their loop
+files. Every case runs
 at the table's own temperature (tt 27 C, slow 125 C, fast -40 C), except the
 cold-start cases, which set -40, 27 and 125 C. The drift, dead-pump,
 cold_27 and reference-loss cases are run again with the delay line at 0.27,
 0.36, 0.62 and 0.80 ns, the corner delays of the pulse check. The dead-pump
 case solves its leak target again each time the loop closes, for the code
 that the search has just chosen, so the output stays 18 MHz off whichever
-code is in use. The figures ``failures``, ``cases`` and ``unknown_outputs``
+code is in use. The pump_recovery case runs the dead-pump case to
+``acquire_fail`` and then lets the pump work again, and the wrong_rate case
+moves the reference from 6.4 to 8 ns and back to 6.4 ns, each time at an edge
+without a gap. The figures ``failures``, ``cases`` and ``unknown_outputs``
 are the sum over the three tables (the worst for ``unknown_outputs``), and
 ``failures_tt``, ``failures_slow`` and ``failures_fast`` are the failed
 checks of each. A failed case is printed on a line of its own starting with
@@ -342,45 +390,60 @@ checks of each. A failed case is printed on a line of its own starting with
 
 The results below are from a development run of ``signoff sim
 signoff/bohquadsampler.toml logic`` (RTL simulation against the plant tables
-of the CI run above), 90 cases in 205.3 CPU seconds, with no failed check and
-no miss.
+of the CI run above and the loop files of the CI run of commit fa5390f), 96
+cases with no failed check and no miss.
 
 ================= ======================================================== ========== ========== ==========
 Case              Result                                                   tt         slow       fast
 ================= ======================================================== ========== ========== ==========
-cold_m40          lock at 57.2 us, codes 10, 13 and 5                      7 pass     7 pass     7 pass
-cold_27           lock at 55.5 or 57.2 us, codes 8, 12 and 4               7 pass     7 pass     7 pass
-cold_125          lock at 57.2 us, codes 6, 10 and 1                       7 pass     7 pass     7 pass
+cold_m40          lock at 51.5 us (fast 49.8 us), codes 10, 13 and 5       7 pass     7 pass     7 pass
+cold_27           lock at 51.5 us, codes 8, 12 and 4                       7 pass     7 pass     7 pass
+cold_125          lock at 51.5 us (slow 49.8 us), codes 6, 10 and 1        7 pass     7 pass     7 pass
 drift             from the lock code two quick steps down and two up,      70 pass    74 pass    64 pass
                   each pair 2.022 us apart, then one code at a time to 0
                   and on to 15, drift_limit at both ends, lock held
                   throughout
-ref_lost          ref_lost 0.30 us (fast 0.25 us) after the reference      19 pass    19 pass    19 pass
-                  stopped, loop parked for 20 us, released 0.04 us after
-                  the return, new search and lock two codes lower, no
-                  drift step before it
-hold_search       search_fail 6.83 us after div_clk stopped mid-window,    6 pass     6 pass     6 pass
-                  loop open, stays stopped after div_clk returns
+ref_lost          ref_lost 0.30 us after the reference stopped, loop       19 pass    19 pass    19 pass
+                  parked for 20 us, released 0.04 us after the return,
+                  new search and lock two codes lower 48.1 to 49.8 us
+                  after the return, no drift step before it
+hold_search       search_fail 1.10 us after div_clk stopped near the end   6 pass     6 pass     6 pass
+                  of a window, loop open, stays stopped after div_clk
+                  returns
 hold_lock         div_clk dropped 2 us after every lock, four drops, three 20 pass    20 pass    20 pass
                   searches, then search_fail
 hold_lock_spaced  four drop-outs, each after the retry count has cleared,  47 pass    47 pass    47 pass
                   lock again 58.7 us after each, ends locked
-no_solution       search_fail at code 15 with every code high, and at      9 pass     9 pass     9 pass
-                  code 0 with every code low after a restart
-dead_pump         output 18.0 MHz off, 24 of 24 windows pass the count,    5 pass     5 pass     5 pass
-                  lock never declared, three searches in 150 us, each at
-                  the table's lock code
-ref_en            nothing runs while ref_en is low, lock 55.4 to 57.1 us   6 pass     6 pass     6 pass
+no_solution       search_fail at code 15 with every code high, searched    13 pass    13 pass    13 pass
+                  again 13.1 us later with search_fail held and failing
+                  at code 15 again, then search_fail at code 0 with every
+                  code low after a restart
+dead_pump         output 18.0 MHz off, 24 of 24 windows pass the count,    8 pass     8 pass     8 pass
+                  lock never declared, acquire_fail at the third closure
+                  without lock (123.9 us after the first closure), the
+                  next search closes the loop again, every search at the
+                  table's lock code
+pump_recovery     the dead-pump case to acquire_fail, then the pump works  16 pass    16 pass    16 pass
+                  again: lock 6.9 us later (slow and fast 8.6 us) at the
+                  lock code, acquire_fail held until lock has held for 58
+                  windows, then clear with the closure count
+wrong_rate        reference from 6.4 to 8 ns without a gap, search_fail    17 pass    17 pass    17 pass
+                  68.6 to 70.8 us later at code 15, searched again after
+                  16.4 us (eight windows of the slower logic clock),
+                  reference back to 6.4 ns 20 us into that search, lock
+                  87.7 to 87.8 us later at the first lock code, ref_lost
+                  never set
+ref_en            nothing runs while ref_en is low, lock 49.7 to 51.4 us   6 pass     6 pass     6 pass
                   after it rises
-registers         trim written and read back on logic_clk, held through a  19 pass    19 pass    19 pass
-                  search
+registers         trim written and read back on logic_clk, held through a  20 pass    20 pass    20 pass
+                  search, ACQUIRE reads 0 after the first lock
 reset             no unknown output bit with every input unknown in reset, 3 pass     3 pass     3 pass
                   nor through the start-up that follows
-\*_delay_0p27     cold_27, drift, ref_lost and dead_pump with the delay    101 pass   105 pass   95 pass
+\*_delay_0p27     cold_27, drift, ref_lost and dead_pump with the delay    104 pass   108 pass   98 pass
                   line at 0.27 ns, same results
-\*_delay_0p36     the same four cases at 0.36 ns, same results             101 pass   105 pass   95 pass
-\*_delay_0p62     the same four cases at 0.62 ns, same results             101 pass   105 pass   95 pass
-\*_delay_0p80     the same four cases at 0.80 ns, same results             101 pass   105 pass   95 pass
+\*_delay_0p36     the same four cases at 0.36 ns, same results             104 pass   108 pass   98 pass
+\*_delay_0p62     the same four cases at 0.62 ns, same results             104 pass   108 pass   98 pass
+\*_delay_0p80     the same four cases at 0.80 ns, same results             104 pass   108 pass   98 pass
 reset_gates       the reset case on the synthesised netlist, 80 us from    2 pass     2 pass     2 pass
                   release
 ================= ======================================================== ========== ========== ==========

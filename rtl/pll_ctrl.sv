@@ -9,6 +9,7 @@ module pll_ctrl #(
     parameter int TIMEOUT      = 64,
     parameter int HOLDOFF      = 157,
     parameter int RETRIES      = 3,
+    parameter int CLOSURES     = 3,
     parameter int GOOD_WINDOWS = 4,
     parameter int LOCK_WINDOWS = 8,
     // 100 us of held lock, well over the 59 us that a drop-out and its search take, clears the retry count
@@ -51,6 +52,7 @@ module pll_ctrl #(
     localparam logic [3:0] ADDR_COUNT_LOW  = 4'h4;
     localparam logic [3:0] ADDR_COUNT_HIGH = 4'h5;
     localparam logic [3:0] ADDR_STEPS      = 4'h6;
+    localparam logic [3:0] ADDR_ACQUIRE    = 4'h7;
 
     typedef enum logic [3:0] {
         S_START   = 4'd0,
@@ -61,7 +63,8 @@ module pll_ctrl #(
         S_CLOSE   = 4'd5,
         S_ACQUIRE = 4'd6,
         S_LOCKED  = 4'd7,
-        S_FAIL    = 4'd8
+        S_FAIL    = 4'd8,
+        S_PAUSE   = 4'd9
     } state_t;
 
     // logic clock
@@ -154,6 +157,8 @@ module pll_ctrl #(
     logic       track_en;
     logic       drift_limit;
     logic [1:0] retries;
+    logic [1:0] closures;
+    logic       acquire_fail;
     logic [7:0] steps;
 
     always_ff @(posedge logic_clk or negedge reg_rst_n) begin
@@ -191,6 +196,7 @@ module pll_ctrl #(
                 ADDR_COUNT_LOW:  reg_rdata <= count[7:0];
                 ADDR_COUNT_HIGH: reg_rdata <= {4'd0, count[11:8]};
                 ADDR_STEPS:      reg_rdata <= steps;
+                ADDR_ACQUIRE:    reg_rdata <= {5'd0, closures, acquire_fail};
                 default:         reg_rdata <= '0;
             endcase
         end
@@ -214,6 +220,7 @@ module pll_ctrl #(
     logic        fail_request;
     logic        retry_request;
     logic        retry_clear;
+    logic        closure_request;
     logic        step_down;
     logic        step_up;
     logic        limit_request;
@@ -257,39 +264,41 @@ module pll_ctrl #(
 
     always_ff @(posedge logic_clk or negedge core_rst_n) begin
         if (!core_rst_n) begin
-            state          <= S_START;
-            cp_en          <= 1'b0;
-            preset         <= 1'b1;
-            locked         <= 1'b0;
-            wait_count     <= '0;
-            step           <= '0;
-            sar            <= '0;
-            count_low_code <= '0;
-            count_start    <= 1'b0;
-            count_length   <= 10'(SEARCH_LEN);
-            phase_clear    <= 1'b1;
-            pulse_masked   <= 1'b0;
-            windows        <= '0;
-            good_run       <= '0;
-            holdoff        <= '0;
-            held           <= '0;
-            search_request <= 1'b0;
-            fail_request   <= 1'b0;
-            retry_request  <= 1'b0;
-            retry_clear    <= 1'b0;
-            step_down      <= 1'b0;
-            step_up        <= 1'b0;
-            limit_request  <= 1'b0;
+            state           <= S_START;
+            cp_en           <= 1'b0;
+            preset          <= 1'b1;
+            locked          <= 1'b0;
+            wait_count      <= '0;
+            step            <= '0;
+            sar             <= '0;
+            count_low_code  <= '0;
+            count_start     <= 1'b0;
+            count_length    <= 10'(SEARCH_LEN);
+            phase_clear     <= 1'b1;
+            pulse_masked    <= 1'b0;
+            windows         <= '0;
+            good_run        <= '0;
+            holdoff         <= '0;
+            held            <= '0;
+            search_request  <= 1'b0;
+            fail_request    <= 1'b0;
+            retry_request   <= 1'b0;
+            retry_clear     <= 1'b0;
+            closure_request <= 1'b0;
+            step_down       <= 1'b0;
+            step_up         <= 1'b0;
+            limit_request   <= 1'b0;
         end else begin
-            count_start    <= 1'b0;
-            phase_clear    <= 1'b0;
-            search_request <= 1'b0;
-            fail_request   <= 1'b0;
-            retry_request  <= 1'b0;
-            retry_clear    <= 1'b0;
-            step_down      <= 1'b0;
-            step_up        <= 1'b0;
-            limit_request  <= 1'b0;
+            count_start     <= 1'b0;
+            phase_clear     <= 1'b0;
+            search_request  <= 1'b0;
+            fail_request    <= 1'b0;
+            retry_request   <= 1'b0;
+            retry_clear     <= 1'b0;
+            closure_request <= 1'b0;
+            step_down       <= 1'b0;
+            step_up         <= 1'b0;
+            limit_request   <= 1'b0;
             if (holdoff != 8'd0)
                 holdoff <= holdoff - 8'd1;
 
@@ -326,6 +335,7 @@ module pll_ctrl #(
                     S_OSC: begin
                         wait_count <= wait_count + 9'd1;
                         if (wait_count == 9'(OSC_WAIT - 1)) begin
+                            wait_count     <= '0;
                             step           <= '0;
                             sar            <= '0;
                             search_request <= 1'b1;
@@ -364,7 +374,8 @@ module pll_ctrl #(
                                 state <= S_CLOSE;
                             end else begin
                                 fail_request <= 1'b1;
-                                state        <= S_FAIL;
+                                windows      <= '0;
+                                state        <= S_PAUSE;
                             end
                         end
                     end
@@ -422,12 +433,13 @@ module pll_ctrl #(
                                 holdoff <= '0;
                                 state   <= S_LOCKED;
                             end else if (windows == 4'(LOCK_WINDOWS - 1)) begin
-                                cp_en          <= 1'b0;
-                                preset         <= 1'b1;
-                                step           <= '0;
-                                sar            <= '0;
-                                search_request <= 1'b1;
-                                state          <= S_TRIAL;
+                                cp_en           <= 1'b0;
+                                preset          <= 1'b1;
+                                step            <= '0;
+                                sar             <= '0;
+                                search_request  <= 1'b1;
+                                closure_request <= 1'b1;
+                                state           <= S_TRIAL;
                             end else begin
                                 good_run <= window_good ? good_run + 3'd1 : 3'd0;
                             end
@@ -452,11 +464,29 @@ module pll_ctrl #(
                         preset <= 1'b1;
                     end
 
+                    // the reference may come back at the right rate without a gap that the watchdog sees,
+                    // so a search that found no code is tried again after eight lock windows
+                    S_PAUSE: begin
+                        wait_count <= wait_count + 9'd1;
+                        if (wait_count == 9'(LOCK_LEN - 1)) begin
+                            wait_count <= '0;
+                            windows    <= windows + 4'd1;
+                            if (windows == 4'(LOCK_WINDOWS - 1)) begin
+                                step           <= '0;
+                                sar            <= '0;
+                                search_request <= 1'b1;
+                                state          <= S_TRIAL;
+                            end
+                        end
+                    end
+
                     default: state <= S_START;
                 endcase
             end
         end
     end
+
+    assign acquire_fail = closures == 2'(CLOSURES);
 
     // bank, enables and status stay through a loss of the reference
     always_ff @(posedge logic_clk or negedge reg_rst_n) begin
@@ -467,20 +497,25 @@ module pll_ctrl #(
             search_fail <= 1'b0;
             drift_limit <= 1'b0;
             retries     <= '0;
+            closures    <= '0;
             steps       <= '0;
         end else begin
             if (state == S_START || state == S_BIAS)
                 bias_en <= 1'b1;
             if (state == S_OSC)
                 vco_en <= 1'b1;
-            if (restart || retry_clear)
-                retries <= '0;
-            if (search_request) begin
-                search_fail <= 1'b0;
-                drift_limit <= 1'b0;
+            if (restart || retry_clear) begin
+                retries  <= '0;
+                closures <= '0;
             end
+            if (search_request)
+                drift_limit <= 1'b0;
             if (retry_request)
                 retries <= retries + 2'd1;
+            if (closure_request && !acquire_fail)
+                closures <= closures + 2'd1;
+            if (restart || state == S_CLOSE)
+                search_fail <= 1'b0;
             if (fail_request)
                 search_fail <= 1'b1;
             if (limit_request)

@@ -149,3 +149,48 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: None if tool == "yosys" else "/bin/true")
     with pytest.raises(BenchError, match="yosys"):
         logic_bench.main()
+
+
+loop_spec = importlib.util.spec_from_file_location(
+    "plant_loop", Path(__file__).resolve().parent / "cases/plant_loop.py")
+plant_loop = importlib.util.module_from_spec(loop_spec)
+loop_spec.loader.exec_module(plant_loop)
+
+
+def loop_words(text):
+    return [int(line, 16) for line in text.splitlines() if line and not line.startswith("//")]
+
+
+def test_plant_loop_words():
+    loops = {"tt": {"r1_ohm": 16.0e3, "c1_f": 20.0e-12, "icp_a": 200.9e-6}}
+    words = loop_words(plant_loop.mem_text("tt", loops, "run"))
+    assert words == [16000, 20000, 168700, 184700, 200900, 217100]
+    words = loop_words(plant_loop.mem_text("slow"))
+    assert words[:2] == [17600, 22000]
+    assert words[2] < words[3] < words[4] == 203000 < words[5]
+
+
+@pytest.mark.parametrize("loop", [
+    {"r1_ohm": 16.0e3, "c1_f": 20.0e-12},
+    {"r1_ohm": 16.0, "c1_f": 20.0e-12, "icp_a": 240e-6},
+    {"r1_ohm": 16.0e3, "c1_f": 20.0, "icp_a": 240e-6},
+    {"r1_ohm": 16.0e3, "c1_f": 20.0e-12, "icp_a": -240e-6},
+])
+def test_plant_loop_garbled(loop):
+    with pytest.raises(plant_loop.LoopError):
+        plant_loop.mem_text("tt", {"tt": loop}, "run")
+    with pytest.raises(plant_loop.LoopError):
+        plant_loop.mem_text("ff")
+
+
+@pytest.mark.parametrize("corner", logic_bench.CORNERS)
+def test_committed_loop_matches_its_generator(corner):
+    assert logic_bench.LOOPS[corner].read_text() == plant_loop.mem_text(corner)
+
+
+def test_missing_loop_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: "/bin/true")
+    monkeypatch.setattr(logic_bench, "LOOPS", {"tt": tmp_path / "none.mem"})
+    with pytest.raises(BenchError, match="no plant table"):
+        logic_bench.main()

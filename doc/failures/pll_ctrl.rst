@@ -96,3 +96,29 @@ set ``search_fail`` and left the loop open with the pump off. The count is now
 cleared after 58 lock windows of held lock (100.2 us), and the case ends
 locked on all three tables, while ``hold_lock`` still stops at its fourth
 drop-out.
+
+First trial settled for 463 logic cycles
+----------------------------------------
+
+The cold-start cases declared lock 55.5 to 57.2 us after reset, against
+47.5 us in the model. OSC left ``wait_count`` at 64 when it handed over to
+TRIAL, and TRIAL counts up to 15, so the first trial after power-up waited
+through the 9-bit wrap, 463 logic cycles (5.9 us) in place of 16. The
+searches after a loss of the reference or a failed closure entered TRIAL
+with the count at zero and were not affected. OSC now clears the count as it
+leaves, and cold-start lock comes 51.5 us after reset on all three tables.
+
+Drift case lost lock on the slow corner's loop
+----------------------------------------------
+
+Once the plant took R1, C1 and the pump current of each corner, the drift
+case failed on the slow table with the pulse check at 0.27 ns (14 of 26
+checks). The quick steps ramped the oscillator by 25 MHz/us from lock to
+the first step and on, and the slow loop (C1 22 pF, 203 uA) tracked that
+ramp with a lag that made the PFD pulses 0.28 to 0.29 ns wide, past the
+threshold, and lock dropped once the ramp of the steps up ran outside a
+hold-off. The
+ramp now runs at 10 MHz/us, the rate of the slow drift, up to the first
+step, then at 25 MHz/us only until the comparator has tripped again inside
+the hold-off, and it holds there. The case passes on all three tables with
+every delay.

@@ -15,9 +15,6 @@ module plant (
     output logic       comp_lo
 );
 
-    // loop figures of the datasheet at tt (schematic)
-    localparam real R1         = 15.5e3;
-    localparam real C_TOTAL    = 14.4e-12;
     localparam real TAU_PRESET = 50e-9;
     localparam real RESET_NS   = 0.168;
     localparam real START_NS   = 100.0;
@@ -46,14 +43,29 @@ module plant (
     real         table_temp_c;
     real         vtune;
 
+    // filter and pump of the same corner: R1 in ohm, C1 in fF, then the pump current at trim codes 0 to 3 in nA
+    logic [23:0] loop_words [0:5];
+    string       loop_path;
+    real         r1;
+    real         c1;
+
     initial begin
         if (!$value$plusargs("table=%s", table_path))
             table_path = "tests/cases/plant_tuning_tt.mem";
+        if (!$value$plusargs("loop=%s", loop_path))
+            loop_path = "tests/cases/plant_loop_tt.mem";
         $readmemh(table_path, table_khz);
         if (^table_khz[49] === 1'bx) begin
             $display("plant: no tuning table in %s", table_path);
             $fatal(1);
         end
+        $readmemh(loop_path, loop_words);
+        if (^loop_words[5] === 1'bx) begin
+            $display("plant: no loop table in %s", loop_path);
+            $fatal(1);
+        end
+        r1 = loop_words[0];
+        c1 = loop_words[1] * 1e-15;
         vdd = table_khz[48] / 1000.0;
         vmid = vdd / 2.0;
         table_temp_c = $signed(table_khz[49]);
@@ -91,12 +103,7 @@ module plant (
     endfunction
 
     function automatic real pump_current(input logic [1:0] trim);
-        case (trim)
-            2'd0:    return 168.5e-6;
-            2'd1:    return 184.5e-6;
-            2'd2:    return 200.6e-6;
-            default: return 216.8e-6;
-        endcase
+        return loop_words[2 + trim] * 1e-9;
     endfunction
 
     // filter state, integrated exactly between events
@@ -116,8 +123,8 @@ module plant (
             vtune = vmid + (vtune - vmid) * $exp(-dt / TAU_PRESET);
         end else if (cp_en_held === 1'b1 && pump_gain > 0.0) begin
             charge = pump_gain * pump_current(cp_trim) * ((up_held ? 1.0 : 0.0) - (dn_held ? 1.0 : 0.0)) * dt;
-            vtune = vtune + charge / C_TOTAL;
-            shift_s = shift_s + kvco(bank, vtune) * R1 * charge / frequency(bank, vtune);
+            vtune = vtune + charge / c1;
+            shift_s = shift_s + kvco(bank, vtune) * r1 * charge / frequency(bank, vtune);
         end else if (leaking) begin
             vtune = leak_target + (vtune - leak_target) * $exp(-dt / tau_leak);
         end
@@ -141,12 +148,13 @@ module plant (
         cp_en_held = cp_en;
     end
 
-    // comparators with the measured hysteresis
+    // comparators with the measured hysteresis, polled every 20 ns, because the pump moves Vtune by under 1 mV
+    // in that time and the logic's synchronisers take 26 ns
     initial begin
         comp_hi = 1'b0;
         comp_lo = 1'b0;
         forever begin
-            #5;
+            #20;
             advance();
             if (vtune > HI_RISE * vdd)
                 comp_hi = 1'b1;

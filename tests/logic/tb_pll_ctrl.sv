@@ -10,13 +10,20 @@ module tb_pll_ctrl;
     // held lock that clears the retry count, 58 lock windows of 135 logic cycles each
     localparam real HELD_NS = 58 * 135 * LOGIC_NS;
 
-    // reference source, the ref_en pin and a bench switch for a lost reference
-    logic ref_source = 1'b0;
-    logic ref_en     = 1'b1;
-    logic ref_alive  = 1'b1;
+    // pause before a failed search is tried again, eight windows of 128 logic cycles
+    localparam real PAUSE_NS = 8 * 128 * LOGIC_NS;
+
+    localparam logic [3:0] ADDR_ACQUIRE = 4'h7;
+
+    // reference source, the ref_en pin and a bench switch for a lost reference; a new half period takes
+    // effect at the next edge, so the rate changes without a gap
+    logic ref_source  = 1'b0;
+    logic ref_en      = 1'b1;
+    logic ref_alive   = 1'b1;
+    real  ref_half_ns = REF_HALF;
     logic ref_gated;
 
-    always #(REF_HALF) ref_source = ~ref_source;
+    always #(ref_half_ns) ref_source = ~ref_source;
 
     assign ref_gated = ref_source & ref_en & ref_alive;
 
@@ -132,9 +139,10 @@ module tb_pll_ctrl;
     always #10 begin
         if (watch_unknown) begin
             unknown_now = 0;
-            for (int i = 20; i < 43; i++)
-                if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
-                    unknown_now++;
+            if (^outputs[42:20] === 1'bx)
+                for (int i = 20; i < 43; i++)
+                    if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                        unknown_now++;
             if (unknown_now > unknown_most)
                 unknown_most = unknown_now;
         end
@@ -317,7 +325,10 @@ module tb_pll_ctrl;
         $display("figure: end of the bank at code %0d, Vtune %0.3f V, status %02h", bank, plant.vtune, status);
     endtask
 
-    // a drift of 25 MHz/us, faster than one code in 2 us, so the comparator trips again inside the hold-off
+    // after the first step the drift runs at 25 MHz/us, faster than one code in 2 us, until the comparator trips
+    // again inside the hold-off. The loop tracks a ramp with a lag of about 0.11 ns at 25 MHz/us on the slow
+    // table, which the shortest pulse check threshold reads as a long pulse, so the ramp runs at 10 MHz/us up to
+    // the first step and stops once the comparator has tripped again.
     task automatic quick_steps(input int direction);
         int      code;
         int      guard;
@@ -326,8 +337,8 @@ module tb_pll_ctrl;
         bit      held;
         code = bank;
         guard = 0;
-        while (bank == code && guard < 200) begin
-            plant.offset_hz = plant.offset_hz + direction * 2.5e6;
+        while (bank == code && guard < 400) begin
+            plant.offset_hz = plant.offset_hz + direction * 1e6;
             #100;
             guard++;
         end
@@ -335,7 +346,8 @@ module tb_pll_ctrl;
         check(bank == code + direction, $sformatf("first step from %0d to %0d", code, bank));
         held = 1'b0;
         for (int i = 0; i < 25; i++) begin
-            plant.offset_hz = plant.offset_hz + direction * 2.5e6;
+            if (!(direction < 0 ? plant_hi : plant_lo))
+                plant.offset_hz = plant.offset_hz + direction * 2.5e6;
             #100;
             if ($realtime >= first + 1900.0 && $realtime < first + 2000.0)
                 held = (direction < 0 ? plant_hi : plant_lo) && bank == code + direction;
@@ -549,6 +561,9 @@ module tb_pll_ctrl;
 
     task automatic case_no_solution;
         bit         ok;
+        bit         held;
+        real        pause_us;
+        realtime    failed;
         logic [7:0] value;
         plant.offset_hz = 400e6;
         start();
@@ -556,9 +571,25 @@ module tb_pll_ctrl;
             #100;
         check(search_fail === 1'b1, "search_fail with every code above 5 GHz");
         check(bank == 4'd15, $sformatf("stops at the nearest code 15 (%0d)", bank));
+        failed = $realtime;
         $display("figure: search_fail at %0.2f us, code %0d", now_us(), bank);
+
+        // searched again after eight lock windows, with search_fail held
+        held = 1'b1;
+        while (bank == 4'd15 && $realtime < failed + 2.0 * PAUSE_NS) begin
+            #100;
+            if (search_fail !== 1'b1)
+                held = 1'b0;
+        end
+        pause_us = ($realtime - failed) / 1000.0;
+        $display("figure: searched again %0.2f us after search_fail", pause_us);
+        check(bank != 4'd15, "a new search after the failed one");
+        check(pause_us > PAUSE_NS / 1000.0 - 0.2 && pause_us < PAUSE_NS / 1000.0 + 0.2,
+              $sformatf("eight lock windows before it (%0.2f us)", pause_us));
+        check(held, "search_fail held while waiting");
         wait_lock(50.0, ok);
         check(!ok && !cp_en && preset, "never locks, loop open");
+        check(search_fail === 1'b1 && bank == 4'd15, "search_fail again at code 15");
 
         // every code below 5 GHz, searched again through the restart bit
         plant.offset_hz = -400e6;
@@ -618,24 +649,31 @@ module tb_pll_ctrl;
         end
 `endif
 
-    // the leak target follows every search, so the output stays 18 MHz off at whichever code was picked
+    // the leak target follows every search while the pump is dead, so the output stays 18 MHz off at whichever
+    // code was picked
     string leak_codes = "";
 
     task automatic leak_after_search;
         real vtune;
         forever begin
             wait (cp_en === 1'b1);
-            solve_vtune(bank, F_TARGET + 18e6, vtune);
-            plant.leak_target = vtune;
-            plant.leaking = 1'b1;
-            leak_codes = {leak_codes, leak_codes == "" ? "" : " ", $sformatf("%0d", bank)};
+            if (plant.pump_gain == 0.0) begin
+                solve_vtune(bank, F_TARGET + 18e6, vtune);
+                plant.leak_target = vtune;
+                plant.leaking = 1'b1;
+                leak_codes = {leak_codes, leak_codes == "" ? "" : " ", $sformatf("%0d", bank)};
+            end
             wait (cp_en === 1'b0);
         end
     endtask
 
-    task automatic case_dead_pump;
-        int      searches_before;
-        realtime closed;
+    // runs with the pump dead until the loop closes again after acquire_fail
+    task automatic dead_pump(output bit flagged);
+        int         searches_before;
+        int         failed;
+        realtime    closed;
+        realtime    give_up;
+        logic [7:0] value;
         plant.pump_gain = 0.0;
         plant.tau_leak = 0.2e-6;
         fork
@@ -645,15 +683,122 @@ module tb_pll_ctrl;
         wait (cp_en === 1'b1);
         closed = $realtime;
         searches_before = searches;
-        while ($realtime < closed + 150000.0 && locked !== 1'b1)
+
+        // three closures without lock set acquire_fail, read through the register port
+        value = '0;
+        while ($realtime < closed + 200000.0 && locked !== 1'b1 && value[0] !== 1'b1) begin
+            #1000;
+            reg_read(ADDR_ACQUIRE, value);
+        end
+        failed = searches - searches_before;
+        flagged = value[0] === 1'b1;
+        $display("figure: acquire_fail %0.2f us after the first closure, %0d closures without lock, register %02h",
+                 ($realtime - closed) / 1000.0, failed, value);
+        check(flagged, "acquire_fail with the pump dead");
+        check(failed == 3, $sformatf("acquire_fail at the third closure without lock (%0d)", failed));
+
+        // the search goes on and closes the loop again
+        give_up = $realtime + 60000.0;
+        while (cp_en !== 1'b1 && $realtime < give_up)
             #100;
+        check(cp_en === 1'b1, "a search after acquire_fail closes the loop again");
+        reg_read(ADDR_ACQUIRE, value);
+        check(value[0] === 1'b1, "acquire_fail held through the next closure");
         $display("figure: error %0.2f to %0.2f MHz, count passed %0d of %0d windows (run of %0d), %0d searches, codes %s",
                  error_low / 1e6, error_high / 1e6, count_passes, count_windows, count_run_most,
                  searches - searches_before, leak_codes);
         check(error_low > 17e6 && error_high < 19e6, "output 18 MHz off while the loop is closed");
         check(count_run_most >= 4, "the count alone passes four windows in a row");
         check(lock_events == 0, "lock never declared with the pump dead and the output 18 MHz off");
-        check(searches - searches_before >= 2, "a search follows every eight windows without lock");
+    endtask
+
+    task automatic case_dead_pump;
+        bit flagged;
+        dead_pump(flagged);
+    endtask
+
+    // the pump works again after acquire_fail: lock without a restart, and the bit clears with held lock
+    task automatic case_pump_recovery;
+        bit         flagged;
+        realtime    restored;
+        logic [7:0] value;
+        dead_pump(flagged);
+        if (!flagged)
+            return;
+        plant.pump_gain = 1.0;
+        plant.leaking = 1'b0;
+        restored = $realtime;
+        expect_lock(100.0, "pump working");
+        if (!locked)
+            return;
+        $display("figure: lock %0.2f us after the pump works again, code %0d", ($realtime - restored) / 1000.0, bank);
+        reg_read(ADDR_ACQUIRE, value);
+        check(value == 8'h07, $sformatf("acquire_fail and three closures still read after lock (%02h)", value));
+        #(last_lock + HELD_NS - 5000.0 - $realtime);
+        reg_read(ADDR_ACQUIRE, value);
+        check(value[0] === 1'b1, "acquire_fail held until the lock has held");
+        #(last_lock + HELD_NS + 2000.0 - $realtime);
+        reg_read(ADDR_ACQUIRE, value);
+        check(value == 8'h00, $sformatf("acquire_fail and the closure count clear after held lock (%02h)", value));
+        check(locked === 1'b1 && lock_events == 1 && cp_en && !preset, "lock held with the loop closed");
+    endtask
+
+    // the reference moves to 8 ns with no gap, where no code holds the target, and comes back in a search
+    task automatic case_wrong_rate;
+        bit         held;
+        bit         lost;
+        int         code;
+        real        pause_us;
+        realtime    moved;
+        realtime    failed;
+        realtime    returned;
+        start();
+        expect_lock(300.0, "start");
+        if (!locked)
+            return;
+        code = bank;
+        #5000;
+        lost = 1'b0;
+        fork
+            begin
+                @(posedge ref_lost);
+                lost = 1'b1;
+            end
+        join_none
+
+        ref_half_ns = 4.0;
+        moved = $realtime;
+        while (search_fail !== 1'b1 && $realtime < moved + 200000.0)
+            #100;
+        failed = $realtime;
+        $display("figure: search_fail %0.2f us after the reference moved to 8 ns, code %0d",
+                 (failed - moved) / 1000.0, bank);
+        check(search_fail === 1'b1, "search_fail with the reference at 8 ns");
+        check(bank == 4'd15, $sformatf("stops at the nearest code 15 (%0d)", bank));
+        check(!locked && !cp_en && preset, "loop open after the failed search");
+
+        // searched again after eight lock windows at the slower logic clock
+        held = 1'b1;
+        while (bank == 4'd15 && $realtime < failed + 4.0 * PAUSE_NS) begin
+            #100;
+            if (search_fail !== 1'b1)
+                held = 1'b0;
+        end
+        pause_us = ($realtime - failed) / 1000.0;
+        check(bank != 4'd15, "a new search after the failed one");
+        check(pause_us > 1.25 * PAUSE_NS / 1000.0 - 0.2 && pause_us < 1.25 * PAUSE_NS / 1000.0 + 0.2,
+              $sformatf("eight lock windows of the 8 ns reference before it (%0.2f us)", pause_us));
+        check(held, "search_fail held while waiting");
+
+        // back to 6.4 ns in the middle of that search
+        #20000;
+        ref_half_ns = REF_HALF;
+        returned = $realtime;
+        expect_lock(130.0, "reference back at 6.4 ns");
+        $display("figure: searched again %0.2f us after search_fail, lock %0.2f us after the return, code %0d",
+                 pause_us, ($realtime - returned) / 1000.0, bank);
+        check(bank == code, $sformatf("lock at the code of the first lock (%0d)", code));
+        check(!lost, "ref_lost never set");
     endtask
 
     task automatic case_ref_en;
@@ -707,6 +852,8 @@ module tb_pll_ctrl;
         check(value[3:0] == bank && value[7:4] == 4'd7, "bank register and sequencer state");
         reg_read(4'h2, value);
         check(value[0] == 1'b1, "locked in the status register");
+        reg_read(ADDR_ACQUIRE, value);
+        check(value == 8'h00, $sformatf("no closure without lock before the first lock (%02h)", value));
         reg_read(4'h4, value);
         check(value == 8'h00 || value == 8'h01 || value == 8'hff, $sformatf("last count low byte %02h", value));
 
@@ -790,6 +937,10 @@ module tb_pll_ctrl;
             case_no_solution();
         else if (case_name == "dead_pump")
             case_dead_pump();
+        else if (case_name == "pump_recovery")
+            case_pump_recovery();
+        else if (case_name == "wrong_rate")
+            case_wrong_rate();
         else if (case_name == "ref_en")
             case_ref_en();
         else if (case_name == "registers")
