@@ -408,3 +408,59 @@ Review of the built loop
        time in the CI run.
      - The CI run's wall time and the CPU table in the datasheet, with the
        lock bench's CPU time against the 25 minutes asked for.
+
+Review of the second cut and the model's fidelity
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C3
+     - A loop closure that never locked (a dead pump, a shorted filter, a
+       phase check that never passes) searched and closed again for ever,
+       with nothing but a low ``locked`` to tell the host.
+     - medium
+     - Closures that reach eight windows without lock are counted
+       (``CLOSURES`` = 3). The third in a row sets ``acquire_fail``
+       (register ACQUIRE, bit 0) and searching goes on. The count and the
+       bit clear with the retry count after 58 windows of held lock, and on a
+       restart or reset.
+     - Logic cases ``dead_pump`` and its delay variants (``acquire_fail`` at
+       the third closure, searching goes on) and ``pump_recovery`` (lock once
+       the pump works again, the bit cleared after held lock), on the three
+       plant tables.
+
+Review of the 8 Gb/s mode plan
+------------------------------
+
+Only the finding that bears on the 10 Gb/s mode's logic is built so far.
+The mode itself, and the other findings, come with the dual-band core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - A search that found no code stayed in S_FAIL until a restart write,
+       ``rst_n`` or ``ref_lost``, so a reference that came back at the right
+       rate with a gap shorter than the watchdog's was never found.
+     - medium
+     - A search that fails its pair check sets ``search_fail``, waits eight
+       lock windows in S_PAUSE and searches again. ``search_fail`` holds
+       until a search closes the loop. Count time-outs still stop in S_FAIL
+       (R3, B5).
+     - Logic cases ``wrong_rate`` (reference period from 6.4 to 8 ns and
+       back with no gap, lock without a restart write) and ``no_solution``
+       (re-search after 13.1 us with ``search_fail`` held), on the three
+       plant tables. The 8 Gb/s directions come with that mode.
