@@ -734,16 +734,20 @@ tables: the qvco bench's tables of the extracted core at tt, slow and fast
 (CI run of commit 5830834), generated into ``tests/cases/`` by
 ``tests/cases/plant_table.py``. Each table's cases run at its own supply and
 temperature, and the lock codes exercised there are 8, 10 and 5. The plant's
-pump current and filter are still those of the typical schematic (open in
-``signoff/pending`` as ``review_logic_plant_loop``).
+R1, C1 and pump current are each corner's loop figures (model and pump
+benches, CI run of commit fa5390f), typed into ``tests/cases/plant_loop.py``,
+which generates ``tests/cases/plant_loop_*.mem``. The plant charges C1 alone:
+C2 and the vtune port's capacitance (about 0.5 to 1.4 pF, up to 7 % of C1)
+are left out, its pump delivers the dc current and not the charge slope, and
+its comparator trip points are those of tt at every corner.
 
 ============================================ ================ =========================
 Figure                                       Value            Run
 ============================================ ================ =========================
-Cases, failed checks, unknown outputs        90, 0, 0         logic bench, three tables
+Cases, failed checks, unknown outputs        96, 0, 0         logic bench, three tables
 Lint messages (Verilator -Wall)              0                logic bench
-Cells after Yosys synthesis (generic)        1119 (184 flops) logic bench
-Lock after reset (plant)                     55.5 to 57.2 us  logic bench, RTL, three
+Cells after Yosys synthesis (generic)        1182 (187 flops) logic bench
+Lock after reset (plant)                     49.8 to 51.5 us  logic bench, RTL, three
                                                               tables
 Drift hold-off                               2.02 us          logic bench, RTL
 ref_lost after the reference stops           0.25 to 0.30 us  logic bench, RTL
@@ -760,6 +764,13 @@ the searches only after four drop-outs that lock did not hold between: it
 clears after 58 lock windows of held lock. The case of four drop-outs spaced
 by held lock ends locked, and the case of an intermittent divider still stops
 with ``search_fail``.
+
+A loop closure that does not lock within eight windows is counted like a
+drop-out, and the third in a row sets ``acquire_fail`` (register ACQUIRE)
+while searching goes on. A search that finds no code sets ``search_fail`` and
+is tried again every eight lock windows with the bit held, so a reference
+that returns at the right rate with no gap is still found (cases
+``pump_recovery`` and ``wrong_rate``).
 
 The pulse check is stricter than 1 ns at typical and fast, and lock windows
 that overlap the 2 us after a drift step are judged on the counts alone,
