@@ -10,14 +10,13 @@ sys.path.insert(0, str(ROOT))
 from bohquadsampler import pump, spice, tank  # noqa: E402
 from bohquadsampler.measure import MeasureError  # noqa: E402
 from bohquadsampler.spice import SpiceError  # noqa: E402
-from bohquadsampler.spur import SpurError, component, spur_dbc, worst_mismatch_pct  # noqa: E402
+from bohquadsampler.spur import SpurError, phasor, phasor_at, spur_dbc, worst_mismatch_pct  # noqa: E402
 from bohquadsampler.tank import TankError  # noqa: E402
 from model import parameters  # noqa: E402
 from model.parameters import ParameterError  # noqa: E402
 
 F_REF = pump.F_REF
 F_TARGET = 5.0e9
-WINDOW = (0.30, 0.70)
 # the table is printed to these digits from a run of the same netlists, which ngspice repeats exactly
 TABLE_OFFSET = 0.01
 TABLE_SLOPE = 0.05
@@ -39,6 +38,30 @@ def aimed_start(setting):
     vtune -= (point.f_hz - F_TARGET) * volts_per_hz
     vtune = min(max(vtune, tank.WINDOW_LOW * setting.vdd), tank.WINDOW_HIGH * setting.vdd)
     return code, vtune, volts_per_hz
+
+
+def held_start(setting, start):
+    # The Kvco pair straddles the start, and its mean frequency stands in for the hold's own run there. The
+    # mean read 0.46 kHz from that run at tt (development run, extracted core), against the hold's 2 MHz.
+    # A start that misses goes to the full hold.
+    if start is not None:
+        code, vtune = int(start[0]), float(start[1])
+        low, high = tank.WINDOW_LOW * setting.vdd, tank.WINDOW_HIGH * setting.vdd
+        if code in tank.CODES and low <= vtune <= high:
+            pairs = [(code, vtune - tank.KVCO_STEP), (code, vtune + tank.KVCO_STEP)]
+            try:
+                lower, upper = tank.points(setting, pairs, name="tank_kvco")
+            except TankError as error:
+                print(f"pump bench: start at code {code}, {vtune:.4f} V: {error}", file=sys.stderr, flush=True)
+            else:
+                error = (lower.f_hz + upper.f_hz) / 2 - F_TARGET
+                if abs(error) <= tank.HOLD_TOLERANCE:
+                    return code, vtune, (upper.f_hz - lower.f_hz) / (2 * tank.KVCO_STEP)
+                print(f"pump bench: start at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off",
+                      file=sys.stderr, flush=True)
+
+    code, vtune = tank.hold(setting, F_TARGET, start=start)
+    return code, vtune, tank.kvco(setting, code, [vtune])[0]
 
 
 def options(argv=None):
@@ -68,26 +91,33 @@ def main(argv=None):
     sampled = "_mismatch" in setting.header.read_text()
     if args.code is None:
         start = aimed_start(setting) if sampled else tank.start_point(setting, "real")
-        code, vtune = tank.hold(setting, F_TARGET, start=start)
+        code, vtune, kvco = held_start(setting, start)
     else:
         code, vtune = args.code, args.vtune
         print(f"pump bench: lock point given by hand, code {code} at {vtune:.4f} V", file=sys.stderr)
-    kvco = tank.kvco(setting, code, [vtune])[0]
+        kvco = tank.kvco(setting, code, [vtune])[0]
     tank_end = resource.getrusage(resource.RUSAGE_CHILDREN)
     seconds += (tank_end.ru_utime - tank_start.ru_utime) + (tank_end.ru_stime - tank_start.ru_stime)
 
     # dc currents over the window
     currents = pump.currents(setting, code, vtune)
     seconds += currents.seconds
-    mismatch = worst_mismatch_pct(currents.volts, currents.up, currents.down, WINDOW[0] * vdd, WINDOW[1] * vdd)
+    mismatch = worst_mismatch_pct(currents.volts, currents.up, currents.down, pump.WINDOW[0] * vdd,
+                                  pump.WINDOW[1] * vdd)
     icp = currents.icp(vtune)
 
-    # zero net charge, with div_clk from the dividers; a mismatch sample reads its spur at the second run, which
-    # lands within about a seventh of the first run's charge of the balance
-    found = pump.balance(setting, code, vtune, currents, count=2 if sampled else 3)
+    # zero net charge, with div_clk from the dividers
+    found = pump.balance(setting, code, vtune, currents, widest=None if sampled else pump.SECANT_WIDTH)
     seconds += found.seconds
-    final = found.runs[-1]
-    ripple = component(final["time"], final["vtune"], F_REF, pump.MEASURED_CYCLES, final["stop"])
+    tones = [phasor(run["time"], run["vtune"], F_REF, pump.MEASURED_CYCLES, run["stop"]) for run in found.runs]
+
+    # A third run stands at the secant's zero and gives the spur itself. A mismatch sample reads its second run,
+    # within about a seventh of the first run's charge of the balance, as its rows were signed off. Otherwise
+    # the tones of the two runs are carried to the balance.
+    if sampled or len(found.runs) == 3:
+        ripple = abs(tones[-1])
+    else:
+        ripple = abs(phasor_at(found.skews, tones, found.static_offset))
     spur = spur_dbc(ripple, kvco, F_REF)
 
     print(f"bank_code = {code}")
@@ -101,6 +131,7 @@ def main(argv=None):
     print(f"residual_charge_fc = {found.charges[-1] * 1e15:.4f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
+    print(f"cpu_s = {seconds + time.process_time() - began:.1f}")
 
     # the loop benches and the model take the balance from the table, which must be this run's own
     if args.code is None and not sampled:
@@ -113,7 +144,6 @@ def main(argv=None):
             raise pump.PumpError(f"{parameters.BALANCE_TABLE.name} holds code {row.code}, "
                                  f"{row.offset * 1e12:.3f} ps and {row.slope * 1e6:.2f} uA for {setting.corner}, "
                                  "so it is not this design's; regenerate it with benches/pump_balance.py")
-    print(f"cpu_s = {seconds + time.process_time() - began:.1f}")
 
 
 if __name__ == "__main__":

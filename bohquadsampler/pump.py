@@ -15,7 +15,11 @@ MEASURED_CYCLES = 4
 MAX_STEP = 5e-12
 TRIM_CODE = 2
 LEAST_STEP = 5e-12
+# The charge bends over wide skews: two runs 5.3 ps apart read the charge slope 0.055 % below two runs 0.6 ps
+# apart at tt (development run of the pump bench, extracted core), and the error grows as the square of the width.
+SECANT_WIDTH = 10e-12
 SWEEP_STEP = 0.01
+WINDOW = (0.30, 0.70)
 FILTER_NODE = "zero"
 # single-ended peak of the tank in lock; tank points with real loads read 0.553 V at tt
 DRIVE_PEAK = 0.55
@@ -111,7 +115,7 @@ class Currents:
 
 def currents(setting, code, vtune):
     vdd = setting.vdd
-    low, high = 0.2 * vdd, 0.8 * vdd
+    low, high = (WINDOW[0] - SWEEP_STEP) * vdd, (WINDOW[1] + SWEEP_STEP) * vdd
     lines = [f"* pump currents against vtune, {setting.corner}",
              *circuit(setting, code, ("sw_up", "sw_up_b", "sw_dn", "sw_dn_b")),
              "* the pfd's own outputs are left on their wire loads, the dividers held in reset",
@@ -120,6 +124,9 @@ def currents(setting, code, vtune):
              "vref_in ref_in 0 0", "vrelease release 0 0",
              f"vosc_p osc_p 0 {vdd + DRIVE_PEAK:.6g}", f"vosc_n osc_n 0 {vdd - DRIVE_PEAK:.6g}",
              f"vforce vtune 0 {vtune:.6g}",
+             "* Newton and gmin stepping fail on this deck and source stepping converges, so every analysis",
+             "* starts there (5.7 against 26 CPU seconds, development run of the deck at tt, extracted core).",
+             ".options noopiter gminsteps=0",
              ".control", "set num_threads=1",
              "op",
              "let bias_check = v(xcp.nbias)",
@@ -154,7 +161,7 @@ def currents(setting, code, vtune):
     return Currents(volts, sweeps[0][:, 1], -sweeps[1][:, 1], bias, trip, seconds)
 
 
-def _transient_deck(setting, code, vtune, trip, ref_first, stop, saves, name):
+def _transient_deck(setting, code, vtune, trip, ref_first, stop, saves, name, until=None):
     vdd = setting.vdd
     high = PERIOD / 2 - EDGE
     return "\n".join([
@@ -177,6 +184,8 @@ def _transient_deck(setting, code, vtune, trip, ref_first, stop, saves, name):
         ".options method=trap klu",
         f".tran 2p {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control", "set num_threads=1",
+        f"save {saves} v(xcp.nbias)",
+        *([f"stop when {until}"] if until else []),
         "run",
         "let bias_check = v(xcp.nbias)[0]",
         "echo \"bias_check = $&bias_check\"",
@@ -191,11 +200,13 @@ def _vector(data, key, name):
 
 
 def first_divided_edge(setting, code, vtune, trip):
-    # the reference rests until after the stop, so the pfd stays idle and the run shows the dividers alone
+    # The reference rests until after the stop, so the pfd stays idle and the run shows the dividers alone.
+    # The run ends at the first accepted step above the threshold, which leaves the crossing inside the record.
     name = "pump_divider"
     stop = RELEASE + 1.5 * PERIOD
-    seconds = spice.run(setting, _transient_deck(setting, code, vtune, trip, 2 * stop, stop, "v(div_clk)", name),
-                        name)
+    until = f"v(div_clk) > {setting.vdd / 2:.6g}"
+    seconds = spice.run(setting, _transient_deck(setting, code, vtune, trip, 2 * stop, stop, "v(div_clk)", name,
+                                                 until), name)
     data = spice.vectors(setting, name)
     time = _vector(data, "time", name)
     edges = measure.crossings(time, _vector(data, "v(div_clk)", name), setting.vdd / 2, "rise", start=RELEASE)
@@ -245,15 +256,16 @@ class Balance:
     seconds: float
 
 
-def balance(setting, code, vtune, pump, count=3):
-    # zero net charge: one run, a step by the measured current, then a secant
+def balance(setting, code, vtune, pump, widest=SECANT_WIDTH):
+    # zero net charge: one run, a step by the measured current, then the secant, with a third run at the
+    # secant's zero where the first two lie more than widest apart (None keeps to two runs)
     icp = pump.icp(vtune)
     divided, seconds = first_divided_edge(setting, code, vtune, pump.trip)
     ref_first = divided - REFBUF_DELAY - EDGE / 2
     skews, charges, runs = [], [], []
-    if count not in (2, 3):
-        raise PumpError(f"the balance takes two or three runs, not {count}")
-    for index in range(count):
+    for index in range(3):
+        if index == 2 and (widest is None or abs(skews[1] - skews[0]) <= widest):
+            break
         run = transient(setting, code, vtune, pump.trip, ref_first, f"pump_{index}")
         seconds += run["seconds"]
         if abs(run["bias"] - pump.bias) > 1e-4:

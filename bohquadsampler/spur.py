@@ -41,9 +41,9 @@ def _integral(times, values):
     return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
 
 
-def component(t, v, frequency, periods, stop=None):
-    # peak amplitude over whole periods ending at stop; the line from the first to the last value is taken
-    # off first, so that a slow drift of the filter does not read as a tone
+def phasor(t, v, frequency, periods, stop=None):
+    # complex amplitude over whole periods ending at stop, in phase with the window's start; the line from the
+    # first to the last value is taken off first, so that a slow drift of the filter does not read as a tone
     t, v = _series(t, v)
     periods = _periods(periods)
     if not frequency > 0:
@@ -58,7 +58,21 @@ def component(t, v, frequency, periods, stop=None):
     # the trapezoid rule on the simulator's own steps, which crowd at the pump's edges
     in_phase = 2 / span * _integral(times, values * np.cos(phase))
     quadrature = 2 / span * _integral(times, values * np.sin(phase))
-    return math.hypot(in_phase, quadrature)
+    return complex(in_phase, quadrature)
+
+
+def phasor_at(skews, phasors, skew):
+    # straight line through the two runs, in the complex plane, since the tone's phase turns with the charge
+    skews = np.asarray(skews, dtype=float)
+    phasors = np.asarray(phasors, dtype=complex)
+    if skews.shape != (2,) or phasors.shape != (2,):
+        raise SpurError("the tone between runs needs exactly two runs, each with a skew and a phasor")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(phasors)) and math.isfinite(skew)):
+        raise SpurError("a skew or a phasor is not finite")
+    if skews[0] == skews[1]:
+        raise SpurError(f"two runs at the same skew {skews[0]:.4e} s")
+    weight = (skew - skews[0]) / (skews[1] - skews[0])
+    return complex(phasors[0] + weight * (phasors[1] - phasors[0]))
 
 
 def charge_per_cycle(t, current, period, cycles, stop=None):

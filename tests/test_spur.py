@@ -4,11 +4,16 @@ import numpy as np
 import pytest
 
 from bohquadsampler.spur import (
-    SpurError, charge_at, charge_per_cycle, component, spur_dbc, worst_mismatch_pct, zero_charge_skew,
+    SpurError, charge_at, charge_per_cycle, phasor, phasor_at, spur_dbc, worst_mismatch_pct,
+    zero_charge_skew,
 )
 
 F_REF = 156.25e6
 PERIOD = 1 / F_REF
+
+
+def component(t, v, frequency, periods):
+    return abs(phasor(t, v, frequency, periods))
 
 
 def record(cycles=4, amplitude=1e-3, frequency=F_REF, drift=0.0, steps=400):
@@ -61,6 +66,34 @@ def test_missing_or_garbled_record_fails():
         component(t, garbled, F_REF, 4)
     with pytest.raises(SpurError):
         component(t[::-1], v, F_REF, 4)
+
+
+def test_phasor_phase_from_the_window_start():
+    t = np.linspace(0, 4 * PERIOD, 1601)
+    cosine = 0.6 + 2e-3 * np.cos(2 * math.pi * F_REF * t)
+    sine = 0.6 + 2e-3 * np.sin(2 * math.pi * F_REF * t)
+    assert phasor(t, cosine, F_REF, 4) == pytest.approx(complex(2e-3, 0), abs=1e-7)
+    assert phasor(t, sine, F_REF, 4) == pytest.approx(complex(0, 2e-3), abs=1e-7)
+    # a window that starts a quarter period later turns the tone by -90 degrees
+    late = np.linspace(0, 4.25 * PERIOD, 1701)
+    wave = 0.6 + 2e-3 * np.cos(2 * math.pi * F_REF * late)
+    assert phasor(late, wave, F_REF, 4) == pytest.approx(complex(0, -2e-3), abs=1e-7)
+
+
+def test_phasor_at_a_skew_between_and_beyond_the_runs():
+    skews = [-2e-12, -8e-12]
+    tones = [complex(3e-6, 1e-6), complex(-1e-6, -1e-6)]
+    assert phasor_at(skews, tones, -7e-12) == pytest.approx(complex(-1e-6 / 3, -2e-6 / 3), abs=1e-12)
+    assert phasor_at(skews, tones, -2e-12) == pytest.approx(tones[0])
+    assert phasor_at(skews, tones, 1e-12) == pytest.approx(complex(5e-6, 2e-6), abs=1e-12)
+
+
+def test_phasor_at_needs_two_runs_at_two_skews():
+    for skews, tones, skew in (([1e-12], [1e-6], 0.0), ([1e-12, 2e-12, 3e-12], [1e-6, 2e-6, 3e-6], 0.0),
+                               ([1e-12, 1e-12], [1e-6, 2e-6], 0.0), ([1e-12, 2e-12], [1e-6, np.nan], 0.0),
+                               ([1e-12, 2e-12], [1e-6, 2e-6], np.inf)):
+        with pytest.raises(SpurError):
+            phasor_at(skews, tones, skew)
 
 
 def test_charge_per_cycle():
