@@ -56,3 +56,22 @@ Window (ns)                   k = +0.01 (deg)      k = -0.01 (deg)
 Two other start states gave the same phase as the bench's own after the first nanosecond, to within 0.02 degrees: the varactor gate nodes started at the charge they settle to (their coupling capacitors start charged by the I coil's 45 mV offset and take about 4 ns to lose it), and the I coil started at its settled peak current of 27 mA in place of 30 mA. Forcing nbias_vco to its settled value at the start did not hold, because the node returns to its bias within the first nanosecond. The slow part is therefore a property of the loaded core and not of the start, and no start state tried here reaches the settled phase sooner.
 
 A window earlier than 6 ns would move the figure by up to 0.2 degrees, so the runs stay at 10 ns with the window at 6 to 10 ns, and phase_drift_deg (0.05 to 0.07 degrees between the halves of the window) shows what is left. At this sample the figure reads 0.26 degrees short of the settled error (2.46 against about 2.72 degrees). The bench now runs 200 steps a cycle (201 at 5.000 GHz) in place of 210, which moved the figure by 0.0002 degrees at samples 1 and 2, and the divider chain's check runs 50 steps a cycle of its sine input in place of 120. Reading the settled figure would need runs of about 25 ns for each sign of k.
+
+Coupling sign changed inside one transient
+------------------------------------------
+
+To share one settled start between k = +0.01 and -0.01, a transient was paused with ``stop when``, the coupling of a mutual inductor was changed with ``alter`` and the run was continued with ``resume``. On a two-coil test deck the coupled voltage kept its old sign and size after the change, because ngspice computes the mutual inductance from k only when the analysis starts, and ``show`` still printed the old value. The runs of the two signs therefore stay separate, each from the bench's own start. A ``stop when`` condition also fires again at once on ``resume`` unless it is deleted first.
+
+Settling of the phase in the current core
+-----------------------------------------
+
+Runs of 30 ns at tt on mismatch sample 12 (development runs, extracted layout, 200 steps a cycle) no longer show the slow drift of the earlier core. The buffer phase settles with a time constant of about 2.5 ns, the tank amplitudes settle within about 6 ns, and the bench's window of 6 to 10 ns reads within 0.02 deg of the 30 ns value for k = +0.01 and within 0.004 deg for k = -0.01. Windows that start earlier read further off (4 to 8 ns reads 0.043 deg high for k = +0.01), so the window was kept. Phases read over single nanoseconds alternate by about 0.007 deg with a period of 2 ns, so a window must span whole multiples of 2 ns.
+
+The slow corner settles more slowly. At slow, sample 12, the phase for k = -0.01 still falls by about 0.002 deg a nanosecond at 8 to 12 ns and settles only after about 20 ns, so the bench's window reads 1.6870 deg where the 30 ns run reads 1.6726 deg. The bench errs high there, which is on the safe side of the row. A window of 10 to 14 ns would read within 0.008 deg of the settled value at 100 steps a cycle, at 1.4 times the CPU time of the 10 ns runs.
+
+At 100 steps a cycle the same runs read the phase over 6 to 10 ns within 0.003 deg of 200 steps for both signs, and the frequency about 1 MHz lower, as trap integration predicts. The bench now runs 100 steps a cycle, which took the CPU time of mismatch sample 2 at tt from 193 to 78 seconds in development runs (both figures include the machine's load at the time).
+
+Hold decision moved by the coarser step
+---------------------------------------
+
+The first run of all 12 samples at fast with 100 steps a cycle held the target at sample 9, whose k = +0.01 run read 4.98943 GHz at the start point, 10.06 MHz below the target. At 200 steps the same run reads about 1 MHz higher, inside the 10 MHz tolerance, so the step had moved the sample to another operating point, and its figure read 1.0126 deg in place of 0.9534 deg at the start point. The tolerance is now judged on the frequency corrected to what 200 steps a cycle read, by trap's error of (w h)^2 / 12, and sample 9 runs at the start point again (0.9534 deg, development run, extracted layout).
