@@ -143,3 +143,64 @@ of their own. The bench took 756 to 769 CPU seconds (development runs at the thr
 The deciding lock points' pairs and the bank's lumped points kept 50 steps a cycle in the CI run of
 fa5390f, so the pairs that set the bandwidth and margin rows carry the 2 to 7 % error above. They were not
 run again at 100 steps, and the item is open in ``signoff/pending``.
+
+Tank points continued from a settled start
+------------------------------------------
+
+The five real-load points of one code were run as one transient, with Vtune stepped to the next value
+after each 3 ns window and 2 ns of settling before the next window, in place of five runs from the
+operating point. The first point read as before to 0.3 kHz, and the later ones read 1.45 to 2.18 MHz low
+(code 8 at 27 C, tt, extracted layout, hand run on the netlists of a development run of signoff sim),
+because 7 ns after its start the tank has not settled, and a point that follows another starts from a
+different state. The quartic's Kvco moved by -12 to +5 %. Not kept.
+
+Divide-by-16 in the real-load points
+------------------------------------
+
+The real-load points ran the i side's divide-by-16, while only its input gates (``div16_input_load``)
+loaded the q side. With the input gates on both sides a real-load point took a quarter to a third less
+time, measured against the lumped-load points of the same run. Over the fifteen real-load points of the bench at tt the frequency moved by at most
+3.8 kHz and the quartic's Kvco by at most 0.1 MHz/V (development run of signoff sim at tt, extracted
+layout).
+
+The deciding lock points' pairs at 50 steps a cycle moved far more in the same run. At -40 C, code 7 read
+166.7 against 161.4 MHz/V, and bw_max_mhz rose from 4.975 to 5.123 MHz. A pair 20 mV wide at 50 steps a
+cycle moves by several percent with any change of its deck, which is the error stated for those pairs, so
+the pairs keep the divide-by-16 and read as before.
+
+The deciding pairs are as sensitive to their Vtune. With the pairs left on the divide-by-16, the lock point
+of code 7 at -40 C moved by 9 uV at tt, and its pair read 165.8 against 161.4 MHz/V. The rows moved as
+below against the figures before the change (tt: development run of signoff sim before the change; slow and
+fast: CI run of fa5390f; after: development runs of signoff sim, extracted layout). Every move comes from a
+deciding pair and stays within the 2 to 7 % stated for the pairs. The whole bench saved only 4 to 12 % of
+its CPU time in these runs, so the change was not kept: the rows keep their figures until the deciding
+pairs run at 100 steps a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure, before then after
+     - tt
+     - slow
+     - fast
+   * - bw_min_mhz (limit 3)
+     - 3.951, 3.950
+     - 3.99, 3.944
+     - 3.49, 3.493
+   * - bw_max_mhz (limit 6)
+     - 4.975, 5.093
+     - 5.36, 5.349
+     - 5.80, 5.688
+   * - pm_min_deg (limit 50)
+     - 56.0, 55.99
+     - 55.0, 55.03
+     - 55.2, 55.14
+   * - ramp_lock_drops
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - drift_settle_ps (limit 5)
+     - 0.1861, 0.1862
+     - 1.00, 1.003
+     - 0.02, 0.01797
