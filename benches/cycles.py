@@ -4,23 +4,22 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bohquadsampler import lockrun, measure, spice, tank
+from bohquadsampler import lockrun, measure, spice
 from model import parameters
 
 
 def main(argv=None):
     command = lockrun.parser("ten reference cycles on transistors, started in lock with a phase error")
-    command.set_defaults(cycles=10, correct_preset=True, tstep=3e-12, hold=60e-9)
+    command.set_defaults(cycles=10, correct_preset=True, tstep=3e-12, trtol=14, hold=60e-9)
     command.add_argument("--no-correct-preset", dest="correct_preset", action="store_false",
                          help="keep the preset found at the corner")
     args = lockrun.check(command, command.parse_args(argv))
     setting = spice.setting_from_environment("loop/cycles", corner=args.corner, workdir=args.workdir)
     top = lockrun.ROOT / args.top
 
-    code, vtune, source = lockrun.hold_point(args, setting)
+    code, vtune, kvco, source = lockrun.held_kvco(args, setting)
     fix = None
     if args.correct_preset:
-        kvco = tank.kvco(setting, code, [vtune])[0]
         loop = parameters.measure(setting, code, vtune, kvco=kvco)
         fix = lockrun.Correction(kvco, loop.c1, loop.c2)
     print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from bohquadsampler import lockrun, spice, tank
+from bohquadsampler import lockrun, spice
 from model import agreement, parameters
 
 
@@ -17,12 +17,11 @@ def main(argv=None):
 
     # the model's loop at the hold point serves the preset's correction and the agreement, and the pump's gain and
     # the loop's equilibrium come from the pump bench at the corner, so nothing is taken from the closed run
-    code, vtune, source = lockrun.hold_point(args, setting)
-    print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V")
+    code, vtune, kvco, source = lockrun.held_kvco(args, setting)
+    print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
     loop = balance = None
     if args.correct_preset or args.model:
         balance = parameters.balance(setting)
-        kvco = tank.kvco(setting, code, [vtune])[0]
         loop = parameters.measure(setting, code, vtune, kvco=kvco, pump_gain=balance.gain)
 
     plan = {"top": top, "code": code, "vtune": vtune, "osdi": lockrun.verilog_a(setting, top)}

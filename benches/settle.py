@@ -15,8 +15,7 @@ def main(argv=None):
     setting = spice.setting_from_environment("loop/settle", corner=args.corner, workdir=args.workdir)
     top = lockrun.ROOT / args.top
 
-    code, vtune, source = lockrun.hold_point(args, setting)
-    fit = lockrun.oscillator_fit(setting, code, vtune)
+    code, vtune, source, fit = lockrun.hold_fit(args, setting)
     delay, edge_time, divider_seconds = lockrun.divider_fit(args, setting, fit)
     print(f"hold point ({source}): code {code}, Vtune {vtune:.4f} V, {fit.f_center / 1e9:.6f} GHz, "
           f"Kvco {fit.kvco / 1e6:.1f} MHz/V, C(Vtune) {fit.c_vtune * 1e12:.3f} pF, amplitude {fit.amplitude:.3f} V")

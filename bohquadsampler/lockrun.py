@@ -19,7 +19,7 @@ MIN_HOLD = 60e-9
 PORTS = ("vdd vss ref_in ref_en i_p i_n q_p q_n vtune ref_clk div_clk comp_hi comp_lo "
          "bank0 bank1 bank2 bank3 trim0 trim1 bias_en vco_en cp_en preset").split()
 VERILOG_A_MODELS = ("qvco_behav", "div_behav")
-FIT_STEP = 1e-12
+FIT_STEP = 2e-12
 DIVIDE_BY_2 = ("xpll.d2_ip", "xpll.d2_in")
 DIVIDE_BY_16 = tuple(f"xpll.xdiv16.q{index}" for index in range(4, 0, -1))
 ALIGN_PERIODS = 25
@@ -77,6 +77,8 @@ def parser(description="closed-loop run in ngspice from a settled oscillator"):
     parser.add_argument("--error-ps", type=float, default=150.0)
     parser.add_argument("--cycles", type=int, default=62)
     parser.add_argument("--tstep", type=float, default=2e-12)
+    parser.add_argument("--trtol", type=float,
+                        help="ngspice truncation error factor (default: ngspice's own, 7)")
     parser.add_argument("--hold", type=float, default=62e-9,
                         help="time from the oscillator's start to the divider's release, at least 60 ns")
     parser.add_argument("--correct-preset", action="store_true",
@@ -103,6 +105,8 @@ def check(parser, args):
         parser.error("--hold must be at least 60 ns, so that the oscillator has settled")
     if not 0 < args.tstep <= 20e-12:
         parser.error("--tstep must be positive and at most 20 ps")
+    if args.trtol is not None and not 1 <= args.trtol <= 50:
+        parser.error("--trtol must be 1 to 50")
     top = ROOT / args.top
     if not top.is_file():
         parser.error(f"--top {args.top} does not exist")
@@ -141,6 +145,10 @@ def _initial_conditions(args, vtune):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in conditions.items())
 
 
+def _truncation(args):
+    return f" trtol={args.trtol:g}" if args.trtol else ""
+
+
 def deck(args, setting, plan, name, ref_first, stop, run=("run",)):
     top = plan["top"]
     levels = {f"bank{bit}": (plan["code"] >> bit) & 1 for bit in range(4)}
@@ -176,7 +184,7 @@ def deck(args, setting, plan, name, ref_first, stop, run=("run",)):
     lines += [f"vvco_en vco_en 0 pwl(0 0 {args.hold:.6e} 0 {args.hold + REF_EDGE:.6e} {{vdd}})", "",
               "xload_i vdd_load vss i_p i_n serin_load", "xload_q vdd_load vss q_p q_n serin_load", "",
               # klu moved the free run's first div_clk edge at tt by 0.01 ps and took 9 % less CPU time
-              _initial_conditions(args, plan["vtune"]), ".options method=trap klu",
+              _initial_conditions(args, plan["vtune"]), ".options method=trap klu" + _truncation(args),
               f".tran {args.tstep:.4e} {stop:.6e} 0 {args.tstep:.4e}", "",
               ".control", *(f"pre_osdi {path}" for path in plan.get("osdi", [])),
               "set num_threads=1", "save " + " ".join(saves), *run,
@@ -529,6 +537,28 @@ def hold_point(args, setting):
     return int(code), float(vtune), "tank.hold"
 
 
+def held_kvco(args, setting):
+    # The Kvco pair straddles the start point, so the mean of its two frequencies stands in for the hold's own
+    # run there, to the same tolerance. Only a start that misses pays for the hold search and a second pair.
+    from . import tank
+    start = tank.start_point(setting, "real") if args.code is None else None
+    if start is not None:
+        code, vtune = int(start[0]), float(start[1])
+        if code in tank.CODES and tank.WINDOW_LOW * setting.vdd <= vtune <= tank.WINDOW_HIGH * setting.vdd:
+            lower, upper = tank.points(setting, [(code, vtune - tank.KVCO_STEP), (code, vtune + tank.KVCO_STEP)],
+                                       name="tank_kvco")
+            error = (lower.f_hz + upper.f_hz) / 2 - args.f_target
+            kvco = (upper.f_hz - lower.f_hz) / (2 * tank.KVCO_STEP)
+            if kvco <= 0:
+                raise LockBenchError(f"code {code}: Kvco at {vtune:.4f} V is {kvco / 1e6:.1f} MHz/V, not positive")
+            if abs(error) <= tank.HOLD_TOLERANCE:
+                return code, vtune, kvco, "start point"
+            print(f"start point at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off; searching",
+                  file=sys.stderr, flush=True)
+    code, vtune, source = hold_point(args, setting)
+    return code, vtune, tank.kvco(setting, code, [vtune])[0], source
+
+
 @dataclass
 class Correction:
     kvco: float
@@ -609,16 +639,37 @@ class OscillatorFit:
 
 def oscillator_fit(setting, code, vtune, step=0.02):
     from . import tank
-    points = tank.points(setting, [(code, vtune - step), (code, vtune), (code, vtune + step)])
+    points = tank.points(setting, [(code, vtune - step), (code, vtune + step)])
     f = np.array([point.f_hz for point in points])
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise LockBenchError(f"tank points at code {code} hold a frequency that is not positive: {f}")
-    kvco = (f[2] - f[0]) / (2 * step)
+    kvco = (f[1] - f[0]) / (2 * step)
     if kvco <= 0:
         raise LockBenchError(f"frequency falls with Vtune at code {code} ({kvco / 1e6:.1f} MHz/V)")
     c_vtune = float(np.atleast_1d(tank.vtune_capacitance(setting, code, [vtune]))[0])
-    # tank.points gives the swing of one node, the model takes the differential peak
-    return OscillatorFit(float(f[1]), float(kvco), c_vtune, 2 * float(points[1].amplitude_v))
+
+    # The center is the mean of the two points and not a run of its own. The curve's bend moved it by 7.5 kHz
+    # at tt (development run of signoff sim, extracted layout of the core), and the preset follows the center.
+    # tank.points gives the swing of one node, the model takes the differential peak.
+    amplitude = float(np.mean([point.amplitude_v for point in points]))
+    return OscillatorFit(float(np.mean(f)), float(kvco), c_vtune, 2 * amplitude)
+
+
+def hold_fit(args, setting, step=0.02):
+    # The hold search would first run the start point alone. The fit around the start point already gives its
+    # frequency, so only a start that misses the target goes through the whole search.
+    from . import tank
+    start = tank.start_point(setting, "real") if args.code is None else None
+    if start is not None:
+        code, vtune = int(start[0]), float(start[1])
+        if code in tank.CODES and tank.WINDOW_LOW * setting.vdd <= vtune <= tank.WINDOW_HIGH * setting.vdd:
+            fit = oscillator_fit(setting, code, vtune, step)
+            if abs(fit.f_center - args.f_target) <= tank.HOLD_TOLERANCE:
+                return code, vtune, "start point", fit
+            print(f"start point at code {code}, {vtune:.4f} V holds {fit.f_center / 1e9:.6f} GHz; searching",
+                  file=sys.stderr, flush=True)
+    code, vtune, source = hold_point(args, setting)
+    return code, vtune, source, oscillator_fit(setting, code, vtune, step)
 
 
 def divider_deck(args, setting, fit, name, stop):
@@ -662,14 +713,17 @@ def _preceding(edges, targets, what):
 
 
 def divider_fit(args, setting, fit, name="divider_fit"):
-    stop = 2e-9 + 4 * REF_PERIOD + 1e-9
+    stop = 2e-9 + 4 * REF_PERIOD
     text, stages = divider_deck(args, setting, fit, name, stop)
     seconds = spice.run(setting, text, name)
     path = setting.workdir / f"{name}.raw"
     data = read(path)
     time = vector(data, "time", path).real
     half = setting.vdd / 2
-    start = 2e-9 + REF_PERIOD
+
+    # Two divided periods after the release are skipped. At slow the second div_clk edge still rose in 136.2
+    # against 133.7 ps (development run of signoff sim, extracted layout of the core).
+    start = 2e-9 + 2 * REF_PERIOD
 
     # every stage delay is far below half its clock period, so it is read to the clock edge just before
     tank = vector(data, "i_p", path).real - vector(data, "i_n", path).real

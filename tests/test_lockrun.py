@@ -356,3 +356,103 @@ def test_shifted_start_keeps_the_divider_timing():
     assert moved.first_div == pytest.approx(63.4e-9) and moved.release == pytest.approx(60e-9)
     assert moved.stop - moved.d2_near == pytest.approx(-0.1e-9)
     assert moved.ref_delay == 260e-12 and moved.d2_period == 0.4e-9
+
+
+def _tank_line(monkeypatch, f_at, start=(9, 0.7, 1 / 150e6), searched=None):
+    from bohquadsampler import tank
+    runs = []
+
+    def points(setting, pairs, **keywords):
+        runs.append(list(pairs))
+        return [SimpleNamespace(f_hz=f_at(code, vtune), amplitude_v=0.56) for code, vtune in pairs]
+
+    def hold_point(args, setting):
+        if searched is None:
+            raise AssertionError("the search ran although the start point held")
+        return *searched, "tank.hold"
+
+    monkeypatch.setattr(tank, "points", points)
+    monkeypatch.setattr(tank, "start_point", lambda setting, loads: start)
+    monkeypatch.setattr(tank, "vtune_capacitance", lambda setting, code, vtunes: [1.2e-12])
+    monkeypatch.setattr(lockrun, "hold_point", hold_point)
+    return runs
+
+
+def test_hold_fit_takes_a_start_point_that_holds(monkeypatch):
+    runs = _tank_line(monkeypatch, lambda code, vtune: 5.0005e9 + 150e6 * (vtune - 0.7))
+    code, vtune, source, fit = lockrun.hold_fit(options([]), SimpleNamespace(vdd=VDD))
+    assert (code, vtune, source) == (9, 0.7, "start point")
+    assert len(runs) == 1
+    assert runs[0] == [(9, pytest.approx(0.68)), (9, pytest.approx(0.72))]
+    assert fit.f_center == pytest.approx(5.0005e9)
+    assert fit.kvco == pytest.approx(150e6, rel=1e-6)
+    assert fit.amplitude == pytest.approx(1.12)
+
+
+def test_hold_fit_searches_when_the_start_misses(monkeypatch):
+    runs = _tank_line(monkeypatch, lambda code, vtune: 5e9 + 150e6 * (vtune - 0.68), searched=(9, 0.68))
+    code, vtune, source, fit = lockrun.hold_fit(options([]), SimpleNamespace(vdd=VDD))
+    assert (code, vtune, source) == (9, 0.68, "tank.hold")
+    assert runs[-1] == [(9, pytest.approx(0.66)), (9, pytest.approx(0.7))]
+    assert fit.f_center == pytest.approx(5e9)
+
+
+def test_hold_fit_fails_where_frequency_falls_with_vtune(monkeypatch):
+    _tank_line(monkeypatch, lambda code, vtune: 5e9 - 150e6 * (vtune - 0.7))
+    with pytest.raises(LockBenchError, match="falls with Vtune"):
+        lockrun.hold_fit(options([]), SimpleNamespace(vdd=VDD))
+
+
+def _kvco_pairs(monkeypatch, f_at, start=(9, 0.7, 1 / 150e6), searched=None):
+    from bohquadsampler import tank
+    runs = []
+
+    def points(setting, pairs, **keywords):
+        runs.append(list(pairs))
+        return [SimpleNamespace(f_hz=f_at(code, vtune), amplitude_v=0.56) for code, vtune in pairs]
+
+    def hold_point(args, setting):
+        if searched is None:
+            raise AssertionError("the search ran although the start point held")
+        return *searched, "tank.hold"
+
+    monkeypatch.setattr(tank, "points", points)
+    monkeypatch.setattr(tank, "start_point", lambda setting, loads: start)
+    monkeypatch.setattr(lockrun, "hold_point", hold_point)
+    return runs
+
+
+def test_held_kvco_takes_the_start_from_its_pair(monkeypatch):
+    runs = _kvco_pairs(monkeypatch, lambda code, vtune: 5.0015e9 + 150e6 * (vtune - 0.7))
+    code, vtune, kvco, source = lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
+    assert (code, vtune, source) == (9, 0.7, "start point")
+    assert runs == [[(9, pytest.approx(0.69)), (9, pytest.approx(0.71))]]
+    assert kvco == pytest.approx(150e6, rel=1e-6)
+
+
+def test_held_kvco_searches_when_the_start_misses(monkeypatch):
+    runs = _kvco_pairs(monkeypatch, lambda code, vtune: 5e9 + 150e6 * (vtune - 0.68), searched=(9, 0.68))
+    code, vtune, kvco, source = lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
+    assert (code, vtune, source) == (9, 0.68, "tank.hold")
+    assert runs[-1] == [(9, pytest.approx(0.67)), (9, pytest.approx(0.69))]
+    assert kvco == pytest.approx(150e6, rel=1e-6)
+
+
+def test_held_kvco_fails_where_frequency_falls_with_vtune(monkeypatch):
+    _kvco_pairs(monkeypatch, lambda code, vtune: 5e9 - 150e6 * (vtune - 0.7))
+    with pytest.raises(LockBenchError, match="not positive"):
+        lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
+
+
+def test_truncation_factor_reaches_the_deck_only_when_given(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".temp 27\n")
+    netlist.write_text(".subckt refbuf vdd vss ref_in ref_clk en\n.ends\n")
+    setting = lockrun.spice.Setting(tmp_path, header, netlist, "tt", VDD, 27.0, "schematic", {})
+    plan = {"top": lockrun.ROOT / "spice/pll_analog.spice", "code": 8, "vtune": 0.6}
+    given = lockrun.deck(options(["--trtol", "14"]), setting, plan, "lock", 70e-9, 100e-9)
+    assert ".options method=trap klu trtol=14\n" in given
+    plain = lockrun.deck(options([]), setting, plan, "lock", 70e-9, 100e-9)
+    assert ".options method=trap klu\n" in plain and "trtol" not in plain
+    with pytest.raises(SystemExit):
+        options(["--trtol", "0"])

@@ -101,3 +101,27 @@ of which the free run        317        277        283
 The 500 CPU seconds aimed at are not reached. The free run and the closed run's hold, 60 ns each,
 still take about two thirds of every run, and only a correction of the preset inside one run would
 remove one of them.
+
+Rejected time points and the hold search's own run
+--------------------------------------------------
+
+The testbench now passes ``--trtol=14`` to ngspice in its timing and closed runs and takes its hold point
+from the Kvco pair around the start point, as the lock bench does (the lock bench notes give the profile and
+the comparison at the default trtol). A development run of ``signoff sim`` at tt (extracted layout) gave the
+following, against the CI run of fa5390f.
+
+============================ ========== ==========
+Figure                       CI run     trtol 14
+============================ ========== ==========
+count_error                  0          0
+correction_pct               63.8 %     63.9 %
+power_mw                     27.14      27.14
+freq_error_start_ppm         -9.7       -10.6
+CPU seconds, timing run                 120.8
+CPU seconds, closed run                 652.1
+cpu_s                        675        856
+============================ ========== ==========
+
+The development run was on a shared machine whose CPU seconds were 1.68 times the CI run's for the same lock
+bench, so its 856 seconds stand for about 510 on the CI machine. That is still over the 400 CPU seconds a
+corner allowed. The runs at slow and fast were not made.

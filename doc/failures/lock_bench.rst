@@ -232,3 +232,59 @@ and no settling time, because the error undershoots to -24.7 ps at the 29th comp
 at the 42nd (development run). The bench now runs 54 cycles: in the CI run of fa5390f it read 18.42 ps,
 settled in 283.5 ns against the model's 282.4 ns (0.4 %, attempt 5), with its last five comparisons at
 -16.03 ps against the offset of -7.05 ps, inside the 11.65 ps band, in 1604 CPU seconds.
+
+Time points rejected by the truncation-error control
+----------------------------------------------------
+
+With the bench at 3 ps, ngspice's statistics for the timing run at tt (its deck from a development run of
+``signoff sim``, extracted layout, run again with ``rusage all``) showed that device evaluation takes 87 % of
+the transient time and that the truncation-error control rejected 1656 of 11800 time points. The step falls
+to about 0.4 ps twice in each oscillator period, near the divide-by-2 latches' switching, and 3.85 Newton
+iterations are spent on each accepted point. With ngspice's trtol raised from its default of 7 to 14, the
+step stays at the 3 ps limit almost everywhere, and the limit, not the control, sets the step. The same deck
+gave the following.
+
+===== ======== ======== ========== ========== ============ ============
+trtol Accepted Rejected Iterations Transient  Tank         div_clk edge
+      points   points              (s)        frequency    after the
+                                              (GHz)        release (ns)
+===== ======== ======== ========== ========== ============ ============
+7     10144    1656     39093      185.8      5.002767     3.419406
+14    8598     12       30749      145.0      5.002259     3.421634
+28    8581     7        30674      121.7      5.002250     3.421680
+===== ======== ======== ========== ========== ============ ============
+
+At 28 the points and iterations are those of 14, so the lower time at 28 is the machine's load. The tank
+reads about 100 ppm slower at 14, which the preset correction removes because it reads the frequency at the
+run's own settings. The divide-by-16's delay from its trigger edge moves by 0.02 ps. The lock and cycles
+benches now pass ``--trtol=14`` to their timing and closed runs, and the settle bench keeps the default.
+
+Development runs of ``signoff sim`` on the lock bench at tt (extracted layout) gave the following.
+
+======================================== ========== ==========
+Figure                                   trtol 7    trtol 14
+======================================== ========== ==========
+start_error_ps                           109.47     109.44
+lock_error_ps                            18.42      18.25
+Last error (ps)                          -15.44     -15.30
+Mean of the last five errors (ps)        -16.03     -15.86
+Settling time, run (ns)                  283.53     280.92
+agreement_pct                            0.4        0.5
+freq_error_start_ppm                     -9.7       -10.8
+Closed-run time points                   161846     137784
+CPU seconds, timing run                  180.5      133.8
+CPU seconds, closed run                  2358.7     2175.8
+cpu_s                                    2697       2406
+======================================== ========== ==========
+
+Every one of the 55 comparisons stays within 0.33 ps of the run at the default, inside the 0.47 ps by
+which lock_error_ps moved between 2 and 3 ps. The CPU seconds carry the load of a shared machine, on which
+the first run's figures and the CI run's agree exactly and its CPU time is 1.68 times the CI run's. The
+closed run takes 15 % fewer points but only 8 % less time, because each point now takes more iterations.
+
+The hold search's own run at the start point is also gone. The Kvco pair straddles the start point, so the
+mean of its two frequencies stands in for that run, to the hold's tolerance of 2 MHz, and only a start that
+misses goes through the search and a second pair. The hold point and Kvco are those of the search (code 9 at
+0.7043 V, 147.6 MHz/V at tt), and the steps ahead of the timing run took 96 CPU seconds against 158.
+
+The bench stays over its budget of 1200 CPU seconds (about 1430 on the CI machine by the ratio above).

@@ -83,3 +83,35 @@ small-signal slope, which the bandwidth rows need, settles later than the run af
 Tried on the same runs' traces, with the model as the only change: the dc current (32.9, 47.2 and 31.2 %),
 the slopes 25 ps to either side (17.7, 25.4 and 8.5 %), and a pump whose extra gain saturates over 10 to
 80 ps (worse at every corner). None is taken, and the row stays open at slow in ``signoff/pending``.
+
+Closed run at a 20 ps step
+--------------------------
+
+The pre-run and the closed run were tried at a 20 ps step in place of 10 ps, which takes about half their CPU
+time. The figures moved by more than the step's own accuracy, read as their change when the step is halved
+from 10 to 5 ps (development runs of ``signoff sim`` at tt, extracted layout of the core, the same fits in
+every run).
+
+========================= ========== ========== ==========
+Figure                    5 ps       10 ps      20 ps
+========================= ========== ========== ==========
+start_error_ps            150.00     149.99     150.12
+lock_error_ps             11.31      11.11      10.63
+settling_run_ns           252.73     251.11     249.00
+agreement_pct             11.7       12.4       13.4
+========================= ========== ========== ==========
+
+The mean of the last five comparisons moved from -9.93 ps to -10.13 ps at 5 ps and to -9.52 ps at 20 ps, so
+the step sets part of the loop's static offset through the pfd's and the pump's edges. The step stays at
+10 ps.
+
+Divider fit read an unsettled edge at slow
+------------------------------------------
+
+The divider fit was cut from 1 ps to 2 ps and from 28.6 to 21.2 ns, reading the divided periods from one
+reference period after the release. At slow the divide-by-16 then started on another divide-by-2 edge, and
+the first div_clk edge read rose in 136.2 ps against 133.7 ps in every later period, so the fitted edge came
+out 134.95 ps in place of 133.71 ps. The settling run moved by more than its accuracy (lock_error_ps 12.69
+against 12.28 ps, agreement_pct 19.3 against 21.6 %). The fit now skips two divided periods and reads the
+next two, which gives 735.27 ps and 133.72 ps against 735.43 ps and 133.71 ps at 1 ps (development runs of
+``signoff sim`` at slow, extracted layout of the core).
