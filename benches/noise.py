@@ -32,10 +32,10 @@ STEPS_PER_CYCLE = 200
 KICKS = 20
 KICK_CHARGE = 15e-15
 KICK_WIDTH = 6e-12
-KICK_SPACING_CYCLES = 10.35
+KICK_SPACING_CYCLES = 8.35
 SETTLE_BEFORE_KICKS = 6e-9
-SETTLE_AFTER_KICK = 1.5e-9
-SETTLED_WINDOW = 0.5e-9
+SETTLE_AFTER_KICK = 1.2e-9
+SETTLED_WINDOW = 0.45e-9
 DRIFT_START = 4e-9
 DRIFT_DEGREE = 8
 DRIFT_RESIDUAL = 0.03
@@ -113,7 +113,7 @@ def hold_lines(code, vtune):
 
 def kick_signs(count):
     # Each node takes both signs in turn, so a mean of the ISF makes no ramp that the drift fit could take up.
-    # With kicks 10.35 cycles apart each node's kicks fall on ten evenly spaced phases, and every phase is
+    # With kicks 8.35 cycles apart each node's kicks fall on ten evenly spaced phases, and every phase is
     # kicked once with each sign (once on i_p, once on q_p), so the kick's second-order part cancels.
     return np.where(np.arange(count) // 2 % 2 == 0, 1.0, -1.0)
 

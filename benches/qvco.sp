@@ -76,12 +76,22 @@ xw_bias 0 nbias_vco nbias_cml nbias_comp vvar wires_bias
 set num_threads=1
 set rndseed=1
 
-* 1.8 ps is at least 100 steps a cycle up to 5.55 GHz
-* the frequency is within 2 MHz of its 10 ns value after 1.2 ns, then 4 periods are timed
-let time_step = 1.8e-12
+* Each point's step gives 100 steps a cycle at the frequency that the code before it read at the same
+* vtune, which is higher, and is 1.8 ps (100 steps at 5.55 GHz) where no such code has run yet. The run
+* stops 4.1 cycles of that frequency after the settling time, which covers a point 2 % below it. Code 0
+* stops as if at 4.5 GHz, and the holding code's extra points by its own frequency at 0.30 vdd.
+let steps_least = 100
+let f_ceiling = 5.55e9
+let f_floor = 4.5e9
+let stop_cycles = 4.1
+
+* The frequency is within 2 MHz of its 10 ns value after 1.2 ns but still moves by a few tenths of a MHz
+* over the next nanosecond, so the two periods from the second to the fourth rising crossing are timed.
+* They are centred where four periods from the first crossing were, and read within 0.12 MHz of them at
+* codes 0 and 15 (development run at tt, extracted core).
 let settle = 1.2e-9
-let window_cycles = 5
-let stop = 2.35e-9
+let window_first = 2
+let window_last = 4
 let vdd_nominal = 0
 
 * range points: 16 codes at 0.30, 0.50, 0.70 vdd, then code 0 at 0.80 vdd
@@ -102,6 +112,7 @@ let f_shift = 0
 let kvco = vector(5)
 let f_top = 0
 let failures = 0
+let hold_code = 0
 let amp_min = 10
 let amp_max = 0
 let core_current = 0
@@ -162,6 +173,26 @@ while run < runs
     let code = hold_code
     let shift_now = 0.03
   end
+
+  * step and stop from the frequencies already read
+  let f_step = f_ceiling
+  let f_stop = f_floor
+  if (run < 48) & (code > 0)
+    let f_step = freq[run - 3] * 1e9
+    let f_stop = f_step
+  end
+  * the supply point takes the mid-window point's step, so trap's error cancels in the pushing
+  if (run > 48) & (hold_code > 0)
+    let f_step = freq[3 * hold_code - 2] * 1e9
+    if run = 50
+      let f_step = freq[3 * hold_code - 1] * 1e9
+    end
+  end
+  if run > 48
+    let f_stop = freq[3 * hold_code] * 1e9
+  end
+  let time_step = 1 / (steps_least * f_step)
+  let stop = settle + stop_cycles / f_stop + 2 * time_step
   let bit0_now = code % 2
   let bit1_now = floor(code / 2) % 2
   let bit2_now = floor(code / 4) % 2
@@ -183,11 +214,15 @@ while run < runs
   let t_first = 0
   let t_last = 0
   let f_now = 0
-  meas tran t_first when i_diff=0 rise=1 td=$&settle
-  meas tran t_last when i_diff=0 rise=$&window_cycles td=$&settle
+  meas tran t_first when i_diff=0 rise=$&window_first td=$&settle
+  meas tran t_last when i_diff=0 rise=$&window_last td=$&settle
   if t_last > t_first
-    let f_now = (window_cycles - 1) / (t_last - t_first) / 1e9
-  else
+    let f_now = (window_last - window_first) / (t_last - t_first) / 1e9
+  end
+  if f_now * 1e9 * time_step * steps_least > 1
+    let f_now = 0
+  end
+  if f_now = 0
     let const.failures = const.failures + 1
   end
 

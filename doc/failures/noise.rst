@@ -77,3 +77,30 @@ at about 0.005, and the kick's second-order part, about 0.003 a sample. The kick
 (12.35 in the first such run), so each node's kicks fall on ten even phases and every phase is kicked once
 with each sign. The tt run then reads 0.00095, -118.6 dBc/Hz and 0.164 ps (0.00076, -118.9 dBc/Hz and
 0.1641 ps at 12.35 cycles).
+
+Over its CPU line in CI again
+-----------------------------
+
+The bench took 350 to 358 CPU seconds a corner in the CI run of fa5390f, against a line of 300. A
+development run at tt (signoff sim, extracted core) spent 304 of 477 CPU seconds in the kick transient, 80 in
+the loop parameters (two real-load tank points for Kvco) and 35 in the hold. The kicks are now 8.35 cycles
+(1.67 ns) apart, their steps are read from 1.2 ns after each kick with 0.45 ns of settled cycles before the
+next, and the run is 39.85 ns long in place of 47.9 ns. Reading the kick run of the earlier bench again from
+1.2 ns in place of 1.5 ns moved Gamma_rms from 0.2387 to 0.2364 and the ISF mean from -0.00048 to +0.00063,
+and left 1.78 fs unfitted. The new bench at tt reads 0.2378, -0.00043 and 2.07 fs, and the same jitter
+(0.1586 ps), oscillator phase noise (-121.1 dBc/Hz) and oscillator share of the jitter (0.0344 ps).
+
+Drift fit failed with kicks 7.35 cycles apart
+---------------------------------------------
+
+With kicks 7.35 cycles (1.47 ns) apart and their steps read from 1.0 ns after each, the tt run stopped with
+3.37 fs of the crossings unfitted, over the 3 % of the rms step (2.92 fs) that the bench allows. The excess
+phase still moves 1.0 ns after a kick, and 0.47 ns of settled cycles leave too few crossings to read it from
+1.1 ns on. The kicks are 8.35 cycles apart and read from 1.2 ns.
+
+Kvco at 50 steps a cycle read 2 % low
+-------------------------------------
+
+Kvco for the loop was taken from the two real-load tank points at 50 steps a cycle to halve their cost. At tt
+it read 144.7 MHz/V against 147.6 at 100 steps, where trap's error alone would leave it about 0.4 % low, and
+moved the jitter from 0.1586 to 0.1574 ps. The points stay at 100 steps a cycle.

@@ -59,3 +59,41 @@ the real slow corner read 36.9 MHz and 13.2 mA. The deck
 now sets no corner value at all, and a hand run passes the header that
 ``bohquadsampler.spice`` writes for the corner after the deck on the ngspice
 command line.
+
+Over its CPU line in CI
+-----------------------
+
+The deck took 413 to 460 wall seconds a corner in the CI run of fa5390f,
+against a line of 300. Each of the 52 points costs a reset, an operating
+point with gmin stepping and a transient of 2.35 ns at 1.8 ps. In a
+development run at tt the transient took about 83 % of a point, nearly all
+of it in device evaluation at about three Newton iterations a time point, so
+a looser reltol (2e-3 and 5e-3) removed under 3 % of the iterations and was
+dropped. Two changes now shorten the transient. Each point's step gives 100
+steps a cycle at the frequency of the code before it at the same vtune,
+which is higher, in place of 100 steps at 5.55 GHz for every point. The
+period is timed over the two periods from the second to the fourth rising
+crossing after 1.2 ns, and the run stops 4.1 cycles after 1.2 ns. In
+development runs of ``signoff sim`` at tt on the extracted core the deck
+took 628 CPU seconds against 816 before, with every point within 0.30 MHz
+of its earlier value (trap reads 0.2 to 0.3 MHz lower at the longer step).
+
+Operating point lost without a reset
+------------------------------------
+
+Setting the bank and vtune sources with ``alter`` in place of
+``alterparam`` and ``reset`` would save the 0.9 s of parsing at every point.
+In a development run at tt the first point read as before, but the second
+(code 0 at 0.50 VDD) read 5.134 GHz against 5.214 GHz: its operating point
+came out with the q divider's mirror at 0.488 V in place of 0.601 V and the
+supply current reversed. The deck keeps the reset before every point.
+
+Short window read low at code 15
+--------------------------------
+
+Two periods from the first rising crossing after 1.2 ns, in place of four,
+read 0.61 MHz low at code 15 and 0.30 VDD and 0.29 MHz low at code 0 and
+0.30 VDD (development run at tt, extracted core), because the frequency is
+still falling through the window. Two periods from the second crossing to
+the fourth are centred where the four were and read within 0.12 MHz of them
+at codes 0 and 15, so the deck times those.
