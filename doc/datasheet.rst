@@ -188,6 +188,21 @@ target. It then stops just before its release, measures the divide-by-2
 there, places the release and the first reference edge with ``alter`` and
 resumes, so the oscillator's settling is simulated once.
 
+The lock and cycles runs give ngspice a truncation error factor of 14
+(``trtol``, default 7) under their 3 ps step limit. In the timing run at tt
+that cut the rejected time points from 1656 to 12 of about 11800, and every
+comparison of the lock run moved by at most 0.33 ps against the default
+(development runs, extracted layout), inside the 0.47 ps by which
+lock_error_ps moved between 2 and 3 ps steps. Each bench takes its hold point
+from the Kvco pair at the start point of ``benches/hold_start.csv`` where the
+pair's mean lies within 2 MHz of the target, and runs the whole search
+otherwise. The settle bench fits its Verilog-A oscillator from the same two
+points, 20 mV either side, and its divider fit runs at 100 steps a cycle and
+reads the third and fourth divided periods. The settle figures hold to
+0.02 ps (start error), 0.2 ps (largest error) and 0.7 points (agreement), the
+change when the closed run's 10 ps step is halved (development runs at tt,
+extracted layout).
+
 Settling is read as the last time the error leaves the 10 % band around the
 loop's equilibrium, the pump bench's static offset at the corner, for the
 run and for the model alike. Each run prints the mean of its last five
@@ -294,6 +309,14 @@ units (coil 0.9741 nH), with both divide-by-2 cells, the divide-by-16, both
 I/Q buffers into their serializer loads and the wire loads between the
 blocks, which are schematics. They are from development runs of ``signoff
 sim`` on the netlists of the CI run and were read again in it.
+
+Each point runs at 100 steps a cycle of the frequency that the code before it
+read at the same Vtune (1.8 ps for code 0), and is timed over the two periods
+from the second to the fourth rising crossing after 1.2 ns. At tt that reads
+0.03 to 0.28 MHz below the earlier four-period timing at 1.8 ps for every
+point (development runs, extracted layout), inside the accuracy held for
+these figures: 1 MHz for the band's ends, 0.5 points of overlap and 0.5 MHz
+of step. The supply pushing holds to about 4 MHz/V.
 
 ====================================== ============= ============= =============
 Figure                                 tt            slow          fast
@@ -498,17 +521,23 @@ I/Q phase
 
 The iq bench (``benches/iq.py``) holds the core, the coils, both divide-by-2
 cells, the divide-by-16 with its Q-side input dummy, both I/Q buffers into
-their serializer loads and the wire loads. It runs k = +0.01 and -0.01 in one
-ngspice process at the code and Vtune that hold 5.000 GHz, at 201 steps a
-cycle, and reads the phase between the buffer outputs over 6 to 10 ns, signed
-against I leading Q.
+their serializer loads and the wire loads. It runs k = +0.01 first, then
+k = -0.01 (with the checks without mismatch on the first sample), at the
+code and Vtune that hold 5.000 GHz, at 100 steps a cycle (1.99 ps), and reads
+the phase between the buffer outputs over 6 to 10 ns, signed against I
+leading Q. A sample's own k = +0.01 run reads its frequency, and only a
+sample over 10 MHz from 5.000 GHz holds the target, judged on the reading
+corrected to 200 steps a cycle by (omega h)^2/12.
 
-The phase is not yet settled in that window. Runs of 30 ns at tt on mismatch
-sample 2 (development runs, extracted layout) move it by about 0.035 deg a
-nanosecond at 6 to 10 ns, with a time constant of about 8 ns, and the
-settled error reads 2.72 deg where the bench reads 2.46 deg. No start state
-tried reached the settled phase sooner, so the window stays where it is (I/Q
-bench design failures, "Phase still moving at the end of the run").
+The figure must lie within 0.01 deg of a 30 ns run's. Against runs of 30 ns
+at 200 steps a cycle, read over their last 4 ns, mismatch sample 12 reads
+0.0065 deg high at tt, 0.016 deg high at slow and 0.0016 deg low at fast
+(development runs of the iq bench, extracted layout). At slow the phase for
+k = -0.01 settles only after about 20 ns, and the bench at 200 steps a cycle
+already read 0.0144 deg high there, so slow misses the 0.01 deg on the safe
+side of the row (``review_iq_window_slow`` in ``signoff/pending``). The step
+of 100 steps a cycle moves the figure by +0.0013 to +0.0028 deg against 200
+at the same window (tt samples 1, 2 and 12, slow and fast sample 12).
 
 =================================== ========== ========== ========== =============================
 Figure                              tt         slow       fast       Run (extracted layout)
@@ -678,6 +707,14 @@ still returning toward it (``doc/failures/cp.rst``). The pump's mismatch at 0.20
 4.9 % and -6.2 % at slow before the pump current was raised to 220 uA, so its
 compliance is stated as 0.30 to 0.70 VDD, with the window comparators inside
 it.
+
+A corner's bench runs its transients at two skews and a third only where the
+first two lie more than 10 ps apart, and carries the spur of a two-run corner
+to the balance from the two runs' ripple phasors. The divider run stops at
+the first div_clk edge, and the dc sweeps span the window alone. The figures
+hold to 0.02 ps of offset, 0.5 % of charge slope and 0.4 dB of spur, their
+change when one settling cycle fewer is read from the same records
+(development runs at tt, extracted layout).
 
 ========================================== ============ ============================
 Figure                                     Value (tt)   Testbench (schematic)

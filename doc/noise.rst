@@ -24,7 +24,7 @@ Impulse sensitivity function
 The oscillator runs with its real loads (both divide-by-2 cells, the divide-by-16, both I/Q buffers into
 serializer inputs, the bias block and the wire loads) at the held code and Vtune, with coil coupling
 k = +0.01. One transient holds 20 triangular current kicks of 15 fC and 6 ps, alternately into i_p and q_p,
-from 6 ns on and 10.35 oscillator cycles (2.07 ns) apart. The charge changes sign every second kick. Each
+from 6 ns on and 8.35 oscillator cycles (1.67 ns) apart. The charge changes sign every second kick. Each
 node's ten kicks then fall on ten evenly spaced phases of the cycle, and each of these phases is kicked once
 on i_p and once on q_p, with opposite signs. The run uses trap with a step of at most 1 ps, which is 200 steps
 a cycle.
@@ -32,7 +32,7 @@ a cycle.
 There is no second run without kicks. The tanks' frequency still settles from the start-up during the run
 (the zero crossings leave a straight line by up to 3 ps over 60 ns at tt), so this drift is fitted together
 with the kicks. The rising and the falling zero crossings of both differential tank voltages form four
-classes. Their crossings from 4 ns on, except those within 1.5 ns after a kick or one kick width before it,
+classes. Their crossings from 4 ns on, except those within 1.2 ns after a kick or one kick width before it,
 are fitted by least squares with a Legendre series of degree 8 for each class plus one step of the excess
 phase at each kick, which all four classes share. The bench stops if the fit leaves more than 3 % of the rms
 step unexplained (``isf_drift_residual_fs``, about 1 fs against steps of about 110 fs). The ISF sample is::
@@ -178,9 +178,10 @@ Limits of the estimate
 The edge noise of the dividers counts the output inverters of the divide-by-2 and the divide-by-16 only. The
 four ripple stages of the divide-by-16 add jitter that is not counted. The flicker term uses the ISF mean with
 the tank currents averaged over the cycle, not the Fourier mean of the ISF times the cyclostationary current.
-The ISF of i_n and q_n is taken from symmetry. The excess phase still moves slightly after 1.5 ns, and the
+The ISF of i_n and q_n is taken from symmetry. The excess phase still moves slightly after 1.2 ns, and the
 fit leaves that part in its residual or counts it in the next kick's step (reading a tt run from 1.9 ns
-after each kick moved the steps by 0.6 % rms). The drift fit assumes that the start-up drift is smooth over
+after each kick moved the steps by 0.6 % rms, and reading the earlier bench's tt kick run from 1.2 ns in
+place of 1.5 ns moved Gamma_rms by 1 % and the ISF mean by 0.0011). The drift fit assumes that the start-up drift is smooth over
 2 ns. None of this is checked against a periodic noise analysis, which ngspice lacks.
 
 Known-answer test
