@@ -115,7 +115,7 @@ class Currents:
 
 def currents(setting, code, vtune):
     vdd = setting.vdd
-    low, high = (WINDOW[0] - SWEEP_STEP) * vdd, (WINDOW[1] + SWEEP_STEP) * vdd
+    low, high = 0.2 * vdd, 0.8 * vdd
     lines = [f"* pump currents against vtune, {setting.corner}",
              *circuit(setting, code, ("sw_up", "sw_up_b", "sw_dn", "sw_dn_b")),
              "* the pfd's own outputs are left on their wire loads, the dividers held in reset",
@@ -124,9 +124,6 @@ def currents(setting, code, vtune):
              "vref_in ref_in 0 0", "vrelease release 0 0",
              f"vosc_p osc_p 0 {vdd + DRIVE_PEAK:.6g}", f"vosc_n osc_n 0 {vdd - DRIVE_PEAK:.6g}",
              f"vforce vtune 0 {vtune:.6g}",
-             "* Newton and gmin stepping fail on this deck and source stepping converges, so every analysis",
-             "* starts there (5.7 against 26 CPU seconds, development run of the deck at tt, extracted core).",
-             ".options noopiter gminsteps=0",
              ".control", "set num_threads=1",
              "op",
              "let bias_check = v(xcp.nbias)",

@@ -116,16 +116,13 @@ Cheaper runs of the pump bench, second attempt
 ----------------------------------------------
 
 The pump bench took 309 to 335 CPU seconds a corner and 260 to 270 a mismatch sample in the CI run of
-fa5390f. Five changes cut it without moving a figure beyond its accuracy:
+fa5390f. Four changes cut it without moving a figure beyond its accuracy:
 
 - The hold's own run at the start point is left out. The Kvco pair straddles the start, and its mean
   frequency read 0.46 kHz from the hold's run at tt, against the hold's tolerance of 2 MHz. A start that
   misses still goes to the full hold.
 - The run that finds the first div_clk edge stops at that edge (``stop when`` in ngspice) instead of running
   1.5 reference periods.
-- The dc sweeps cover 0.29 to 0.71 VDD in place of 0.20 to 0.80 VDD. Every analysis of that deck failed its
-  Newton and gmin-stepping attempts and converged by source stepping, so it now starts there. The deck took
-  5.7 against 26 CPU seconds at tt, and the currents agree to 1e-7.
 - The transients save only the vectors that are read.
 - A nominal corner takes a third transient only where the first two lie more than 10 ps apart. Where two
   runs give the balance, the spur is their ripple tones (complex amplitudes at 156.25 MHz) carried along a
@@ -156,3 +153,14 @@ fast         3                              449.0
 sample 1     2           481.1              447.6
 sample 2     2                              367.1
 ============ =========== ================== =================
+
+Pump currents deck lost at two mismatch samples
+-----------------------------------------------
+
+The dc sweeps were also cut to 0.29 to 0.71 VDD and started by source stepping (``.options noopiter
+gminsteps=0``), because every analysis of that deck failed its Newton and gmin-stepping attempts at tt and
+samples 1 and 2 (5.7 against 26 CPU seconds). In the CI run that followed, mismatch samples 4 and 7 stopped
+with "Transient op failed, timestep too small" at the sweep's first point, 0.348 V, so
+ref_spur_mismatch was not measured and the run failed. The same two decks with ngspice's default start and
+the 0.20 to 0.80 VDD sweep ran to the end (hand runs of the CI run's decks), so the deck is back to its
+earlier form and the bench was run again over its ten samples at tt.
