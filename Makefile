@@ -60,13 +60,16 @@ test: setup all
 	$(PYTHON) -m pytest -q tests
 
 # pytest, then every sign-off configuration side by side, each with its own log; only SIGNOFF PASS on the
-# last line is signed off
+# last line is signed off. Sign-off shares its cores among the planted faults, so at least nine keep the
+# three corners of each fault's bench side by side (eight gave the model bench's fault two, and its third
+# corner ran alone at the end of the run).
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 9 ? 9 : n )))
 check: test
 	@mkdir -p build/check; runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \

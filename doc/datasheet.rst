@@ -898,51 +898,99 @@ fault fails 145 checks over the three plant tables.
 CPU time
 --------
 
-CPU seconds of one run of each bench, from the CI run of the extracted core
-with matched units (the qvco deck prints none, so its wall time is given).
 Sign-off runs every bench, corner and sample as a run of its own, side by
 side on every core, and each bench runs one ngspice process at a time. The
-CPU seconds of the same run grow by up to a half when all eight cores are
-busy, so each bench's ``minutes`` is at least twice its CPU time here. In CI
-the iq bench runs only its mismatch samples, and the first sample of each
-corner also runs the k = 0, opposite-start and divider checks on the
-corner's models without mismatch.
+figures below are CPU seconds of one run, from two whole CI runs on clean
+clones with an empty HOME: the CI run of commit fa5390f (before) and the CI
+run of commit 1642d04 on this machine (after), which differs from the
+committed bench only in the pump's dc sweep (see Charge pump). The qvco deck
+prints no CPU time, so its wall time is given. The core's own bench did not
+change between the two commits and took 278, 273 and 278 s at tt, slow and
+fast after against 144, 140 and 140 s before, so the machine of the second
+run was 1.96 times slower, and the last column divides the second run's
+figures by that ratio.
 
-============== ========= ========= ========= ======= ===========================
-Bench          tt        slow      fast      minutes Note
-============== ========= ========= ========= ======= ===========================
-qvco           432       460       413       25      wall seconds, 52 points in
-                                                     one process
-iq             190       185       187       25      first sample; 74 to 196 for
-                                                     each other sample, 36
-                                                     samples
-pump           335       319       309       25      plus 260 to 270 a sample,
-                                                     10 samples at tt
-model          831       851       842       35      one ngspice process at a
-                                                     time
-noise          350       358       355       30
-settle         319       309       318       25      80 cycles
-cycles         675       574       672       50
-lock           1604                          75      54 cycles at a 3 ps step,
-                                                     timing run and closed run
-logic          157                           15      no corners, three plant
-                                                     tables
-flow           281                           15      no corners, one core
-core           144       140       140       15      the core's own
-                                                     configuration
-============== ========= ========= ========= ======= ===========================
+============== ============== ============== ============== ======= ==============
+Bench          Before         After          After / 1.96   minutes Budget (CPU
+               (CPU minutes)  (CPU minutes)  (CPU minutes)          minutes)
+============== ============== ============== ============== ======= ==============
+iq             75             64.7           33.0           25      30
+pump           60             72.6 (8 of 10  37.0           30      20
+                              samples)
+model          42             76.2           38.9           75      20
+cycles         32             50.3           25.6           50      20
+lock           27             41.0           20.9           120     20
+qvco           22             34.5 (wall)    17.6           35      15
+noise          18             31.0           15.8           35      15
+settle         16             20.8           10.6           25      10
+logic, flow    7              13.4           6.8            20, 40  7
+faults         55             FAULTS_AFTER   FAULTS_NORM            20
+============== ============== ============== ============== ======= ==============
 
-The whole ``.ci/run`` of this work took 66.2 minutes (3972 s) on 8 cores,
-from a clean clone of commit fa5390f with an empty HOME. The benches of the
-specification took 15514 CPU seconds in all besides the qvco deck's three
-runs of about 440 wall seconds, and the planted faults 3313 more (sign-off's
-spec group 2407 s and faults group 1516 s of wall time). The lock bench took
-1604 CPU seconds, over the 25 CPU minutes asked for (see Closed loop). Its
-free run is gone, and KLU now solves the loop, pump, iq and noise decks (a
-free run at tt read the same first div_clk edge to 0.01 ps in 9 % less CPU
-time). The pump bench's runs take div_clk through the dividers, which doubles
-the cost of each transient, and the model bench takes its real-load points at
-100 steps a cycle.
+Every bench's ``minutes`` is three times its largest single run in the
+second CI run or more (lock 2460 s, model 1586 s, cycles 1012 s, qvco 705 s
+of wall time, noise 624 s, flow 561 s, pump 492 s, settle 454 s, logic 244 s
+and the first iq sample 245 s). Scaled to the first machine, the
+configuration took about SCALED_TOTAL CPU minutes against 343 before and the 180
+of the budget. The cut is 56 % for iq, about 30 % for pump and settle,
+23 % for lock, 20 % for cycles and qvco and 12 % for noise, and none for the
+model bench, whose attempts were not kept (``doc/failures/model.rst``).
+The budget is not met: the model bench, and with it the planted fault that
+reruns it at three corners, the pump's mismatch samples, and the lock and
+cycles runs, whose 54 cycles and 60 ns hold fix most of their simulated
+time, stay over their lines (``review_ci_cpu`` in ``signoff/pending``).
+
+The whole ``.ci/run`` of commit 1642d04 took WALL_MIN minutes on 8 cores of
+this machine. The lock run started first and took 41 minutes, and the flow
+bench, whose rows stand last, ran alone for its last ten minutes before the
+faults group.
+
+After the fix of the pump's dc sweep the pump bench was run again at tt over
+its ten mismatch samples (``signoff sim``, six runs side by side on this
+machine): every sample ran, the worst spur read -77.13 dBc (sample 2) as
+before, and a sample took 453 to 500 CPU seconds.
+
+The figures of both runs, by bench (extracted layout of the core, other
+blocks as schematics, model rows from the phase-domain model):
+
+=============================== ======================= =======================
+Figure                          Before, tt / slow /     After, tt / slow /
+                                fast                    fast
+=============================== ======================= =======================
+iq: worst of 12 (deg)           1.86 / 1.69 / 1.96      1.8645 / 1.6886 / 1.9593
+pump: spur (dBc)                -93.32 / -94.75 /       -93.30 / -94.75 /
+                                -90.10                  -90.10
+pump: worst mismatch spur (dBc) -77.13                  -77.13 (rerun)
+pump: static offset (ps)        -7.05 / -9.02 / -3.23   -7.052 / -9.023 / -3.234
+pump: charge slope (uA)         274.4 / 232.9 / 363.8   274.24 / 232.91 / 363.82
+model: bw_min_mhz               3.95 / 3.99 / 3.49      3.949 / 3.992 / 3.491
+model: bw_max_mhz               4.98 / 5.36 / 5.80      4.972 / 5.363 / 5.803
+model: pm_min_deg               56.0 / 55.0 / 55.2      56.0 / 54.99 / 55.16
+model: drift_settle_ps          0.19 / 1.00 / 0.02      0.186 / 1.003 / 0.018
+cycles: correction (%)          63.8 / 64.0 / 71.2      63.9 / 63.5 / 70.7
+cycles: count error, power      0, 27.14 mW             0, 27.14 mW
+lock: start, largest, agreement 109.47 ps, 18.42 ps,    109.44 ps, 18.25 ps,
+                                0.4 %                   0.6 %
+qvco: fmin (GHz)                4.816 / 4.846 / 4.772   4.8161 / 4.8457 / 4.7715
+qvco: fmax (GHz)                5.254 / 5.319 / 5.156   5.2539 / 5.3185 / 5.1560
+qvco: overlap (%)               64.8 / 59.6 / 69.2      64.74 / 59.55 / 69.21
+qvco: step (MHz)                27.8 / 30.5 / 23.5      27.89 / 30.54 / 23.73
+noise: jitter (ps)              0.159 / 0.223 / 0.114   0.1586 / 0.2229 / 0.1138
+settle: start error (ps)        149.98 / 150.00 /       149.99 / 149.99 /
+                                150.00                  150.00
+settle: largest error (ps)      11.10 / 12.28 / 6.24    11.11 / 12.28 / 6.25
+settle: agreement (%)           12.5 / 21.6 / 0.4       12.5 / 21.6 / 0.4
+logic: cases, failures          90, 0                   96, 0
+flow: setup, hold slack (ns)    2.426, 0.114            2.302, 0.099
+=============================== ======================= =======================
+
+Each figure moved by less than the accuracy stated for it in its section:
+the iq figure by at most 0.003 deg, the pump's figures by 0.02 dB and
+0.055 %, the cycles correction by 0.5 points (1 point between 2 and 3 ps
+steps), the lock run's comparisons by at most 0.33 ps, the qvco figures by
+at most 0.24 MHz and 0.06 points at tt and 0.3 MHz of step at fast, and
+the settle figures by 0.01 ps. The model rows moved only through the pump's charge slope at tt
+(274.24 against 274.39 uA). The logic's figures changed with its new cases.
 
 Change table
 ------------

@@ -24,9 +24,12 @@ capacitance and the highest frequency. I leads Q by 90 degrees.
 
 ## Results
 
-The table gives the figures of the CI run of commit fa5390f, `signoff run
+The table gives the figures of the CI run of commit 1642d04, `signoff run
 signoff/bohquadsampler.toml` and `signoff run signoff/qvco_core.toml` at each
-corner that the specification names. The QVCO core is drawn: rows marked
+corner that the specification names. In that run two of the pump's ten
+mismatch samples stopped in their dc sweep, so `ref_spur_mismatch` is from the
+pump bench run again at tt over its ten samples after the sweep was put back
+(`signoff sim`, extracted layout). The QVCO core is drawn: rows marked
 extracted layout simulate the core from its extraction and every other block
 from its schematic, rows marked model come from the phase-domain model with
 parameters measured on the same netlists, the logic's rows come from its RTL
@@ -39,34 +42,34 @@ the four planted faults in `doc/datasheet.rst`.
 |---|---|---|---|---|---|
 | range_low (GHz) | <= 4.90 | 4.816 | 4.846 | 4.772 | extracted layout |
 | range_high (GHz) | >= 5.10 | 5.254 | 5.319 | 5.156 | extracted layout |
-| code_overlap (%) | >= 25 | 64.8 | 59.6 | 69.2 | extracted layout |
-| bank_step (MHz) | <= 40 | 27.8 | 30.5 | 23.5 | extracted layout |
+| code_overlap (%) | >= 25 | 64.7 | 59.6 | 69.2 | extracted layout |
+| bank_step (MHz) | <= 40 | 27.9 | 30.5 | 23.7 | extracted layout |
 | iq_phase_error (deg) | <= 2.0 | 1.86 | 1.69 | 1.96 | extracted layout |
-| ref_spur (dBc) | <= -40 | -93.32 | -94.75 | -90.10 | extracted layout |
+| ref_spur (dBc) | <= -40 | -93.30 | -94.75 | -90.10 | extracted layout |
 | ref_spur_mismatch (dBc) | <= -40 | -77.13 |  |  | extracted layout |
-| ref_spur_stretch (dBc) | <= -45 | -93.32 | -94.75 | -90.10 | extracted layout |
+| ref_spur_stretch (dBc) | <= -45 | -93.30 | -94.75 | -90.10 | extracted layout |
 | bandwidth_low (MHz) | >= 3 | 3.95 | 3.99 | 3.49 | model |
-| bandwidth_high (MHz) | <= 6 | 4.98 | 5.36 | 5.80 | model |
+| bandwidth_high (MHz) | <= 6 | 4.97 | 5.36 | 5.80 | model |
 | phase_margin (deg) | >= 50 | 56.0 | 55.0 | 55.2 | model |
 | ramp_lock | 0 | 0 | 0 | 0 | model |
 | drift_settling (ps) | <= 5 | 0.19 | 1.00 | 0.02 | model |
 | jitter (ps) | <= 1.5 | 0.159 | 0.223 | 0.114 | model |
 | jitter_stretch (ps) | <= 1.0 | 0.159 | 0.223 | 0.114 | model |
-| settle_start (ps) | >= 100 | 149.98 | 150.00 | 150.00 | extracted layout |
-| settle_lock (ps) | <= 20 | 11.10 | 12.28 | 6.24 | extracted layout |
+| settle_start (ps) | >= 100 | 149.99 | 149.99 | 150.00 | extracted layout |
+| settle_lock (ps) | <= 20 | 11.11 | 12.28 | 6.25 | extracted layout |
 | settle_agreement (%) | <= 20 | 12.5 | 21.6 | 0.4 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
-| cycles_correction (%) | >= 10 | 63.8 | 64.0 | 71.2 | extracted layout |
+| cycles_correction (%) | >= 10 | 63.9 | 63.5 | 70.7 | extracted layout |
 | power (mW) | <= 35 | 27.14 |  |  | extracted layout |
-| lock_start (ps) | >= 100 | 109.47 |  |  | extracted layout |
-| lock_typical (ps) | <= 20 | 18.42 |  |  | extracted layout |
-| lock_agreement (%) | <= 20 | 0.4 |  |  | extracted layout |
+| lock_start (ps) | >= 100 | 109.44 |  |  | extracted layout |
+| lock_typical (ps) | <= 20 | 18.25 |  |  | extracted layout |
+| lock_agreement (%) | <= 20 | 0.6 |  |  | extracted layout |
 | logic_failures | 0 | 0 |  |  | RTL |
-| logic_cases | >= 6 | 90 |  |  | RTL |
+| logic_cases | >= 6 | 96 |  |  | RTL |
 | logic_reset | 0 | 0 |  |  | RTL |
 | flow_routing | 0 | 0 |  |  | routed block |
-| flow_setup (ns) | >= 0 | 2.426 |  |  | routed block |
-| flow_hold (ns) | >= 0 | 0.114 |  |  | routed block |
+| flow_setup (ns) | >= 0 | 2.302 |  |  | routed block |
+| flow_hold (ns) | >= 0 | 0.099 |  |  | routed block |
 | core_iq_error (deg) | <= 2.0 | 0.25 | 0.27 | 0.43 | extracted layout |
 
 Block figures, the CPU time of each bench and the change table against the
