@@ -403,27 +403,8 @@ def test_hold_fit_fails_where_frequency_falls_with_vtune(monkeypatch):
         lockrun.hold_fit(options([]), SimpleNamespace(vdd=VDD))
 
 
-def _kvco_pairs(monkeypatch, f_at, start=(9, 0.7, 1 / 150e6), searched=None):
-    from bohquadsampler import tank
-    runs = []
-
-    def points(setting, pairs, **keywords):
-        runs.append(list(pairs))
-        return [SimpleNamespace(f_hz=f_at(code, vtune), amplitude_v=0.56) for code, vtune in pairs]
-
-    def hold_point(args, setting):
-        if searched is None:
-            raise AssertionError("the search ran although the start point held")
-        return *searched, "tank.hold"
-
-    monkeypatch.setattr(tank, "points", points)
-    monkeypatch.setattr(tank, "start_point", lambda setting, loads: start)
-    monkeypatch.setattr(lockrun, "hold_point", hold_point)
-    return runs
-
-
 def test_held_kvco_takes_the_start_from_its_pair(monkeypatch):
-    runs = _kvco_pairs(monkeypatch, lambda code, vtune: 5.0015e9 + 150e6 * (vtune - 0.7))
+    runs = _tank_line(monkeypatch, lambda code, vtune: 5.0015e9 + 150e6 * (vtune - 0.7))
     code, vtune, kvco, source = lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
     assert (code, vtune, source) == (9, 0.7, "start point")
     assert runs == [[(9, pytest.approx(0.69)), (9, pytest.approx(0.71))]]
@@ -431,7 +412,7 @@ def test_held_kvco_takes_the_start_from_its_pair(monkeypatch):
 
 
 def test_held_kvco_searches_when_the_start_misses(monkeypatch):
-    runs = _kvco_pairs(monkeypatch, lambda code, vtune: 5e9 + 150e6 * (vtune - 0.68), searched=(9, 0.68))
+    runs = _tank_line(monkeypatch, lambda code, vtune: 5e9 + 150e6 * (vtune - 0.68), searched=(9, 0.68))
     code, vtune, kvco, source = lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
     assert (code, vtune, source) == (9, 0.68, "tank.hold")
     assert runs[-1] == [(9, pytest.approx(0.67)), (9, pytest.approx(0.69))]
@@ -439,7 +420,7 @@ def test_held_kvco_searches_when_the_start_misses(monkeypatch):
 
 
 def test_held_kvco_fails_where_frequency_falls_with_vtune(monkeypatch):
-    _kvco_pairs(monkeypatch, lambda code, vtune: 5e9 - 150e6 * (vtune - 0.7))
+    _tank_line(monkeypatch, lambda code, vtune: 5e9 - 150e6 * (vtune - 0.7))
     with pytest.raises(LockBenchError, match="not positive"):
         lockrun.held_kvco(options([]), SimpleNamespace(vdd=VDD))
 
