@@ -915,8 +915,8 @@ Bench          Before         After          After / 1.96   minutes Budget (CPU
                (CPU minutes)  (CPU minutes)  (CPU minutes)          minutes)
 ============== ============== ============== ============== ======= ==============
 iq             75             64.7           33.0           25      30
-pump           60             72.6 (8 of 10  37.0           30      20
-                              samples)
+pump           60             72.6 (8 of 10  37.0 (about    30      20
+                              samples)       43.5 with ten)
 model          42             76.2           38.9           75      20
 cycles         32             50.3           25.6           50      20
 lock           27             41.0           20.9           120     20
@@ -924,14 +924,14 @@ qvco           22             34.5 (wall)    17.6           35      15
 noise          18             31.0           15.8           35      15
 settle         16             20.8           10.6           25      10
 logic, flow    7              13.4           6.8            20, 40  7
-faults         55             FAULTS_AFTER   FAULTS_NORM            20
+faults         55             92.4   47.2            20
 ============== ============== ============== ============== ======= ==============
 
 Every bench's ``minutes`` is three times its largest single run in the
 second CI run or more (lock 2460 s, model 1586 s, cycles 1012 s, qvco 705 s
 of wall time, noise 624 s, flow 561 s, pump 492 s, settle 454 s, logic 244 s
 and the first iq sample 245 s). Scaled to the first machine, the
-configuration took about SCALED_TOTAL CPU minutes against 343 before and the 180
+configuration took about 260 CPU minutes against 343 before and the 180
 of the budget. The cut is 56 % for iq, about 30 % for pump and settle,
 23 % for lock, 20 % for cycles and qvco and 12 % for noise, and none for the
 model bench, whose attempts were not kept (``doc/failures/model.rst``).
@@ -940,10 +940,15 @@ reruns it at three corners, the pump's mismatch samples, and the lock and
 cycles runs, whose 54 cycles and 60 ns hold fix most of their simulated
 time, stay over their lines (``review_ci_cpu`` in ``signoff/pending``).
 
-The whole ``.ci/run`` of commit 1642d04 took WALL_MIN minutes on 8 cores of
-this machine. The lock run started first and took 41 minutes, and the flow
-bench, whose rows stand last, ran alone for its last ten minutes before the
-faults group.
+The whole ``.ci/run`` of commit 1642d04 took 109.2 minutes on 8 cores of
+this machine: 63 minutes for the specification's rows and 45 for the planted
+faults. The lock run started first and took 41 minutes, and the flow bench,
+whose rows stand last, ran alone for its last ten minutes. Sign-off shares
+its cores among the faults, so with eight cores the model bench's fault had
+two, and its third corner (1266 s) started only after the other two
+(1415 and 1400 s). ``make check`` now gives sign-off at least nine cores, so
+each fault's three corners run side by side; no whole CI run was made with
+that setting.
 
 After the fix of the pump's dc sweep the pump bench was run again at tt over
 its ten mismatch samples (``signoff sim``, six runs side by side on this
