@@ -464,3 +464,8 @@ The mode itself, and the other findings, come with the dual-band core.
        back with no gap, lock without a restart write) and ``no_solution``
        (re-search after 13.1 us with ``search_fail`` held), on the three
        plant tables. The 8 Gb/s directions come with that mode.
+
+The other findings of these two reviews are not built yet and wait under
+keys of ``signoff/pending``: C1 under ``review_model_pump_curve``, C2 under
+``review_pump_dummy_node``, C4 under ``review_bias_startup``, C5 under
+``review_loop_ripple``, and M1, M2, M3 and M5 under ``review_dual_band``.
