@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -7,10 +8,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from bohquadsampler import lockrun, spice
 from model import agreement, parameters
 
+# the timing run reads the frequency over the last 12 ns of its hold
+TIMING_HOLD = 14e-9
+
 
 def main(argv=None):
     command = lockrun.parser("phase step on the settling top, Verilog-A oscillator and divide-by-32 fitted at the corner")
-    command.set_defaults(top="spice/pll_settle.spice", cycles=80, tstep=10e-12)
+    # At 12.5 ps every figure stays within its accuracy of the 10 ps run at tt and slow, because the placed timing
+    # run takes the first comparison's own time steps (development runs of signoff sim, extracted layout of the core)
+    command.set_defaults(top="spice/pll_settle.spice", cycles=80, tstep=12.5e-12)
     args = lockrun.check(command, command.parse_args(argv))
     setting = spice.setting_from_environment("loop/settle", corner=args.corner, workdir=args.workdir)
     top = lockrun.ROOT / args.top
@@ -30,12 +36,23 @@ def main(argv=None):
     preset = vtune + (args.f_target - fit.f_center) / fit.kvco
     plan = {"top": top, "code": code, "vtune": preset, "parameters": behaviour, "theta_f0": fit.f_center,
             "osdi": lockrun.verilog_a(setting, top)}
-    plan, start, _ = lockrun.settled_start(args, setting, plan)
-    result = lockrun.closed_run(args, setting, plan, "settle", start)
+
+    # Every node of this top starts from its operating point, so the divider's first edge after the release and
+    # the reference buffer's delay come out of a short hold the same as out of the full one, to 0.001 ps at tt and
+    # slow (development runs of signoff sim, extracted layout of the core). The frequency at the start is read
+    # in the closed run's own hold.
+    timing = argparse.Namespace(**{**vars(args), "hold": TIMING_HOLD})
+    start = lockrun.placed_start(timing, setting, plan, lockrun.prerun(timing, setting, plan, "timing"))
+    start.first_div += args.hold - TIMING_HOLD
+    print(f"timing runs: {TIMING_HOLD * 1e9:.0f} ns hold, first div_clk edge "
+          f"{(start.first_div - args.hold) * 1e9:.4f} ns after the release, ref_in to ref_clk delay "
+          f"{start.ref_delay * 1e12:.1f} ps, {start.seconds:.1f} CPU seconds")
+    result = lockrun.closed_run(args, setting, plan, "settle", start, extra=lockrun.frequency_nodes(plan))
+    frequency = lockrun.oscillator_frequency(plan, result.time, result.waves, args.hold - 12e-9, args.hold)
     print(f"settling run: {len(result.errors)} comparisons, Vtune {result.vtune_close:.4f} V at the first and "
           f"{result.vtune_final:.4f} V at the last, {result.seconds:.1f} CPU seconds")
 
-    print(f"freq_error_start_ppm = {lockrun.ppm(result.frequency, args.f_target):.1f}")
+    print(f"freq_error_start_ppm = {lockrun.ppm(frequency, args.f_target):.1f}")
     print(f"start_error_ps = {result.start_error_ps:.2f}")
     print(f"lock_error_ps = {result.lock_error_ps:.2f}")
     sys.stdout.flush()

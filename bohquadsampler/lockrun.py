@@ -629,6 +629,11 @@ def failed(error):
                               ValueError, OSError))
 
 
+FIT_STEPS = 100
+FIT_REACH = 0.005
+DIVIDER_COUNTS = (16, 8, 4, 2, 1, 1)
+
+
 @dataclass
 class OscillatorFit:
     f_center: float
@@ -637,12 +642,22 @@ class OscillatorFit:
     amplitude: float
 
 
-def oscillator_fit(setting, code, vtune, step=0.02):
+def fit_steps(f_target):
+    # tank.points counts its steps in a cycle at 5.5 GHz, so the count is scaled to give 100 steps a cycle up to
+    # 0.5 % above the target, which every hold point lies well within
     from . import tank
-    points = tank.points(setting, [(code, vtune - step), (code, vtune + step)])
+    return int(np.ceil(FIT_STEPS * f_target * (1 + FIT_REACH) / tank.F_HIGHEST))
+
+
+def oscillator_fit(setting, code, vtune, step=0.02, f_target=5e9):
+    from . import tank
+    steps = fit_steps(f_target)
+    points = tank.points(setting, [(code, vtune - step), (code, vtune + step)], steps_per_cycle=steps)
     f = np.array([point.f_hz for point in points])
     if not np.all(np.isfinite(f)) or np.any(f <= 0):
         raise LockBenchError(f"tank points at code {code} hold a frequency that is not positive: {f}")
+    if np.any(f * FIT_STEPS > tank.F_HIGHEST * steps):
+        raise LockBenchError(f"tank points at code {code} run at {f / 1e9} GHz, fewer than {FIT_STEPS} steps a cycle")
     kvco = (f[1] - f[0]) / (2 * step)
     if kvco <= 0:
         raise LockBenchError(f"frequency falls with Vtune at code {code} ({kvco / 1e6:.1f} MHz/V)")
@@ -663,13 +678,13 @@ def hold_fit(args, setting, step=0.02):
     if start is not None:
         code, vtune = int(start[0]), float(start[1])
         if code in tank.CODES and tank.WINDOW_LOW * setting.vdd <= vtune <= tank.WINDOW_HIGH * setting.vdd:
-            fit = oscillator_fit(setting, code, vtune, step)
+            fit = oscillator_fit(setting, code, vtune, step, args.f_target)
             if abs(fit.f_center - args.f_target) <= tank.HOLD_TOLERANCE:
                 return code, vtune, "start point", fit
             print(f"start point at code {code}, {vtune:.4f} V holds {fit.f_center / 1e9:.6f} GHz; searching",
                   file=sys.stderr, flush=True)
     code, vtune, source = hold_point(args, setting)
-    return code, vtune, source, oscillator_fit(setting, code, vtune, step)
+    return code, vtune, source, oscillator_fit(setting, code, vtune, step, args.f_target)
 
 
 def divider_deck(args, setting, fit, name, stop):
@@ -713,17 +728,20 @@ def _preceding(edges, targets, what):
 
 
 def divider_fit(args, setting, fit, name="divider_fit"):
-    stop = 2e-9 + 4 * REF_PERIOD
+    # Two divided periods after the release are skipped and the third is read. At slow the second div_clk edge
+    # still rose in 136.2 against 133.7 ps, and the third and fourth periods gave the same delay and edge time to
+    # 0.01 ps at tt and slow (development runs of signoff sim, extracted layout of the core).
+    start = 2e-9 + 2 * REF_PERIOD
+    end = start + REF_PERIOD
+    stop = end + 0.2e-9
     text, stages = divider_deck(args, setting, fit, name, stop)
     seconds = spice.run(setting, text, name)
     path = setting.workdir / f"{name}.raw"
     data = read(path)
     time = vector(data, "time", path).real
+    if time[-1] < 0.999 * stop:
+        raise LockBenchError(f"{path} ends at {time[-1]:.4e} s, before {stop:.4e} s")
     half = setting.vdd / 2
-
-    # Two divided periods after the release are skipped. At slow the second div_clk edge still rose in 136.2
-    # against 133.7 ps (development run of signoff sim, extracted layout of the core).
-    start = 2e-9 + 2 * REF_PERIOD
 
     # every stage delay is far below half its clock period, so it is read to the clock edge just before
     tank = vector(data, "i_p", path).real - vector(data, "i_n", path).real
@@ -731,21 +749,22 @@ def divider_fit(args, setting, fit, name="divider_fit"):
     nodes = ["d2_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "div_clk"]
     edges = ["rise", "rise", "rise", "rise", "fall", "rise"]
     delay = 0.0
-    for node, edge in zip(nodes, edges):
+    for node, edge, count in zip(nodes, edges, DIVIDER_COUNTS):
         wave = vector(data, node, path).real
-        out = measure.crossings(time, wave, half, edge, start=start)
-        if len(out) < 2:
-            raise LockBenchError(f"{node} gave {len(out)} {edge} edges after {start:.3e} s in the divider fit")
+        out = measure.crossings(time, wave, half, edge, start=start, stop=end)
+        if len(out) != count:
+            raise LockBenchError(f"{node} gave {len(out)} {edge} edges in the divided period from {start:.3e} s, "
+                                 f"expected {count}")
         delay += float(np.mean(_preceding(clock, out, node)))
         clock = measure.crossings(time, wave, half, "both")
 
     wave = vector(data, "div_clk", path).real
-    low = measure.crossings(time, wave, 0.1 * setting.vdd, "rise", start=start)
-    high = measure.crossings(time, wave, 0.9 * setting.vdd, "rise", start=start)
-    count = min(len(low), len(high))
-    if count < 2:
-        raise LockBenchError("div_clk gave fewer than two whole rising edges in the divider fit")
-    edge_time = float(np.mean(high[:count] - low[:count]))
+    low = measure.crossings(time, wave, 0.1 * setting.vdd, "rise", start=start, stop=end)
+    high = measure.crossings(time, wave, 0.9 * setting.vdd, "rise", start=start, stop=stop)
+    if len(low) != 1 or len(high) != 1:
+        raise LockBenchError(f"div_clk gave {len(low)} and {len(high)} rising crossings of 10 and 90 % in the "
+                             "divided period of the divider fit, expected one each")
+    edge_time = float(high[0] - low[0])
     if edge_time <= 0:
         raise LockBenchError(f"div_clk edge time {edge_time:.3e} s is not positive")
     return delay, edge_time, seconds
@@ -754,3 +773,27 @@ def divider_fit(args, setting, fit, name="divider_fit"):
 def sharpness(edge_time, f_center):
     # 10 to 90% of 0.5 (1 + tanh(s sin x)) spans 2 atanh(0.8) / s in x, and x runs at 2 pi f / 32
     return 2 * np.arctanh(0.8) * RATIO / (2 * np.pi * f_center * edge_time)
+
+
+def placed_timing(time, waves, level, hold, ref_first, first_div):
+    div_edges = measure.crossings(time, waves["div_clk"], level, "rise", start=hold)
+    ref_edges = measure.crossings(time, waves["ref_clk"], level, "rise", start=hold)
+    if len(div_edges) != 1 or len(ref_edges) != 1:
+        raise LockBenchError(f"the placed timing run gave {len(div_edges)} div_clk and {len(ref_edges)} ref_clk "
+                             "rising edges after the release, expected one each")
+    if abs(div_edges[0] - first_div) > 1e-12:
+        raise LockBenchError(f"the first div_clk edge moved by {(div_edges[0] - first_div) * 1e12:+.3f} ps with the "
+                             "reference placed, more than 1 ps")
+    return float(div_edges[0]), float(ref_edges[0] - ref_first)
+
+
+def placed_start(args, setting, plan, start, name="placed"):
+    # The reference's edges are breakpoints that set the time steps across the first div_clk edge, which a timing
+    # run with the reference after that edge does not share. This run puts the reference where the closed run
+    # will, so the closed run's first comparison lands on the same steps.
+    ref_first = start.first_div - args.error_ps * 1e-12 - start.ref_delay
+    stop = start.first_div + ALIGN_NEAR
+    seconds = spice.run(setting, deck(args, setting, plan, name, ref_first, stop), name)
+    time, waves = _load(setting, name, stop)
+    first_div, ref_delay = placed_timing(time, waves, setting.vdd / 2, args.hold, ref_first, start.first_div)
+    return Start(first_div, ref_delay, start.frequency, start.vtune, start.seconds + seconds)

@@ -1,3 +1,5 @@
+import resource
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -113,7 +115,7 @@ class Currents:
         return 0.5 * (np.interp(vtune, self.volts, self.up) + np.interp(vtune, self.volts, self.down))
 
 
-def currents(setting, code, vtune):
+def _currents_deck(setting, code, vtune, start):
     vdd = setting.vdd
     low, high = 0.2 * vdd, 0.8 * vdd
     lines = [f"* pump currents against vtune, {setting.corner}",
@@ -124,6 +126,7 @@ def currents(setting, code, vtune):
              "vref_in ref_in 0 0", "vrelease release 0 0",
              f"vosc_p osc_p 0 {vdd + DRIVE_PEAK:.6g}", f"vosc_n osc_n 0 {vdd - DRIVE_PEAK:.6g}",
              f"vforce vtune 0 {vtune:.6g}",
+             *start,
              ".control", "set num_threads=1",
              "op",
              "let bias_check = v(xcp.nbias)",
@@ -138,7 +141,23 @@ def currents(setting, code, vtune):
              f"dc vforce {low:.6g} {high:.6g} {SWEEP_STEP * vdd:.6g}",
              "wrdata pump_dn.txt i(vforce)",
              ".endc", ".end"]
-    seconds = spice.run(setting, "\n".join(lines) + "\n", "pump_currents")
+    return "\n".join(lines) + "\n"
+
+
+def currents(setting, code, vtune):
+    # Both gmin stepping methods fail on every analysis of this deck before source stepping converges, so the
+    # deck skips them: 8 against 29 CPU seconds at tt and 44 at mismatch sample 4 (hand runs of the bench's
+    # decks, extracted core). A deck that still fails runs again with ngspice's full start.
+    quick = ["* gmin stepping skipped, Newton then source stepping", ".options gminsteps=0"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        spice.run(setting, _currents_deck(setting, code, vtune, quick), "pump_currents")
+    except SpiceError as error:
+        print(f"pump_currents: {error}; run again with gmin stepping", file=sys.stderr, flush=True)
+        spice.run(setting, _currents_deck(setting, code, vtune, []), "pump_currents")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
     sweeps = []
     for name in ("pump_up.txt", "pump_dn.txt"):
         path = setting.workdir / name

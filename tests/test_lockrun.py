@@ -437,3 +437,43 @@ def test_truncation_factor_reaches_the_deck_only_when_given(tmp_path):
     assert ".options method=trap klu\n" in plain and "trtol" not in plain
     with pytest.raises(SystemExit):
         options(["--trtol", "0"])
+
+
+def _edges(time, at, rise=20e-12):
+    return np.clip((time - at) / rise + 0.5, 0.0, 1.0) * VDD
+
+
+def test_placed_timing_reads_the_edges_after_the_release():
+    time = np.arange(0, 20e-9, 5e-12)
+    waves = {"div_clk": _edges(time, 16.25e-9), "ref_clk": _edges(time, 16.1e-9)}
+    first_div, ref_delay = lockrun.placed_timing(time, waves, VDD / 2, 14e-9, 15.84e-9, 16.2502e-9)
+    assert first_div == pytest.approx(16.25e-9, abs=1e-15)
+    assert ref_delay == pytest.approx(260e-12, abs=1e-15)
+
+
+def test_placed_timing_fails_without_a_divider_edge():
+    time = np.arange(0, 20e-9, 5e-12)
+    waves = {"div_clk": np.zeros_like(time), "ref_clk": _edges(time, 16.1e-9)}
+    with pytest.raises(LockBenchError, match="0 div_clk"):
+        lockrun.placed_timing(time, waves, VDD / 2, 14e-9, 15.84e-9, 16.25e-9)
+
+
+def test_placed_timing_fails_where_the_reference_moves_the_divider():
+    time = np.arange(0, 20e-9, 5e-12)
+    waves = {"div_clk": _edges(time, 16.253e-9), "ref_clk": _edges(time, 16.1e-9)}
+    with pytest.raises(LockBenchError, match="moved by"):
+        lockrun.placed_timing(time, waves, VDD / 2, 14e-9, 15.84e-9, 16.25e-9)
+
+
+def test_fit_steps_give_100_steps_a_cycle_above_the_target():
+    from bohquadsampler import tank
+    steps = lockrun.fit_steps(5e9)
+    assert steps == 92
+    assert tank.F_HIGHEST * steps / 5.02e9 >= 100
+
+
+def test_oscillator_fit_fails_short_of_100_steps_a_cycle(monkeypatch):
+    runs = _tank_line(monkeypatch, lambda code, vtune: 5.1e9 + 150e6 * (vtune - 0.7))
+    with pytest.raises(LockBenchError, match="fewer than 100 steps"):
+        lockrun.oscillator_fit(SimpleNamespace(vdd=VDD), 9, 0.7)
+    assert len(runs) == 1

@@ -164,3 +164,49 @@ with "Transient op failed, timestep too small" at the sweep's first point, 0.348
 ref_spur_mismatch was not measured and the run failed. The same two decks with ngspice's default start and
 the 0.20 to 0.80 VDD sweep ran to the end (hand runs of the CI run's decks), so the deck is back to its
 earlier form and the bench was run again over its ten samples at tt.
+
+Cheaper runs of the pump bench, third attempt
+---------------------------------------------
+
+With ngspice's full start the pump currents deck took 29 CPU seconds at tt and 44 at mismatch sample 4 (hand
+runs of the bench's decks, extracted core). Both gmin stepping methods fail on each of its three analyses,
+and source stepping then converges. The deck now skips gmin stepping but keeps the first Newton attempt
+(``.options gminsteps=0``) and the 0.20 to 0.80 VDD sweep, which takes about 8 CPU seconds. The decks of
+the three corners and of all ten mismatch samples ran to the end with it, samples 4 and 7 included (hand
+runs of the CI run's decks with the full sweep). Inside the window the currents agree with those of the full
+start to 1e-7, and the bias and trip voltages to their printed digits. The first UP point of sample 4, at
+0.20 VDD, differs by 0.5 %, which is outside the window. A deck that still fails is run again with the full
+start. The bench printed the same figures as before the change at tt, slow and fast and at mismatch samples
+1, 2, 4 and 7 (development runs, extracted core). Their CPU seconds below shared the machine with other
+simulations. The samples' earlier CPU seconds are from the run of the ten samples after the deck went back
+to the full start.
+
+============ ================== =================
+Run          CPU seconds before CPU seconds after
+============ ================== =================
+tt           450.2              414.9
+slow         463.0 (CI run)     583.5
+fast         491.8 (CI run)     627.4
+sample 4     470.3              410.0
+sample 7     500.2              426.2
+============ ================== =================
+
+The transients were left as they are. Device evaluation takes 87 % of their CPU time, at 3.15 Newton
+iterations a step, and every step stands at the largest step of 5 ps (ngspice's rusage over the first 15
+ns of the second run at tt). The cuts below were tried on that run by hand, and none was kept.
+
+- A largest step of 10 ps halved the CPU time but delayed the div_clk edge by 0.72 ps and moved the ref_clk
+  edge by up to 0.12 ps. Together with the change of charge this moves the static offset by about 0.09 ps.
+- A relative tolerance of 3e-3 in place of 1e-3 saved 2.5 % of the Newton iterations, which is below the
+  spread of CPU time on a shared machine.
+- The divider run and the transients share their first 3 ns, before the reference starts. That state was
+  saved in the divider run (``snsave``), but loading it for a transient (``snload``) stopped ngspice with a
+  segmentation fault, so every run still starts at zero.
+
+The run plan itself fixes most of the figures. A mismatch sample reads its spur at its second run, which
+lands 0.8 to 1.2 fC from the balance on the worst samples. On sample 2 the ripple there changes by about 230
+uV for each fC, so the 0.4 dB of the spur's accuracy is 0.06 fC of charge, about 0.2 ps of skew. The skew
+at the PFD still drifts by 0.2 ps a cycle at the end of a run as the reference buffer's coupling capacitor
+settles. A run that starts from another run's state, or reads fewer or other cycles, lands elsewhere on that
+drift, and the spur moves beyond its accuracy. The slow and fast corners read their spur at the third run in
+the same way.

@@ -125,3 +125,60 @@ cpu_s                        675        856
 The development run was on a shared machine whose CPU seconds were 1.68 times the CI run's for the same lock
 bench, so its 856 seconds stand for about 510 on the CI machine. That is still over the 400 CPU seconds a
 corner allowed. The runs at slow and fast were not made.
+
+Hold of 40 ns
+-------------
+
+In a development run of ``signoff sim`` at tt (extracted layout) the testbench took 998 CPU seconds: 113 for
+the Kvco pair and the filter decks, 153 for the timing run and 732 for the closed run. The closed run reached
+its stop ahead of the release after 370 of its 720 wall seconds, so the 60 ns hold cost more than the ten
+cycles after it. The tank amplitude is within 0.2 % of its final value 8 ns after the start, and the
+frequency drifts later in the hold only because Vtune relaxes through R1, which the preset correction ends.
+A closed run holding 40 ns, with the correction reading its window from 12 to 24 ns and stepping the
+filter nodes 16 ns before the release, was tried.
+
+The correction now takes a larger step (about -13 mV against -5 mV at tt) while Vtune still falls by about
+0.5 mV a nanosecond, and the window's frequency and mean Vtune are read over spans that differ by 2 ns, so
+the release comes about 12 ppm further below the target at tt and slow
+(1.4 ppm at fast). That moves the tenth comparison by 0.29 ps at tt,
+0.24 ps at slow and 0.13 ps at fast, and correction_pct by at most 0.2 points, inside its accuracy of
+0.5 points. power_mw and count_error do not move.
+
+============================ ========== ========== ========== ========== ========== ==========
+Figure                       tt, 60 ns  tt, 40 ns  slow,      slow,      fast,      fast,
+                                                   60 ns      40 ns      60 ns      40 ns
+============================ ========== ========== ========== ========== ========== ==========
+correction_pct               63.9 %     63.8 %     63.5 %     63.3 %     70.7 %     70.6 %
+power_mw                     27.14      27.14      28.00      28.00      27.69      27.69
+freq_error_start_ppm         -10.6      -22.5      -12.4      -22.2      -16.5      -17.9
+start_error_ps               149.44     149.42     149.35     149.33     149.65     149.66
+CPU seconds, timing run      152.7      163.8      156.7      141.4      159.0      153.4
+CPU seconds, closed run      732.1      632.6      715.1      484.4      724.0      673.8
+cpu_s                        998        917        997        743        1012       946
+============================ ========== ========== ========== ========== ========== ==========
+
+The 60 ns columns at slow and fast are the CI run of 1642d04, whose figures and CPU seconds at tt a
+development run repeated (998 against 1007 CPU seconds). The other runs are development runs of
+``signoff sim`` on the extracted core, on a machine shared with other
+jobs (load average of 2 to 5 on 8 cores). count_error is 0 at every corner. At tt and fast the testbench stays over
+the 780 CPU seconds a corner of its budget, because the Kvco pair, the timing run and the ten cycles alone take
+about 620 of them.
+
+The change was not kept. The fix of design review finding L4 holds the preset on and the pump off for at least
+60 ns after the oscillator starts, so that the loop sees a phase step and not a mixed phase and frequency step,
+and the 40 ns hold doubled the frequency error at the release at tt and slow. The bench keeps its 60 ns hold and
+refuses a shorter one.
+
+Timing run of 10 ns
+-------------------
+
+A first version also shortened the timing run to a 10 ns hold. Its window of 25 divide-by-2 periods before
+the stop would then have held the oscillator's start, so the period was read instead over the divide-by-2
+edges from the stop to the edge that triggers the first div_clk edge. In a development run at tt the timing
+run took 113 against 153 CPU seconds, but the closed run stopped with "first comparison 152.07 ps, placed for
+150.00 ps (first div_clk edge +2.07 ps from its prediction)". The divide-by-16's delay from its trigger edge
+read 454.87 ps against 454.88 ps in the 20 ns run, so the miss lies in the scaled part. In both timing runs
+the divide-by-2 period reads about 399.8 ps over the 3.5 ns before the stop and over the 2.8 ns after the
+release, but 400.5 ps over the span from the stop to 3 ns after the release, because the release moves the
+divide-by-2 edges once. The period read across it carried that step into the placement. The timing run is
+back at 20 ns with its window before the stop.

@@ -75,3 +75,10 @@ Hold decision moved by the coarser step
 ---------------------------------------
 
 The first run of all 12 samples at fast with 100 steps a cycle held the target at sample 9, whose k = +0.01 run read 4.98943 GHz at the start point, 10.06 MHz below the target. At 200 steps the same run reads about 1 MHz higher, inside the 10 MHz tolerance, so the step had moved the sample to another operating point, and its figure read 1.0126 deg in place of 0.9534 deg at the start point. The tolerance is now judged on the frequency corrected to what 200 steps a cycle read, by trap's error of (w h)^2 / 12, and sample 9 runs at the start point again (0.9534 deg, development run, extracted layout).
+
+Coarser step and a settled varactor start
+-----------------------------------------
+
+A step of 67 a cycle (2.97 ps) was tried to cut the CPU time of every sample. At tt, sample 12 (development run, extracted layout, 10 ns runs) the phase over 6 to 10 ns moved from 1.1161 to 1.1065 deg for k = +0.01 and from 1.8645 to 1.8719 deg for k = -0.01, which is close to the bench's 0.01 deg, and trap's error control cut the step often enough that the run held about 3950 time points in place of the 3350 planned. The bench stays at 100 steps a cycle.
+
+The start state of the qvco deck, with the varactor gates set to the offset of the I tank (0.86 and 0.9 times it on the upper and lower gates), was tried to let the phase settle sooner. In the same run the phase over 4 to 8 ns read 1.1334 deg for k = +0.01 against 1.1409 deg from the bench's own start and 1.0971 deg over 26 to 30 ns of a 30 ns run, so the window could not move earlier and the start was not kept. A run of 10 ns at 100 steps a cycle holds about 5060 time points at 3.1 Newton iterations each, and 83 % of its CPU time is device evaluation, so neither the saved vectors nor the solver leave anything to trim.

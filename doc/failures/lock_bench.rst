@@ -288,3 +288,37 @@ misses goes through the search and a second pair. The hold point and Kvco are th
 0.7043 V, 147.6 MHz/V at tt), and the steps ahead of the timing run took 96 CPU seconds against 158.
 
 The bench stays over its budget of 1200 CPU seconds (about 1430 on the CI machine by the ratio above).
+
+Hold of 40 ns
+-------------
+
+A hold of 40 ns in place of 60 ns was tried, as on the ten-cycle testbench, for the reason given in
+Ten-cycle testbench failures, section Hold of 40 ns. The correction step at tt grows from -5.12 to -13.22 mV
+and the release comes 22.8 ppm below the target against 10.8 ppm. A development run of ``signoff sim`` at tt
+(extracted layout) gave the following, against the CI run of 1642d04.
+
+======================================== ========== ==========
+Figure                                   60 ns      40 ns
+======================================== ========== ==========
+start_error_ps                           109.44     109.42
+lock_error_ps                            18.25      18.10
+Last error (ps)                          -15.30     -15.17
+Mean of the last five errors (ps)        -15.86     -15.73
+Settling time, run (ns)                  280.92     278.65
+agreement_pct                            0.6        1.4
+freq_error_start_ppm                     -10.8      -22.8
+CPU seconds, timing run                  157.7      170.1
+CPU seconds, closed run                  2177.2     2126.5
+cpu_s                                    2460       2435
+======================================== ========== ==========
+
+The largest change of any of the 55 comparisons is 0.33 ps (the 17th), the same as with trtol and inside the
+0.47 ps by which lock_error_ps moved between 2 and 3 ps steps. The settling time moves by 2.3 ns, against 2.6
+ns with trtol. The CPU seconds carry the load of other jobs (load average 2 to 5 on 8 cores), so they do not
+show the whole saving. The cycles testbench's closed run at tt reached its release after 220 wall seconds with
+the 40 ns hold against 370 with the 60 ns hold on the same machine. The bench stays over its budget of 2350
+CPU seconds on this machine, because the 54 cycles take about 1900 of them.
+
+The change was not kept, because the fix of design review finding L4 holds the oscillator for at least 60 ns
+before the release and the shorter hold doubled the frequency error at the release. The bench keeps its 60 ns
+hold.

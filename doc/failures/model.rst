@@ -204,3 +204,52 @@ pairs run at 100 steps a cycle.
      - 0.1861, 0.1862
      - 1.00, 1.003
      - 0.02, 0.01797
+
+Settling under truncation error control
+---------------------------------------
+
+The settling part of each tank point was run without a step limit, and the window at the usual one. ngspice
+fixes tmax and the options for a whole transient but reads the variable ``nostepsizelimit`` again on
+``resume``, so the deck gave no tmax, set the variable, stopped at 6.8 ns, unset it and resumed. Every
+window point then kept the step limit. Single points of code 8 at 27 C and 0.5 VDD were run by hand at tt
+on the netlists of a development run of signoff sim (extracted layout), one at a time. The tighter trtol
+could only be given before the transient, so it stays in force through the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Settling part
+     - Real loads, GHz
+     - CPU seconds
+     - Lumped loads, GHz
+     - CPU seconds
+   * - step limit (as the bench runs)
+     - 5.0098972
+     - 64.2
+     - 5.0087765
+     - 29.1
+   * - trtol 7, no step limit
+     - 5.0099377
+     - 63.3
+     - 5.0088267
+     - 26.9
+   * - trtol 2, no step limit
+     - 5.0099151
+     - 65.7
+     -
+     -
+   * - trtol 1, no step limit
+     - 5.0101240
+     - 71.7
+     - 5.0106496
+     - 46.4
+
+Truncation error control held the real-load point to 2429 time points in its first 6.8 ns against about
+3740 under the step limit, because the divider and buffer edges set the step, and the rejected steps took
+back most of what the longer steps saved. At trtol 1 the window itself took extra points (1900 against
+1651, and up to 2.12 ps steps in the lumped window against 3.64 ps), so the lumped point read 1.9 MHz higher.
+At trtol 7 the point took 1 to 8 % less CPU time, less than the spread of the loaded machine (the same
+deck, printing its time points in place of the raw file, took 44.5 s). The frequency moved by 18 to 50 kHz,
+which moves the lock points by about 0.1 to 0.3 mV and with them the deciding pairs by several percent.
+Not kept.

@@ -104,3 +104,8 @@ Kvco at 50 steps a cycle read 2 % low
 Kvco for the loop was taken from the two real-load tank points at 50 steps a cycle to halve their cost. At tt
 it read 144.7 MHz/V against 147.6 at 100 steps, where trap's error alone would leave it about 0.4 % low, and
 moved the jitter from 0.1586 to 0.1574 ps. The points stay at 100 steps a cycle.
+
+Kick run at 100 steps a cycle moved the ISF
+-------------------------------------------
+
+The kick transient was run at 2 ps (100 steps a cycle) in place of 1 ps to cut about half of its CPU time. Reading the 1 ps kick run of a tt run again at every second point left Gamma_rms within 0.2 % and the slews of the divider outputs within 0.1 %, so the crossings themselves lose nothing at 2 ps. The run at 2 ps (development run of signoff sim at tt, extracted layout of the core) read Gamma_rms as 0.2118 against 0.2378, the ISF mean as -0.00272 against -0.00043 and the oscillator's phase noise at 1 MHz as -120.6 against -121.1 dBc/Hz, so the error comes from the integration of the kicks and not from their reading. The jitter moved only from 0.1586 to 0.1583 ps because the oscillator's share is 5 %, but the ISF figures moved far beyond their accuracy, and the run stays at 1 ps. The bench took 442 CPU seconds against 614 at 1 ps in the same session, 175 against 343 of them in the kick run.

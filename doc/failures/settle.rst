@@ -115,3 +115,20 @@ out 134.95 ps in place of 133.71 ps. The settling run moved by more than its acc
 against 12.28 ps, agreement_pct 19.3 against 21.6 %). The fit now skips two divided periods and reads the
 next two, which gives 735.27 ps and 133.72 ps against 735.43 ps and 133.71 ps at 1 ps (development runs of
 ``signoff sim`` at slow, extracted layout of the core).
+
+First comparison off its placement at a 12.5 ps step
+----------------------------------------------------
+
+With the closed run at 12.5 ps in place of 10 ps, the first comparison read 150.024 ps against 149.989 ps,
+more than the start error's accuracy of 0.02 ps, while lock_error_ps and agreement_pct moved by 0.01 ps and
+0.0 points (development runs at tt, extracted layout of the core, fits of the 10 ps run). The timing run places
+its reference after the first div_clk edge, but the closed run's reference rises 0.41 ns before that edge, and
+the breakpoints of its pulse set the time steps across the edge. The two runs then read the same edge on other
+steps.
+
+A second short timing run now places the reference where the closed run will, from the first run's edge and
+delay, and the closed run takes its edge and delay from it. That run read 150.024 ps, exactly what the closed
+run read before, and the closed run then read 149.994 ps at tt and 149.997 ps at slow against 149.989 and
+149.991 ps at 10 ps. The other figures stayed within their accuracy (lock_error_ps 11.118 and 12.252 against
+11.111 and 12.276 ps, agreement_pct 12.5 and 21.8 against 12.5 and 21.6 %), so the closed run now steps at
+12.5 ps.
