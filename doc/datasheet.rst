@@ -197,11 +197,19 @@ lock_error_ps moved between 2 and 3 ps steps. Each bench takes its hold point
 from the Kvco pair at the start point of ``benches/hold_start.csv`` where the
 pair's mean lies within 2 MHz of the target, and runs the whole search
 otherwise. The settle bench fits its Verilog-A oscillator from the same two
-points, 20 mV either side, and its divider fit runs at 100 steps a cycle and
-reads the third and fourth divided periods. The settle figures hold to
-0.02 ps (start error), 0.2 ps (largest error) and 0.7 points (agreement), the
-change when the closed run's 10 ps step is halved (development runs at tt,
-extracted layout).
+points, 20 mV either side, at 100 steps a cycle of the oscillator's own
+frequency, and its divider fit reads the third divided period. Every node of
+the settling top starts from its operating point, so the settle bench takes
+the divider's timing and the reference buffer's delay from two timing runs
+with a 14 ns hold, the second with the reference placed where the closed run
+will place it, so that the first comparison falls on the same time steps. The
+first div_clk edge agreed with that of the full hold to 0.0004 ps at tt and
+slow. Its closed run still holds 62 ns and steps at 12.5 ps. The settle
+figures hold to 0.02 ps (start error), 0.2 ps (largest error) and 0.7 points
+(agreement), the change when the closed run's 10 ps step is halved
+(development runs at tt, extracted layout). Against the 10 ps step, 12.5 ps
+moved them by at most 0.006 ps, 0.04 ps and 0.5 points at tt, slow and fast
+(development runs of signoff sim, extracted layout).
 
 Settling is read as the last time the error leaves the 10 % band around the
 loop's equilibrium, the pump bench's static offset at the corner, for the
@@ -211,14 +219,14 @@ comparisons beside that offset.
 =================================== ========== ========== ========== =====================================
 Figure                              tt         slow       fast       Run (extracted layout, CI)
 =================================== ========== ========== ========== =====================================
-PFD error at the start (ps)         149.98     150.00     150.00     settle bench, Verilog-A oscillator
+PFD error at the start (ps)         150.00     150.00     149.99     settle bench, Verilog-A oscillator
                                                                      and dividers, transistors elsewhere
-Largest error, last 10 cycles (ps)  11.10      12.28      6.24       settle bench, 80 cycles
+Largest error, last 10 cycles (ps)  11.13      12.24      6.29       settle bench, 80 cycles
 Pump bench's static offset (ps)     -7.05      -9.02      -3.23      pump bench
-Mean of the last five errors (ps)   -9.92      -11.33     -5.23      settle bench
-Settling time, model and run (ns)   282.3,     271.4,     247.6,     settle bench and model
-                                    251.1      223.1      248.6
-Agreement                           12.5 %     21.6 %     0.4 %      settle bench and model
+Mean of the last five errors (ps)   -9.94      -11.27     -5.26      settle bench
+Settling time, model and run (ns)   283.0,     271.8,     247.4,     settle bench and model
+                                    251.5      222.8      249.7
+Agreement                           12.5 %     22.0 %     0.9 %      settle bench and model
 Oscillator cycles off 32            0          0          0          cycles bench, every block on
                                                                      transistors
 Phase error removed in 10 cycles    63.8 %     64.0 %     71.2 %     cycles bench
@@ -711,7 +719,10 @@ it.
 A corner's bench runs its transients at two skews and a third only where the
 first two lie more than 10 ps apart, and carries the spur of a two-run corner
 to the balance from the two runs' ripple phasors. The divider run stops at
-the first div_clk edge, and the dc sweeps span the window alone. The figures
+the first div_clk edge. The dc sweeps span 0.20 to 0.80 VDD and start by
+Newton and source stepping without gmin stepping, which failed on every
+analysis of that deck before source stepping converged, and a deck that still
+fails runs again with ngspice's full start. The figures
 hold to 0.02 ps of offset, 0.5 % of charge slope and 0.4 dB of spur, their
 change when one settling cycle fewer is read from the same records
 (development runs at tt, extracted layout).
@@ -900,62 +911,63 @@ CPU time
 
 Sign-off runs every bench, corner and sample as a run of its own, side by
 side on every core, and each bench runs one ngspice process at a time. The
-figures below are CPU seconds of one run, from two whole CI runs on clean
-clones with an empty HOME: the CI run of commit fa5390f (before) and the CI
-run of commit 1642d04 on this machine (after), which differs from the
-committed bench only in the pump's dc sweep (see Charge pump). The qvco deck
-prints no CPU time, so its wall time is given. The core's own bench did not
-change between the two commits and took 278, 273 and 278 s at tt, slow and
-fast after against 144, 140 and 140 s before, so the machine of the second
-run was 1.96 times slower, and the last column divides the second run's
-figures by that ratio.
+figures below are CPU seconds of one run, from three whole CI runs on clean
+clones with an empty HOME: the CI run of commit fa5390f (before), the CI run
+of commit 1642d04 and the CI run of commit d1f0f6d, the last two on this
+machine. The qvco deck prints no CPU time, so its wall time is given. The
+core's own bench did not change between the three commits and took 144, 140
+and 140 s at tt, slow and fast in the first run, 278, 273 and 278 s in the
+second and 313, 310 and 311 s in the third, so the later runs are divided by
+1.96 and 2.20 to compare them with the first machine. The third run gave
+sign-off nine jobs on eight cores, which accounts for part of its larger
+ratio.
 
-============== ============== ============== ============== ======= ==============
-Bench          Before         After          After / 1.96   minutes Budget (CPU
-               (CPU minutes)  (CPU minutes)  (CPU minutes)          minutes)
-============== ============== ============== ============== ======= ==============
-iq             75             64.7           33.0           25      30
-pump           60             72.6 (8 of 10  37.0 (about    30      20
-                              samples)       43.5 with ten)
-model          42             76.2           38.9           75      20
-cycles         32             50.3           25.6           50      20
-lock           27             41.0           20.9           120     20
-qvco           22             34.5 (wall)    17.6           35      15
-noise          18             31.0           15.8           35      15
-settle         16             20.8           10.6           25      10
-logic, flow    7              13.4           6.8            20, 40  7
-faults         55             92.4   47.2            20
-============== ============== ============== ============== ======= ==============
+============== ========== ============ ============ ============ ======= ========
+Bench          fa5390f    1642d04 /    d1f0f6d      d1f0f6d /    minutes Budget
+               (CPU min)  1.96         (CPU min)    2.20
+============== ========== ============ ============ ============ ======= ========
+iq             75         33.0         70.9         32.2         25      30
+pump           60         43.5 (ten    96.6         43.8         30      20
+                          samples)
+model          42         38.9         83.5         37.9         90      20
+cycles         32         25.6         52.0         23.6         55      20
+lock           27         20.9         44.5         20.2         140     20
+qvco           22         17.6         41.4 (wall)  18.8         45      15
+noise          18         15.8         32.3         14.7         35      15
+settle         16         10.6         19.2         8.7          25      10
+logic, flow    7          6.8          18.0         8.1          20, 40  7
+faults         55         47.2         103.2        46.9                 20
+============== ========== ============ ============ ============ ======= ========
 
-Every bench's ``minutes`` is three times its largest single run in the
-second CI run or more (lock 2460 s, model 1586 s, cycles 1012 s, qvco 705 s
-of wall time, noise 624 s, flow 561 s, pump 492 s, settle 454 s, logic 244 s
-and the first iq sample 245 s). Scaled to the first machine, the
-configuration took about 260 CPU minutes against 343 before and the 180
-of the budget. The cut is 56 % for iq, about 30 % for pump and settle,
-23 % for lock, 20 % for cycles and qvco and 12 % for noise, and none for the
-model bench, whose attempts were not kept (``doc/failures/model.rst``).
-The budget is not met: the model bench, and with it the planted fault that
-reruns it at three corners, the pump's mismatch samples, and the lock and
-cycles runs, whose 54 cycles and 60 ns hold fix most of their simulated
-time, stay over their lines (``review_ci_cpu`` in ``signoff/pending``).
+Every bench's ``minutes`` is three times its largest single run in the CI
+run of d1f0f6d or more (lock 2670 s, model 1692 s, cycles 1054 s, qvco 831 s
+of wall time, noise 647 s, flow 746 s, pump 543 s, settle 391 s, logic 334 s
+and the first iq sample at slow 286 s). Scaled to the first machine, the
+configuration took about 255 CPU minutes against 343 before and the 180 of
+the budget. Between the last two runs only the settle bench changed
+measurably: it takes its divider timing from two 14 ns timing runs and steps
+its closed run at 12.5 ps, and its figures moved by at most 0.04 ps and 0.5
+points (section Closed loop). The pump's dc deck skips gmin stepping, which
+saved about 20 s of each of its 13 runs in development runs, less than the
+spread between the two machines. The cuts tried on the other benches moved
+their figures by more than their stated accuracy and were not kept
+(``doc/failures/``, the notes of the model, iq, noise, pump, lock and cycles
+benches): the deciding lock points' 50-step Kvco pairs move by several
+percent with any change of the tank points upstream of them, the pump's
+transients spend 87 % of their time in device evaluation at the 5 ps step
+limit that their offset needs, and the 60 ns hold of the lock and cycles runs
+is the fix of design review finding L4. The budget is not met
+(``review_ci_cpu`` in ``signoff/pending``).
 
-The whole ``.ci/run`` of commit 1642d04 took 109.2 minutes on 8 cores of
-this machine: 63 minutes for the specification's rows and 45 for the planted
-faults. The lock run started first and took 41 minutes, and the flow bench,
-whose rows stand last, ran alone for its last ten minutes. Sign-off shares
-its cores among the faults, so with eight cores the model bench's fault had
-two, and its third corner (1266 s) started only after the other two
-(1415 and 1400 s). ``make check`` now gives sign-off at least nine cores, so
-each fault's three corners run side by side; no whole CI run was made with
-that setting.
+The whole ``.ci/run`` of commit d1f0f6d took 98.3 minutes on 8 cores of
+this machine: 70 minutes for the specification's rows and 27 for the planted
+faults, against 63 and 45 in the run of 1642d04. With nine jobs the three
+corners of each planted fault ran side by side, and the resistor fault's
+model benches (1544, 1525 and 1591 s) set the faults' time. The
+specification's rows took longer because the machine ran the same runs about
+12 % slower.
 
-After the fix of the pump's dc sweep the pump bench was run again at tt over
-its ten mismatch samples (``signoff sim``, six runs side by side on this
-machine): every sample ran, the worst spur read -77.13 dBc (sample 2) as
-before, and a sample took 453 to 500 CPU seconds.
-
-The figures of both runs, by bench (extracted layout of the core, other
+The figures of the first two runs, by bench (extracted layout of the core, other
 blocks as schematics, model rows from the phase-domain model):
 
 =============================== ======================= =======================
@@ -996,6 +1008,12 @@ steps), the lock run's comparisons by at most 0.33 ps, the qvco figures by
 at most 0.24 MHz and 0.06 points at tt and 0.3 MHz of step at fast, and
 the settle figures by 0.01 ps. The model rows moved only through the pump's charge slope at tt
 (274.24 against 274.39 uA). The logic's figures changed with its new cases.
+
+The CI run of d1f0f6d printed every figure of the second run's column again
+to its last digit, the worst mismatch spur included, except the settle
+bench's: start error 150.00 / 150.00 / 149.99 ps, largest error 11.13 /
+12.24 / 6.29 ps and agreement 12.5 / 22.0 / 0.9 %, each within its stated
+accuracy of the second run's.
 
 Change table
 ------------

@@ -24,12 +24,9 @@ capacitance and the highest frequency. I leads Q by 90 degrees.
 
 ## Results
 
-The table gives the figures of the CI run of commit 1642d04, `signoff run
+The table gives the figures of the CI run of commit d1f0f6d, `signoff run
 signoff/bohquadsampler.toml` and `signoff run signoff/qvco_core.toml` at each
-corner that the specification names. In that run two of the pump's ten
-mismatch samples stopped in their dc sweep, so `ref_spur_mismatch` is from the
-pump bench run again at tt over its ten samples after the sweep was put back
-(`signoff sim`, extracted layout). The QVCO core is drawn: rows marked
+corner that the specification names. The QVCO core is drawn: rows marked
 extracted layout simulate the core from its extraction and every other block
 from its schematic, rows marked model come from the phase-domain model with
 parameters measured on the same netlists, the logic's rows come from its RTL
@@ -55,9 +52,9 @@ the four planted faults in `doc/datasheet.rst`.
 | drift_settling (ps) | <= 5 | 0.19 | 1.00 | 0.02 | model |
 | jitter (ps) | <= 1.5 | 0.159 | 0.223 | 0.114 | model |
 | jitter_stretch (ps) | <= 1.0 | 0.159 | 0.223 | 0.114 | model |
-| settle_start (ps) | >= 100 | 149.99 | 149.99 | 150.00 | extracted layout |
-| settle_lock (ps) | <= 20 | 11.11 | 12.28 | 6.25 | extracted layout |
-| settle_agreement (%) | <= 20 | 12.5 | 21.6 | 0.4 | extracted layout |
+| settle_start (ps) | >= 100 | 150.00 | 150.00 | 149.99 | extracted layout |
+| settle_lock (ps) | <= 20 | 11.13 | 12.24 | 6.29 | extracted layout |
+| settle_agreement (%) | <= 20 | 12.5 | 22.0 | 0.9 | extracted layout |
 | cycles_count | 0 | 0 | 0 | 0 | extracted layout |
 | cycles_correction (%) | >= 10 | 63.9 | 63.5 | 70.7 | extracted layout |
 | power (mW) | <= 35 | 27.14 |  |  | extracted layout |
