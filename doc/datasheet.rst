@@ -136,8 +136,9 @@ Loop dynamics
 
 From the phase-domain model with every parameter measured on the extracted
 core with matched units and the other blocks' schematics at the corner's
-process and supply at -40, 27 and 125 C (model bench, CI run, one ngspice
-process at a time). Each code that holds 5.000 GHz inside the Vtune window is
+process and supply at -40, 27 and 125 C (model bench, CI run of fa5390f,
+whose bandwidth and margin figures the CI run of d1f0f6d repeated within
+0.01 MHz and 0.04 deg, one ngspice process at a time). Each code that holds 5.000 GHz inside the Vtune window is
 judged every 5 C from -40 to 125 C, at five Vtune points. The code nearest
 the target at each temperature is run with real loads at the five points, and
 Kvco is the slope of the quartic through them; the other codes take that
@@ -165,7 +166,7 @@ Peak phase error after a drift step (ps)     253.1        293.3        200.3
 Phase error 2 us after a drift step (ps)     0.19         1.00         0.02
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds of the model bench               831          851          842
+CPU seconds, CI run of d1f0f6d               1692         1672         1648
 ============================================ ============ ============ ============
 
 The drift figures come from one-code steps forced each way at the
@@ -699,14 +700,15 @@ Charge a cycle, aligned edges                 +1.93 fC   +2.10 fC   +1.18 fC
 Static phase offset                           -7.05 ps   -9.02 ps   -3.23 ps
 Vtune ripple at 156.25 MHz                    45.7 uV    37.8 uV    67.0 uV
 Reference spur                                -93.3 dBc  -94.8 dBc  -90.1 dBc
-CPU seconds of the pump bench                 335        319        309
+CPU seconds, CI run of d1f0f6d                405        523        543
 ============================================= ========== ========== ==========
 
-The columns are from the CI run (pump bench, extracted layout). Over ten
+The figures are from the CI run of fa5390f, which the CI run of d1f0f6d
+repeated within 0.2 uA of charge slope (pump bench, extracted layout). Over ten
 mismatch samples at tt (one draw for each schematic instance of the blocks
 around the pump, and for each unit instance of the core) the spur was -77.13
-dBc at worst and the static phase offset reached -20.9 ps (260 to 270 CPU
-seconds a sample, each reading its spur at the second of its runs, within
+dBc at worst and the static phase offset reached -20.9 ps (421 to 441 CPU
+seconds a sample in the CI run of d1f0f6d, each reading its spur at the second of its runs, within
 1.2 fC a cycle of the balance). With div_clk from a kit buffer, as before,
 the offset read -0.90, +0.31 and +1.09 ps with the pump at 290 uA, against the
 -5 to -8 ps that the lock runs approached; through the dividers it now reads

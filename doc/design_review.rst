@@ -235,16 +235,19 @@ Review of the first transistor loop
      - The lock run started while the oscillator amplitude was still
        building, so it was a mixed phase and frequency step.
      - medium
-     - For 62 ns after the oscillator starts, the divider is held in reset
-       and the reference parked at VDD/2, so the PFD gives no pulse and the
-       pump no charge. On the transistor top a short timing run gives the
-       divider's phase and the reference buffer's delay, the closed run
+     - For 60 ns (lock and cycles benches) or 62 ns (settle bench) after
+       the oscillator starts, the divider is held in reset and the
+       reference parked at VDD/2, so the PFD gives no pulse and the pump no
+       charge. On the transistor top a short timing run gives the divider's
+       phase and the reference buffer's delay, the closed run
        corrects its own Vtune preset (R9) late in the hold with a charge step
        on each filter node, and places its first reference edge at a stop
        just before the release. The pump stays
        enabled, because its bias needs over 25 ns after cp_en rises, and
        preset stays low, because vmid would pull Vtune away from the
-       corner's lock point.
+       corner's lock point. On the settling top, which starts from its
+       operating point, two timing runs with a 14 ns hold give the
+       divider's phase and the buffer's delay.
      - lock, settle and cycles benches, each printing the frequency error at
        the start.
    * - L5
