@@ -64,12 +64,15 @@ test: setup all
 # three corners of each fault's bench side by side (eight gave the model bench's fault two, and its third
 # corner ran alone at the end of the run).
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 9 ? 9 : n )))
+# Benches and planted faults share their identical ngspice runs through one run cache (bohquadsampler/runcache.py),
+# emptied here, so that a check keeps only the runs of its own sources.
+RUN_CACHE := $(CURDIR)/build/run-cache
 check: test
-	@mkdir -p build/check; runs=""; \
+	@rm -rf $(RUN_CACHE); mkdir -p build/check $(RUN_CACHE); runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  name=$$(basename $$config .toml); \
-	  signoff run -j $(SIGNOFF_JOBS) $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	  BOHQ_RUN_CACHE=$(RUN_CACHE) signoff run -j $(SIGNOFF_JOBS) $$config > build/check/$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
 	done; \
 	status=0; for run in $$runs; do \
 	  wait $${run%%:*} || status=1; \

@@ -441,8 +441,14 @@ def main(argv=None):
           "is its simulated ISF applied to .noise sources at bias points, and the other blocks' noise is .noise "
           "taken through the loop's transfer functions")
 
-    # bank code and vtune that hold the output
-    code, vtune = tank.hold(setting, F_TARGET, start=tank.start_point(setting, "real"))
+    # bank code and vtune that hold the output: the start point, where the Kvco pair that the other loop benches
+    # take there holds the target within the hold's tolerance, and otherwise the hold search
+    found = tank.start_pair(setting, tank.start_point(setting, "real"), F_TARGET)
+    if found is not None and found[2] > 0 and abs(found[3]) <= tank.HOLD_TOLERANCE:
+        code, vtune, kvco = found[:3]
+    else:
+        code, vtune = tank.hold(setting, F_TARGET, start=tank.start_point(setting, "real"))
+        kvco = None
     clock.stage("hold")
     say("code", code)
     say("vtune_v", vtune)
@@ -556,7 +562,7 @@ def main(argv=None):
     pump_density = noise.gated_density(f_current, np.maximum(both[0] - off[0], 1e-300), t_on * F_REF, F_REF, f)
     filter_density = noise.log_interpolate(f_current, off[0], f)
 
-    loop = parameters.measure(setting, code, vtune, pump_gain=parameters.balance(setting).gain)
+    loop = parameters.measure(setting, code, vtune, kvco=kvco, pump_gain=parameters.balance(setting).gain)
     clock.stage("loop")
     say("kvco_mhz_v", loop.kvco / 1e6)
     say("icp_ua", loop.icp * 1e6)

@@ -44,21 +44,17 @@ def held_start(setting, start):
     # The Kvco pair straddles the start, and its mean frequency stands in for the hold's own run there. The
     # mean read 0.46 kHz from that run at tt (development run, extracted core), against the hold's 2 MHz.
     # A start that misses goes to the full hold.
-    if start is not None:
-        code, vtune = int(start[0]), float(start[1])
-        low, high = tank.WINDOW_LOW * setting.vdd, tank.WINDOW_HIGH * setting.vdd
-        if code in tank.CODES and low <= vtune <= high:
-            pairs = [(code, vtune - tank.KVCO_STEP), (code, vtune + tank.KVCO_STEP)]
-            try:
-                lower, upper = tank.points(setting, pairs, name="tank_kvco")
-            except TankError as error:
-                print(f"pump bench: start at code {code}, {vtune:.4f} V: {error}", file=sys.stderr, flush=True)
-            else:
-                error = (lower.f_hz + upper.f_hz) / 2 - F_TARGET
-                if abs(error) <= tank.HOLD_TOLERANCE:
-                    return code, vtune, (upper.f_hz - lower.f_hz) / (2 * tank.KVCO_STEP)
-                print(f"pump bench: start at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off",
-                      file=sys.stderr, flush=True)
+    try:
+        found = tank.start_pair(setting, start, F_TARGET)
+    except TankError as error:
+        print(f"pump bench: start at code {start[0]}, {start[1]:.4f} V: {error}", file=sys.stderr, flush=True)
+    else:
+        if found is not None:
+            code, vtune, kvco, error = found
+            if abs(error) <= tank.HOLD_TOLERANCE:
+                return code, vtune, kvco
+            print(f"pump bench: start at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off",
+                  file=sys.stderr, flush=True)
 
     code, vtune = tank.hold(setting, F_TARGET, start=start)
     return code, vtune, tank.kvco(setting, code, [vtune])[0]

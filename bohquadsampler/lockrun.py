@@ -542,19 +542,15 @@ def held_kvco(args, setting):
     # run there, to the same tolerance. Only a start that misses pays for the hold search and a second pair.
     from . import tank
     start = tank.start_point(setting, "real") if args.code is None else None
-    if start is not None:
-        code, vtune = int(start[0]), float(start[1])
-        if code in tank.CODES and tank.WINDOW_LOW * setting.vdd <= vtune <= tank.WINDOW_HIGH * setting.vdd:
-            lower, upper = tank.points(setting, [(code, vtune - tank.KVCO_STEP), (code, vtune + tank.KVCO_STEP)],
-                                       name="tank_kvco")
-            error = (lower.f_hz + upper.f_hz) / 2 - args.f_target
-            kvco = (upper.f_hz - lower.f_hz) / (2 * tank.KVCO_STEP)
-            if kvco <= 0:
-                raise LockBenchError(f"code {code}: Kvco at {vtune:.4f} V is {kvco / 1e6:.1f} MHz/V, not positive")
-            if abs(error) <= tank.HOLD_TOLERANCE:
-                return code, vtune, kvco, "start point"
-            print(f"start point at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off; searching",
-                  file=sys.stderr, flush=True)
+    found = tank.start_pair(setting, start, args.f_target)
+    if found is not None:
+        code, vtune, kvco, error = found
+        if kvco <= 0:
+            raise LockBenchError(f"code {code}: Kvco at {vtune:.4f} V is {kvco / 1e6:.1f} MHz/V, not positive")
+        if abs(error) <= tank.HOLD_TOLERANCE:
+            return code, vtune, kvco, "start point"
+        print(f"start point at code {code}, {vtune:.4f} V is {error / 1e6:+.2f} MHz off; searching",
+              file=sys.stderr, flush=True)
     code, vtune, source = hold_point(args, setting)
     return code, vtune, tank.kvco(setting, code, [vtune])[0], source
 

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from . import runcache
 from .rawfile import RawFileError, read_plots
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -228,20 +229,28 @@ def _ngspice(setting, deck_text, name):
     path.write_text(deck_text)
     log = setting.workdir / f"{name}.log"
     notes = setting.workdir / f"{name}.err"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # ngspice's notes on stderr can land inside a printed line of stdout, so the two go to separate files
-    with open(log, "w") as stream, open(notes, "w") as errors:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setting.workdir, env=setting.environment,
-                              stdout=stream, stderr=errors)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with runcache.entry(setting, deck_text, name, ROOT) as kept:
+        returncode = kept.restore() if kept else None
+        if returncode is None:
+            if kept:
+                kept.begin()
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            # ngspice's notes on stderr can land inside a printed line of stdout, so the two go to separate files
+            with open(log, "w") as stream, open(notes, "w") as errors:
+                returncode = subprocess.run(["ngspice", "-b", path.name], cwd=setting.workdir,
+                                            env=setting.environment, stdout=stream, stderr=errors).returncode
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            if kept:
+                kept.keep(returncode, seconds)
+        else:
+            seconds = 0.0
     for text, where in ((log.read_text(errors="replace"), log), (notes.read_text(errors="replace"), notes)):
         found = LOG_ERRORS.search(text)
         if found:
             raise SpiceError(f"ngspice run {name} failed ({found.group(0).strip()}); see {where}")
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice run {name} failed (exit code {done.returncode}); see {log} and {notes}")
+    if returncode != 0:
+        raise SpiceError(f"ngspice run {name} failed (exit code {returncode}); see {log} and {notes}")
     return seconds
 
 

@@ -522,6 +522,20 @@ def kvco(setting, code, vtunes, temp=None, loads="real", name="tank_kvco", steps
     return gains
 
 
+def start_pair(setting, start, f_target, name="tank_kvco"):
+    """The Kvco pair 10 mV either side of a start point (code, vtune, ...), at real loads and 100 steps a cycle:
+    code, vtune, Kvco, and the pair's mean frequency less f_target. The mean stands in for a run at the start point
+    itself, so a start whose error is within HOLD_TOLERANCE needs no hold search. None for no start, or one outside
+    the bank or the window. The loop benches take the same pair at their corner, in the same deck."""
+    if start is None:
+        return None
+    code, vtune = int(start[0]), float(start[1])
+    if code not in CODES or not WINDOW_LOW * setting.vdd <= vtune <= WINDOW_HIGH * setting.vdd:
+        return None
+    lower, upper = points(setting, [(code, vtune - KVCO_STEP), (code, vtune + KVCO_STEP)], name=name)
+    return code, vtune, (upper.f_hz - lower.f_hz) / (2 * KVCO_STEP), (lower.f_hz + upper.f_hz) / 2 - f_target
+
+
 def vtune_capacitance(setting, code, vtunes, temp=None, name="tank_cvtune"):
     setting = spice.at_temperature(setting, temp)
     for vtune in vtunes:

@@ -15,3 +15,9 @@ def setting(tmp_path, monkeypatch):
         if key.startswith("SIGNOFF_"):
             monkeypatch.delenv(key)
     return spice.setting_from_environment("unused", workdir=tmp_path)
+
+
+# a test's ngspice runs are its own: none is served from, or kept in, a run cache of the calling shell
+@pytest.fixture(autouse=True)
+def no_run_cache(monkeypatch):
+    monkeypatch.delenv("BOHQ_RUN_CACHE", raising=False)

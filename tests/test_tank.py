@@ -350,3 +350,27 @@ def test_points_raise_other_failures_at_once(setting, monkeypatch):
     with pytest.raises(spice.SpiceError, match="singular"):
         tank.points(setting, [(4, 0.6)], steps_per_cycle=50)
     assert len(decks) == 1
+
+
+def test_start_pair_reads_kvco_and_error_from_the_pair(monkeypatch):
+    calls = []
+
+    def points(setting, pairs, name="tank_points", **_):
+        calls.append((pairs, name))
+        return [Point(code, vtune, 5.001e9 + 150e6 * (vtune - 0.7), 0.5, 90.0) for code, vtune in pairs]
+
+    monkeypatch.setattr(tank, "points", points)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    code, vtune, kvco, error = tank.start_pair(setting, (9, 0.7, 1 / 150e6), 5e9)
+    assert (code, vtune) == (9, 0.7)
+    assert kvco == pytest.approx(150e6, rel=1e-9)
+    assert error == pytest.approx(1e6, rel=1e-6)
+    assert calls == [([(9, pytest.approx(0.69)), (9, pytest.approx(0.71))], "tank_kvco")]
+
+
+def test_start_pair_runs_nothing_outside_the_bank_or_window(monkeypatch):
+    monkeypatch.setattr(tank, "points", lambda *args, **kwargs: pytest.fail("no run expected"))
+    setting = type("Setting", (), {"vdd": 1.2})()
+    assert tank.start_pair(setting, None, 5e9) is None
+    assert tank.start_pair(setting, (16, 0.6, 1e-8), 5e9) is None
+    assert tank.start_pair(setting, (9, 0.9, 1e-8), 5e9) is None

@@ -120,7 +120,7 @@ every other block from its schematic.
 | `make flow` | pll_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make hold-start` | the start points of the hold search at each corner (`benches/hold_start.csv`) from the extracted core, after a change to the tank |
 | `make pump-balance` | the pump's static offset, dc current and charge slope at each corner's lock point (`benches/pump_balance.csv`), after a change to the pump, the PFD, the dividers or the tank; the pump bench fails while the table is not its own |
-| `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list; `.ci/run` checks the tools and runs it from a clean build |
+| `make check` | the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, then the pending list; `.ci/run` checks the tools and runs it from a clean build. Benches and planted faults share identical ngspice runs through the run cache in `build/run-cache/` (`bohquadsampler/runcache.py`), emptied before sign-off starts: a deck whose text, included files and reached cells equal an earlier run's gets that run's files back, and leaves `NAME.cached` in its folder |
 
 `make run DECK=benches/NAME.sp` runs one block testbench by hand at tt in
 `build/runs/NAME/`, on the schematics.
