@@ -166,7 +166,7 @@ Peak phase error after a drift step (ps)     253.1        293.3        200.3
 Phase error 2 us after a drift step (ps)     0.19         1.00         0.02
 Cold start to lock (us)                      47.5         47.5         47.5
 Relock after 20 us without reference (us)    48.7         48.7         48.7
-CPU seconds, CI run of d1f0f6d               1692         1672         1648
+CPU seconds, CI run of 04b9fee               1725         1707         1772
 ============================================ ============ ============ ============
 
 The drift figures come from one-code steps forced each way at the
@@ -237,21 +237,25 @@ Supply power in lock (mW)           27.14      28.00      27.69      cycles benc
 
 The whole loop on transistors at tt is the lock bench
 (``benches/lock.py @benches/lock_tt.args``), 54 reference cycles at a 3 ps
-step from a start error of 110 ps, after a 60 ns hold. In the CI run
-(extracted layout) it read a start error of 109.47 ps, a largest error of
-18.42 ps over the last ten cycles and a last error of -15.44 ps. Its last five
-comparisons average -16.03 ps against the pump bench's static offset of
--7.05 ps, inside the 11.65 ps band. The run settles in 283.5 ns and the model
-in 282.4 ns, an agreement of 0.4 %. The preset correction moved Vtune by
--8.75 mV from 5.001290 GHz, and the release came 9.7 ppm below the target. The
-lock transient in ``doc/plots/lock.png`` is drawn from the CI run's lock.raw by
+step from a start error of 110 ps, after a 60 ns hold. In the CI run of
+04b9fee (extracted layout), which repeated the run of d1f0f6d to its last
+digit, it read a start error of 109.44 ps, a largest error of 18.25 ps over
+the last ten cycles and a last error of -15.30 ps. Its last five comparisons
+average -15.86 ps against the pump bench's static offset of -7.05 ps, inside
+the 11.65 ps band. The run settles in 280.9 ns and the model in 282.6 ns, an
+agreement of 0.6 %. The preset correction moved Vtune by -5.12 mV from
+5.000760 GHz, and the release came 10.8 ppm below the target. The lock
+transient in ``doc/plots/lock.png`` is drawn from that run's lock.raw by
 ``benches/plot_lock.py``.
 
 With the pump at 240 uA the error undershoots to -24.7 ps at the 29th
 comparison and returns slowly, so 54 cycles are needed to keep the largest
-error of the last ten under 20 ps. The bench took 1604 CPU seconds in CI
-(timing run 95, closed run 1415), over the 25 CPU minutes that the review of
-the built loop asked for, and the item stays in ``signoff/pending``
+error of the last ten under 20 ps. The bench took 1604 CPU seconds in the
+CI run of fa5390f (timing run 95, closed run 1415), over the 25 CPU minutes
+that the review of the built loop asked for. In the CI run of 04b9fee it took
+2439 CPU seconds on this machine, 2437 of them in the closed run, with its
+timing run and Kvco pair served from the run cache by the cycles bench (section
+CPU time), and the item stays in ``signoff/pending``
 (``review_lock_bench_cpu``). The settle bench's agreement at slow is not met
 (``doc/failures/settle.rst``).
 
@@ -292,7 +296,7 @@ Share of the dividers                    21 %     25 %     23 %
 Share of R1                              11 %     9 %      13 %
 Share of the reference buffer            6 %      8 %      6 %
 Share of the oscillator                  5 %      3 %      7 %
-CPU seconds of the noise bench           350      358      355
+CPU seconds, CI run of 04b9fee           431      498      506
 ======================================== ======== ======== ========
 
 The oscillator's phase noise at 1 MHz is 0.5 to 2.1 dB lower than in the CI
@@ -700,15 +704,15 @@ Charge a cycle, aligned edges                 +1.93 fC   +2.10 fC   +1.18 fC
 Static phase offset                           -7.05 ps   -9.02 ps   -3.23 ps
 Vtune ripple at 156.25 MHz                    45.7 uV    37.8 uV    67.0 uV
 Reference spur                                -93.3 dBc  -94.8 dBc  -90.1 dBc
-CPU seconds, CI run of d1f0f6d                405        523        543
+CPU seconds, CI run of 04b9fee                354        486        509
 ============================================= ========== ========== ==========
 
 The figures are from the CI run of fa5390f, which the CI run of d1f0f6d
 repeated within 0.2 uA of charge slope (pump bench, extracted layout). Over ten
 mismatch samples at tt (one draw for each schematic instance of the blocks
 around the pump, and for each unit instance of the core) the spur was -77.13
-dBc at worst and the static phase offset reached -20.9 ps (421 to 441 CPU
-seconds a sample in the CI run of d1f0f6d, each reading its spur at the second of its runs, within
+dBc at worst and the static phase offset reached -20.9 ps (427 to 455 CPU
+seconds a sample in the CI run of 04b9fee, each reading its spur at the second of its runs, within
 1.2 fC a cycle of the balance). With div_clk from a kit buffer, as before,
 the offset read -0.90, +0.31 and +1.09 ps with the pump at 290 uA, against the
 -5 to -8 ps that the lock runs approached; through the dividers it now reads
@@ -890,14 +894,14 @@ row named; the fault counts as caught only when that row, met by the
 product, fails. The product carries no switch for any of them.
 
 ================================= ================================== ================ =============================
-Fault                             Slip                               Row that fails   CI faults check, faulty copy
+Fault                             Slip                               Row that fails   Faulty copy, CI run of 04b9fee
 ================================= ================================== ================ =============================
 drift_direction                   the drift tracker steps the bank   logic_failures   145 failed checks (logic bench)
                                   up on comp_hi and down on comp_lo
-r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    3.178, 3.527 and 2.536 MHz at
+r1_resistor_kind                  the filter's R1 drawn in rhigh at  bandwidth_low    3.176, 3.527 and 2.536 MHz at
                                   the same 16 kohm, so Icp R1 no                      tt, slow and fast (model bench)
                                   longer tracks
-pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.35, 32.68 and 21.43 ps at
+pfd_reset_from_set_nodes          the PFD's reset NOR fed from the   settle_lock      24.93, 33.04 and 22.16 ps at
                                   set nodes, so the reset loses its                   tt, slow and fast (settle bench)
                                   delay and a dead zone opens
 wide_q_bus (core configuration)   the Q tank's metal5 p bus drawn    core_iq_error    4.20 to 4.36 deg (core bench)
@@ -913,61 +917,91 @@ CPU time
 
 Sign-off runs every bench, corner and sample as a run of its own, side by
 side on every core, and each bench runs one ngspice process at a time. The
-figures below are CPU seconds of one run, from three whole CI runs on clean
-clones with an empty HOME: the CI run of commit fa5390f (before), the CI run
-of commit 1642d04 and the CI run of commit d1f0f6d, the last two on this
+figures below are CPU minutes of one bench over all its corners and samples,
+from whole CI runs on clean clones with an empty HOME: the CI run of commit
+fa5390f (before), and the CI runs of commits d1f0f6d and 04b9fee on this
 machine. The qvco deck prints no CPU time, so its wall time is given. The
-core's own bench did not change between the three commits and took 144, 140
-and 140 s at tt, slow and fast in the first run, 278, 273 and 278 s in the
-second and 313, 310 and 311 s in the third, so the later runs are divided by
-1.96 and 2.20 to compare them with the first machine. The third run gave
-sign-off nine jobs on eight cores, which accounts for part of its larger
-ratio.
+core's own bench did not change after fa5390f and took 144, 140 and 140 s at
+tt, slow and fast in that run, 313, 310 and 311 s in the run of d1f0f6d and
+226, 230 and 224 s in the run of 04b9fee. The run of d1f0f6d is divided by
+2.20 to compare it with the first machine. In the run of 04b9fee every bench
+that did not change read within 6 % of its CPU in the run of d1f0f6d (iq -2 %,
+model +4 %, pump +4 % counting the runs served to it, flow 0 %, logic -6 %,
+the drift fault -5 %), except the settle bench (+11 %), so it is divided by the
+same 2.20; by the core bench's 1.60 of the same run it would be about 293
+scaled minutes in all. The scale between the two machines is the weakest
+figure of this table.
 
-============== ========== ============ ============ ============ ======= ========
-Bench          fa5390f    1642d04 /    d1f0f6d      d1f0f6d /    minutes Budget
-               (CPU min)  1.96         (CPU min)    2.20
-============== ========== ============ ============ ============ ======= ========
-iq             75         33.0         70.9         32.2         25      30
-pump           60         43.5 (ten    96.6         43.8         30      20
-                          samples)
-model          42         38.9         83.5         37.9         90      20
-cycles         32         25.6         52.0         23.6         55      20
-lock           27         20.9         44.5         20.2         140     20
-qvco           22         17.6         41.4 (wall)  18.8         45      15
-noise          18         15.8         32.3         14.7         35      15
-settle         16         10.6         19.2         8.7          25      10
-logic, flow    7          6.8          18.0         8.1          20, 40  7
-faults         55         47.2         103.2        46.9                 20
-============== ========== ============ ============ ============ ======= ========
+============== ========== ============ ============ ============ ============ ======= ========
+Bench          fa5390f    d1f0f6d      d1f0f6d /    04b9fee      04b9fee /    minutes Budget
+               (CPU min)  (CPU min)    2.20         (CPU min)    2.20
+============== ========== ============ ============ ============ ============ ======= ========
+iq             75         70.9         32.2         69.5         31.6         25      30
+pump           60         96.6         43.8         96.3         43.8         30      20
+model          42         83.5         37.9         86.7         39.4         95      20
+cycles         32         52.0         23.6         46.6         21.2         55      20
+lock           27         44.5         20.2         40.6         18.5         140     20
+qvco           22         41.4 (wall)  18.8         44.1 (wall)  20.1         50      15
+noise          18         32.3         14.7         23.9         10.9         35      15
+settle         16         19.2         8.7          21.3         9.7          25      10
+logic, flow    7          18.0         8.1          17.7         8.1          20, 40  7
+faults         55         103.2        46.9         22.3         10.2                 20
+sum            354        561.6        255          469.0        213                  180
+============== ========== ============ ============ ============ ============ ======= ========
+
+The run of 04b9fee shares ngspice runs through the run cache
+(``bohquadsampler/runcache.py``, on in ``make check`` only): a deck whose text,
+included files and the cells that it reaches equal an earlier run's gets that
+run's files back, and leaves ``NAME.cached`` in its folder naming the run
+that made them. The CPU of a shared run counts in the bench that ran it. In
+that run:
+
+- the resistor fault's copy of the model bench took 220 CPU seconds against
+  4660, since only the decks that reach the filter ran again and 92 runs
+  (4663 CPU seconds where they were first run) were served;
+- the pfd fault's copies of the settle bench took 829 against 1229, with the
+  tank points and capacitance decks served (15 runs, 307 s);
+- the cycles bench ran the timing run and the Kvco pair at tt (137.5 and
+  86.9 CPU seconds) that the lock bench took from it, and the Kvco pair of
+  each corner served the pump and noise benches too (26 runs served between
+  benches);
+- the noise bench now holds at the start point wherever the Kvco pair that
+  the lock, cycles and pump benches take there holds the target within the
+  hold's tolerance, as its own hold search had already done at every
+  corner, and takes its loop's Kvco from that pair, which is the deck its
+  loop parameters had run under another name: 1435 against 1937 CPU seconds.
+
+Every figure that any run of the rows or of the planted faults printed
+repeated the run of d1f0f6d to its last digit, the 111 values of the
+specification's table among them, and each planted fault failed its row
+with the same figures as before (resistor bw_min 3.176, 3.527 and 2.536
+MHz; pfd settle_lock 24.93, 33.04 and 22.16 ps; drift 145 failed checks).
 
 Every bench's ``minutes`` is three times its largest single run in the CI
-run of d1f0f6d or more (lock 2670 s, model 1692 s, cycles 1054 s, qvco 831 s
-of wall time, noise 647 s, flow 746 s, pump 543 s, settle 391 s, logic 334 s
-and the first iq sample at slow 286 s). Scaled to the first machine, the
-configuration took about 255 CPU minutes against 343 before and the 180 of
-the budget. Between the last two runs only the settle bench changed
-measurably: it takes its divider timing from two 14 ns timing runs and steps
-its closed run at 12.5 ps, and its figures moved by at most 0.04 ps and 0.5
-points (section Closed loop). The pump's dc deck skips gmin stepping, which
-saved about 20 s of each of its 13 runs in development runs, less than the
-spread between the two machines. The cuts tried on the other benches moved
-their figures by more than their stated accuracy and were not kept
-(``doc/failures/``, the notes of the model, iq, noise, pump, lock and cycles
-benches): the deciding lock points' 50-step Kvco pairs move by several
-percent with any change of the tank points upstream of them, the pump's
-transients spend 87 % of their time in device evaluation at the 5 ps step
-limit that their offset needs, and the 60 ns hold of the lock and cycles runs
-is the fix of design review finding L4. The budget is not met
-(``review_ci_cpu`` in ``signoff/pending``).
+run of 04b9fee or more (lock 2439 s, model 1772 s, cycles 987 s, qvco 913 s
+of wall time, flow 748 s, noise 506 s, pump 508 s, settle 450 s, logic 314 s
+and the first iq sample at slow 276 s); the qvco and model benches' limits
+were raised to 50 and 95 minutes after that run, since 45 minutes fell
+short of three times the qvco deck's 913 s at fast. Scaled to the first
+machine the configuration took about 213 CPU minutes against 354 before and
+the 180 of the budget. The pump, model, iq and qvco benches stay over their
+lines: the cuts tried on them moved their figures by more than their stated
+accuracy and were not kept (``doc/failures/``, the notes of the model, iq,
+noise, pump, lock and cycles benches); the deciding lock points' 50-step
+Kvco pairs move by several percent with any change of the tank points
+upstream of them, the pump's transients spend 87 % of their time in device
+evaluation at the 5 ps step limit that their offset needs, and the 60 ns
+hold of the lock and cycles runs is the fix of design review finding L4.
+The budget is not met (``review_ci_cpu`` in ``signoff/pending``), and the
+lock bench's line is met only on the 2.20 scale and only where another bench
+runs the shared decks (``review_lock_bench_cpu``).
 
-The whole ``.ci/run`` of commit d1f0f6d took 98.3 minutes on 8 cores of
-this machine: 70 minutes for the specification's rows and 27 for the planted
-faults, against 63 and 45 in the run of 1642d04. With nine jobs the three
-corners of each planted fault ran side by side, and the resistor fault's
-model benches (1544, 1525 and 1591 s) set the faults' time. The
-specification's rows took longer because the machine ran the same runs about
-12 % slower.
+The whole ``.ci/run`` of commit 04b9fee took 74.1 minutes on 8 cores of
+this machine, against 98.3 for d1f0f6d: 68.3 minutes for the
+specification's rows and 5.0 for the planted faults. The lock bench's closed
+run alone takes 41 minutes, so this machine cannot hold the 40 asked. Sign-off
+started the logic and flow benches last, and over the last 11 minutes of the
+rows they ran alone.
 
 The figures of the first two runs, by bench (extracted layout of the core, other
 blocks as schematics, model rows from the phase-domain model):
@@ -1015,7 +1049,9 @@ The CI run of d1f0f6d printed every figure of the second run's column again
 to its last digit, the worst mismatch spur included, except the settle
 bench's: start error 150.00 / 150.00 / 149.99 ps, largest error 11.13 /
 12.24 / 6.29 ps and agreement 12.5 / 22.0 / 0.9 %, each within its stated
-accuracy of the second run's.
+accuracy of the second run's. The CI run of 04b9fee, with the run cache,
+printed every figure of the run of d1f0f6d again to its last digit, in every
+run of the rows and of the planted faults.
 
 Change table
 ------------

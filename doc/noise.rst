@@ -13,8 +13,11 @@ reads schematic as well.
 
 The bench is ``benches/noise.py``, the ``noise`` command bench of ``signoff/bohquadsampler.toml``. It runs
 every simulation it needs at its own corner, one ngspice process at a time, in this order: the bank code and
-Vtune that hold 5.000 GHz (``tank.hold``), the kick transient, the tank noise, the reference path's edges and
-stage noise, the pump and filter currents, and the loop parameters. It prints the CPU seconds of each of these
+Vtune that hold 5.000 GHz, the kick transient, the tank noise, the reference path's edges and stage noise, the
+pump and filter currents, and the loop parameters. The hold is the corner's start point wherever the Kvco pair
+10 mV either side of it (``tank.start_pair``, the same deck that the lock, cycles and pump benches run) holds the
+target within the hold's tolerance, and the search of ``tank.hold`` otherwise; the loop parameters take their
+Kvco from that pair. It prints the CPU seconds of each of these
 stages (``cpu_hold_s`` to ``cpu_loop_s``) and of the whole run (``cpu_s``). The code is in ``model/isf.py``
 and ``model/noise.py`` and is tested by ``tests/test_noise.py``.
 

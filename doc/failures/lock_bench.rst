@@ -322,3 +322,14 @@ CPU seconds on this machine, because the 54 cycles take about 1900 of them.
 The change was not kept, because the fix of design review finding L4 holds the oscillator for at least 60 ns
 before the release and the shorter hold doubled the frequency error at the release. The bench keeps its 60 ns
 hold.
+
+Shared decks leave the closed run over its budget
+-------------------------------------------------
+
+The fourth attempt left the bench's decks as they were and let the run cache serve the timing run and the
+Kvco pair at tt, which the cycles bench runs in the same decks. In the CI run of 04b9fee the cycles bench ran
+them (137.5 and 86.9 CPU seconds) and the lock bench took 2439 CPU seconds, 2437 of them in its closed run, with
+every figure as in the run of d1f0f6d. That is 18.5 CPU minutes on the scale of 2.20 that the unchanged benches
+repeated in that run, but 25.4 on the 1.60 that the core bench read in the same run, and 20.2 on 2.20 where the
+lock bench itself runs the shared decks. The closed run, with its 54 cycles and 60 ns hold, is the whole cost,
+and the item stays open until it meets its line on every reading of the scale.

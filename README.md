@@ -24,7 +24,7 @@ capacitance and the highest frequency. I leads Q by 90 degrees.
 
 ## Results
 
-The table gives the figures of the CI run of commit d1f0f6d, `signoff run
+The table gives the figures of the CI run of commit 04b9fee, `signoff run
 signoff/bohquadsampler.toml` and `signoff run signoff/qvco_core.toml` at each
 corner that the specification names. The QVCO core is drawn: rows marked
 extracted layout simulate the core from its extraction and every other block
