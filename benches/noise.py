@@ -443,11 +443,12 @@ def main(argv=None):
 
     # bank code and vtune that hold the output: the start point, where the Kvco pair that the other loop benches
     # take there holds the target within the hold's tolerance, and otherwise the hold search
-    found = tank.start_pair(setting, tank.start_point(setting, "real"), F_TARGET)
+    start = tank.start_point(setting, "real")
+    found = tank.start_pair(setting, start, F_TARGET)
     if found is not None and found[2] > 0 and abs(found[3]) <= tank.HOLD_TOLERANCE:
         code, vtune, kvco = found[:3]
     else:
-        code, vtune = tank.hold(setting, F_TARGET, start=tank.start_point(setting, "real"))
+        code, vtune = tank.hold(setting, F_TARGET, start=start)
         kvco = None
     clock.stage("hold")
     say("code", code)

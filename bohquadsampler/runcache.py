@@ -12,7 +12,9 @@ draws change from run to run (a deck that names it is never kept). The CI runs o
 same figures to their last digit wherever the decks were the same. Cells that the deck does not reach are left out
 of the key, since ngspice expands a subcircuit only where it is instantiated. Files under PDK_ROOT, the kit's
 compiled models and the ngspice binary are keyed by path, size and time, as they do not change under a run; the
-project's own files and compiled models by their content.
+project's own files and compiled models by their content. The kept files are what the deck writes into a folder
+without them; a deck that sets appendwrite is neither served nor kept where one of the files it writes was already
+in its folder, since it would then write that file's earlier content too.
 
 The memo is used only where BOHQ_RUN_CACHE names its folder. make check empties its folder, inside build/, before
 sign-off starts, so every check starts without one, and the tests never use one. A run served from the memo leaves
@@ -38,6 +40,7 @@ OSDI = re.compile(r"^\s*(?:pre_)?osdi\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))", re.I 
 VARIABLE_IN_PATH = re.compile(r"\$(\w+)")
 TOKEN = re.compile(r"[^\s=(),{}']+")
 UNREPEATABLE = re.compile(r"\btrnoise\s*\(", re.I)
+APPENDS = re.compile(r"^\s*set\s+appendwrite\b", re.I | re.M)
 
 
 def folder(environment):
@@ -191,8 +194,12 @@ def parts(deck_text, workdir, netlist, root, environment, name=""):
 
 
 def _snapshot(workdir):
-    return {path.name: (path.stat().st_mtime_ns, path.stat().st_size)
-            for path in Path(workdir).iterdir() if path.is_file()}
+    stamps = {}
+    for path in Path(workdir).iterdir():
+        if path.is_file():
+            info = path.stat()
+            stamps[path.name] = (info.st_mtime_ns, info.st_size)
+    return stamps
 
 
 class Entry:
@@ -201,11 +208,15 @@ class Entry:
         self.workdir, self.name = Path(workdir), name
         self.before = None
 
-    def restore(self):
+    def restore(self, appends=False):
         manifest = self.path / "manifest.json"
         if not manifest.is_file():
             return None
         record = json.loads(manifest.read_text())
+        # the kept files are what the deck writes into a folder without them, so a deck that appends runs itself
+        # where one of them is already there
+        if appends and any((self.workdir / name).exists() for name in record["files"] if name not in self._own()):
+            return None
         for name in record["files"]:
             shutil.copyfile(self.path / "files" / name, self.workdir / name)
         (self.workdir / f"{self.name}.cached").write_text(
@@ -214,14 +225,21 @@ class Entry:
         print(f"run cache: {self.name} served from {record['origin']}", file=sys.stderr, flush=True)
         return record["returncode"]
 
+    def _own(self):
+        return {f"{self.name}.log", f"{self.name}.err"}
+
     def begin(self):
         (self.workdir / f"{self.name}.cached").unlink(missing_ok=True)
         self.before = _snapshot(self.workdir)
 
-    def keep(self, returncode, cpu_s):
+    def keep(self, returncode, cpu_s, appends=False):
         after = _snapshot(self.workdir)
         written = sorted(name for name, stamp in after.items()
                          if self.before.get(name) != stamp and name != f"{self.name}.sp")
+        # A deck that appends to a file which was already there wrote what the folder held before as well, and the
+        # key does not hold that, so such a run is not kept. Its log and notes are truncated, never appended to.
+        if appends and any(name in self.before and name not in self._own() for name in written):
+            return
         staging = self.path.parent / f".{self.path.name}.{os.getpid()}"
         shutil.rmtree(staging, ignore_errors=True)
         (staging / "files").mkdir(parents=True)

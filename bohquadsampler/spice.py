@@ -229,8 +229,9 @@ def _ngspice(setting, deck_text, name):
     path.write_text(deck_text)
     log = setting.workdir / f"{name}.log"
     notes = setting.workdir / f"{name}.err"
+    appends = bool(runcache.APPENDS.search(deck_text))
     with runcache.entry(setting, deck_text, name, ROOT) as kept:
-        returncode = kept.restore() if kept else None
+        returncode = kept.restore(appends) if kept else None
         if returncode is None:
             if kept:
                 kept.begin()
@@ -242,7 +243,7 @@ def _ngspice(setting, deck_text, name):
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
             if kept:
-                kept.keep(returncode, seconds)
+                kept.keep(returncode, seconds, appends)
         else:
             seconds = 0.0
     for text, where in ((log.read_text(errors="replace"), log), (notes.read_text(errors="replace"), notes)):

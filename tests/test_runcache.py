@@ -172,3 +172,24 @@ def test_reached_skips_cells_named_only_inside_subcircuits_that_nothing_reaches(
     frame = ".subckt frame a\nxo a 0 other\n.ends\n"
     assert ".subckt other" not in runcache.reached(CELLS, ["xtop in 0 top", frame])
     assert ".subckt other" in runcache.reached(CELLS, ["xf in frame", frame])
+
+
+def _appending(setting):
+    return "\n".join(["* appends", *spice.includes(setting), "vin a 0 1.2", "r1 a 0 1k", ".control",
+                      "set num_threads=1", "set appendwrite", "op", "write grow.raw v(a)", ".endc", ".end"]) + "\n"
+
+
+def test_a_deck_that_appends_runs_itself_where_its_file_is_already_there(cached):
+    first = spice.setting_from_environment("unused", workdir=cached / "one")
+    spice.run(first, _appending(first), "grow")
+    assert len(spice.all_vectors(first, "grow")) == 1
+
+    second = spice.setting_from_environment("unused", workdir=cached / "two")
+    (second.workdir / "grow.raw").write_bytes((first.workdir / "grow.raw").read_bytes())
+    assert spice.run(second, _appending(second), "grow") > 0
+    assert not (second.workdir / "grow.cached").exists()
+    assert len(spice.all_vectors(second, "grow")) == 2
+
+    third = spice.setting_from_environment("unused", workdir=cached / "three")
+    assert spice.run(third, _appending(third), "grow") == 0
+    assert len(spice.all_vectors(third, "grow")) == 1

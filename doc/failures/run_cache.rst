@@ -30,3 +30,12 @@ The key kept every cell whose name appeared in the deck or in any file it includ
 fault in one cell changed the key of every deck: the pfd fault's copy of the settle bench ran its tank points
 again, although they hold no pfd. The key now follows instances from the lines outside subcircuits only, through
 the subcircuits that they reach, and a test keeps a cell that only an unreached subcircuit names out of it.
+
+Appended files taken as the deck's own
+--------------------------------------
+
+Reading the cache after the CI run of 04b9fee showed a hazard that no run had met. A deck that sets appendwrite
+adds its plots to a raw file that may already be in its folder, so what it writes depends on that file, which the
+key does not hold. The tank decks remove their raw file before they run, and the noise bench clears its raw files
+at its start, so every kept run of that CI run began without them. Such a deck is now neither served nor kept
+where one of its files was already in its folder, and a test runs one into a folder that holds its raw file.
