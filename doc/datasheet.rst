@@ -381,13 +381,16 @@ Divider input      1.37 / 1.45 / 1.32 1.41 / 1.50 / 1.36                    1.78
 I/Q buffer input   1.27 / 1.37 / 1.20 1.39 / 1.50 / 1.32                    1.78 / 1.76 / 1.82
 ================== ================== ================== ================== ==================
 
-Every varactor section holds its gate within 1.30 V of its bulk, and every
-gate-to-source and gate-to-drain voltage is at or under 1.50 V, inside the
-rated VGS. The gates of the switch and coupling pairs and of the divider and
-buffer inputs sit on the tank nodes, which reach 1.82 V against vss at fast.
-Their channels are inverted while their gates are that high, so the oxide
-sees the gate-to-channel voltage, but no gate-to-bulk figure is rated, and
-the item is open in ``signoff/pending`` (``review_tank_gate_bulk``).
+At tt, slow and fast, every varactor section holds its gate within 1.30 V of
+its bulk, and every gate-to-source and gate-to-drain voltage is at or under
+1.50 V, inside the rated VGS. At fast process, 1.26 V and 125 C the
+gate-to-source voltage of the divide-by-2 and I/Q buffer input pairs exceeds
+the rated 1.65 V, because the tank swings higher there. The gates of the
+switch and coupling pairs and of the divider and buffer inputs sit on the tank
+nodes, which reach 1.82 V against vss at fast. Their channels are inverted
+while their gates are that high, so the oxide sees the gate-to-channel
+voltage, but no gate-to-bulk figure is rated, and the item is open in
+``signoff/pending`` (``review_tank_gate_bulk``).
 
 Drawn core
 ----------
